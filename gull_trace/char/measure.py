@@ -1,0 +1,152 @@
+from pathlib import Path
+
+from .. import kit, spice
+from . import arcs as arcs_module
+
+# THRESHOLDS
+SLEW_LOWER, SLEW_UPPER, MIDDLE = 0.1, 0.9, 0.5
+QUICK_SLEW = 10e-12  # input edge for pin capacitance
+START = 20e-12
+
+# STEP CHECK BOUNDS
+STEP_PCT = 0.5
+STEP_SECONDS = 0.1e-12
+STEP_CHARGE_PCT = 1.0
+STEP_LEAKAGE_PCT = 2.0
+
+
+def ramp(slew):
+    """A straight ramp whose 10 to 90% time is the slew."""
+    return slew / (SLEW_UPPER - SLEW_LOWER)
+
+
+def settle(load):
+    return 80e-12 + 40e-12 * load / 1e-15
+
+
+def max_step(slew, scale=1.0):
+    return min(max(ramp(slew) / 25, 0.05e-12), 1e-12) * scale
+
+
+def node(pin):
+    return pin.lower()
+
+
+def includes(cell_name, corner_name, build):
+    return {"models": kit.model_card(corner_name), "cell_netlist": kit.extract_cell(cell_name, build)}
+
+
+def port_list(cell_name):
+    return " ".join(node(port) for port in kit.ports(cell_name))
+
+
+# TIMING DECK
+def timing(cell, arc, corner_name, slew, load, build="build", scale=1.0):
+    corner = kit.corner(corner_name)
+    vdd = corner.vdd
+    edge_time = ramp(slew)
+    wait = settle(load)
+    first, second = START, START + edge_time + wait
+    stop = second + edge_time + wait
+    out_first = arcs_module.output_edge(cell, arc, 1)
+    out_second = arcs_module.output_edge(cell, arc, 0)
+
+    def bounds(edge):
+        low, high = SLEW_LOWER * vdd, SLEW_UPPER * vdd
+        return (low, high) if edge else (high, low)
+
+    (first_from, first_to), (second_from, second_to) = bounds(out_first), bounds(out_second)
+    number = spice.format_number
+    side = "\n".join(f"v{node(pin)} {node(pin)} 0 {number(vdd if level else 0)}" for pin, level in arc.side)
+    step = max_step(slew, scale)
+    return spice.deck(
+        "arc", includes(cell.name, corner_name, build), runs=Path(build) / "runs",
+        cell=cell.name, related=arc.related, pin=arc.pin, related_node=node(arc.related), pin_node=node(arc.pin),
+        temp=number(corner.temp), vdd=number(vdd), side_sources=side or "* none",
+        v_start=0, v_end=number(vdd), v_mid=number(MIDDLE * vdd),
+        t_first=number(first), t_first_end=number(first + edge_time), t_second=number(second),
+        t_second_end=number(second + edge_time), t_stop=number(stop), t_end=number(stop + 2e-12),
+        t_step=number(step), t_max_step=number(step),
+        ports=port_list(cell.name), load=number(load),
+        in_first="rise", in_second="fall", out_first=("rise" if out_first else "fall"), out_second=("rise" if out_second else "fall"),
+        first_from=number(first_from), first_to=number(first_to), second_from=number(second_from), second_to=number(second_to),
+    )
+
+
+def timing_figures(cell, arc, corner_name, slew, load, values):
+    """Liberty's figures for one point: delays and slews (s), internal energy per output edge (J), input charge over swing (F)."""
+    corner = kit.corner(corner_name)
+    vdd = corner.vdd
+    edge_time, wait = ramp(slew), settle(load)
+    windows = {"first": edge_time + wait, "second": edge_time + wait}
+    figures = {}
+    for order, input_edge in (("first", 1), ("second", 0)):
+        edge = "rise" if arcs_module.output_edge(cell, arc, input_edge) else "fall"
+        figures[f"cell_{edge}"] = values[f"delay_{order}"]
+        figures[f"{edge}_transition"] = values[f"slew_{order}"]
+
+        # supply energy less what the settled state leaks; ngspice gives the source current as negative
+        drawn = -vdd * (values[f"supply_{order}"] - values[f"rest_{order}"] * windows[order])
+        figures[f"{edge}_power"] = drawn - load * vdd ** 2 if edge == "rise" else drawn
+
+        # charge into the input over its swing
+        capacitance = abs(values[f"input_{order}"]) / vdd
+        figures[f"{'rise' if input_edge else 'fall'}_capacitance"] = capacitance
+    return figures
+
+
+# LEAKAGE DECK
+# subthreshold stack nodes settle over hundreds of ns, so each state is held for microseconds
+HOLD = 2e-6
+AVERAGE = 0.5e-6
+
+
+def leakage(cell, corner_name, build="build", scale=1.0):
+    corner = kit.corner(corner_name)
+    vdd = corner.vdd
+    number = spice.format_number
+    states = list(arcs_module.states(cell))
+    edge = ramp(QUICK_SLEW)
+    sources, measurements = [], []
+    for pin in cell.inputs:
+        points, level = [], states[0][pin]
+        points.append(f"0 {number(level * vdd)}")
+        for index, state in enumerate(states[1:], 1):
+            start = index * HOLD
+            points.append(f"{number(start)} {number(level * vdd)} {number(start + edge)} {number(state[pin] * vdd)}")
+            level = state[pin]
+        sources.append(f"v{node(pin)} {node(pin)} 0 pwl({' '.join(points)})")
+    for index, state in enumerate(states):
+        end = (index + 1) * HOLD
+        measurements.append(f".meas tran leak_{index} avg i(vdd) from={number(end - AVERAGE)} to={number(end)}")
+    loads = "\n".join(f"cload_{node(pin)} {node(pin)} 0 {number(cell.loads[0])}" for pin, _ in cell.outputs)
+    step = 10e-9 * scale
+    deck = spice.deck(
+        "leakage", includes(cell.name, corner_name, build), runs=Path(build) / "runs",
+        cell=cell.name, temp=number(corner.temp), vdd=number(vdd), sources="\n".join(sources),
+        ports=port_list(cell.name), output_loads=loads, measurements="\n".join(measurements),
+        t_step=number(step), t_stop=number(len(states) * HOLD), t_max_step=number(step),
+    )
+    return deck, states
+
+
+def leakage_figures(corner_name, states, values):
+    """[(state, leakage power in W)] from the supply current."""
+    vdd = kit.corner(corner_name).vdd
+    return [(state, -vdd * values[f"leak_{index}"]) for index, state in enumerate(states)]
+
+
+# STEP CHECK
+def step_differences(coarse, fine, figures):
+    """(figure, coarse, fine, excess) for each figure past its bound; excess above 0 is a miss."""
+    found = []
+    for figure in figures:
+        a, b = coarse[figure], fine[figure]
+        if figure.startswith("leak"):
+            bound = STEP_LEAKAGE_PCT / 100 * abs(b)
+        elif figure.endswith("capacitance") or figure.endswith("power"):
+            bound = STEP_CHARGE_PCT / 100 * abs(b)
+        else:
+            bound = max(STEP_PCT / 100 * abs(b), STEP_SECONDS)
+        found.append((figure, a, b, abs(a - b) - bound))
+    return found

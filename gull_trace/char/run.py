@@ -1,0 +1,89 @@
+import dataclasses
+from pathlib import Path
+
+from .. import jobs, kit
+from . import arcs as arcs_module
+from . import grid, liberty, measure
+
+TIMING = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+ENERGY = ("rise_power", "fall_power")
+
+
+class StepError(Exception):
+    pass
+
+
+@dataclasses.dataclass
+class Settings:
+    corner: str = "tt"
+    build: Path = Path("build")
+    jobs: int = None
+    slew_range: tuple = (5e-12, 320e-12)
+    count: int = 7
+    passes: int = grid.PASSES
+
+
+def axis(low, high, count):
+    return [float(liberty.number(value)) for value in grid.log_axis(low, high, count)]
+
+
+def timing_points(cell, arc, points, settings):
+    decks = [measure.timing(cell, arc, settings.corner, slew, load, settings.build) for slew, load in points]
+    results = jobs.run_all(decks, settings.jobs, label=f"{cell.name} {arc.name}")
+    figures = [measure.timing_figures(cell, arc, settings.corner, slew, load, result.values)
+               for (slew, load), result in zip(points, results)]
+    return figures, sum(not result.cached for result in results)
+
+
+# STEP CHECK
+def step_check(cell, settings):
+    """Each deck template once against a run at a quarter of its step; raises where they differ."""
+    arc = arcs_module.arcs(cell)[0]
+    slew, load = settings.slew_range[0], cell.loads[0]
+    decks = [measure.timing(cell, arc, settings.corner, slew, load, settings.build, scale) for scale in (1, 0.25)]
+    leakage = [measure.leakage(cell, settings.corner, settings.build, scale) for scale in (1, 0.25)]
+    results = jobs.run_all(decks + [deck for deck, _ in leakage], settings.jobs, label=f"{cell.name} step")
+    coarse, fine = (measure.timing_figures(cell, arc, settings.corner, slew, load, result.values) for result in results[:2])
+    found = measure.step_differences(coarse, fine, TIMING + ENERGY)
+    found += measure.step_differences(*(result.values for result in results[2:]), [f"leak_{at}" for at in range(len(leakage[0][1]))])
+    report = [(template, *row) for template, rows in (("arc", found[:len(TIMING + ENERGY)]), ("leakage", found[len(TIMING + ENERGY):]))
+              for row in rows]
+    if bad := [row for row in report if row[-1] > 0]:
+        raise StepError(f"{cell.name}: a quarter of the time step moves " + "; ".join(
+            f"{template} {figure} from {a:.6g} to {b:.6g}" for template, figure, a, b, _ in bad))
+    return report
+
+
+# ONE CELL
+def characterise(name, settings):
+    cell = arcs_module.cell(name)
+    kit.extract_cell(name, settings.build)
+    steps = step_check(cell, settings)
+    slews = axis(*settings.slew_range, settings.count)
+    loads = axis(*cell.loads, settings.count)
+
+    models, capacitance = [], {}
+    for arc in arcs_module.arcs(cell):
+        runs = {"ran": 0}
+
+        def evaluate(points, arc=arc, runs=runs):
+            figures, ran = timing_points(cell, arc, points, settings)
+            runs["ran"] += ran
+            return figures
+
+        found = grid.refine(evaluate, slews, loads, TIMING, settings.passes)
+        tables = {figure: found.table(figure) for figure in TIMING + ENERGY}
+        points = {"initial grid": len(slews) * len(loads), "final grid": len(found.slews) * len(found.loads),
+                  "centres": found.checked, "passes": found.passes}
+        models.append(liberty.ArcModel(arc, found.slews, found.loads, tables, found.misses, points))
+
+        # pin capacitance at a quick edge into the lightest load
+        figures, _ = timing_points(cell, arc, [(measure.QUICK_SLEW, cell.loads[0])], settings)
+        capacitance.setdefault(arc.related, {key: figures[0][key] for key in ("rise_capacitance", "fall_capacitance")})
+
+    deck, states = measure.leakage(cell, settings.corner, settings.build)
+    result, = jobs.run_all([deck], settings.jobs, label=f"{cell.name} leakage")
+    leakage = measure.leakage_figures(settings.corner, states, result.values)
+    model = liberty.CellModel(cell, kit.area(name), capacitance, leakage, models,
+                              {pin: cell.loads[1] for pin, _ in cell.outputs})
+    return model, steps

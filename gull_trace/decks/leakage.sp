@@ -1,0 +1,22 @@
+* ${cell} leakage, input states held in turn
+.include ${models}
+.include ${cell_netlist}
+.temp ${temp}
+.options method=gear reltol=1e-4 noinit
+
+* SUPPLIES
+vdd vdd 0 ${vdd}
+vss vss 0 0
+
+* STIMULUS
+${sources}
+
+* DEVICE UNDER TEST
+xdut ${ports} ${cell}
+${output_loads}
+
+.tran ${t_step} ${t_stop} 0 ${t_max_step}
+
+* MEASUREMENTS
+${measurements}
+.end

@@ -1,0 +1,117 @@
+import dataclasses
+import hashlib
+import json
+import os
+import re
+import string
+import subprocess
+from pathlib import Path
+
+from . import kit
+
+DECKS = Path(__file__).parent / "decks"
+NGSPICE = "ngspice"
+
+
+class SpiceError(Exception):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Deck:
+    template: str
+    values: tuple  # sorted (name, value) pairs
+    includes: tuple  # (name, path) pairs, each placed in the deck as ${name}
+    runs: str = "build/runs"
+    kit: str = "asap7"
+
+    def text(self, places=None):
+        source = (DECKS / f"{self.template}.sp").read_text()
+        fill = {name: str(value) for name, value in self.values}
+        fill |= {name: str(places.get(name, path) if places else path) for name, path in self.includes}
+        try:
+            return string.Template(source).substitute(fill)
+        except (KeyError, ValueError) as error:
+            raise SpiceError(f"deck template {self.template}.sp: no value for {error}") from None
+
+    def key(self):
+        digest = hashlib.sha256()
+        for name, path in self.includes:
+            digest.update(name.encode() + Path(path).read_bytes())
+        digest.update(self.text({name: name for name, _ in self.includes}).encode())
+        return digest.hexdigest()[:24]
+
+    def folder(self):
+        return Path(self.runs) / f"{self.template}-{self.key()}"
+
+
+def deck(template, includes, runs="build/runs", kit_name="asap7", **values):
+    return Deck(template, tuple(sorted(values.items())), tuple(sorted(includes.items())), str(runs), kit_name)
+
+
+def format_number(value):
+    return f"{value:.6g}"
+
+
+# MEASURE PARSING
+def measure_names(text):
+    return [match[1].lower() for match in re.finditer(r"^\s*\.meas(?:ure)?\s+\w+\s+(\w+)", text, re.M | re.I)]
+
+
+def parse_measures(log, names):
+    found, failed = {}, []
+    for line in log.split("\n"):
+        match = re.match(r"^\s*(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)(\s|$)", line)
+        if match and match[1].lower() in names:
+            found[match[1].lower()] = float(match[2])
+        elif "failed!" in line or line.startswith("Error: measure"):
+            failed.append(line.strip())
+    missing = [name for name in names if name not in found]
+    return found, failed, missing
+
+
+def errors(log):
+    wanted = re.compile(r"timestep too small|simulation\(s\) aborted|no simulations run|^error|singular matrix|"
+                        r"unknown subckt|too many parameters|could not find", re.I | re.M)
+    return [line.strip() for line in log.split("\n") if wanted.search(line) and not line.startswith("Error: measure")]
+
+
+# RUNNER
+@dataclasses.dataclass
+class Result:
+    values: dict
+    folder: Path
+    cached: bool
+
+
+def run(item):
+    folder = item.folder()
+    result = folder / "result.json"
+    if result.is_file():
+        return Result(json.loads(result.read_text()), folder, True)
+
+    # run folder
+    folder.mkdir(parents=True, exist_ok=True)
+    text = item.text({name: Path(path).resolve() for name, path in item.includes})
+    (folder / "deck.sp").write_text(text)
+    kit.write_spiceinit(folder, item.kit)
+
+    # simulate
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        done = subprocess.run([NGSPICE, "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise SpiceError(f"{folder / 'deck.sp'}: {NGSPICE} is not installed") from None
+    log = done.stdout + done.stderr
+    (folder / "deck.log").write_text(log)
+
+    # check and read
+    names = measure_names(text)
+    found, failed, missing = parse_measures(log, names)
+    trouble = errors(log)
+    if done.returncode != 0 or trouble:
+        raise SpiceError(f"{folder / 'deck.sp'}: ngspice failed (exit {done.returncode}): " + " | ".join(trouble[:4] or log.strip().split("\n")[-3:]))
+    if failed or missing:
+        raise SpiceError(f"{folder / 'deck.sp'}: measure failed: " + " | ".join(failed[:4] or [f"{name} not printed" for name in missing]))
+    result.write_text(json.dumps(found, indent=1, sort_keys=True))
+    return Result(found, folder, False)
