@@ -25,14 +25,26 @@ class Deck:
     runs: str = "build/runs"
     kit: str = "asap7"
 
+    @property
+    def source(self):
+        # a template is a name in gull_trace/decks or a path to a .sp file
+        path = Path(self.template) if self.template.endswith(".sp") else DECKS / f"{self.template}.sp"
+        if not path.is_file():
+            raise SpiceError(f"deck template {path} is missing")
+        return path
+
+    @property
+    def stem(self):
+        return Path(self.template).stem
+
     def text(self, places=None):
-        source = (DECKS / f"{self.template}.sp").read_text()
+        source = self.source.read_text()
         fill = {name: str(value) for name, value in self.values}
         fill |= {name: str(places.get(name, path) if places else path) for name, path in self.includes}
         try:
             return string.Template(source).substitute(fill)
         except (KeyError, ValueError) as error:
-            raise SpiceError(f"deck template {self.template}.sp: no value for {error}") from None
+            raise SpiceError(f"deck template {self.source}: no value for {error}") from None
 
     def key(self):
         digest = hashlib.sha256()
@@ -42,7 +54,7 @@ class Deck:
         return digest.hexdigest()[:24]
 
     def folder(self):
-        return Path(self.runs) / f"{self.template}-{self.key()}"
+        return Path(self.runs) / f"{self.stem}-{self.key()}"
 
 
 def deck(template, includes, runs="build/runs", kit_name="asap7", **values):

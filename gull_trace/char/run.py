@@ -74,7 +74,7 @@ def characterise(name, settings):
         found = grid.refine(evaluate, slews, loads, TIMING, settings.passes)
         tables = {figure: found.table(figure) for figure in TIMING + ENERGY}
         points = {"initial grid": len(slews) * len(loads), "final grid": len(found.slews) * len(found.loads),
-                  "centres": found.checked, "passes": found.passes}
+                  "centres": found.checked, "passes": found.passes, "ngspice runs": runs["ran"]}
         models.append(liberty.ArcModel(arc, found.slews, found.loads, tables, found.misses, points))
 
         # pin capacitance at a quick edge into the lightest load
