@@ -4,7 +4,7 @@ import time
 from pathlib import Path
 
 from . import jobs, kit, spice
-from .char import arcs, grid, liberty, run, verilog
+from .char import arcs, liberty, measure, run, verilog
 
 LIBRARY_CELLS = ("INVx1_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R")
 SAMPLE_CELLS = ("INVx1_ASAP7_75t_R",)
@@ -30,7 +30,7 @@ def report(path, found, corner, command, seconds, cores):
     for model, steps in found:
         for template in dict.fromkeys(row[0] for row in steps):
             rows = [row for row in steps if row[0] == template]
-            worst = max(rows, key=lambda row: row[-1])
+            worst = measure.worst_step(rows)
             lines.append(f"- {model.cell.name} {template}: {worst[1]} {worst[2]:.6g} against {worst[3]:.6g}, {worst[4]:.3g} past the bound")
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")

@@ -1,6 +1,6 @@
 import dataclasses
+import functools
 import hashlib
-import json
 import os
 import re
 import string
@@ -47,7 +47,7 @@ class Deck:
             raise SpiceError(f"deck template {self.source}: no value for {error}") from None
 
     def key(self):
-        digest = hashlib.sha256()
+        digest = hashlib.sha256(toolchain(self.kit).encode())
         for name, path in self.includes:
             digest.update(name.encode() + Path(path).read_bytes())
         digest.update(self.text({name: name for name, _ in self.includes}).encode())
@@ -55,6 +55,16 @@ class Deck:
 
     def folder(self):
         return Path(self.runs) / f"{self.stem}-{self.key()}"
+
+
+@functools.cache
+def toolchain(kit_name):
+    """The simulator's version and the device model's bytes, which the deck text does not show."""
+    try:
+        version = subprocess.run([NGSPICE, "-v"], capture_output=True, text=True).stdout.strip()
+    except FileNotFoundError:
+        raise SpiceError(f"{NGSPICE} is not installed") from None
+    return version + hashlib.sha256(kit.osdi(kit_name).read_bytes()).hexdigest()
 
 
 def deck(template, includes, runs="build/runs", kit_name="asap7", **values):
@@ -96,11 +106,24 @@ class Result:
     cached: bool
 
 
+def read(folder, text, returncode=0):
+    log = (folder / "deck.log").read_text()
+    names = measure_names(text)
+    found, failed, missing = parse_measures(log, names)
+    trouble = errors(log)
+    if returncode != 0 or trouble:
+        raise SpiceError(f"{folder / 'deck.sp'}: ngspice failed (exit {returncode}): " + " | ".join(trouble[:4] or log.strip().split("\n")[-3:]))
+    if failed or missing:
+        raise SpiceError(f"{folder / 'deck.sp'}: measure failed: " + " | ".join(failed[:4] or [f"{name} not printed" for name in missing]))
+    return found
+
+
 def run(item):
+    # the log is kept and read again on a cache hit, so that measures are never taken from a stale parse
     folder = item.folder()
-    result = folder / "result.json"
-    if result.is_file():
-        return Result(json.loads(result.read_text()), folder, True)
+    finished = folder / "finished"
+    if finished.is_file():
+        return Result(read(folder, (folder / "deck.sp").read_text()), folder, True)
 
     # run folder
     folder.mkdir(parents=True, exist_ok=True)
@@ -114,16 +137,9 @@ def run(item):
         done = subprocess.run([NGSPICE, "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True, text=True)
     except FileNotFoundError:
         raise SpiceError(f"{folder / 'deck.sp'}: {NGSPICE} is not installed") from None
-    log = done.stdout + done.stderr
-    (folder / "deck.log").write_text(log)
+    (folder / "deck.log").write_text(done.stdout + done.stderr)
 
     # check and read
-    names = measure_names(text)
-    found, failed, missing = parse_measures(log, names)
-    trouble = errors(log)
-    if done.returncode != 0 or trouble:
-        raise SpiceError(f"{folder / 'deck.sp'}: ngspice failed (exit {done.returncode}): " + " | ".join(trouble[:4] or log.strip().split("\n")[-3:]))
-    if failed or missing:
-        raise SpiceError(f"{folder / 'deck.sp'}: measure failed: " + " | ".join(failed[:4] or [f"{name} not printed" for name in missing]))
-    result.write_text(json.dumps(found, indent=1, sort_keys=True))
+    found = read(folder, text, done.returncode)
+    finished.write_text("")
     return Result(found, folder, False)

@@ -90,6 +90,17 @@ def combinational_arcs(cell):
     return arcs
 
 
+def quiet_states(cell, pin):
+    """Side states of the other inputs in which an edge on pin moves no output."""
+    others = [name for name in cell.inputs if name != pin]
+    found = []
+    for levels in itertools.product((0, 1), repeat=len(others)):
+        side = dict(zip(others, levels))
+        if all(evaluate(function, side | {pin: 0}) == evaluate(function, side | {pin: 1}) for _, function in cell.outputs):
+            found.append(tuple(side.items()))
+    return found
+
+
 def arcs(cell):
     return combinational_arcs(cell)
 

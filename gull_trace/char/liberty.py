@@ -27,6 +27,7 @@ class CellModel:
     leakage: list  # (state, W)
     arcs: list
     max_capacitance: dict  # pin: F
+    input_power: dict = dataclasses.field(default_factory=dict)  # pin: [(side, slews, {group: J per slew})]
 
 
 def number(value, digits=6):
@@ -60,6 +61,15 @@ def templates(cells):
         for arc in model.arcs:
             size = f"{len(arc.slews)}x{len(arc.loads)}"
             found.setdefault(size, (arc.slews, arc.loads))
+    return found
+
+
+def passive_templates(cells):
+    found = {}
+    for model in cells:
+        for entries in model.input_power.values():
+            for _, slews, _ in entries:
+                found.setdefault(len(slews), slews)
     return found
 
 
@@ -124,6 +134,12 @@ def write(path, name, corner_name, cells, command):
             lines.append(f'    index_2 ("{index(loads, FF)}");')
             lines.append("  }")
 
+    for size, slews in sorted(passive_templates(cells).items()):
+        lines.append(f"  power_lut_template (passive_energy_template_{size}) {{")
+        lines.append("    variable_1 : input_transition_time;")
+        lines.append(f'    index_1 ("{index(slews, PS)}");')
+        lines.append("  }")
+
     # CELLS
     for model in cells:
         cell = model.cell
@@ -152,6 +168,15 @@ def write(path, name, corner_name, cells, command):
             lines.append(f"      capacitance : {number((found['rise_capacitance'] + found['fall_capacitance']) / 2 / FF)};")
             lines.append(f"      rise_capacitance : {number(found['rise_capacitance'] / FF)};")
             lines.append(f"      fall_capacitance : {number(found['fall_capacitance'] / FF)};")
+            for side, slews, tables in model.input_power.get(pin, []):
+                lines.append("      internal_power () {")
+                lines.append(f'        when : "{state_when(dict(side))}";')
+                for group in ("rise_power", "fall_power"):
+                    lines.append(f"        {group} (passive_energy_template_{len(slews)}) {{")
+                    lines.append(f'          index_1 ("{index(slews, PS)}");')
+                    lines.append(f'          values ("{", ".join(number(value / FJ) for value in tables[group])}");')
+                    lines.append("        }")
+                lines.append("      }")
             lines.append("    }")
         for pin, function in cell.outputs:
             lines.append(f"    pin ({pin}) {{")

@@ -95,6 +95,45 @@ def timing_figures(cell, arc, corner_name, slew, load, values):
     return figures
 
 
+# INPUT POWER DECK
+# An input edge couples a glitch of up to about 15% of vdd into a standing output at the lightest load,
+# so only a disturbance past half the swing counts as the output moving.
+QUIET_SHARE = 0.5
+
+
+def input_power(cell, pin, side, corner_name, slew, build="build", scale=1.0):
+    corner = kit.corner(corner_name)
+    vdd = corner.vdd
+    number = spice.format_number
+    edge_time, wait = ramp(slew), settle(cell.loads[0])
+    first, second = START, START + edge_time + wait
+    stop = second + edge_time + wait
+    step = max_step(slew, scale)
+    output = cell.outputs[0][0]
+    return spice.deck(
+        "input_power", includes(cell.name, corner_name, build), runs=Path(build) / "runs",
+        cell=cell.name, related=pin, related_node=node(pin), output_node=node(output),
+        temp=number(corner.temp), vdd=number(vdd),
+        side_sources="\n".join(f"v{node(name)} {node(name)} 0 {number(vdd if level else 0)}" for name, level in side) or "* none",
+        output_loads="\n".join(f"cload_{node(name)} {node(name)} 0 {number(cell.loads[0])}" for name, _ in cell.outputs),
+        ports=port_list(cell.name),
+        t_first=number(first), t_first_end=number(first + edge_time), t_second=number(second),
+        t_second_end=number(second + edge_time), t_stop=number(stop), t_end=number(stop + 2e-12),
+        t_step=number(step), t_max_step=number(step),
+    )
+
+
+def input_power_figures(cell, pin, side, corner_name, slew, values):
+    """Supply energy of a rising and a falling input edge that moves no output (J), leakage taken out."""
+    vdd = kit.corner(corner_name).vdd
+    swing = values["output_high"] - values["output_low"]
+    if swing > QUIET_SHARE * vdd:
+        raise ValueError(f"{cell.name}: {pin} edges with {dict(side)} move the output by {swing:.3g} V")
+    window = ramp(slew) + settle(cell.loads[0])
+    return {f"{edge}_power": -vdd * (values[f"supply_{order}"] - values[f"rest_{order}"] * window)
+            for order, edge in (("first", "rise"), ("second", "fall"))}
+
+
 # LEAKAGE DECK
 # subthreshold stack nodes settle over hundreds of ns, so each state is held for microseconds
 HOLD = 2e-6
@@ -150,3 +189,10 @@ def step_differences(coarse, fine, figures):
             bound = max(STEP_PCT / 100 * abs(b), STEP_SECONDS)
         found.append((figure, a, b, abs(a - b) - bound))
     return found
+
+
+def worst_step(rows):
+    """The row furthest past its bound, or least within it."""
+    if not rows:
+        raise ValueError("no step comparisons to choose from")
+    return max(rows, key=lambda row: row[-1])

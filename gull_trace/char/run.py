@@ -81,9 +81,20 @@ def characterise(name, settings):
         figures, _ = timing_points(cell, arc, [(measure.QUICK_SLEW, cell.loads[0])], settings)
         capacitance.setdefault(arc.related, {key: figures[0][key] for key in ("rise_capacitance", "fall_capacitance")})
 
+    # input edges that move no output
+    input_power = {}
+    for pin in cell.inputs:
+        for side in arcs_module.quiet_states(cell, pin):
+            decks = [measure.input_power(cell, pin, side, settings.corner, slew, settings.build) for slew in slews]
+            results = jobs.run_all(decks, settings.jobs, label=f"{cell.name} {pin} input power")
+            figures = [measure.input_power_figures(cell, pin, side, settings.corner, slew, result.values)
+                       for slew, result in zip(slews, results)]
+            tables = {group: [found[group] for found in figures] for group in ENERGY}
+            input_power.setdefault(pin, []).append((side, slews, tables))
+
     deck, states = measure.leakage(cell, settings.corner, settings.build)
     result, = jobs.run_all([deck], settings.jobs, label=f"{cell.name} leakage")
     leakage = measure.leakage_figures(settings.corner, states, result.values)
     model = liberty.CellModel(cell, kit.area(name), capacitance, leakage, models,
-                              {pin: cell.loads[1] for pin, _ in cell.outputs})
+                              {pin: cell.loads[1] for pin, _ in cell.outputs}, input_power)
     return model, steps

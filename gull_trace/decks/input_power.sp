@@ -1,0 +1,30 @@
+* ${cell} ${related} edges that leave the outputs standing
+.include ${models}
+.include ${cell_netlist}
+.temp ${temp}
+.options method=gear reltol=1e-4 chgtol=1e-16 noinit
+
+* SUPPLIES
+vdd vdd 0 ${vdd}
+vss vss 0 0
+
+* SIDE INPUTS
+${side_sources}
+
+* STIMULUS
+vin ${related_node} 0 pwl(0 0 ${t_first} 0 ${t_first_end} ${vdd} ${t_second} ${vdd} ${t_second_end} 0)
+
+* DEVICE UNDER TEST
+xdut ${ports} ${cell}
+${output_loads}
+
+.tran ${t_step} ${t_end} 0 ${t_max_step}
+
+* MEASUREMENTS
+.meas tran supply_first integ i(vdd) from=${t_first} to=${t_second}
+.meas tran rest_first find i(vdd) at=${t_second}
+.meas tran supply_second integ i(vdd) from=${t_second} to=${t_stop}
+.meas tran rest_second find i(vdd) at=${t_stop}
+.meas tran output_low min v(${output_node}) from=${t_first} to=${t_stop}
+.meas tran output_high max v(${output_node}) from=${t_first} to=${t_stop}
+.end

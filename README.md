@@ -1,0 +1,52 @@
+# gull-trace
+
+gull-trace measures how far OpenSTA's timing of flop-to-flop and ring-oscillator paths on ASAP7 drifts from transistor-level ngspice once the wires between cells are coupled, and it writes the parasitics that close that gap. Its heart is the moment method for coupled RC trees of "Moment Computation of Coupled RC Trees".
+
+Every number in our models comes from our own ngspice runs of the kit's cell netlists. No table is copied from a shipped library.
+
+## What is built
+
+The characteriser writes our own Liberty (NLDM) and Verilog models for INVx1_ASAP7_75t_R and NAND2xp5_ASAP7_75t_R at the tt corner (7nm_TT, 0.70 V, 25 C).
+
+| view | file | written by |
+|---|---|---|
+| tt library | liberty/gull_asap7_tt.lib | `make liberty` |
+| CI sample (INVx1 in full) | liberty/sample_tt.lib | `make liberty`, rebuilt in CI by `make sample` |
+| Verilog models with specify delays | liberty/verilog/*.v | `make liberty` |
+| runs and refinement report | liberty/char_tt.md | `make liberty` |
+
+Delay and slew tables start on a 7 by 7 grid, log-spaced from 5 to 320 ps and over the kit's load range of the cell. Each grid cell's centre is simulated, and the cell is split where the bilinear value misses ngspice by more than 2% or 0.8 ps, for at most 3 passes. The library uses the kit's units and thresholds (ps, fF, fJ, pW, delay at 50%, slew from 10 to 90%). The input waveform is a straight ramp from rail to rail whose 10 to 90% time is the slew. A specify delay in the Verilog models is the table entry at an input slew of 20 ps and a load of 2.88 fF.
+
+Everything not built yet stands in signoff/pending, one row each with its reason.
+
+## Set-up on a fresh machine
+
+```
+make run     # characterise the tt cells, rebuild the CI sample and run signoff
+make test    # the test suite (pytest), as CI runs it
+```
+
+Both create the virtual environment in .venv and install the package with its test extra from PyPI. `JOBS=N` sets the number of ngspice runs at once (default: the core count).
+
+## Tools the project needs
+
+| tool | use |
+|---|---|
+| ngspice 45 with OSDI | every simulation, with the kit's bsimcmg.osdi |
+| OpenSTA (`sta`) | reads our Liberty in the tests |
+| Yosys | reads our Liberty in sign-off |
+| ASAP7 in $PDK_ROOT/asap7 | cell netlists and model cards |
+| OpenROAD-flow-scripts platform asap7 in $FLOW_HOME | cell areas from the platform LEF |
+| `signoff` | the project's sign-off |
+
+`signoff run signoff/gull.toml` is the project's sign-off. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list, and SIGNOFF FAIL or SIGNOFF ERROR is a failure. CI runs it whole and fails when it fails.
+
+## Layout
+
+| folder | contents |
+|---|---|
+| gull_trace/ | kit adapter, ngspice runner, job runner, characteriser (char/), deck templates (decks/) |
+| liberty/ | committed Liberty, Verilog models and the characterisation report (generated) |
+| signoff/ | gull.toml, the locked gull.limits.toml, the pending list |
+| tests/ | pytest tests, our own inputs in cases/, inputs from other tools in fixtures/ |
+| doc/ | the project's review table |
