@@ -1,0 +1,276 @@
+Design review
+=============
+
+We keep here each finding of the design review of the architecture and of the
+second review of the plan, with its failing case, its severity, the fix and the
+test or run that covers it. Only the characteriser is built today. A finding
+whose part is not built yet says so plainly in the last column and names the
+part that will carry it.
+
+Design review of the architecture
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 31 7 24 19
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - AC moment fit too short
+     - An exact single RC with T = 1 ps, fitted to m0 to m3 over 1e-3 to
+       5e-2 of 1/T, gives m2 7.7% low and m3 10.4% high against a 0.1% limit.
+       A stiff aggressor (200 ps pole beside a 0.1 ps victim) inside a band
+       taken from the victim alone leaves m1 25% off, so the row fails a
+       correct engine and the split-source fault cannot turn it from pass to
+       fail.
+     - high
+     - Fit m0 to m7 with w scaled by tau_max of the whole coupled set, over
+       1e-3 to 1e-2 of 1/(2 pi tau_max). AC results are printed to 12 digits,
+       and symmetric pi sections are run at N and 2N and extrapolated (the
+       architecture, section Study).
+     - Not built yet. The moment engine and its AC bench will carry it, held
+       by the spec row for m1 to m3 (0.1%) and the split-source fault.
+   * - R2
+     - Rings with an even number of inversions, STA loop cut in the wrong
+       place
+     - Seven INVx1 and the NAND2xp5 enable stage make 8 inversions, and the
+       ring latches. After ``set_disable_timing`` on the enable input the loop
+       is still closed, OpenSTA cuts it at the NAND feedback arc and every
+       stage reports 0 ps.
+     - high
+     - The NAND counts as a stage (one NAND2xp5 and 4, 6 or 10 INVx1) and the
+       bench asserts an odd inversion count. ngspice starts from the
+       enable-low operating point. OpenSTA times the ring cut at the feedback
+       net, with a port driving the NAND feedback input at the iterated slew,
+       for both start edges.
+     - Not built yet. The ring bench will carry it.
+   * - R3
+     - OpenSTA ignores ``*Q`` and ``*K``
+     - Two SPEF files that differ only in ``*Q`` and ``*K`` after
+       ``*RC u2:A 20`` give the same arrival in OpenSTA 3.1.0 (75.4 ps),
+       while ``*RC`` of 40 gives 92.5 ps. A two-pole load model in SPEF would
+       report whatever ``*RC`` holds.
+     - high
+     - No pole-residue model goes into SPEF. The load models are ``elmore``
+       and ``fit``. The two-pole response belongs to the fit, with a
+       single-pole fallback where m0 m2 - m1^2 vanishes.
+     - Not built yet. The reduced SPEF writer will carry it.
+   * - R4
+     - Fit target does not match what OpenSTA adds
+     - DFFHQNx1 drives a 60 um M2 victim with one opposite aggressor, which
+       moves the driver output's 50% crossing in ngspice (73.4 ps at zero
+       skew against 61.2 ps for the pi model with coupling counted twice).
+       OpenSTA takes the driver delay from the pi model alone, so even a
+       perfect wire-delay fit leaves the path 14% long against the 10% limit.
+     - high
+     - The fit's delay target is the ngspice receiver arrival minus OpenSTA's
+       driver-pin arrival for the same pi model (the architecture, section
+       Fit).
+     - Not built yet. The fit will carry it.
+   * - R5
+     - One ``*RC`` for both edges
+     - OpenSTA keeps one pi model and one ``*RC`` per driver for both edges.
+       DFFHQNx1 at 17 fF has output slews of about 157 ps rising and 126 ps
+       falling, so a slew-dependent fit differs by about 25% between edges,
+       and the writer was not given the driver's slews.
+     - medium
+     - Net files name the driver cell, its input pin and the input slew. The
+       study writes one SPEF per victim edge and mode, the users' max and min
+       files take the larger and smaller value per sink, and SDF carries
+       separate rise and fall values.
+     - Not built yet. The net generator and the SPEF and SDF writers will
+       carry it.
+   * - R6
+     - Negative near capacitance in the same mode
+     - A victim with 36 um of M2 coupled at 46% and a 54 um tail into a
+       0.5 fF pin, beside a similar aggressor in the same mode, has
+       y1 = 14.13 fF, y2 = -2.74e-25 and y3 = 4.19e-36, which gives
+       C_far = 17.95 fF and C_near = -3.82 fF. The planned guard lets it
+       through and OpenSTA silently drives R_pi into 17.9 fF. Of 3000
+       sampled two-tree nets, 6% did the same.
+     - high
+     - The pi model is used only where 0 < C_far < y1 and R_pi > 0.
+       Otherwise C_near = 0, C_far = y1 and R_pi = -y2 / y1^2. The net is
+       added to ``tests/cases``.
+     - Not built yet. The moment engine and its benches will carry it.
+   * - R7
+     - Receiver pin capacitance missing from the moments
+     - OpenSTA takes a reduced net's pi as wire plus pins. A same-mode net of
+       10 um M4 at 70% coupling into one INVx1 input has y1 = 0.57 fF without
+       the pin, less than the 0.62 fF of the pin itself, so OpenSTA either
+       drops the pi or loads the driver with half the real capacitance.
+     - high
+     - Receiver pin capacitances from our Liberty are placed on the sink
+       nodes before the moment passes. The ``*RC`` hand calculation is done in
+       both of OpenSTA's regimes (pi model and plain capacitor).
+     - Not built yet. The net generator and the reduced SPEF writer will
+       carry it.
+   * - R8
+     - Generated nets beyond the characterised range
+     - Four coupled 80 um M4 sink segments at 70% coupling give an
+       opposite-mode y1 of about 103 fF, 2.2 times the 46 fF top of the
+       DFFHQNx1 tables, and an output slew of about 0.9 ns at tt, three times
+       the 320 ps top of every receiving table. Path figures would then rest
+       on extrapolation that no check covers.
+     - medium
+     - The generator keeps a draw only if y1 in every mode is within the
+       driver's max_capacitance and the output slew is within the
+       characterised range, and it reports the rejections. The study refuses
+       and lists any net outside the range.
+     - Not built yet. The net generator and the study's writers will carry
+       it.
+   * - R9
+     - CI over budget once faults re-run the path benches
+     - A path deck takes 4 s, a path needs 7 runs per edge, and a fault on the
+       path row reruns the whole bench in a copy. With 20 paths on both
+       edges, the fault and 100 test nets of the fit, CI comes to 48 to 62
+       minutes on 2 cores, against 45 planned and 60 allowed.
+     - high
+     - ngspice results are cached in ``build/`` under the deck's hash, and
+       fault copies carry the cache. Both faults are held by cheap linear-RC rows, each
+       path runs one launch edge, and the configuration fixes the counts
+       (12 paths, 3 rings, 60 test nets).
+     - Built in part. Every run is cached in ``build/runs`` under a hash of
+       the deck and its includes (``Deck.key`` in ``gull_trace/spice.py``),
+       so a rerun of ``make liberty`` or a fault copy repeats nothing that
+       did not change, and ``.ci/run`` rebuilds only the sample (INVx1 in
+       full). ``tests/test_spice.py`` checks that a cache hit runs nothing,
+       and the closing CI run records the CI time. The fault and path parts
+       are not built yet and will come with the moment engine and the path
+       benches.
+   * - R10
+     - ``[[rebuilt]]`` compares a sample with the full library
+     - Signoff compares committed and built Liberty group by group, so a CI
+       build of INVx1 and part of DFFHQNx1 cannot equal the committed
+       seven-cell library. A full rebuild in CI (about 9,500 flop runs) does
+       not fit the budget.
+     - high
+     - ``make liberty`` also writes the sample, with the same jobs, order and
+       brackets, as ``liberty/sample_tt.lib``. ``[[rebuilt]]`` pairs it with
+       the CI build, and it is not a corner library.
+     - Not built yet. The DFFHQNx1 characterisation will carry it when its
+       delay table and constraint table join the sample, which holds INVx1
+       alone today.
+   * - R11
+     - Refinement threshold leaves no margin at the cell centre
+     - In the kit's INVx1 cell_fall table, the cell from 160 to 320 ps and
+       2.88 to 5.76 fF passes a 2.5% or 1 ps test along each axis (1.35 and
+       0.79 ps) but is 2.14 ps off at its centre, where signoff checks. Added
+       to a 1% step error, that reaches 4.3% of a 5% limit.
+     - medium
+     - Refinement simulates cell centres and splits at 2% or 0.8 ps.
+       Constraint tables stay on a fixed 5 by 5 grid, which also brings the
+       sample characterisation from about 25 to about 8 minutes on 2 cores.
+     - Built. Refinement simulates the centre of every grid cell (halfway on
+       both axes) and splits the cell where the bilinear value misses by more
+       than 2% or 0.8 ps, for at most 3 passes (``refine`` in
+       ``gull_trace/char/grid.py``). ``tests/test_grid.py`` checks that a
+       cell just past 2% is split, that one just under is not, and that the
+       pass limit reports the miss. The run table of "Characterisation at
+       tt", which ``make liberty`` writes to ``liberty/char_tt.md``, gives
+       each grid before and after refinement.
+   * - R12
+     - Flop decks do not reach an operating point
+     - A flop-to-flop deck with clock and data at 0 V at time zero failed
+       ngspice's operating point through gmin and source stepping and then
+       stopped on "timestep too small". The same deck with ``uic`` ran in
+       4 s.
+     - medium
+     - Flop decks set the stored state explicitly, with ``.ic`` on the
+       storage nodes or with ``uic`` and a settling interval before the first
+       measured edge.
+     - Not built yet. The DFFHQNx1 characterisation will carry it.
+   * - R13
+     - Elmore transient integral undefined at quiet aggressor nodes
+     - In the quiet and opposite modes the integral of (1 - v) at aggressor
+       nodes keeps growing with the stop time, because those nodes end at 0.
+       The row has no defined value there.
+     - medium
+     - Each node is integrated against its own swing. Nodes with no swing are
+       held to their glitch area (the integral of v) against m1 (the
+       architecture, section Study).
+     - Not built yet. The moment engine and its transient Elmore bench will
+       carry it, held by the spec row for the equivalent Elmore delay of
+       "Moment Computation of Coupled RC Trees", section 2.2.2 (0.5%), and by
+       the opposite-doubling fault.
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 31 7 24 19
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - One setup and hold criterion (output reaches the captured value with
+       at most 10% clock-to-output pushout) passes runt clocks on ICGx1 and
+       has no meaning for DHLx1
+     - ICGx1 is enabled with CLK low and ENA falls just before CLK rises, so
+       GCLK starts to rise and falls back to 0. The output has reached the
+       captured value and there is no final edge for the pushout, so the run
+       passes and the setup table allows a runt pulse.
+
+       For DHLx1 setup is to the closing edge while Q follows D during CLK
+       high, so an early D gives a negative clock-to-output delay whose 10%
+       means nothing. Taken from the opening edge instead, setup becomes
+       nearly the whole pulse and forbids borrowing.
+     - high
+     - A criterion per cell type. DHLx1 is judged by D-to-Q pushout before
+       the closing edge. ICGx1 also fails any GCLK pulse above a stated peak
+       while disabled and any shortened pulse while enabled.
+     - Not built yet. The DHLx1 characterisation and ICGx1 (release 2) will
+       carry it, and the rule stands in their rows on the pending list.
+   * - S2
+     - The fit's wire delay can be negative, which ``*RC`` in the reduced
+       SPEF cannot carry
+     - In the same mode a 40 um victim on M5 (772 ohm, 6.9 fF, 60% coupled,
+       4.1 fF) with an earlier INVx2 aggressor has an effective coupling
+       factor of -0.5, about 2 fF less load and about 4 ps less at 2 ps/fF,
+       so the target is about -2.5 ps. The min file then gives a late
+       arrival, and hold looks safer than it is.
+     - high
+     - Where the fitted delay is negative, the writer reduces the pi
+       capacitance until OpenSTA's receiver arrival matches the fit. A row
+       holds the receiver arrival from the written SPEF to the fit within
+       the fit's 5% or 2 ps.
+     - Not built yet. The fit and the reduced SPEF writer will carry it.
+   * - S3
+     - SDF interconnect delays assume driver loads that the SDF does not
+       carry, and no specification row checks SDF
+     - An 80 um victim on M4 (15.1 fF, 70% coupled) has driver loads of 4.5,
+       15.1 and 25.7 fF plus pins behind min, typ and max. A user with the
+       netlist, Liberty and SDF gets a driver delay for the pin capacitance
+       alone, so the max arrival lacks the delay of 25.7 fF, which is tens of
+       ps.
+     - high
+     - The SDF writer puts the driver's IOPATH delays for each mode beside
+       the INTERCONNECT values. A new row holds path arrival from the SDF
+       alone to ngspice within the existing 10% for min, typ and max.
+     - Not built yet. The SDF writer will carry it.
+   * - S4
+     - The fit is trained at one aggressor skew but must predict the extreme
+       over five
+     - A test net fits within 2 ps at zero skew but arrives 8 ps later at
+       +0.5 slew. The fit row passes, the 6.7% error on a 120 ps path passes
+       the path row, and the max SPEF is 8 ps optimistic.
+
+       The fit budget (2 core-h for 1000 nets, about six short runs a net)
+       covers one skew, while five skews in both coupled modes need 22 runs,
+       and the path budget prices 7 runs where the text needs 11.
+     - high
+     - The fit's targets, for training and test nets alike, are the latest
+       (opposite) and earliest (same) receiver arrival over the path bench's
+       five skews, with one stated zero-skew reference. Both budgets are
+       recomputed.
+     - Not built yet. The fit and the path study will carry it.
