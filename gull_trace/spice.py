@@ -28,7 +28,8 @@ class Deck:
     @property
     def source(self):
         # a template is a name in gull_trace/decks or a path to a .sp file
-        path = Path(self.template) if self.template.endswith(".sp") else DECKS / f"{self.template}.sp"
+        template = str(self.template)
+        path = Path(template) if template.endswith(".sp") else DECKS / f"{template}.sp"
         if not path.is_file():
             raise SpiceError(f"deck template {path} is missing")
         return path
@@ -68,7 +69,7 @@ def toolchain(kit_name):
 
 
 def deck(template, includes, runs="build/runs", kit_name="asap7", **values):
-    return Deck(template, tuple(sorted(values.items())), tuple(sorted(includes.items())), str(runs), kit_name)
+    return Deck(str(template), tuple(sorted(values.items())), tuple(sorted(includes.items())), str(runs), kit_name)
 
 
 def format_number(value):
@@ -83,7 +84,7 @@ def measure_names(text):
 def parse_measures(log, names):
     found, failed = {}, []
     for line in log.split("\n"):
-        match = re.match(r"^\s*(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)(\s|$)", line)
+        match = re.match(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+(?:\.\d*)?|\.\d+)(?:[eE][-+]?\d+)?)(?=\s|$)", line)
         if match and match[1].lower() in names:
             found[match[1].lower()] = float(match[2])
         elif "failed!" in line or line.startswith("Error: measure"):
@@ -93,9 +94,12 @@ def parse_measures(log, names):
 
 
 def errors(log):
-    wanted = re.compile(r"timestep too small|simulation\(s\) aborted|no simulations run|^error|singular matrix|"
-                        r"unknown subckt|too many parameters|could not find", re.I | re.M)
-    return [line.strip() for line in log.split("\n") if wanted.search(line) and not line.startswith("Error: measure")]
+    """The lines that void a run, the ones that ended it first, each once."""
+    fatal = re.compile(r"timestep too small|simulation\(s\) aborted|no simulations run|^error|unknown subckt|too many parameters|could not find", re.I)
+    doubtful = re.compile(r"singular matrix", re.I)
+    lines = [line.strip() for line in log.split("\n") if not line.startswith("Error: measure")]
+    found = [line for line in lines if fatal.search(line)] + [line for line in lines if doubtful.search(line)]
+    return list(dict.fromkeys(found))
 
 
 # RUNNER

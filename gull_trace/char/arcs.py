@@ -57,11 +57,52 @@ def cell(name):
 
 # FUNCTIONS
 def evaluate(function, levels):
-    text = function.replace("!", " not ").replace("&", " and ").replace("|", " or ").replace("^", " != ")
-    names = set(re.findall(r"[A-Za-z_]\w*", text)) - {"not", "and", "or"}
-    if unknown := names - set(levels):
-        raise CellError(f"function {function!r} names unknown pins {sorted(unknown)}")
-    return int(bool(eval(text, {"__builtins__": {}}, {name: bool(levels[name]) for name in names})))
+    """A function of !, &, ^ and | (binding in that order, as in Verilog), parentheses, pins and 0 or 1."""
+    tokens = re.findall(r"[A-Za-z_]\w*|[01]|[!&|^()]|\S", function)
+    position = 0
+
+    def peek():
+        return tokens[position] if position < len(tokens) else None
+
+    def take():
+        nonlocal position
+        position += 1
+        return tokens[position - 1]
+
+    def operand():
+        token = take() if peek() is not None else None
+        if token == "!":
+            return 1 - operand()
+        if token == "(":
+            value = either()
+            if peek() != ")":
+                raise CellError(f"function {function!r} has an unclosed parenthesis")
+            take()
+            return value
+        if token in ("0", "1"):
+            return int(token)
+        if token is not None and re.fullmatch(r"[A-Za-z_]\w*", token):
+            if token not in levels:
+                raise CellError(f"function {function!r} names unknown pin {token}")
+            return int(bool(levels[token]))
+        raise CellError(f"function {function!r} cannot be read at {token!r}")
+
+    def chain(operator, lower, combine):
+        def parse():
+            value = lower()
+            while peek() == operator:
+                take()
+                value = combine(value, lower())
+            return value
+        return parse
+
+    both = chain("&", operand, lambda a, b: a & b)
+    odd = chain("^", both, lambda a, b: a ^ b)
+    either = chain("|", odd, lambda a, b: a | b)
+    value = either()
+    if position != len(tokens):
+        raise CellError(f"function {function!r} cannot be read at {tokens[position]!r}")
+    return value
 
 
 def states(cell):

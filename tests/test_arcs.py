@@ -1,0 +1,73 @@
+import pytest
+
+from gull_trace.char import arcs
+from gull_trace.char.arcs import Arc, CellError
+
+from conftest import INVERTER, NAND
+
+LOADS = (0.36e-15, 23.04e-15)
+
+
+def test_inverter_has_one_negative_unate_arc():
+    found = arcs.arcs(arcs.cell(INVERTER))
+
+    assert found == [Arc("combinational", "Y", "A", "negative_unate", ())]
+    assert found[0].name == "A_Y"
+
+
+def test_nand_arcs_hold_other_input_high():
+    found = arcs.arcs(arcs.cell(NAND))
+
+    assert found == [Arc("combinational", "Y", "A", "negative_unate", (("B", 1),)),
+                     Arc("combinational", "Y", "B", "negative_unate", (("A", 1),))]
+    assert not any(arc.conditional for arc in found)
+
+
+def test_nand_output_edges():
+    cell = arcs.cell(NAND)
+    arc = arcs.arcs(cell)[0]
+
+    assert arcs.output_edge(cell, arc, 1) == 0
+    assert arcs.output_edge(cell, arc, 0) == 1
+
+
+def test_xor_arcs_are_non_unate_and_conditional():
+    cell = arcs.Cell("XORLIKE", ("A", "B"), (("Y", "A ^ B"),), LOADS)
+    found = arcs.arcs(cell)
+
+    assert [(arc.related, arc.side) for arc in found] == [
+        ("A", (("B", 0),)), ("A", (("B", 1),)), ("B", (("A", 0),)), ("B", (("A", 1),))]
+    assert all(arc.sense == "non_unate" and arc.conditional for arc in found)
+    assert [arc.name for arc in found] == ["A_Y_B0", "A_Y_B1", "B_Y_A0", "B_Y_A1"]
+    assert [arc.when() for arc in found] == ["!B", "B", "!A", "A"]
+
+
+def test_xor_output_edge_follows_side_state():
+    cell = arcs.Cell("XORLIKE", ("A", "B"), (("Y", "A ^ B"),), LOADS)
+    low, high = arcs.arcs(cell)[:2]
+
+    assert arcs.output_edge(cell, low, 1) == 1
+    assert arcs.output_edge(cell, high, 1) == 0
+
+
+def test_three_input_xor_is_odd_parity():
+    for levels in ({"A": 1, "B": 0, "C": 1}, {"A": 1, "B": 1, "C": 1}, {"A": 0, "B": 0, "C": 1}):
+        assert arcs.evaluate("A ^ B ^ C", levels) == sum(levels.values()) % 2
+
+
+def test_xor_with_inverted_operand():
+    found = [arcs.evaluate("A ^ !B", {"A": a, "B": b}) for a in (0, 1) for b in (0, 1)]
+
+    assert found == [1, 0, 0, 1]
+
+
+def test_unknown_pin_in_function_raises():
+    cell = arcs.Cell("BADPIN", ("A", "B"), (("Y", "!(A & C)"),), LOADS)
+
+    with pytest.raises(CellError, match=r"unknown pin C\b"):
+        arcs.arcs(cell)
+
+
+def test_unknown_cell_raises():
+    with pytest.raises(CellError, match="nosuch"):
+        arcs.cell("nosuch")

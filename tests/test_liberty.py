@@ -1,0 +1,130 @@
+import re
+import subprocess
+
+import numpy as np
+import pytest
+from liberty.parser import parse_liberty
+
+from gull_trace.char import arcs, liberty, verilog
+
+from conftest import INVERTER
+
+# SYNTHETIC MODEL
+# the Verilog specify point (20 ps, 2.88 fF) is placed on both axes
+SLEWS = [5e-12, 20e-12, 80e-12]
+LOADS = [0.72e-15, 2.88e-15, 11.52e-15, 46.08e-15]
+GROUPS = {  # group: (first entry, step, unit)
+    "cell_rise": (8.0, 1.5, liberty.PS),
+    "rise_transition": (6.0, 2.5, liberty.PS),
+    "cell_fall": (7.0, 1.25, liberty.PS),
+    "fall_transition": (5.0, 2.0, liberty.PS),
+    "rise_power": (0.5, 0.25, liberty.FJ),
+    "fall_power": (0.25, 0.5, liberty.FJ),
+}
+
+
+def made_up_table(first, step, unit):
+    # the square term keeps every entry distinct and the table off any plane
+    count = np.arange(len(SLEWS) * len(LOADS)).reshape(len(SLEWS), len(LOADS))
+    return (first + step * count + 0.125 * count ** 2) * unit
+
+
+def arc_model(arc):
+    tables = {group: made_up_table(*entry) for group, entry in GROUPS.items()}
+    return liberty.ArcModel(arc, SLEWS, LOADS, tables, [], {})
+
+
+def cell_model(cell):
+    capacitance = {pin: {"rise_capacitance": 0.5e-15, "fall_capacitance": 0.55e-15} for pin in cell.inputs}
+    leakage = [(state, (10 + index) * liberty.PW) for index, state in enumerate(arcs.states(cell))]
+    return liberty.CellModel(cell, 0.04374, capacitance, leakage, [arc_model(arc) for arc in arcs.arcs(cell)],
+                             {pin: cell.loads[1] for pin, _ in cell.outputs})
+
+
+@pytest.fixture
+def inverter():
+    return cell_model(arcs.cell(INVERTER))
+
+
+@pytest.fixture
+def library(tmp_path, inverter):
+    return liberty.write(tmp_path / "lib" / "gull_test.lib", "gull_test", "tt", [inverter], "pytest")
+
+
+def read_with_opensta(opensta, path, cell_name=INVERTER):
+    script = path.parent / "read.tcl"
+    script.write_text(f"read_liberty {path.name}\nreport_lib_cell gull_test/{cell_name}\n")
+    done = subprocess.run([opensta, "-no_init", "-no_splash", "-exit", script.name], cwd=path.parent,
+                          capture_output=True, text=True, timeout=60)
+    return done, done.stdout + done.stderr
+
+
+# ROUND TRIP
+def test_tables_round_trip_through_parser(library, inverter):
+    cell = parse_liberty(library.read_text()).get_group("cell", INVERTER)
+    timing = cell.get_group("pin", "Y").get_groups("timing")
+    power = cell.get_group("pin", "Y").get_groups("internal_power")
+    tables = inverter.arcs[0].tables
+
+    assert len(timing) == 1 and len(power) == 1
+    assert timing[0]["related_pin"] == "A"
+    assert timing[0]["timing_sense"] == "negative_unate"
+    for group, (_, _, unit) in GROUPS.items():
+        found = (timing[0] if "power" not in group else power[0]).get_group(group)
+        assert found.get_array("index_1")[0] == pytest.approx(np.array(SLEWS) / liberty.PS)
+        assert found.get_array("index_2")[0] == pytest.approx(np.array(LOADS) / liberty.FF)
+        assert found.get_array("values") == pytest.approx(tables[group] / unit, rel=1e-6)
+
+
+def test_cell_attributes_round_trip_through_parser(library):
+    cell = parse_liberty(library.read_text()).get_group("cell", INVERTER)
+
+    assert cell["area"] == pytest.approx(0.04374)
+    assert cell.get_group("pin", "A")["capacitance"] == pytest.approx(0.525)
+    assert [group["value"] for group in cell.get_groups("leakage_power")] == [10, 11]
+    assert cell.get_group("pin", "Y")["max_capacitance"] == pytest.approx(46.08)
+
+
+# OPENSTA
+XORLIKE = arcs.Cell("XORLIKE", ("A", "B"), (("Y", "A ^ B"),), (0.36e-15, 23.04e-15))
+
+
+@pytest.mark.parametrize("cell", [arcs.cell(INVERTER), XORLIKE], ids=["inverter", "conditional"])
+def test_opensta_reads_library_quietly(tmp_path, opensta, cell):
+    path = liberty.write(tmp_path / "gull_test.lib", "gull_test", "tt", [cell_model(cell)], "pytest")
+
+    done, log = read_with_opensta(opensta, path, cell.name)
+
+    assert done.returncode == 0, log
+    assert not re.search(r"warning|error", log, re.I), log
+    assert "A -> Y" in log
+
+
+def test_opensta_detects_short_table_row(library, opensta):
+    text = library.read_text()
+    row = '"16, 18.625, 21.5, 24.625"'  # second cell_rise row
+    assert text.count(row) == 1
+    library.write_text(text.replace(row, '"16, 18.625, 21.5"'))
+
+    _, log = read_with_opensta(opensta, library)
+
+    assert re.search(r"Warning.*cell_rise row has 3 columns but axis has 4", log), log
+
+
+def test_parser_detects_short_table_row(library):
+    text = library.read_text().replace('"16, 18.625, 21.5, 24.625"', '"16, 18.625, 21.5"')
+    timing = parse_liberty(text).get_group("cell", INVERTER).get_group("pin", "Y").get_group("timing")
+
+    with pytest.raises(ValueError):
+        timing.get_group("cell_rise").get_array("values")
+
+
+# VERILOG
+def test_specify_delay_is_table_entry_at_specify_point(tmp_path, inverter):
+    text = verilog.write(tmp_path / "verilog", inverter, "pytest").read_text()
+    rise, fall = re.search(r"\(A => Y\) = \(([-0-9.]+), ([-0-9.]+)\);", text).groups()
+    at = SLEWS.index(verilog.SLEW), LOADS.index(verilog.LOAD)
+    tables = inverter.arcs[0].tables
+
+    assert float(rise) == pytest.approx(tables["cell_rise"][at] / liberty.PS)
+    assert float(fall) == pytest.approx(tables["cell_fall"][at] / liberty.PS)

@@ -1,0 +1,145 @@
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from gull_trace import spice
+from gull_trace.spice import SpiceError
+
+
+def rc_deck(decks, build, **values):
+    fill = {"resistance": "1k", "capacitance": "10f", "target": 0.5} | values
+    return spice.deck(str(decks / "rc.sp"), {}, runs=build / "runs", **fill)
+
+
+# RUNNER
+@pytest.mark.spice
+def test_unknown_subcircuit_reports_deck_and_ngspice_message(decks, build, ngspice):
+    item = spice.deck(str(decks / "unknown_subcircuit.sp"), {}, runs=build / "runs", capacitance="10f")
+
+    with pytest.raises(SpiceError) as caught:
+        spice.run(item)
+    assert str(item.folder() / "deck.sp") in str(caught.value)
+    assert "unknown subckt: x1 in out nosuchsub" in str(caught.value)
+    assert not (item.folder() / "finished").exists()
+
+
+@pytest.mark.spice
+def test_failed_transient_reports_deck_and_ngspice_message(decks, build, ngspice):
+    item = spice.deck(str(decks / "shorted_sources.sp"), {}, runs=build / "runs", second=2)
+
+    with pytest.raises(SpiceError) as caught:
+        spice.run(item)
+    assert str(item.folder() / "deck.sp") in str(caught.value)
+    assert "run simulation(s) aborted" in str(caught.value)
+
+
+@pytest.mark.spice
+def test_failed_transient_reports_timestep_error(decks, build, ngspice):
+    item = spice.deck(str(decks / "shorted_sources.sp"), {}, runs=build / "runs", second=2)
+
+    with pytest.raises(SpiceError) as caught:
+        spice.run(item)
+    assert "timestep too small" in str(caught.value).lower()
+
+
+@pytest.mark.spice
+def test_failed_measure_is_named(decks, build, ngspice):
+    item = rc_deck(decks, build, target=2)  # out never reaches 2 V
+
+    with pytest.raises(SpiceError, match=r"measure failed: .*\bdelay\b"):
+        spice.run(item)
+
+
+@pytest.mark.spice
+def test_repeated_deck_is_cache_hit(decks, build, ngspice, monkeypatch):
+    simulations = []
+    real_run = subprocess.run
+
+    def counting_run(command, *args, **kwargs):
+        if "-b" in command:  # the toolchain key asks ngspice -v once, which is no simulation
+            simulations.append(command)
+        return real_run(command, *args, **kwargs)
+
+    monkeypatch.setattr(spice.subprocess, "run", counting_run)
+    first = spice.run(rc_deck(decks, build))
+    second = spice.run(rc_deck(decks, build))
+
+    assert len(simulations) == 1
+    assert (first.cached, second.cached) == (False, True)
+    assert second.folder == first.folder
+    assert second.values == first.values
+    assert 0 < first.values["delay"] < 50e-12  # five RC time constants
+
+
+def test_missing_template_value_raises(decks, build, ngspice):
+    item = spice.deck(str(decks / "rc.sp"), {}, runs=build / "runs", resistance="1k", target=0.5)
+
+    with pytest.raises(SpiceError, match="no value for 'capacitance'"):
+        spice.run(item)
+    assert not build.exists()
+
+
+def test_template_given_as_path_object(decks, build):
+    item = spice.deck(decks / "rc.sp", {}, runs=build / "runs", resistance="1k", capacitance="10f", target=0.5)
+
+    assert "r1 in out 1k" in item.text()
+
+
+def test_deck_key_ignores_value_order(decks, build, ngspice):
+    one = spice.deck(str(decks / "rc.sp"), {}, runs=build / "runs", resistance="1k", capacitance="10f", target=0.5)
+    other = spice.deck(str(decks / "rc.sp"), {}, runs=build / "runs", target=0.5, capacitance="10f", resistance="1k")
+    changed = rc_deck(decks, build, capacitance="20f")
+
+    assert one == other and one.folder() == other.folder()
+    assert changed.folder() != one.folder()
+    assert Path(one.folder()).parent == build / "runs"
+
+
+# MEASURE PARSING
+LOG = """
+  Measurements for Transient Analysis
+
+delay               =  7.354337e-12 targ=  2.235434e-11 trig=  1.500000e-11
+slew                =  1.912000e-11 targ=  3.400000e-11 trig=  1.488000e-11
+"""
+
+
+def test_parse_measures_reads_values():
+    found, failed, missing = spice.parse_measures(LOG, ["delay", "slew"])
+
+    assert found == {"delay": 7.354337e-12, "slew": 1.912e-11}
+    assert failed == [] and missing == []
+
+
+def test_parse_measures_reports_missing_measure():
+    found, failed, missing = spice.parse_measures(LOG, ["delay", "slew", "supply"])
+
+    assert "supply" not in found
+    assert missing == ["supply"]
+
+
+def test_parse_measures_reports_ngspice_failure():
+    log = ("Error: measure  delay  trig(TARG) : out of interval\n"
+           " .meas tran delay trig v(in) val=0.5 rise=1 targ v(out) val=2 rise=1 failed!\n")
+    found, failed, missing = spice.parse_measures(log, ["delay"])
+
+    assert found == {}
+    assert len(failed) == 2 and all("delay" in line for line in failed)
+    assert missing == ["delay"]
+
+
+GARBLED = ["truncated exponent", "letter in mantissa", "two points", "lone point"]
+
+
+@pytest.mark.parametrize("line", [
+    "delay               =  7.354e-",
+    "delay               =  7.35x4e-12 targ=  2.2e-11",
+    "delay               =  7.3.54e-12 targ=  2.2e-11",
+    "delay               =  . targ=  2.2e-11",
+], ids=GARBLED)
+def test_parse_measures_reports_garbled_number(line):
+    found, failed, missing = spice.parse_measures(line + "\n", ["delay"])
+
+    assert "delay" not in found
+    assert missing == ["delay"]
