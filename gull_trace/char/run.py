@@ -48,6 +48,15 @@ def step_check(cell, settings):
     found += measure.step_differences(*(result.values for result in results[2:]), [f"leak_{at}" for at in range(len(leakage[0][1]))])
     report = [(template, *row) for template, rows in (("arc", found[:len(TIMING + ENERGY)]), ("leakage", found[len(TIMING + ENERGY):]))
               for row in rows]
+
+    # input edges that move no output, where the cell has them
+    quiet = [(pin, side) for pin in cell.inputs for side in arcs_module.quiet_states(cell, pin)]
+    if quiet:
+        pin, side = quiet[0]
+        decks = [measure.input_power(cell, pin, side, settings.corner, slew, settings.build, scale) for scale in (1, 0.25)]
+        coarse, fine = (measure.input_power_figures(cell, pin, side, settings.corner, slew, result.values)
+                        for result in jobs.run_all(decks, settings.jobs, label=f"{cell.name} step"))
+        report += [("input_power", *row) for row in measure.step_differences(coarse, fine, ENERGY)]
     if bad := [row for row in report if row[-1] > 0]:
         raise StepError(f"{cell.name}: a quarter of the time step moves " + "; ".join(
             f"{template} {figure} from {a:.6g} to {b:.6g}" for template, figure, a, b, _ in bad))
