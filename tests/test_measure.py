@@ -50,11 +50,12 @@ def test_energy_and_edges_by_hand():
     window = measure.ramp(slew) + measure.settle(load)
     values = {
         "delay_first": 11e-12, "slew_first": 21e-12, "delay_second": 13e-12, "slew_second": 23e-12,
-        "supply_first": -0.2e-15 / vdd - 1e-12 * window, "rest_first": -1e-12,
-        "supply_second": -5e-15 / vdd - 2e-12 * window, "rest_second": -2e-12,
+        "supply_first": -0.2e-15 / vdd - 1e-12 * window, "supply_second": -5e-15 / vdd - 2e-12 * window,
         "input_first": 0.63e-15 * vdd, "input_second": -0.61e-15 * vdd,
     }
-    figures = measure.timing_figures(INVERTER, arcs.arcs(INVERTER)[0], "tt", slew, load, values)
+    # leakage of the state after each edge: A high after the first, A low after the second
+    leakage = [({"A": 0}, 2e-12 * vdd), ({"A": 1}, 1e-12 * vdd)]
+    figures = measure.timing_figures(INVERTER, arcs.arcs(INVERTER)[0], "tt", slew, load, values, leakage)
     assert figures["cell_fall"] == 11e-12 and figures["fall_transition"] == 21e-12
     assert figures["cell_rise"] == 13e-12 and figures["rise_transition"] == 23e-12
 
@@ -67,7 +68,12 @@ def test_energy_and_edges_by_hand():
 
 def test_missing_measure_fails():
     with pytest.raises(KeyError):
-        measure.timing_figures(NAND, arcs.arcs(NAND)[0], "tt", 20e-12, 1e-15, {"delay_first": 1e-12})
+        measure.timing_figures(NAND, arcs.arcs(NAND)[0], "tt", 20e-12, 1e-15, {"delay_first": 1e-12}, [])
+
+
+def test_missing_leakage_state_fails():
+    with pytest.raises(KeyError, match="no leakage figure"):
+        measure.settled_leakage(NAND, (("B", 1),), "A", 1, [({"A": 0, "B": 1}, 1e-11)])
 
 
 def test_ramp_is_slew_over_ten_to_ninety():

@@ -73,8 +73,24 @@ def timing(cell, arc, corner_name, slew, load, build="build", scale=1.0):
     )
 
 
-def timing_figures(cell, arc, corner_name, slew, load, values):
-    """Liberty's figures for one point: delays and slews (s), internal energy per output edge (J), input charge over swing (F)."""
+def state_key(state):
+    return tuple(sorted(state.items()))
+
+
+def settled_leakage(cell, side, pin, level, leakage):
+    """The leakage power (W) of the state after an edge, from the leakage deck's figures."""
+    state = dict(side) | {pin: level}
+    table = {state_key(found): watts for found, watts in leakage}
+    if state_key(state) not in table:
+        raise KeyError(f"{cell.name}: no leakage figure for {state}")
+    return table[state_key(state)]
+
+
+def timing_figures(cell, arc, corner_name, slew, load, values, leakage):
+    """Liberty's figures for one point: delays and slews (s), internal energy per output edge (J), input charge over swing (F).
+
+    leakage holds the leakage deck's [(state, W)], which is taken out of the supply energy of each window.
+    """
     corner = kit.corner(corner_name)
     vdd = corner.vdd
     edge_time, wait = ramp(slew), settle(load)
@@ -85,8 +101,10 @@ def timing_figures(cell, arc, corner_name, slew, load, values):
         figures[f"cell_{edge}"] = values[f"delay_{order}"]
         figures[f"{edge}_transition"] = values[f"slew_{order}"]
 
-        # supply energy less what the settled state leaks; ngspice gives the source current as negative
-        drawn = -vdd * (values[f"supply_{order}"] - values[f"rest_{order}"] * windows[order])
+        # supply energy less what the state after the edge leaks; ngspice gives the source current as negative
+        # The DC leakage is taken, not the current at the window's end, because a stack node still
+        # charging there draws nanoamperes that belong to the edge.
+        drawn = -vdd * values[f"supply_{order}"] - settled_leakage(cell, arc.side, arc.related, input_edge, leakage) * windows[order]
         figures[f"{edge}_power"] = drawn - load * vdd ** 2 if edge == "rise" else drawn
 
         # charge into the input over its swing
@@ -123,15 +141,15 @@ def input_power(cell, pin, side, corner_name, slew, build="build", scale=1.0):
     )
 
 
-def input_power_figures(cell, pin, side, corner_name, slew, values):
+def input_power_figures(cell, pin, side, corner_name, slew, values, leakage):
     """Supply energy of a rising and a falling input edge that moves no output (J), leakage taken out."""
     vdd = kit.corner(corner_name).vdd
     swing = values["output_high"] - values["output_low"]
     if swing > QUIET_SHARE * vdd:
         raise ValueError(f"{cell.name}: {pin} edges with {dict(side)} move the output by {swing:.3g} V")
     window = ramp(slew) + settle(cell.loads[0])
-    return {f"{edge}_power": -vdd * (values[f"supply_{order}"] - values[f"rest_{order}"] * window)
-            for order, edge in (("first", "rise"), ("second", "fall"))}
+    return {f"{edge}_power": -vdd * values[f"supply_{order}"] - settled_leakage(cell, side, pin, level, leakage) * window
+            for order, edge, level in (("first", "rise", 1), ("second", "fall", 0))}
 
 
 # LEAKAGE DECK

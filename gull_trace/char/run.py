@@ -27,36 +27,47 @@ def axis(low, high, count):
     return [float(liberty.number(value)) for value in grid.log_axis(low, high, count)]
 
 
-def timing_points(cell, arc, points, settings):
+def timing_points(cell, arc, points, leakage, settings):
     decks = [measure.timing(cell, arc, settings.corner, slew, load, settings.build) for slew, load in points]
     results = jobs.run_all(decks, settings.jobs, label=f"{cell.name} {arc.name}")
-    figures = [measure.timing_figures(cell, arc, settings.corner, slew, load, result.values)
+    figures = [measure.timing_figures(cell, arc, settings.corner, slew, load, result.values, leakage)
                for (slew, load), result in zip(points, results)]
     return figures, sum(not result.cached for result in results)
 
 
+# LEAKAGE
+def leakage_states(cell, settings, scale=1.0):
+    deck, states = measure.leakage(cell, settings.corner, settings.build, scale)
+    result, = jobs.run_all([deck], settings.jobs, label=f"{cell.name} leakage")
+    return measure.leakage_figures(settings.corner, states, result.values), result.values
+
+
 # STEP CHECK
-def step_check(cell, settings):
+def step_check(cell, leakage, settings):
     """Each deck template once against a run at a quarter of its step; raises where they differ."""
+    report = []
+
+    # leakage
+    coarse, fine = (leakage_states(cell, settings, scale)[1] for scale in (1, 0.25))
+    report += [("leakage", *row) for row in measure.step_differences(coarse, fine, sorted(coarse))]
+
+    # arc
     arc = arcs_module.arcs(cell)[0]
     slew, load = settings.slew_range[0], cell.loads[0]
     decks = [measure.timing(cell, arc, settings.corner, slew, load, settings.build, scale) for scale in (1, 0.25)]
-    leakage = [measure.leakage(cell, settings.corner, settings.build, scale) for scale in (1, 0.25)]
-    results = jobs.run_all(decks + [deck for deck, _ in leakage], settings.jobs, label=f"{cell.name} step")
-    coarse, fine = (measure.timing_figures(cell, arc, settings.corner, slew, load, result.values) for result in results[:2])
-    found = measure.step_differences(coarse, fine, TIMING + ENERGY)
-    found += measure.step_differences(*(result.values for result in results[2:]), [f"leak_{at}" for at in range(len(leakage[0][1]))])
-    report = [(template, *row) for template, rows in (("arc", found[:len(TIMING + ENERGY)]), ("leakage", found[len(TIMING + ENERGY):]))
-              for row in rows]
+    coarse, fine = (measure.timing_figures(cell, arc, settings.corner, slew, load, result.values, leakage)
+                    for result in jobs.run_all(decks, settings.jobs, label=f"{cell.name} step"))
+    report += [("arc", *row) for row in measure.step_differences(coarse, fine, TIMING + ENERGY)]
 
     # input edges that move no output, where the cell has them
     quiet = [(pin, side) for pin in cell.inputs for side in arcs_module.quiet_states(cell, pin)]
     if quiet:
         pin, side = quiet[0]
         decks = [measure.input_power(cell, pin, side, settings.corner, slew, settings.build, scale) for scale in (1, 0.25)]
-        coarse, fine = (measure.input_power_figures(cell, pin, side, settings.corner, slew, result.values)
+        coarse, fine = (measure.input_power_figures(cell, pin, side, settings.corner, slew, result.values, leakage)
                         for result in jobs.run_all(decks, settings.jobs, label=f"{cell.name} step"))
         report += [("input_power", *row) for row in measure.step_differences(coarse, fine, ENERGY)]
+
     if bad := [row for row in report if row[-1] > 0]:
         raise StepError(f"{cell.name}: a quarter of the time step moves " + "; ".join(
             f"{template} {figure} from {a:.6g} to {b:.6g}" for template, figure, a, b, _ in bad))
@@ -67,7 +78,8 @@ def step_check(cell, settings):
 def characterise(name, settings):
     cell = arcs_module.cell(name)
     kit.extract_cell(name, settings.build)
-    steps = step_check(cell, settings)
+    leakage, _ = leakage_states(cell, settings)
+    steps = step_check(cell, leakage, settings)
     slews = axis(*settings.slew_range, settings.count)
     loads = axis(*cell.loads, settings.count)
 
@@ -76,7 +88,7 @@ def characterise(name, settings):
         runs = {"ran": 0}
 
         def evaluate(points, arc=arc, runs=runs):
-            figures, ran = timing_points(cell, arc, points, settings)
+            figures, ran = timing_points(cell, arc, points, leakage, settings)
             runs["ran"] += ran
             return figures
 
@@ -87,7 +99,7 @@ def characterise(name, settings):
         models.append(liberty.ArcModel(arc, found.slews, found.loads, tables, found.misses, points))
 
         # pin capacitance at a quick edge into the lightest load
-        figures, _ = timing_points(cell, arc, [(measure.QUICK_SLEW, cell.loads[0])], settings)
+        figures, _ = timing_points(cell, arc, [(measure.QUICK_SLEW, cell.loads[0])], leakage, settings)
         capacitance.setdefault(arc.related, {key: figures[0][key] for key in ("rise_capacitance", "fall_capacitance")})
 
     # input edges that move no output
@@ -96,14 +108,11 @@ def characterise(name, settings):
         for side in arcs_module.quiet_states(cell, pin):
             decks = [measure.input_power(cell, pin, side, settings.corner, slew, settings.build) for slew in slews]
             results = jobs.run_all(decks, settings.jobs, label=f"{cell.name} {pin} input power")
-            figures = [measure.input_power_figures(cell, pin, side, settings.corner, slew, result.values)
+            figures = [measure.input_power_figures(cell, pin, side, settings.corner, slew, result.values, leakage)
                        for slew, result in zip(slews, results)]
             tables = {group: [found[group] for found in figures] for group in ENERGY}
             input_power.setdefault(pin, []).append((side, slews, tables))
 
-    deck, states = measure.leakage(cell, settings.corner, settings.build)
-    result, = jobs.run_all([deck], settings.jobs, label=f"{cell.name} leakage")
-    leakage = measure.leakage_figures(settings.corner, states, result.values)
     model = liberty.CellModel(cell, kit.area(name), capacitance, leakage, models,
                               {pin: cell.loads[1] for pin, _ in cell.outputs}, input_power)
     return model, steps

@@ -22,9 +22,7 @@ ${output_loads}
 
 * MEASUREMENTS
 .meas tran supply_first integ i(vdd) from=${t_first} to=${t_second}
-.meas tran rest_first find i(vdd) at=${t_second}
 .meas tran supply_second integ i(vdd) from=${t_second} to=${t_stop}
-.meas tran rest_second find i(vdd) at=${t_stop}
 .meas tran output_low min v(${output_node}) from=${t_first} to=${t_stop}
 .meas tran output_high max v(${output_node}) from=${t_first} to=${t_stop}
 .end
