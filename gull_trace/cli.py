@@ -87,7 +87,7 @@ def main(argv=None):
             for model in models:
                 verilog.write(options.out / "verilog", model, command)
             report(options.out / f"char_{options.corner}.md", found, options.corner, command, time.time() - start, options.jobs or jobs.cores())
-    except (kit.KitError, spice.SpiceError, arcs.CellError, run.StepError) as error:
+    except (kit.KitError, spice.SpiceError, arcs.CellError, measure.MeasureError, run.StepError) as error:
         print(f"gull-trace: {error}", file=sys.stderr)
         return 1
     return 0

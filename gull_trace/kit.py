@@ -123,7 +123,8 @@ def area(cell, flow_home=None):
     path = flow_home / LEF
     if not path.is_file():
         raise KitError(f"platform LEF {path} is missing (FLOW_HOME)")
-    match = re.search(rf"^MACRO {re.escape(cell)}\s*$.*?^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", path.read_text(), re.M | re.S)
+    block = re.search(rf"^MACRO {re.escape(cell)}\s*$(.*?)^END {re.escape(cell)}\s*$", path.read_text(), re.M | re.S)
+    match = block and re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", block[1], re.M)
     if not match:
         raise KitError(f"cell {cell} has no SIZE in {path}")
     return round(float(match[1]) * float(match[2]), 6)

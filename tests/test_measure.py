@@ -78,3 +78,26 @@ def test_missing_leakage_state_fails():
 
 def test_ramp_is_slew_over_ten_to_ninety():
     assert measure.ramp(80e-12) == pytest.approx(100e-12)
+
+
+# INPUT EDGES THAT MOVE NO OUTPUT
+def quiet_values(low, high):
+    return {"supply_first": -1e-16, "supply_second": 1e-16, "output_low": low, "output_high": high}
+
+
+def test_quiet_output_just_inside_and_past():
+    side = (("B", 0),)
+    leakage = [({"A": 1, "B": 0}, 3e-11), ({"A": 0, "B": 0}, 2e-11)]
+    figures = measure.input_power_figures(NAND, "A", side, "tt", 20e-12, quiet_values(0.36, 0.70), leakage)
+    window = measure.ramp(20e-12) + measure.settle(NAND.loads[0])
+    assert figures["rise_power"] == pytest.approx(0.7e-16 - 3e-11 * window)
+    assert figures["fall_power"] == pytest.approx(-0.7e-16 - 2e-11 * window)
+    with pytest.raises(measure.MeasureError, match="move the output"):
+        measure.input_power_figures(NAND, "A", side, "tt", 20e-12, quiet_values(0.34, 0.70), leakage)
+
+
+def test_quiet_output_missing_measure_fails():
+    values = quiet_values(0.6, 0.7)
+    del values["output_low"]
+    with pytest.raises(KeyError):
+        measure.input_power_figures(NAND, "A", (("B", 0),), "tt", 20e-12, values, [])

@@ -73,10 +73,6 @@ def passive_templates(cells):
     return found
 
 
-def when(arc):
-    return " & ".join(pin if level else f"!{pin}" for pin, level in arc.side)
-
-
 def state_when(state):
     return " & ".join(pin if level else f"!{pin}" for pin, level in state.items())
 
@@ -191,8 +187,8 @@ def write(path, name, corner_name, cells, command):
                 lines.append("      timing () {")
                 lines.append(f'        related_pin : "{arc.related}";')
                 if arc.conditional:
-                    lines.append(f'        when : "{when(arc)}";')
-                    lines.append(f'        sdf_cond : "{when(arc)}";')
+                    lines.append(f'        when : "{arc.when()}";')
+                    lines.append(f'        sdf_cond : "{arc.when()}";')
                 lines.append(f"        timing_sense : {arc.sense};")
                 lines.append(f"        timing_type : {arc.kind};")
                 for group in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
@@ -205,7 +201,7 @@ def write(path, name, corner_name, cells, command):
                 lines.append("      internal_power () {")
                 lines.append(f'        related_pin : "{arc.related}";')
                 if arc.conditional:
-                    lines.append(f'        when : "{when(arc)}";')
+                    lines.append(f'        when : "{arc.when()}";')
                 for group in ("rise_power", "fall_power"):
                     if group in arc_model.tables:
                         table(lines, group, f"energy_template_{size}", arc_model.slews, arc_model.loads, arc_model.tables[group], FJ, 8)

@@ -3,6 +3,10 @@ from pathlib import Path
 from .. import kit, spice
 from . import arcs as arcs_module
 
+
+class MeasureError(Exception):
+    pass
+
 # THRESHOLDS
 SLEW_LOWER, SLEW_UPPER, MIDDLE = 0.1, 0.9, 0.5
 QUICK_SLEW = 10e-12  # input edge for pin capacitance
@@ -93,8 +97,7 @@ def timing_figures(cell, arc, corner_name, slew, load, values, leakage):
     """
     corner = kit.corner(corner_name)
     vdd = corner.vdd
-    edge_time, wait = ramp(slew), settle(load)
-    windows = {"first": edge_time + wait, "second": edge_time + wait}
+    window = ramp(slew) + settle(load)
     figures = {}
     for order, input_edge in (("first", 1), ("second", 0)):
         edge = "rise" if arcs_module.output_edge(cell, arc, input_edge) else "fall"
@@ -104,7 +107,7 @@ def timing_figures(cell, arc, corner_name, slew, load, values, leakage):
         # supply energy less what the state after the edge leaks; ngspice gives the source current as negative
         # The DC leakage is taken, not the current at the window's end, because a stack node still
         # charging there draws nanoamperes that belong to the edge.
-        drawn = -vdd * values[f"supply_{order}"] - settled_leakage(cell, arc.side, arc.related, input_edge, leakage) * windows[order]
+        drawn = -vdd * values[f"supply_{order}"] - settled_leakage(cell, arc.side, arc.related, input_edge, leakage) * window
         figures[f"{edge}_power"] = drawn - load * vdd ** 2 if edge == "rise" else drawn
 
         # charge into the input over its swing
@@ -146,7 +149,7 @@ def input_power_figures(cell, pin, side, corner_name, slew, values, leakage):
     vdd = kit.corner(corner_name).vdd
     swing = values["output_high"] - values["output_low"]
     if swing > QUIET_SHARE * vdd:
-        raise ValueError(f"{cell.name}: {pin} edges with {dict(side)} move the output by {swing:.3g} V")
+        raise MeasureError(f"{cell.name}: {pin} edges with {dict(side)} move the output by {swing:.3g} V")
     window = ramp(slew) + settle(cell.loads[0])
     return {f"{edge}_power": -vdd * values[f"supply_{order}"] - settled_leakage(cell, side, pin, level, leakage) * window
             for order, edge, level in (("first", "rise", 1), ("second", "fall", 0))}
@@ -195,7 +198,7 @@ def leakage_figures(corner_name, states, values):
 
 # STEP CHECK
 def step_differences(coarse, fine, figures):
-    """(figure, coarse, fine, excess) for each figure past its bound; excess above 0 is a miss."""
+    """(figure, coarse, fine, excess over the bound) for each figure; an excess above 0 is a miss."""
     found = []
     for figure in figures:
         a, b = coarse[figure], fine[figure]
