@@ -32,7 +32,7 @@ def timing_points(cell, arc, points, leakage, settings):
     results = jobs.run_all(decks, settings.jobs, label=f"{cell.name} {arc.name}")
     figures = [measure.timing_figures(cell, arc, settings.corner, slew, load, result.values, leakage)
                for (slew, load), result in zip(points, results)]
-    return figures, sum(not result.cached for result in results)
+    return figures
 
 
 # LEAKAGE
@@ -85,21 +85,22 @@ def characterise(name, settings):
 
     models, capacitance = [], {}
     for arc in arcs_module.arcs(cell):
-        runs = {"ran": 0}
+        # every distinct point is one ngspice run on a cold cache
+        simulated = set()
 
-        def evaluate(points, arc=arc, runs=runs):
-            figures, ran = timing_points(cell, arc, points, leakage, settings)
-            runs["ran"] += ran
+        def evaluate(points, arc=arc, simulated=simulated):
+            figures = timing_points(cell, arc, points, leakage, settings)
+            simulated.update(points)
             return figures
 
         found = grid.refine(evaluate, slews, loads, TIMING, settings.passes)
         tables = {figure: found.table(figure) for figure in TIMING + ENERGY}
         points = {"initial grid": len(slews) * len(loads), "final grid": len(found.slews) * len(found.loads),
-                  "centres": found.checked, "passes": found.passes, "ngspice runs": runs["ran"]}
+                  "centres": found.checked, "passes": found.passes, "ngspice runs": len(simulated)}
         models.append(liberty.ArcModel(arc, found.slews, found.loads, tables, found.misses, points))
 
         # pin capacitance at a quick edge into the lightest load
-        figures, _ = timing_points(cell, arc, [(measure.QUICK_SLEW, cell.loads[0])], leakage, settings)
+        figures = timing_points(cell, arc, [(measure.QUICK_SLEW, cell.loads[0])], leakage, settings)
         capacitance.setdefault(arc.related, {key: figures[0][key] for key in ("rise_capacitance", "fall_capacitance")})
 
     # input edges that move no output
