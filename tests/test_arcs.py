@@ -71,3 +71,14 @@ def test_unknown_pin_in_function_raises():
 def test_unknown_cell_raises():
     with pytest.raises(CellError, match="nosuch"):
         arcs.cell("nosuch")
+
+
+@pytest.mark.parametrize("function", ["!(A & B", "A & & B", "A B", "A + B", ""], ids=["unclosed", "doubled", "juxtaposed", "plus", "empty"])
+def test_garbled_function_raises(function):
+    with pytest.raises(CellError, match="function"):
+        arcs.evaluate(function, {"A": 1, "B": 0})
+
+
+def test_condition_forms():
+    assert arcs.condition((("A", 1), ("B", 0))) == "A & !B"
+    assert arcs.condition({"A": 0, "B": 1}, " && ") == "!A && B"

@@ -35,8 +35,13 @@ class Arc:
         side = "".join(f"_{pin}{level}" for pin, level in self.side) if self.conditional else ""
         return f"{self.related}_{self.pin}{side}"
 
-    def when(self):
-        return " & ".join(pin if level else f"!{pin}" for pin, level in self.side)
+    def when(self, join=" & "):
+        return condition(self.side, join)
+
+
+def condition(levels, join=" & "):
+    """A side state as a Boolean term, in Liberty's form by default."""
+    return join.join(pin if level else f"!{pin}" for pin, level in dict(levels).items())
 
 
 # CELL LIST

@@ -3,6 +3,7 @@ import dataclasses
 import numpy as np
 
 from .. import kit
+from . import arcs as arcs_module
 from . import measure
 
 # UNITS
@@ -71,10 +72,6 @@ def passive_templates(cells):
             for _, slews, _ in entries:
                 found.setdefault(len(slews), slews)
     return found
-
-
-def state_when(state):
-    return " & ".join(pin if level else f"!{pin}" for pin, level in state.items())
 
 
 def write(path, name, corner_name, cells, command):
@@ -152,7 +149,7 @@ def write(path, name, corner_name, cells, command):
         lines.append("    }")
         for state, watts in model.leakage:
             lines.append("    leakage_power () {")
-            lines.append(f'      when : "{state_when(state)}";')
+            lines.append(f'      when : "{arcs_module.condition(state)}";')
             lines.append(f"      value : {number(watts / PW)};")
             lines.append("    }")
         for pin in cell.inputs:
@@ -166,7 +163,7 @@ def write(path, name, corner_name, cells, command):
             lines.append(f"      fall_capacitance : {number(found['fall_capacitance'] / FF)};")
             for side, slews, tables in model.input_power.get(pin, []):
                 lines.append("      internal_power () {")
-                lines.append(f'        when : "{state_when(dict(side))}";')
+                lines.append(f'        when : "{arcs_module.condition(side)}";')
                 for group in ("rise_power", "fall_power"):
                     lines.append(f"        {group} (passive_energy_template_{len(slews)}) {{")
                     lines.append(f'          index_1 ("{index(slews, PS)}");')

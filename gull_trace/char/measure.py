@@ -44,14 +44,20 @@ def port_list(cell_name):
     return " ".join(node(port) for port in kit.ports(cell_name))
 
 
+def two_edges(slew, load):
+    """Deck times of a rising then a falling input edge, each followed by time to settle into the load."""
+    number = spice.format_number
+    edge_time, wait = ramp(slew), settle(load)
+    first, second = START, START + edge_time + wait
+    stop = second + edge_time + wait
+    return {"t_first": number(first), "t_first_end": number(first + edge_time), "t_second": number(second),
+            "t_second_end": number(second + edge_time), "t_stop": number(stop), "t_end": number(stop + 2e-12)}
+
+
 # TIMING DECK
 def timing(cell, arc, corner_name, slew, load, build="build", scale=1.0):
     corner = kit.corner(corner_name)
     vdd = corner.vdd
-    edge_time = ramp(slew)
-    wait = settle(load)
-    first, second = START, START + edge_time + wait
-    stop = second + edge_time + wait
     out_first = arcs_module.output_edge(cell, arc, 1)
     out_second = arcs_module.output_edge(cell, arc, 0)
 
@@ -67,9 +73,7 @@ def timing(cell, arc, corner_name, slew, load, build="build", scale=1.0):
         "arc", includes(cell.name, corner_name, build), runs=Path(build) / "runs",
         cell=cell.name, related=arc.related, pin=arc.pin, related_node=node(arc.related), pin_node=node(arc.pin),
         temp=number(corner.temp), vdd=number(vdd), side_sources=side or "* none",
-        v_start=0, v_end=number(vdd), v_mid=number(MIDDLE * vdd),
-        t_first=number(first), t_first_end=number(first + edge_time), t_second=number(second),
-        t_second_end=number(second + edge_time), t_stop=number(stop), t_end=number(stop + 2e-12),
+        v_start=0, v_end=number(vdd), v_mid=number(MIDDLE * vdd), **two_edges(slew, load),
         t_step=number(step), t_max_step=number(step),
         ports=port_list(cell.name), load=number(load),
         in_first="rise", in_second="fall", out_first=("rise" if out_first else "fall"), out_second=("rise" if out_second else "fall"),
@@ -126,9 +130,6 @@ def input_power(cell, pin, side, corner_name, slew, build="build", scale=1.0):
     corner = kit.corner(corner_name)
     vdd = corner.vdd
     number = spice.format_number
-    edge_time, wait = ramp(slew), settle(cell.loads[0])
-    first, second = START, START + edge_time + wait
-    stop = second + edge_time + wait
     step = max_step(slew, scale)
     output = cell.outputs[0][0]
     return spice.deck(
@@ -137,9 +138,7 @@ def input_power(cell, pin, side, corner_name, slew, build="build", scale=1.0):
         temp=number(corner.temp), vdd=number(vdd),
         side_sources="\n".join(f"v{node(name)} {node(name)} 0 {number(vdd if level else 0)}" for name, level in side) or "* none",
         output_loads="\n".join(f"cload_{node(name)} {node(name)} 0 {number(cell.loads[0])}" for name, _ in cell.outputs),
-        ports=port_list(cell.name),
-        t_first=number(first), t_first_end=number(first + edge_time), t_second=number(second),
-        t_second_end=number(second + edge_time), t_stop=number(stop), t_end=number(stop + 2e-12),
+        ports=port_list(cell.name), **two_edges(slew, cell.loads[0]),
         t_step=number(step), t_max_step=number(step),
     )
 

@@ -43,13 +43,13 @@ def leakage_states(cell, settings, scale=1.0):
 
 
 # STEP CHECK
-def step_check(cell, leakage, settings):
+def step_check(cell, leakage, leakage_values, settings):
     """Each deck template once against a run at a quarter of its step; raises where they differ."""
     report = []
 
     # leakage
-    coarse, fine = (leakage_states(cell, settings, scale)[1] for scale in (1, 0.25))
-    report += [("leakage", *row) for row in measure.step_differences(coarse, fine, sorted(coarse))]
+    fine = leakage_states(cell, settings, 0.25)[1]
+    report += [("leakage", *row) for row in measure.step_differences(leakage_values, fine, sorted(leakage_values))]
 
     # arc
     arc = arcs_module.arcs(cell)[0]
@@ -78,8 +78,8 @@ def step_check(cell, leakage, settings):
 def characterise(name, settings):
     cell = arcs_module.cell(name)
     kit.extract_cell(name, settings.build)
-    leakage, _ = leakage_states(cell, settings)
-    steps = step_check(cell, leakage, settings)
+    leakage, leakage_values = leakage_states(cell, settings)
+    steps = step_check(cell, leakage, leakage_values, settings)
     slews = axis(*settings.slew_range, settings.count)
     loads = axis(*cell.loads, settings.count)
 

@@ -31,8 +31,7 @@ def write(folder, model, command):
         lines.append("  specify")
         for arc_model in paths:
             arc = arc_model.arc
-            condition = " && ".join(pin if level else f"!{pin}" for pin, level in arc.side)
-            prefix = f"if ({condition}) " if arc.conditional else ""
+            prefix = f"if ({arc.when(' && ')}) " if arc.conditional else ""
             lines.append(f"    {prefix}({arc.related} => {arc.pin}) = ({delay(arc_model, 'cell_rise')}, {delay(arc_model, 'cell_fall')});")
         lines.append("  endspecify")
     lines.append("endmodule")
