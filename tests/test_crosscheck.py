@@ -6,7 +6,7 @@ from gull_trace import spice
 from gull_trace.char import arcs, crosscheck, measure
 from gull_trace.char.crosscheck import CrosscheckError
 
-from conftest import INVERTER, NAND
+from conftest import INVERTER, NAND, listed_miss
 
 INVERTER_CELL = arcs.cell(INVERTER)
 NAND_CELL = arcs.cell(NAND)
@@ -45,10 +45,8 @@ def test_energy_against_pulse_train(build, ngspice, kit_root):
 @pytest.mark.spice
 @pytest.mark.parametrize("arc, slew, load", [
     (NAND_A_ARC, SLEW, LOAD),
-    pytest.param(NAND_A_ARC, 160e-12, 23.04e-15, marks=pytest.mark.xfail(
-        raises=CrosscheckError, strict=True,
-        reason="the NAND2xp5 stack node charges for about 100 ns, and the train, whose levels are held twice as long "
-               "as the arc window, takes 1.07% more of that charge")),
+    pytest.param(NAND_A_ARC, 160e-12, 23.04e-15, marks=listed_miss(
+        "gull-trace:crosscheck:NAND2xp5_ASAP7_75t_R/A/energy_160ps_23.04fF", CrosscheckError)),
 ], ids=["a-mid", "a-slow-heavy"])
 def test_nand_energy_against_pulse_train(build, ngspice, kit_root, arc, slew, load):
     product, reference = crosscheck.energy(NAND_CELL, arc, "tt", slew, load, build)
@@ -60,9 +58,8 @@ def test_nand_energy_against_pulse_train(build, ngspice, kit_root, arc, slew, lo
     (INVERTER_CELL, INVERTER_ARC, "rise"),
     (INVERTER_CELL, INVERTER_ARC, "fall"),
     (NAND_CELL, NAND_A_ARC, "rise"),
-    pytest.param(NAND_CELL, NAND_A_ARC, "fall", marks=pytest.mark.xfail(
-        raises=CrosscheckError, strict=True,
-        reason="the arc window closes with the stack node at 0.51 V of its 0.67 V, so fall_capacitance is 2.5% low")),
+    pytest.param(NAND_CELL, NAND_A_ARC, "fall", marks=listed_miss(
+        "gull-trace:crosscheck:NAND2xp5_ASAP7_75t_R/A/fall_capacitance", CrosscheckError)),
 ], ids=["inverter-rise", "inverter-fall", "nand-a-rise", "nand-a-fall"])
 def test_capacitance_against_ac(build, ngspice, kit_root, cell, arc, edge):
     product, reference = crosscheck.capacitance(cell, arc, edge, "tt", build)
