@@ -58,12 +58,20 @@ def test_nand_energy_against_pulse_train(build, ngspice, kit_root, arc, slew, lo
     (INVERTER_CELL, INVERTER_ARC, "rise"),
     (INVERTER_CELL, INVERTER_ARC, "fall"),
     (NAND_CELL, NAND_A_ARC, "rise"),
-    pytest.param(NAND_CELL, NAND_A_ARC, "fall", marks=listed_miss(
-        "gull-trace:crosscheck:NAND2xp5_ASAP7_75t_R/A/fall_capacitance", CrosscheckError)),
+    (NAND_CELL, NAND_A_ARC, "fall"),
 ], ids=["inverter-rise", "inverter-fall", "nand-a-rise", "nand-a-fall"])
 def test_capacitance_against_ac(build, ngspice, kit_root, cell, arc, edge):
     product, reference = crosscheck.capacitance(cell, arc, edge, "tt", build)
     crosscheck.compare("capacitance", product, reference, f"{cell.name} {arc.related} {edge}")
+
+
+@pytest.mark.spice
+def test_capacitance_of_the_other_pin_fails(build, ngspice, kit_root):
+    b_arc = next(arc for arc in arcs.arcs(NAND_CELL) if arc.related == "B")
+    other, _ = crosscheck.capacitance(NAND_CELL, b_arc, "fall", "tt", build)
+    _, reference = crosscheck.capacitance(NAND_CELL, NAND_A_ARC, "fall", "tt", build)
+    with pytest.raises(CrosscheckError, match="past the bound"):
+        crosscheck.compare("capacitance", other, reference, "NAND2xp5 B for A")
 
 
 # COMPARE BOUNDS

@@ -51,7 +51,6 @@ def test_energy_and_edges_by_hand():
     values = {
         "delay_first": 11e-12, "slew_first": 21e-12, "delay_second": 13e-12, "slew_second": 23e-12,
         "supply_first": -0.2e-15 / vdd - 1e-12 * window, "supply_second": -5e-15 / vdd - 2e-12 * window,
-        "input_first": 0.63e-15 * vdd, "input_second": -0.61e-15 * vdd,
     }
     # leakage of the state after each edge: A high after the first, A low after the second
     leakage = [({"A": 0}, 2e-12 * vdd), ({"A": 1}, 1e-12 * vdd)]
@@ -62,8 +61,6 @@ def test_energy_and_edges_by_hand():
     # leakage taken out, the load's C V^2 taken from the rising edge only
     assert figures["fall_power"] == pytest.approx(0.2e-15)
     assert figures["rise_power"] == pytest.approx(5e-15 - load * vdd ** 2)
-    assert figures["rise_capacitance"] == pytest.approx(0.63e-15)
-    assert figures["fall_capacitance"] == pytest.approx(0.61e-15)
 
 
 def test_missing_measure_fails():
@@ -78,6 +75,54 @@ def test_missing_leakage_state_fails():
 
 def test_ramp_is_slew_over_ten_to_ninety():
     assert measure.ramp(80e-12) == pytest.approx(100e-12)
+
+
+# PIN CAPACITANCE
+def meter(rise, fall, leak_high=-1.7e-12, leak_low=1.3e-12, tail=0.0):
+    """Charge meter readings (fC) for two settled edges of rise and fall C of input charge.
+
+    The input leaks leak_high and leak_low A after each edge, and tail adds that share to the slope of the
+    last quarter of each hold only."""
+    hold, window = measure.CHARGE_HOLD, measure.ramp(measure.QUICK_SLEW) + measure.CHARGE_HOLD
+    values, start = {}, 0.0
+    for order, charge, leak in (("first", rise, leak_high), ("second", fall, leak_low)):
+        end = start + charge + leak * window
+        values |= {f"charge_{order}_start": start / measure.METER, f"charge_{order}_end": end / measure.METER,
+                   f"charge_{order}_half": (end - leak * hold / 2 - leak * tail * hold / 4) / measure.METER,
+                   f"charge_{order}_quarter": (end - leak * (1 + tail) * hold / 4) / measure.METER}
+        start = end
+    return values
+
+
+def test_capacitance_by_hand():
+    figures = measure.capacitance_figures(NAND, arcs.arcs(NAND)[0], "tt", meter(-0.35e-15, 0.364e-15))
+    assert figures["rise_capacitance"] == pytest.approx(0.5e-15, rel=1e-9)
+    assert figures["fall_capacitance"] == pytest.approx(0.52e-15, rel=1e-9)
+
+
+def test_capacitance_settled_just_inside_and_past():
+    # the last half's slope takes half the tail, so the two slopes differ by half of it
+    arc = arcs.arcs(INVERTER)[0]
+    window = measure.ramp(measure.QUICK_SLEW) + measure.CHARGE_HOLD
+    bound = 2 * measure.SETTLED_PCT / 100 * 0.43e-15 / (1.7e-12 * window)
+    measure.capacitance_figures(INVERTER, arc, "tt", meter(-0.43e-15, 0.43e-15, tail=0.99 * bound))
+    with pytest.raises(measure.MeasureError, match="rise of A has not settled"):
+        measure.capacitance_figures(INVERTER, arc, "tt", meter(-0.43e-15, 0.43e-15, tail=1.01 * bound))
+
+
+def test_capacitance_of_the_wrong_sign_fails():
+    arc = arcs.arcs(INVERTER)[0]
+    with pytest.raises(measure.MeasureError, match="rise of A moves"):
+        measure.capacitance_figures(INVERTER, arc, "tt", meter(0.43e-15, 0.43e-15))
+    with pytest.raises(measure.MeasureError, match="fall of A moves"):
+        measure.capacitance_figures(INVERTER, arc, "tt", meter(-0.43e-15, -0.43e-15))
+
+
+def test_capacitance_missing_measure_fails():
+    values = meter(-0.43e-15, 0.43e-15)
+    del values["charge_second_quarter"]
+    with pytest.raises(KeyError):
+        measure.capacitance_figures(INVERTER, arcs.arcs(INVERTER)[0], "tt", values)
 
 
 # INPUT EDGES THAT MOVE NO OUTPUT

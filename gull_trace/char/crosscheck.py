@@ -21,7 +21,7 @@ LEAKAGE_PCT = 1.5
 # lands on it, up to 0.55% on INVx1. A rise figure taken for the fall is more than 100% away.
 ENERGY_PCT = 1.0
 
-# Edges that settle agree with the AC figure to 0.16%. The NAND2xp5 A fall figure taken for its rise is 2.4% away.
+# The product agrees with the AC figure to 0.01% on INVx1 A and NAND2xp5 A. NAND2xp5 B's figure taken for A is 5.4% away.
 CAPACITANCE_PCT = 0.5
 
 CHECKS = {
@@ -174,15 +174,15 @@ def energy_per_cycle(cell, arc, corner_name, slew, load, values, leakage):
 
 
 # PIN CAPACITANCE FROM AC
-# The arc deck integrates the input current over a switching edge. Once both ends have settled, that is
-# the charge on the input node in the final DC state less that in the first, Miller charge of the
-# switching output included, over the swing. Charge is a function of the node voltages alone, so the
+# The capacitance deck meters the input charge over a switching edge and a long hold. Once both ends have
+# settled, that is the charge on the input node in the final DC state less that in the first, Miller
+# charge of the switching output included, over the swing. Charge is a function of the node voltages alone, so the
 # same difference can be summed along any path of DC states between the two. We take two legs with the
 # output held by a source: the input swings with the output at its first level, then the output swings
 # with the input at its final level. On each leg the low-frequency AC input current over j 2 pi f is the
 # slope of that charge, which is smooth there. Along the cell's own transfer curve the slope peaks at the
-# switching point (5.8 fF for INVx1) and needs hundreds of levels. An edge that ends before an internal
-# node settles reads less than this figure (the NAND2xp5 A fall, whose stack node is 0.16 V short).
+# switching point (5.8 fF for INVx1) and needs hundreds of levels. A window that closes before an internal
+# node settles reads less than this figure (the NAND2xp5 A fall, 2.5% less 100 ps after the edge).
 LEVELS = 17  # per leg, odd for Simpson's rule
 FREQUENCY = 1e3  # the slowest pole, the NAND2xp5 stack node, shifts the figure from about 1 MHz up
 
@@ -269,11 +269,8 @@ def energy(cell, arc, corner_name, slew, load, build="build"):
 
 
 def capacitance(cell, arc, edge, corner_name, build="build"):
-    """(product, AC) pin capacitance in F for a rising or falling input, at the product's quick edge and lightest load."""
-    slew, load = measure.QUICK_SLEW, cell.loads[0]
-    deck, states = measure.leakage(cell, corner_name, build)
-    leakage = measure.leakage_figures(corner_name, states, spice.run(deck).values)
-    result = spice.run(measure.timing(cell, arc, corner_name, slew, load, build))
-    product = figure(measure.timing_figures(cell, arc, corner_name, slew, load, result.values, leakage), f"{edge}_capacitance")
+    """(product, AC) pin capacitance in F for a rising or falling input."""
+    result = spice.run(measure.capacitance(cell, arc, corner_name, build))
+    product = figure(measure.capacitance_figures(cell, arc, corner_name, result.values), f"{edge}_capacitance")
     values = spice.run(capacitance_ac(cell, arc, corner_name, build)).values
     return product, capacitance_ac_figure(cell, arc, corner_name, values)

@@ -95,7 +95,7 @@ def settled_leakage(cell, side, pin, level, leakage):
 
 
 def timing_figures(cell, arc, corner_name, slew, load, values, leakage):
-    """Liberty's figures for one point: delays and slews (s), internal energy per output edge (J), input charge over swing (F).
+    """Liberty's figures for one point: delays and slews (s) and internal energy per output edge (J).
 
     leakage holds the leakage deck's [(state, W)], which is taken out of the supply energy of each window.
     """
@@ -114,9 +114,57 @@ def timing_figures(cell, arc, corner_name, slew, load, values, leakage):
         drawn = -vdd * values[f"supply_{order}"] - settled_leakage(cell, arc.side, arc.related, input_edge, leakage) * window
         figures[f"{edge}_power"] = drawn - load * vdd ** 2 if edge == "rise" else drawn
 
-        # charge into the input over its swing
-        capacitance = abs(values[f"input_{order}"]) / vdd
-        figures[f"{'rise' if input_edge else 'fall'}_capacitance"] = capacitance
+    return figures
+
+
+# PIN CAPACITANCE DECK
+# A stack node behind the input can take about 100 ns to settle (NAND2xp5 A falling with B high), and the
+# charge it draws still passes through the input, so each edge is held for CHARGE_HOLD. What the input
+# leaks in its new state is taken out with the slope of the last half of the hold.
+CHARGE_HOLD = 1e-6
+CHARGE_MAX_STEP = 1e-9
+METER = 1e-15  # C per volt on the charge meter
+SETTLED_PCT = 0.1  # the last quarter's slope may move the figure this much from the last half's
+
+
+def capacitance(cell, arc, corner_name, build="build", scale=1.0):
+    corner = kit.corner(corner_name)
+    vdd = corner.vdd
+    number = spice.format_number
+    edge = ramp(QUICK_SLEW)
+    first = START
+    second = first + edge + CHARGE_HOLD
+    stop = second + edge + CHARGE_HOLD
+    side = "\n".join(f"v{node(pin)} {node(pin)} 0 {number(vdd if level else 0)}" for pin, level in arc.side)
+    return spice.deck(
+        "capacitance", includes(cell.name, corner_name, build), runs=Path(build) / "runs",
+        cell=cell.name, related=arc.related, related_node=node(arc.related), pin_node=node(arc.pin),
+        temp=number(corner.temp), vdd=number(vdd), side_sources=side or "* none",
+        ports=port_list(cell.name), load=number(cell.loads[0]),
+        t_first=number(first), t_first_end=number(first + edge), t_second=number(second), t_second_end=number(second + edge),
+        t_first_half=number(second - CHARGE_HOLD / 2), t_first_quarter=number(second - CHARGE_HOLD / 4),
+        t_second_half=number(stop - CHARGE_HOLD / 2), t_second_quarter=number(stop - CHARGE_HOLD / 4),
+        t_stop=number(stop), t_step=number(max_step(QUICK_SLEW, scale)), t_max_step=number(CHARGE_MAX_STEP * scale),
+    )
+
+
+def capacitance_figures(cell, arc, corner_name, values):
+    """rise_capacitance and fall_capacitance (F): the input's charge between settled states over the swing."""
+    vdd = kit.corner(corner_name).vdd
+    window = ramp(QUICK_SLEW) + CHARGE_HOLD
+    figures = {}
+    for order, edge, sign in (("first", "rise", -1), ("second", "fall", 1)):
+        start, half, quarter, end = (METER * values[f"charge_{order}_{point}"] for point in ("start", "half", "quarter", "end"))
+        late = {share: (end - middle) / (share * CHARGE_HOLD) * window for share, middle in ((0.5, half), (0.25, quarter))}
+        charge = end - start - late[0.5]
+
+        # the meter reads the current into the source, so a rising input gives negative charge
+        if sign * charge <= 0:
+            raise MeasureError(f"{cell.name} {arc.name}: the {edge} of {arc.related} moves {charge:.4g} C into its source")
+        if abs(late[0.25] - late[0.5]) > SETTLED_PCT / 100 * abs(charge):
+            raise MeasureError(f"{cell.name} {arc.name}: the input charge of the {edge} of {arc.related} has not settled "
+                               f"within {CHARGE_HOLD:.3g} s")
+        figures[f"{edge}_capacitance"] = abs(charge) / vdd
     return figures
 
 

@@ -7,6 +7,7 @@ from . import grid, liberty, measure
 
 TIMING = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 ENERGY = ("rise_power", "fall_power")
+CAPACITANCE = ("rise_capacitance", "fall_capacitance")
 
 
 class StepError(Exception):
@@ -59,6 +60,12 @@ def step_check(cell, leakage, leakage_values, settings):
                     for result in jobs.run_all(decks, settings.jobs, label=f"{cell.name} step"))
     report += [("arc", *row) for row in measure.step_differences(coarse, fine, TIMING + ENERGY)]
 
+    # pin capacitance
+    decks = [measure.capacitance(cell, arc, settings.corner, settings.build, scale) for scale in (1, 0.25)]
+    coarse, fine = (measure.capacitance_figures(cell, arc, settings.corner, result.values)
+                    for result in jobs.run_all(decks, settings.jobs, label=f"{cell.name} step"))
+    report += [("capacitance", *row) for row in measure.step_differences(coarse, fine, CAPACITANCE)]
+
     # input edges that move no output, where the cell has them
     quiet = [(pin, side) for pin in cell.inputs for side in arcs_module.quiet_states(cell, pin)]
     if quiet:
@@ -99,9 +106,11 @@ def characterise(name, settings):
                   "centres": found.checked, "passes": found.passes, "ngspice runs": len(simulated)}
         models.append(liberty.ArcModel(arc, found.slews, found.loads, tables, found.misses, points))
 
-        # pin capacitance at a quick edge into the lightest load
-        figures = timing_points(cell, arc, [(measure.QUICK_SLEW, cell.loads[0])], leakage, settings)
-        capacitance.setdefault(arc.related, {key: figures[0][key] for key in ("rise_capacitance", "fall_capacitance")})
+        # pin capacitance
+        if arc.related not in capacitance:
+            result, = jobs.run_all([measure.capacitance(cell, arc, settings.corner, settings.build)], settings.jobs,
+                                   label=f"{cell.name} {arc.related} capacitance")
+            capacitance[arc.related] = measure.capacitance_figures(cell, arc, settings.corner, result.values)
 
     # input edges that move no output
     input_power = {}

@@ -27,6 +27,4 @@ cload ${pin_node} 0 ${load}
 .meas tran slew_second trig v(${pin_node}) val=${second_from} ${out_second}=1 targ v(${pin_node}) val=${second_to} ${out_second}=1
 .meas tran supply_first integ i(vdd) from=${t_first} to=${t_second}
 .meas tran supply_second integ i(vdd) from=${t_second} to=${t_stop}
-.meas tran input_first integ i(vin) from=${t_first} to=${t_second}
-.meas tran input_second integ i(vin) from=${t_second} to=${t_stop}
 .end

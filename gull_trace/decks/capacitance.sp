@@ -1,0 +1,40 @@
+* ${cell} ${related} pin capacitance, two input edges each held until the cell settles
+.include ${models}
+.include ${cell_netlist}
+.temp ${temp}
+.options method=gear reltol=1e-4 chgtol=1e-16 noinit
+
+* SUPPLIES
+vdd vdd 0 ${vdd}
+vss vss 0 0
+
+* SIDE INPUTS
+${side_sources}
+
+* STIMULUS
+vin ${related_node} 0 pwl(0 0 ${t_first} 0 ${t_first_end} ${vdd} ${t_second} ${vdd} ${t_second_end} 0)
+
+* DEVICE UNDER TEST
+xdut ${ports} ${cell}
+cload ${pin_node} 0 ${load}
+
+* CHARGE METER
+* The input current is integrated on a capacitor of the circuit, by the simulator's own rule, so the
+* charge follows the gate's charge step by step. A quadrature of i(vin) after the run drifts with
+* the time step over a long hold. One volt on the meter is one fC.
+fmeter 0 charge vin 1
+cmeter charge 0 1f
+.ic v(charge)=0
+
+.tran ${t_step} ${t_stop} 0 ${t_max_step}
+
+* MEASUREMENTS
+.meas tran charge_first_start find v(charge) at=${t_first}
+.meas tran charge_first_half find v(charge) at=${t_first_half}
+.meas tran charge_first_quarter find v(charge) at=${t_first_quarter}
+.meas tran charge_first_end find v(charge) at=${t_second}
+.meas tran charge_second_start find v(charge) at=${t_second}
+.meas tran charge_second_half find v(charge) at=${t_second_half}
+.meas tran charge_second_quarter find v(charge) at=${t_second_quarter}
+.meas tran charge_second_end find v(charge) at=${t_stop}
+.end
