@@ -16,7 +16,7 @@ def characterise(names, settings):
 
 def shown(figure):
     if figure.startswith("leak"):
-        return 1e-12, "pA"
+        return 1e-12, "pW"
     if figure.endswith("power"):
         return 1e-15, "fJ"
     if figure.endswith("capacitance"):

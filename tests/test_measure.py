@@ -23,8 +23,8 @@ def test_step_time_floor():
 
 def test_step_energy_and_leakage_bounds():
     energy = measure.step_differences({"rise_power": 1.011e-15}, {"rise_power": 1e-15}, ["rise_power"])
-    leakage = measure.step_differences({"leak_0": -1.019e-11}, {"leak_0": -1e-11}, ["leak_0"])
-    past = measure.step_differences({"leak_0": -1.021e-11}, {"leak_0": -1e-11}, ["leak_0"])
+    leakage = measure.step_differences({"leakage_0": 1.0049e-11}, {"leakage_0": 1e-11}, ["leakage_0"])
+    past = measure.step_differences({"leakage_0": 1.0051e-11}, {"leakage_0": 1e-11}, ["leakage_0"])
     assert energy[0][-1] > 0
     assert leakage[0][-1] < 0 < past[0][-1]
 
@@ -66,6 +66,18 @@ def test_energy_and_edges_by_hand():
 def test_missing_measure_fails():
     with pytest.raises(KeyError):
         measure.timing_figures(NAND, arcs.arcs(NAND)[0], "tt", 20e-12, 1e-15, {"delay_first": 1e-12}, [])
+
+
+def test_leakage_summed_from_ground_and_inputs():
+    states = [{"A": 0, "B": 1}, {"A": 1, "B": 1}]
+    values = {"ground_0": 4.55e-11, "input_a_0": 1.32e-12, "input_b_0": -6e-15,
+              "ground_1": 7.5e-11, "input_a_1": -1.67e-12, "input_b_1": -1.67e-12}
+    figures = measure.leakage_figures("tt", states, values)
+    assert [state for state, _ in figures] == states
+    assert [watts for _, watts in figures] == pytest.approx([0.7 * 4.6814e-11, 0.7 * 7.166e-11])
+    del values["input_b_1"]
+    with pytest.raises(KeyError):
+        measure.leakage_figures("tt", states, values)
 
 
 def test_missing_leakage_state_fails():

@@ -13,9 +13,9 @@ class CrosscheckError(Exception):
 
 
 # BOUNDS
-# The product reads the VDD branch current, which ngspice rounds in steps of 2^-42 A (0.23 pA). That is
-# 0.5% of the NAND2xp5 A=0, B=1 leakage and 0.7% of the smallest state's, and the state A=1, B=0 is 8% away.
-LEAKAGE_PCT = 1.5
+# The six states of INVx1 and NAND2xp5 agree with the operating point to 0.01%, except NAND2xp5 A=0, B=0,
+# whose stack node floats between two off devices and which reads 0.17% high. The state A=1, B=0 is 7.4% away from A=0, B=1.
+LEAKAGE_PCT = 0.5
 
 # Internal energy is about 6% of what the supply delivers, so the arc deck's time step error on the whole
 # lands on it, up to 0.55% on INVx1. A rise figure taken for the fall is more than 100% away.

@@ -16,7 +16,7 @@ START = 20e-12
 STEP_PCT = 0.5
 STEP_SECONDS = 0.1e-12
 STEP_CHARGE_PCT = 1.0
-STEP_LEAKAGE_PCT = 2.0
+STEP_LEAKAGE_PCT = 0.5
 
 
 def ramp(slew):
@@ -204,6 +204,8 @@ def input_power_figures(cell, pin, side, corner_name, slew, values, leakage):
 
 # LEAKAGE DECK
 # subthreshold stack nodes settle over hundreds of ns, so each state is held for microseconds
+# The VDD branch current is rounded in steps of 2^-42 A (0.23 pA), up to 1.5% of a state's leakage, so the
+# supply current is summed from the return through VSS and the input sources, as the operating point takes it.
 HOLD = 2e-6
 AVERAGE = 0.5e-6
 
@@ -225,7 +227,9 @@ def leakage(cell, corner_name, build="build", scale=1.0):
         sources.append(f"v{node(pin)} {node(pin)} 0 pwl({' '.join(points)})")
     for index, state in enumerate(states):
         end = (index + 1) * HOLD
-        measurements.append(f".meas tran leak_{index} avg i(vdd) from={number(end - AVERAGE)} to={number(end)}")
+        window = f"from={number(end - AVERAGE)} to={number(end)}"
+        measurements.append(f".meas tran ground_{index} avg i(vss) {window}")
+        measurements += [f".meas tran input_{node(pin)}_{index} avg i(v{node(pin)}) {window}" for pin in cell.inputs]
     loads = "\n".join(f"cload_{node(pin)} {node(pin)} 0 {number(cell.loads[0])}" for pin, _ in cell.outputs)
     step = 10e-9 * scale
     deck = spice.deck(
@@ -238,9 +242,15 @@ def leakage(cell, corner_name, build="build", scale=1.0):
 
 
 def leakage_figures(corner_name, states, values):
-    """[(state, leakage power in W)] from the supply current."""
+    """[(state, leakage power in W)] drawn from VDD.
+
+    Every source current flows into its positive node, so VDD delivers what VSS and the inputs take."""
     vdd = kit.corner(corner_name).vdd
-    return [(state, -vdd * values[f"leak_{index}"]) for index, state in enumerate(states)]
+    figures = []
+    for index, state in enumerate(states):
+        taken = values[f"ground_{index}"] + sum(values[f"input_{node(pin)}_{index}"] for pin in state)
+        figures.append((state, vdd * taken))
+    return figures
 
 
 # STEP CHECK

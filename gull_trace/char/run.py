@@ -40,17 +40,18 @@ def timing_points(cell, arc, points, leakage, settings):
 def leakage_states(cell, settings, scale=1.0):
     deck, states = measure.leakage(cell, settings.corner, settings.build, scale)
     result, = jobs.run_all([deck], settings.jobs, label=f"{cell.name} leakage")
-    return measure.leakage_figures(settings.corner, states, result.values), result.values
+    return measure.leakage_figures(settings.corner, states, result.values)
 
 
 # STEP CHECK
-def step_check(cell, leakage, leakage_values, settings):
+def step_check(cell, leakage, settings):
     """Each deck template once against a run at a quarter of its step; raises where they differ."""
     report = []
 
     # leakage
-    fine = leakage_states(cell, settings, 0.25)[1]
-    report += [("leakage", *row) for row in measure.step_differences(leakage_values, fine, sorted(leakage_values))]
+    coarse, fine = ({f"leakage_{index}": watts for index, (_, watts) in enumerate(found)}
+                    for found in (leakage, leakage_states(cell, settings, 0.25)))
+    report += [("leakage", *row) for row in measure.step_differences(coarse, fine, sorted(coarse))]
 
     # arc
     arc = arcs_module.arcs(cell)[0]
@@ -85,8 +86,8 @@ def step_check(cell, leakage, leakage_values, settings):
 def characterise(name, settings):
     cell = arcs_module.cell(name)
     kit.extract_cell(name, settings.build)
-    leakage, leakage_values = leakage_states(cell, settings)
-    steps = step_check(cell, leakage, leakage_values, settings)
+    leakage = leakage_states(cell, settings)
+    steps = step_check(cell, leakage, settings)
     slews = axis(*settings.slew_range, settings.count)
     loads = axis(*cell.loads, settings.count)
 

@@ -15,7 +15,7 @@ The characteriser writes our own Liberty (NLDM) and Verilog models for INVx1_ASA
 | Verilog models with specify delays | liberty/verilog/*.v | `make liberty` |
 | runs and refinement report | liberty/char_tt.md | `make liberty` |
 
-Delay and slew tables start on a 7 by 7 grid, log-spaced from 5 to 320 ps and over the kit's load range of the cell. Each grid cell's centre is simulated, and the cell is split where the bilinear value misses ngspice by more than 2% or 0.8 ps, for at most 3 passes. The library uses the kit's units and thresholds (ps, fF, fJ, pW, delay at 50%, slew from 10 to 90%). The input waveform is a straight ramp from rail to rail whose 10 to 90% time is the slew. Pin capacitance is the input's charge between the settled states on either side of a 10 ps edge, over the swing. Each edge is held for 1 us, because a stack node behind the input can take 100 ns to settle, and what the input leaks in its new state is taken out. The rise and fall figures of a pin therefore agree to within the leakage read. A specify delay in the Verilog models is the table entry at an input slew of 20 ps and a load of 2.88 fF.
+Delay and slew tables start on a 7 by 7 grid, log-spaced from 5 to 320 ps and over the kit's load range of the cell. Each grid cell's centre is simulated, and the cell is split where the bilinear value misses ngspice by more than 2% or 0.8 ps, for at most 3 passes. The library uses the kit's units and thresholds (ps, fF, fJ, pW, delay at 50%, slew from 10 to 90%). The input waveform is a straight ramp from rail to rail whose 10 to 90% time is the slew. Pin capacitance is the input's charge between the settled states on either side of a 10 ps edge, over the swing. Each edge is held for 1 us, because a stack node behind the input can take 100 ns to settle, and what the input leaks in its new state is taken out. The rise and fall figures of a pin therefore agree to within the leakage read. Leakage of each input state is the current that VSS and the input sources return after a 2 us hold, because ngspice rounds the VDD branch current in steps of 0.23 pA. A specify delay in the Verilog models is the table entry at an input slew of 20 ps and a load of 2.88 fF.
 
 Everything not built yet stands in signoff/pending, one row each with its reason.
 
