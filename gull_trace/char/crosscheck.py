@@ -136,11 +136,10 @@ def energy_train(cell, arc, corner_name, slew, load, build="build"):
     node = measure.node
     edge, flat, period, start, stop = train_timing(slew, load)
     step = min(edge / 100, TRAIN_STEP)
-    side = "\n".join(f"v{node(pin)} {node(pin)} 0 {number(corner.vdd if level else 0)}" for pin, level in arc.side)
     return spice.deck(
         "energy_train", measure.includes(cell.name, corner_name, build), runs=Path(build) / "runs",
         cell=cell.name, related=arc.related, pin=arc.pin, related_node=node(arc.related), pin_node=node(arc.pin),
-        cycles=CYCLES, temp=number(corner.temp), vdd=number(corner.vdd), side_sources=side or "* none",
+        cycles=CYCLES, temp=number(corner.temp), vdd=number(corner.vdd), side_sources=measure.side_sources(arc.side, corner.vdd),
         t_delay=number(measure.START), t_edge=number(edge), t_flat=number(flat), t_period=number(period),
         t_from=number(start), t_turn=number(stop - period / 2), t_stop=number(stop), t_step=number(step),
         ports=measure.port_list(cell.name), load=number(load),

@@ -44,6 +44,12 @@ def port_list(cell_name):
     return " ".join(node(port) for port in kit.ports(cell_name))
 
 
+def side_sources(side, vdd):
+    """A DC source for each side input at its level, or a comment where the cell has none."""
+    number = spice.format_number
+    return "\n".join(f"v{node(pin)} {node(pin)} 0 {number(vdd if level else 0)}" for pin, level in side) or "* none"
+
+
 def two_edges(slew, load):
     """Deck times of a rising then a falling input edge, each followed by time to settle into the load."""
     number = spice.format_number
@@ -67,12 +73,11 @@ def timing(cell, arc, corner_name, slew, load, build="build", scale=1.0):
 
     (first_from, first_to), (second_from, second_to) = bounds(out_first), bounds(out_second)
     number = spice.format_number
-    side = "\n".join(f"v{node(pin)} {node(pin)} 0 {number(vdd if level else 0)}" for pin, level in arc.side)
     step = max_step(slew, scale)
     return spice.deck(
         "arc", includes(cell.name, corner_name, build), runs=Path(build) / "runs",
         cell=cell.name, related=arc.related, pin=arc.pin, related_node=node(arc.related), pin_node=node(arc.pin),
-        temp=number(corner.temp), vdd=number(vdd), side_sources=side or "* none",
+        temp=number(corner.temp), vdd=number(vdd), side_sources=side_sources(arc.side, vdd),
         v_start=0, v_end=number(vdd), v_mid=number(MIDDLE * vdd), **two_edges(slew, load),
         t_step=number(step), t_max_step=number(step),
         ports=port_list(cell.name), load=number(load),
@@ -135,11 +140,10 @@ def capacitance(cell, arc, corner_name, build="build", scale=1.0):
     first = START
     second = first + edge + CHARGE_HOLD
     stop = second + edge + CHARGE_HOLD
-    side = "\n".join(f"v{node(pin)} {node(pin)} 0 {number(vdd if level else 0)}" for pin, level in arc.side)
     return spice.deck(
         "capacitance", includes(cell.name, corner_name, build), runs=Path(build) / "runs",
         cell=cell.name, related=arc.related, related_node=node(arc.related), pin_node=node(arc.pin),
-        temp=number(corner.temp), vdd=number(vdd), side_sources=side or "* none",
+        temp=number(corner.temp), vdd=number(vdd), side_sources=side_sources(arc.side, vdd),
         ports=port_list(cell.name), load=number(cell.loads[0]),
         t_first=number(first), t_first_end=number(first + edge), t_second=number(second), t_second_end=number(second + edge),
         t_first_half=number(second - CHARGE_HOLD / 2), t_first_quarter=number(second - CHARGE_HOLD / 4),
@@ -184,7 +188,7 @@ def input_power(cell, pin, side, corner_name, slew, build="build", scale=1.0):
         "input_power", includes(cell.name, corner_name, build), runs=Path(build) / "runs",
         cell=cell.name, related=pin, related_node=node(pin), output_node=node(output),
         temp=number(corner.temp), vdd=number(vdd),
-        side_sources="\n".join(f"v{node(name)} {node(name)} 0 {number(vdd if level else 0)}" for name, level in side) or "* none",
+        side_sources=side_sources(side, vdd),
         output_loads="\n".join(f"cload_{node(name)} {node(name)} 0 {number(cell.loads[0])}" for name, _ in cell.outputs),
         ports=port_list(cell.name), **two_edges(slew, cell.loads[0]),
         t_step=number(step), t_max_step=number(step),
