@@ -1,3 +1,5 @@
+import math
+
 import pytest
 
 from gull_trace.char import arcs, measure
@@ -75,6 +77,8 @@ def test_leakage_summed_from_ground_and_inputs():
     figures = measure.leakage_figures("tt", states, values)
     assert [state for state, _ in figures] == states
     assert [watts for _, watts in figures] == pytest.approx([0.7 * 4.6814e-11, 0.7 * 7.166e-11])
+    with pytest.raises(measure.MeasureError, match="is nan"):
+        measure.leakage_figures("tt", states, values | {"input_a_0": math.nan})
     del values["input_b_1"]
     with pytest.raises(KeyError):
         measure.leakage_figures("tt", states, values)
@@ -128,6 +132,13 @@ def test_capacitance_of_the_wrong_sign_fails():
         measure.capacitance_figures(INVERTER, arc, "tt", meter(0.43e-15, 0.43e-15))
     with pytest.raises(measure.MeasureError, match="fall of A moves"):
         measure.capacitance_figures(INVERTER, arc, "tt", meter(-0.43e-15, -0.43e-15))
+
+
+@pytest.mark.parametrize("name", ["charge_first_end", "charge_second_half"])
+def test_capacitance_garbled_measure_fails(name):
+    values = meter(-0.43e-15, 0.43e-15) | {name: math.nan}
+    with pytest.raises(measure.MeasureError):
+        measure.capacitance_figures(INVERTER, arcs.arcs(INVERTER)[0], "tt", values)
 
 
 def test_capacitance_missing_measure_fails():

@@ -1,3 +1,4 @@
+import math
 from pathlib import Path
 
 from .. import kit, spice
@@ -163,9 +164,9 @@ def capacitance_figures(cell, arc, corner_name, values):
         charge = end - start - late[0.5]
 
         # the meter reads the current into the source, so a rising input gives negative charge
-        if sign * charge <= 0:
+        if not sign * charge > 0:
             raise MeasureError(f"{cell.name} {arc.name}: the {edge} of {arc.related} moves {charge:.4g} C into its source")
-        if abs(late[0.25] - late[0.5]) > SETTLED_PCT / 100 * abs(charge):
+        if not abs(late[0.25] - late[0.5]) <= SETTLED_PCT / 100 * abs(charge):
             raise MeasureError(f"{cell.name} {arc.name}: the input charge of the {edge} of {arc.related} has not settled "
                                f"within {CHARGE_HOLD:.3g} s")
         figures[f"{edge}_capacitance"] = abs(charge) / vdd
@@ -253,6 +254,8 @@ def leakage_figures(corner_name, states, values):
     figures = []
     for index, state in enumerate(states):
         taken = values[f"ground_{index}"] + sum(values[f"input_{node(pin)}_{index}"] for pin in state)
+        if not math.isfinite(taken):
+            raise MeasureError(f"leakage of {state} is {taken}")
         figures.append((state, vdd * taken))
     return figures
 
