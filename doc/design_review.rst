@@ -154,9 +154,14 @@ Design review of the architecture
      - ``make liberty`` also writes the sample, with the same jobs, order and
        brackets, as ``liberty/sample_tt.lib``. ``[[rebuilt]]`` pairs it with
        the CI build, and it is not a corner library.
-     - Not built yet. The DFFHQNx1 characterisation will carry it when its
-       delay table and constraint table join the sample, which holds INVx1
-       alone today.
+     - Built. ``make liberty`` writes ``liberty/sample_tt.lib`` by calling the
+       same characterisation as ``make sample`` in CI (INVx1 in full, and of
+       DFFHQNx1 its CLK to QN tables and the setup table of a rising D edge),
+       after the full build has run, so every sample run is a cache hit of
+       the full build. Each setup point is bracketed from its neighbour in
+       the same table, so the brackets do not depend on the other tables.
+       ``[[rebuilt]]`` in ``signoff/gull.toml`` pairs the committed sample
+       with the CI build, and the sample is not a library of the tt corner.
    * - R11
      - Refinement threshold leaves no margin at the cell centre
      - In the kit's INVx1 cell_fall table, the cell from 160 to 320 ps and
@@ -185,7 +190,19 @@ Design review of the architecture
      - Flop decks set the stored state explicitly, with ``.ic`` on the
        storage nodes or with ``uic`` and a settling interval before the first
        measured edge.
-     - Not built yet. The DFFHQNx1 characterisation will carry it.
+     - Built. Every flop deck runs from ``uic``, with ``.ic`` on the
+       outputs at the stored value's levels, and a preamble clock pulse
+       stores the wanted value before the first measured edge (``store`` and
+       ``preamble`` in ``gull_trace/char/measure.py``).
+       ``test_flop_deck_without_initial_state_fails`` in
+       ``tests/test_flop.py`` runs the CLK to QN deck with ``uic`` and the
+       initial conditions taken out, and expects the run to fail with
+       ngspice's own message. Leakage needs a DC state, and a flop held for
+       more than a few ns from ``uic`` stalls ngspice, so each leakage state
+       is a DC solve started from ``.nodeset`` on every node, taken from a
+       short run that stored the state, with gmin and source stepping off.
+       A solve whose QN is not at the state's level fails
+       (``operating_leakage``, tested in ``tests/test_sequential.py``).
    * - R13
      - Elmore transient integral undefined at quiet aggressor nodes
      - In the quiet and opposite modes the integral of (1 - v) at aggressor

@@ -6,12 +6,18 @@ from pathlib import Path
 from . import jobs, kit, spice
 from .char import arcs, liberty, measure, run, verilog
 
-LIBRARY_CELLS = ("INVx1_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R")
-SAMPLE_CELLS = ("INVx1_ASAP7_75t_R",)
+LIBRARY_CELLS = ("INVx1_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R")
+
+# CI SAMPLE
+# INVx1 in full, and of DFFHQNx1 its clock-to-output tables and the setup table of a rising data edge
+SAMPLE = {
+    "INVx1_ASAP7_75t_R": run.Parts(),
+    "DFFHQNx1_ASAP7_75t_R": run.Parts(constraints={"setup_rising": ("rise_constraint",)}, input_power=False),
+}
 
 
-def characterise(names, settings):
-    return [run.characterise(name, settings) for name in names]
+def characterise(names, settings, parts=None):
+    return [run.characterise(name, settings, (parts or {}).get(name, run.Parts())) for name in names]
 
 
 def shown(figure):
@@ -74,14 +80,14 @@ def main(argv=None):
             found = characterise(options.cells or LIBRARY_CELLS, settings)
             liberty.write(options.out, f"gull_asap7_{options.corner}", options.corner, [model for model, _ in found], command)
         elif options.command == "sample":
-            found = characterise(SAMPLE_CELLS, settings)
+            found = characterise(SAMPLE, settings, SAMPLE)
             liberty.write(options.out, "gull_asap7_sample", options.corner, [model for model, _ in found], command)
         else:
             found = characterise(LIBRARY_CELLS, settings)
             models = [model for model, _ in found]
             liberty.write(options.out / f"gull_asap7_{options.corner}.lib", f"gull_asap7_{options.corner}", options.corner, models, command)
-            # the sample takes the same runs in the same order as the CI build
-            sample_models = [model for model in models if model.cell.name in SAMPLE_CELLS]
+            # the sample is built as CI builds it, from the runs just made
+            sample_models = [model for model, _ in characterise(SAMPLE, settings, SAMPLE)]
             liberty.write(options.out / f"sample_{options.corner}.lib", "gull_asap7_sample", options.corner, sample_models,
                           "make liberty (gull-trace liberty), with the runs of gull-trace sample")
             for model in models:

@@ -102,6 +102,42 @@ def ports(cell, kit="asap7"):
     return found[cell].split("\n", 1)[0].split()[2:]
 
 
+def nodes(cell, kit="asap7"):
+    """Every node inside a cell as ngspice names it under the cell's instance: the nets of the cell's own
+    subcircuit, and the inner nodes of each parasitic subcircuit under its instance's name."""
+    found = subcircuits(kit)
+    if cell not in found:
+        raise KitError(f"cell {cell} is not in {root(kit) / NETLIST}")
+
+    def inside(text):
+        # (nets, instances) of one subcircuit body, its continuation lines joined
+        lines = re.sub(r"\n\+", " ", text).split("\n")
+        ports = lines[0].split()[2:]
+        nets, instances = set(), []
+        for line in lines[1:]:
+            if not re.match(r"^[MXRC]\S*\s", line, re.I):
+                continue
+            tokens = line.split()
+            end = next((at for at, token in enumerate(tokens) if "=" in token or token.startswith("$")), len(tokens))
+            if line[0] in "Xx":
+                instances.append((tokens[0], tokens[end - 1]))
+                nets.update(tokens[1:end - 1])
+            elif line[0] in "Mm":
+                nets.update(tokens[1:end - 1])
+            else:
+                nets.update(tokens[1:3])
+        outside = {port.lower() for port in ports} | {"0"}
+        return sorted(net for net in nets if net.lower() not in outside), instances
+
+    nets, instances = inside(found[cell])
+    names = list(nets)
+    for instance, subcircuit in instances:
+        if subcircuit not in found:
+            raise KitError(f"cell {cell} instantiates {subcircuit}, which is not in {root(kit) / NETLIST}")
+        names += [f"{instance}.{net}" for net in inside(found[subcircuit])[0]]
+    return [name.lower() for name in names]
+
+
 def extract_cell(cell, build, kit="asap7"):
     found = subcircuits(kit)
     if cell not in found:

@@ -24,6 +24,7 @@ class Deck:
     includes: tuple  # (name, path) pairs, each placed in the deck as ${name}
     runs: str = "build/runs"
     kit: str = "asap7"
+    optional: tuple = ()  # measures whose failure is an outcome of the run, read as NaN
 
     @property
     def source(self):
@@ -68,8 +69,9 @@ def toolchain(kit_name):
     return version + hashlib.sha256(kit.osdi(kit_name).read_bytes()).hexdigest()
 
 
-def deck(template, includes, runs="build/runs", kit_name="asap7", **values):
-    return Deck(str(template), tuple(sorted(values.items())), tuple(sorted(includes.items())), str(runs), kit_name)
+def deck(template, includes, runs="build/runs", kit_name="asap7", optional=(), **values):
+    return Deck(str(template), tuple(sorted(values.items())), tuple(sorted(includes.items())), str(runs), kit_name,
+                tuple(optional))
 
 
 def format_number(value):
@@ -81,14 +83,23 @@ def measure_names(text):
     return [match[1].lower() for match in re.finditer(r"^\s*\.meas(?:ure)?\s+\w+\s+(\w+)", text, re.M | re.I)]
 
 
-def parse_measures(log, names):
+def failed_measure(line):
+    """The name of the measure that a failure line of the log names, or None."""
+    match = re.match(r"^\s*(?:\.meas(?:ure)?\s+\w+|Error: measure)\s+(\w+)", line, re.I)
+    return match[1].lower() if match else None
+
+
+def parse_measures(log, names, optional=()):
     found, failed = {}, []
     for line in log.split("\n"):
         match = re.match(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+(?:\.\d*)?|\.\d+)(?:[eE][-+]?\d+)?)(?=\s|$)", line)
         if match and match[1].lower() in names:
             found[match[1].lower()] = float(match[2])
         elif "failed!" in line or line.startswith("Error: measure"):
-            failed.append(line.strip())
+            if failed_measure(line) in optional:
+                found[failed_measure(line)] = float("nan")
+            else:
+                failed.append(line.strip())
     missing = [name for name in names if name not in found]
     return found, failed, missing
 
@@ -110,10 +121,10 @@ class Result:
     cached: bool
 
 
-def read(folder, text, returncode=0):
+def read(folder, text, returncode=0, optional=()):
     log = (folder / "deck.log").read_text()
     names = measure_names(text)
-    found, failed, missing = parse_measures(log, names)
+    found, failed, missing = parse_measures(log, names, optional)
     trouble = errors(log)
     if returncode != 0 or trouble:
         raise SpiceError(f"{folder / 'deck.sp'}: ngspice failed (exit {returncode}): " + " | ".join(trouble[:4] or log.strip().split("\n")[-3:]))
@@ -127,7 +138,7 @@ def run(item):
     folder = item.folder()
     finished = folder / "finished"
     if finished.is_file():
-        return Result(read(folder, (folder / "deck.sp").read_text()), folder, True)
+        return Result(read(folder, (folder / "deck.sp").read_text(), optional=item.optional), folder, True)
 
     # run folder
     folder.mkdir(parents=True, exist_ok=True)
@@ -144,6 +155,6 @@ def run(item):
     (folder / "deck.log").write_text(done.stdout + done.stderr)
 
     # check and read
-    found = read(folder, text, done.returncode)
+    found = read(folder, text, done.returncode, item.optional)
     finished.write_text("")
     return Result(found, folder, False)

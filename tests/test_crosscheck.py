@@ -34,7 +34,7 @@ def test_energy_against_pulse_train(build, ngspice, kit_root):
 
     # a rise figure taken for the fall, or the reverse, must fail
     deck, states = measure.leakage(INVERTER_CELL, "tt", build)
-    leakage = measure.leakage_figures("tt", states, spice.run(deck).values)
+    leakage = measure.leakage_figures(INVERTER_CELL, "tt", states, spice.run(deck).values)
     result = spice.run(measure.timing(INVERTER_CELL, INVERTER_ARC, "tt", SLEW, LOAD, build))
     figures = measure.timing_figures(INVERTER_CELL, INVERTER_ARC, "tt", SLEW, LOAD, result.values, leakage)
     for edge in ("rise", "fall"):

@@ -76,3 +76,16 @@ def test_inverter_area_from_lef(lef):
 def test_missing_cell_has_no_area(lef):
     with pytest.raises(kit.KitError, match="NOSUCHx1"):
         kit.area(f"NOSUCHx1{kit.SUFFIX}")
+
+
+def test_nodes_name_inner_nodes_under_their_instances(kit_root):
+    found = kit.nodes(f"INVx1{kit.SUFFIX}")
+
+    assert "n_m0_g" in found and "x_pm_invx1_asap7_75t_r%a.4" in found
+    assert not {"a", "y", "vdd", "vss", "0"} & set(found)
+    assert len(found) == len(set(found))
+
+
+def test_nodes_of_unknown_cell_fail(kit_root):
+    with pytest.raises(kit.KitError, match="nosuch"):
+        kit.nodes("nosuch")

@@ -5,7 +5,8 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from gull_trace.char import arcs, liberty, verilog
+from gull_trace import kit
+from gull_trace.char import arcs, liberty, sequential, verilog
 
 from conftest import INVERTER
 
@@ -128,3 +129,82 @@ def test_specify_delay_is_table_entry_at_specify_point(tmp_path, inverter):
 
     assert float(rise) == pytest.approx(tables["cell_rise"][at] / liberty.PS)
     assert float(fall) == pytest.approx(tables["cell_fall"][at] / liberty.PS)
+
+
+# FLOP
+FLOP = arcs.cell(f"DFFHQNx1{kit.SUFFIX}")
+CONSTRAINT_SLEWS = [5e-12, 20e-12, 80e-12]
+CONSTRAINTS = {  # kind: {group: (first entry, step)} in ps
+    "setup_rising": {"rise_constraint": (9.0, 1.5), "fall_constraint": (3.0, 2.0)},
+    "hold_rising": {"rise_constraint": (-4.0, 1.25), "fall_constraint": (11.0, 0.5)},
+}
+
+
+def constraint_table(first, step):
+    count = np.arange(len(CONSTRAINT_SLEWS) ** 2).reshape(len(CONSTRAINT_SLEWS), -1)
+    return (first + step * count + 0.125 * count ** 2) * liberty.PS
+
+
+def flop_model(high=(36.0, 37.5, 53.0), low=(26.0, 28.5, 49.0)):
+    model = cell_model(FLOP)
+    for kind, groups in CONSTRAINTS.items():
+        constraint = next(found for found in arcs.constraints(FLOP) if found.kind == kind)
+        tables = {group: constraint_table(*entry) for group, entry in groups.items()}
+        model.constraints.append(sequential.ConstraintModel(constraint, CONSTRAINT_SLEWS, CONSTRAINT_SLEWS, tables, {}))
+    width = next(found for found in arcs.constraints(FLOP) if found.kind == "min_pulse_width")
+    tables = {"rise_constraint": np.array(high) * liberty.PS, "fall_constraint": np.array(low) * liberty.PS}
+    model.constraints.append(sequential.ConstraintModel(width, CONSTRAINT_SLEWS, [], tables, {}))
+    return model
+
+
+def test_flop_constraints_round_trip_through_parser(tmp_path):
+    model = flop_model()
+    path = liberty.write(tmp_path / "gull_test.lib", "gull_test", "tt", [model], "pytest")
+    cell = parse_liberty(path.read_text()).get_group("cell", FLOP.name)
+
+    flop, = (group for group in cell.groups if group.group_name == "ff")
+    assert flop.args == ["IQ", "IQN"] and flop["clocked_on"] == "CLK" and flop["next_state"] == "D"
+    assert cell.get_group("pin", "CLK")["clock"] == "true"
+    assert cell.get_group("pin", "QN").get_group("timing")["timing_type"] == "rising_edge"
+    timing = {found["timing_type"]: found for found in cell.get_group("pin", "D").get_groups("timing")}
+    for kind, groups in CONSTRAINTS.items():
+        assert timing[kind]["related_pin"] == "CLK"
+        for group, entry in groups.items():
+            table = timing[kind].get_group(group)
+            assert table.get_array("index_1")[0] == pytest.approx(np.array(CONSTRAINT_SLEWS) / liberty.PS)
+            assert table.get_array("values") == pytest.approx(constraint_table(*entry) / liberty.PS)
+    width = cell.get_group("pin", "CLK").get_group("timing")
+    assert width["timing_type"] == "min_pulse_width"
+    assert width.get_group("rise_constraint").get_array("values")[0] == pytest.approx([36.0, 37.5, 53.0])
+    assert width.get_group("fall_constraint").get_array("values")[0] == pytest.approx([26.0, 28.5, 49.0])
+
+
+def test_opensta_reads_flop_quietly(tmp_path, opensta):
+    path = liberty.write(tmp_path / "gull_test.lib", "gull_test", "tt", [flop_model()], "pytest")
+
+    done, log = read_with_opensta(opensta, path, FLOP.name)
+
+    assert done.returncode == 0, log
+    assert not re.search(r"warning|error", log, re.I), log
+    assert "CLK -> QN" in log
+
+
+def test_flop_specify_takes_worse_data_edge(tmp_path):
+    # the rising data edge has the larger setup and the falling one the larger hold, so both orders are taken
+    model = flop_model()
+    text = verilog.write(tmp_path / "verilog", model, "pytest").read_text()
+    at = CONSTRAINT_SLEWS.index(verilog.SLEW)
+
+    setup = float(re.search(r"\$setup\(D, posedge CLK, ([-0-9.]+)\);", text)[1])
+    hold = float(re.search(r"\$hold\(posedge CLK, D, ([-0-9.]+)\);", text)[1])
+    expected = {kind: max(constraint_table(*entry)[at, at] for entry in groups.values()) / liberty.PS
+                for kind, groups in CONSTRAINTS.items()}
+    assert setup == pytest.approx(expected["setup_rising"], abs=1e-4)
+    assert hold == pytest.approx(expected["hold_rising"], abs=1e-4)
+    assert expected["setup_rising"] == pytest.approx(constraint_table(9.0, 1.5)[at, at] / liberty.PS)
+    assert expected["hold_rising"] == pytest.approx(constraint_table(11.0, 0.5)[at, at] / liberty.PS)
+
+    # the pulse widths are the entries at the specify slew
+    assert re.search(r"\$width\(posedge CLK, 37\.5000\);", text), text
+    assert re.search(r"\$width\(negedge CLK, 28\.5000\);", text), text
+    assert re.search(r"\(posedge CLK => \(QN -: D\)\) = \(", text), text

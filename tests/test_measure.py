@@ -74,14 +74,14 @@ def test_leakage_summed_from_ground_and_inputs():
     states = [{"A": 0, "B": 1}, {"A": 1, "B": 1}]
     values = {"ground_0": 4.55e-11, "input_a_0": 1.32e-12, "input_b_0": -6e-15,
               "ground_1": 7.5e-11, "input_a_1": -1.67e-12, "input_b_1": -1.67e-12}
-    figures = measure.leakage_figures("tt", states, values)
+    figures = measure.leakage_figures(NAND, "tt", states, values)
     assert [state for state, _ in figures] == states
     assert [watts for _, watts in figures] == pytest.approx([0.7 * 4.6814e-11, 0.7 * 7.166e-11])
     with pytest.raises(measure.MeasureError, match="is nan"):
-        measure.leakage_figures("tt", states, values | {"input_a_0": math.nan})
+        measure.leakage_figures(NAND, "tt", states, values | {"input_a_0": math.nan})
     del values["input_b_1"]
     with pytest.raises(KeyError):
-        measure.leakage_figures("tt", states, values)
+        measure.leakage_figures(NAND, "tt", states, values)
 
 
 def test_missing_leakage_state_fails():
@@ -111,41 +111,39 @@ def meter(rise, fall, leak_high=-1.7e-12, leak_low=1.3e-12, tail=0.0):
 
 
 def test_capacitance_by_hand():
-    figures = measure.capacitance_figures(NAND, arcs.arcs(NAND)[0], "tt", meter(-0.35e-15, 0.364e-15))
+    figures = measure.capacitance_figures(NAND, "A", "tt", meter(-0.35e-15, 0.364e-15))
     assert figures["rise_capacitance"] == pytest.approx(0.5e-15, rel=1e-9)
     assert figures["fall_capacitance"] == pytest.approx(0.52e-15, rel=1e-9)
 
 
 def test_capacitance_settled_just_inside_and_past():
     # the last half's slope takes half the tail, so the two slopes differ by half of it
-    arc = arcs.arcs(INVERTER)[0]
     window = measure.ramp(measure.QUICK_SLEW) + measure.CHARGE_HOLD
     bound = 2 * measure.SETTLED_PCT / 100 * 0.43e-15 / (1.7e-12 * window)
-    measure.capacitance_figures(INVERTER, arc, "tt", meter(-0.43e-15, 0.43e-15, tail=0.99 * bound))
+    measure.capacitance_figures(INVERTER, "A", "tt", meter(-0.43e-15, 0.43e-15, tail=0.99 * bound))
     with pytest.raises(measure.MeasureError, match="rise of A has not settled"):
-        measure.capacitance_figures(INVERTER, arc, "tt", meter(-0.43e-15, 0.43e-15, tail=1.01 * bound))
+        measure.capacitance_figures(INVERTER, "A", "tt", meter(-0.43e-15, 0.43e-15, tail=1.01 * bound))
 
 
 def test_capacitance_of_the_wrong_sign_fails():
-    arc = arcs.arcs(INVERTER)[0]
     with pytest.raises(measure.MeasureError, match="rise of A moves"):
-        measure.capacitance_figures(INVERTER, arc, "tt", meter(0.43e-15, 0.43e-15))
+        measure.capacitance_figures(INVERTER, "A", "tt", meter(0.43e-15, 0.43e-15))
     with pytest.raises(measure.MeasureError, match="fall of A moves"):
-        measure.capacitance_figures(INVERTER, arc, "tt", meter(-0.43e-15, -0.43e-15))
+        measure.capacitance_figures(INVERTER, "A", "tt", meter(-0.43e-15, -0.43e-15))
 
 
 @pytest.mark.parametrize("name", ["charge_first_end", "charge_second_half"])
 def test_capacitance_garbled_measure_fails(name):
     values = meter(-0.43e-15, 0.43e-15) | {name: math.nan}
     with pytest.raises(measure.MeasureError):
-        measure.capacitance_figures(INVERTER, arcs.arcs(INVERTER)[0], "tt", values)
+        measure.capacitance_figures(INVERTER, "A", "tt", values)
 
 
 def test_capacitance_missing_measure_fails():
     values = meter(-0.43e-15, 0.43e-15)
     del values["charge_second_quarter"]
     with pytest.raises(KeyError):
-        measure.capacitance_figures(INVERTER, arcs.arcs(INVERTER)[0], "tt", values)
+        measure.capacitance_figures(INVERTER, "A", "tt", values)
 
 
 # INPUT EDGES THAT MOVE NO OUTPUT

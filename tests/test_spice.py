@@ -1,3 +1,4 @@
+import math
 import subprocess
 from pathlib import Path
 
@@ -143,3 +144,38 @@ def test_parse_measures_reports_garbled_number(line):
 
     assert "delay" not in found
     assert missing == ["delay"]
+
+
+# OPTIONAL MEASURES
+NO_CROSSING = """
+  Measurements for Transient Analysis
+
+Error: measure  crossing  when(WHEN) : out of interval
+ .meas tran crossing when v(a)=0.35 cross=  last                       failed!
+final               =  6.998120e-01
+"""
+
+
+def test_parse_measures_optional_failure_gives_nan():
+    found, failed, missing = spice.parse_measures(NO_CROSSING, ["crossing", "final"], optional=("crossing",))
+
+    assert math.isnan(found["crossing"])
+    assert found["final"] == 6.99812e-01
+    assert failed == [] and missing == []
+
+
+def test_parse_measures_failure_not_optional_is_reported():
+    found, failed, missing = spice.parse_measures(NO_CROSSING, ["crossing", "final"])
+
+    assert found == {"final": 6.99812e-01}
+    assert len(failed) == 2 and all("crossing" in line for line in failed)
+    assert missing == ["crossing"]
+
+
+def test_parse_measures_optional_covers_failures_only():
+    _, failed, missing = spice.parse_measures(NO_CROSSING, ["crossing", "final", "delay"], optional=("crossing",))
+    assert failed == [] and missing == ["delay"]
+
+    # a measure absent from the log is a broken run even where its failure would be allowed
+    _, failed, missing = spice.parse_measures("final = 0.7\n", ["crossing", "final"], optional=("crossing",))
+    assert missing == ["crossing"]

@@ -10,15 +10,40 @@ class CellError(Exception):
 
 
 @dataclasses.dataclass(frozen=True)
+class Flop:
+    """An edge-triggered store: state takes the data pin's level on each rising edge of clock."""
+    clock: str
+    data: str
+    state: str = "IQ"
+
+
+@dataclasses.dataclass(frozen=True)
 class Cell:
     name: str
     inputs: tuple
-    outputs: tuple  # (pin, function) pairs
+    outputs: tuple  # (pin, function) pairs; a flop's output functions name its state
     loads: tuple  # (smallest, largest) output load in F, the kit's index range
+    flop: Flop = None
 
     @property
     def functions(self):
         return dict(self.outputs)
+
+    @property
+    def signals(self):
+        """The pins that a state of the cell names: its inputs, and a flop's outputs for what it stores."""
+        return self.inputs + tuple(pin for pin, _ in self.outputs) if self.flop else self.inputs
+
+
+@dataclasses.dataclass(frozen=True)
+class Constraint:
+    kind: str  # Liberty timing_type: setup_rising, hold_rising or min_pulse_width
+    pin: str  # the constrained pin
+    related: str
+
+    @property
+    def name(self):
+        return f"{self.kind}_{self.pin}"
 
 
 @dataclasses.dataclass(frozen=True)
@@ -50,6 +75,7 @@ CELLS = {
     cell.name: cell for cell in (
         Cell(f"INVx1{kit.SUFFIX}", ("A",), (("Y", "!A"),), (0.72e-15, 46.08e-15)),
         Cell(f"NAND2xp5{kit.SUFFIX}", ("A", "B"), (("Y", "!(A & B)"),), (0.36e-15, 23.04e-15)),
+        Cell(f"DFFHQNx1{kit.SUFFIX}", ("CLK", "D"), (("QN", "!IQ"),), (0.72e-15, 46.08e-15), Flop("CLK", "D")),
     )
 }
 
@@ -111,8 +137,45 @@ def evaluate(function, levels):
 
 
 def states(cell):
-    for levels in itertools.product((0, 1), repeat=len(cell.inputs)):
-        yield dict(zip(cell.inputs, levels))
+    """Every input state, and for a flop every stored value with it, named by the outputs' levels."""
+    for levels in itertools.product((0, 1), repeat=len(cell.signals)):
+        yield dict(zip(cell.signals, levels))
+
+
+# FLOPS
+def stored(cell, state):
+    """The flop's state value that gives the outputs their levels in state."""
+    found = [value for value in (0, 1)
+             if all(evaluate(function, {cell.flop.state: value}) == state[pin] for pin, function in cell.outputs)]
+    if len(found) != 1:
+        raise CellError(f"{cell.name}: no single stored value gives {state}")
+    return found[0]
+
+
+def outputs_of(cell, value):
+    """The outputs' levels while the flop stores value."""
+    return {pin: evaluate(function, {cell.flop.state: value}) for pin, function in cell.outputs}
+
+
+def sequential_arcs(cell):
+    flop = cell.flop
+    found = []
+    for pin, function in cell.outputs:
+        low, high = (evaluate(function, {flop.state: value}) for value in (0, 1))
+        if low == high:
+            raise CellError(f"{cell.name}: output {pin} does not follow the stored value")
+        # the output's edge depends on what is stored, so the clock arc is non_unate
+        found.append(Arc("rising_edge", pin, flop.clock, "non_unate", ()))
+    return found
+
+
+def constraints(cell):
+    """Setup and hold of the data pin and the clock's pulse widths, all against the rising clock edge."""
+    if not cell.flop:
+        return []
+    flop = cell.flop
+    return [Constraint("setup_rising", flop.data, flop.clock), Constraint("hold_rising", flop.data, flop.clock),
+            Constraint("min_pulse_width", flop.clock, flop.clock)]
 
 
 def combinational_arcs(cell):
@@ -138,6 +201,8 @@ def combinational_arcs(cell):
 
 def quiet_states(cell, pin):
     """Side states of the other inputs in which an edge on pin moves no output."""
+    if cell.flop:
+        return flop_quiet_states(cell, pin)
     others = [name for name in cell.inputs if name != pin]
     found = []
     for levels in itertools.product((0, 1), repeat=len(others)):
@@ -147,8 +212,20 @@ def quiet_states(cell, pin):
     return found
 
 
+def flop_quiet_states(cell, pin):
+    # a data edge moves no output; a clock edge moves none where the data pin holds the stored value
+    others = [name for name in cell.signals if name != pin]
+    found = []
+    for levels in itertools.product((0, 1), repeat=len(others)):
+        side = dict(zip(others, levels))
+        if pin == cell.flop.clock and side[cell.flop.data] != stored(cell, side):
+            continue
+        found.append(tuple(side.items()))
+    return found
+
+
 def arcs(cell):
-    return combinational_arcs(cell)
+    return sequential_arcs(cell) if cell.flop else combinational_arcs(cell)
 
 
 def output_edge(cell, arc, input_edge):

@@ -100,7 +100,7 @@ def leakage_op(cell, state, corner_name, build="build"):
         cell=cell.name, state=state_text(state), temp=number(corner.temp), vdd=number(corner.vdd),
         sources="\n".join(f"v{node(pin)} {node(pin)} 0 {number(corner.vdd if state[pin] else 0)}" for pin in cell.inputs),
         measurements="\n".join(f".meas dc input_{node(pin)} max i(v{node(pin)})" for pin in cell.inputs),
-        ports=measure.port_list(cell.name),
+        ports=measure.port_list(cell.name), nodesets="* none", options=measure.OPERATING_POINT,
     )
 
 
@@ -246,7 +246,7 @@ def leakage(cell, state, corner_name, build="build"):
     """(product, operating point) leakage power of one input state in W."""
     deck, states = measure.leakage(cell, corner_name, build)
     found = {tuple(sorted(each.items())): power
-             for each, power in measure.leakage_figures(corner_name, states, spice.run(deck).values)}
+             for each, power in measure.leakage_figures(cell, corner_name, states, spice.run(deck).values)}
     key = tuple(sorted(state.items()))
     if key not in found:
         raise CrosscheckError(f"{cell.name}: the leakage deck has no state {state_text(state)}")
@@ -257,7 +257,7 @@ def leakage(cell, state, corner_name, build="build"):
 def energy(cell, arc, corner_name, slew, load, build="build"):
     """(product rise_power + fall_power, pulse train) internal energy of one input cycle in J."""
     deck, states = measure.leakage(cell, corner_name, build)
-    leakage = measure.leakage_figures(corner_name, states, spice.run(deck).values)
+    leakage = measure.leakage_figures(cell, corner_name, states, spice.run(deck).values)
     result = spice.run(measure.timing(cell, arc, corner_name, slew, load, build))
     figures = measure.timing_figures(cell, arc, corner_name, slew, load, result.values, leakage)
     product = figure(figures, "rise_power") + figure(figures, "fall_power")
@@ -269,7 +269,7 @@ def energy(cell, arc, corner_name, slew, load, build="build"):
 
 def capacitance(cell, arc, edge, corner_name, build="build"):
     """(product, AC) pin capacitance in F for a rising or falling input."""
-    result = spice.run(measure.capacitance(cell, arc, corner_name, build))
-    product = figure(measure.capacitance_figures(cell, arc, corner_name, result.values), f"{edge}_capacitance")
+    result = spice.run(measure.capacitance(cell, arc.related, arc.side, corner_name, build))
+    product = figure(measure.capacitance_figures(cell, arc.related, corner_name, result.values), f"{edge}_capacitance")
     values = spice.run(capacitance_ac(cell, arc, corner_name, build)).values
     return product, capacitance_ac_figure(cell, arc, corner_name, values)

@@ -29,6 +29,7 @@ class CellModel:
     arcs: list
     max_capacitance: dict  # pin: F
     input_power: dict = dataclasses.field(default_factory=dict)  # pin: [(side, slews, {group: J per slew})]
+    constraints: list = dataclasses.field(default_factory=list)  # sequential.ConstraintModel
 
 
 def number(value, digits=6):
@@ -44,11 +45,11 @@ def liberty_function(function):
     return f"({function})"
 
 
-def table(lines, name, template, slews, loads, values, scale, indent):
+def table(lines, name, template, slews, loads, values, scale, indent, second="loads"):
     pad = " " * indent
     lines.append(f"{pad}{name} ({template}) {{")
     lines.append(f'{pad}  index_1 ("{index(slews, PS)}");')
-    lines.append(f'{pad}  index_2 ("{index(loads, FF)}");')
+    lines.append(f'{pad}  index_2 ("{index(loads, FF if second == "loads" else PS)}");')
     rows = [f'"{", ".join(number(value / scale) for value in row)}"' for row in np.asarray(values)]
     lines.append(f"{pad}  values ( \\")
     lines.extend(f"{pad}    {row}{', ' if at < len(rows) - 1 else ''}\\" for at, row in enumerate(rows))
@@ -72,6 +73,40 @@ def passive_templates(cells):
             for _, slews, _ in entries:
                 found.setdefault(len(slews), slews)
     return found
+
+
+def constraint_templates(cells):
+    found = {}
+    for model in cells:
+        for constraint in model.constraints:
+            if constraint.index_2:
+                size = f"{len(constraint.index_1)}x{len(constraint.index_2)}"
+                found.setdefault(("constraint", size), (constraint.index_1, constraint.index_2))
+            else:
+                found.setdefault(("width", f"{len(constraint.index_1)}"), (constraint.index_1, []))
+    return found
+
+
+def constraint_group(lines, model, indent):
+    """A timing group of setup, hold or pulse width, its tables in ps."""
+    pad = " " * indent
+    constraint = model.constraint
+    lines.append(f"{pad}timing () {{")
+    lines.append(f'{pad}  related_pin : "{constraint.related}";')
+    lines.append(f"{pad}  timing_type : {constraint.kind};")
+    for group in ("rise_constraint", "fall_constraint"):
+        if group not in model.tables:
+            continue
+        values = np.asarray(model.tables[group])
+        if model.index_2:
+            table(lines, group, f"constraint_template_{len(model.index_1)}x{len(model.index_2)}",
+                  model.index_1, model.index_2, values, PS, indent + 2, "index_2")
+        else:
+            lines.append(f"{pad}  {group} (width_template_{len(model.index_1)}) {{")
+            lines.append(f'{pad}    index_1 ("{index(model.index_1, PS)}");')
+            lines.append(f'{pad}    values ("{", ".join(number(value / PS) for value in values)}");')
+            lines.append(f"{pad}  }}")
+    lines.append(f"{pad}}}")
 
 
 def write(path, name, corner_name, cells, command):
@@ -127,6 +162,16 @@ def write(path, name, corner_name, cells, command):
             lines.append(f'    index_2 ("{index(loads, FF)}");')
             lines.append("  }")
 
+    for (kind, size), (first, second) in sorted(constraint_templates(cells).items()):
+        lines.append(f"  lu_table_template ({kind}_template_{size}) {{")
+        lines.append("    variable_1 : constrained_pin_transition;")
+        if second:
+            lines.append("    variable_2 : related_pin_transition;")
+        lines.append(f'    index_1 ("{index(first, PS)}");')
+        if second:
+            lines.append(f'    index_2 ("{index(second, PS)}");')
+        lines.append("  }")
+
     for size, slews in sorted(passive_templates(cells).items()):
         lines.append(f"  power_lut_template (passive_energy_template_{size}) {{")
         lines.append("    variable_1 : input_transition_time;")
@@ -152,10 +197,17 @@ def write(path, name, corner_name, cells, command):
             lines.append(f'      when : "{arcs_module.condition(state)}";')
             lines.append(f"      value : {number(watts / PW)};")
             lines.append("    }")
+        if cell.flop:
+            lines.append(f"    ff ({cell.flop.state}, {cell.flop.state}N) {{")
+            lines.append(f'      clocked_on : "{cell.flop.clock}";')
+            lines.append(f'      next_state : "{cell.flop.data}";')
+            lines.append("    }")
         for pin in cell.inputs:
             found = model.capacitance[pin]
             lines.append(f"    pin ({pin}) {{")
             lines.append("      direction : input;")
+            if cell.flop and pin == cell.flop.clock:
+                lines.append("      clock : true;")
             lines.append("      related_power_pin : VDD;")
             lines.append("      related_ground_pin : VSS;")
             lines.append(f"      capacitance : {number((found['rise_capacitance'] + found['fall_capacitance']) / 2 / FF)};")
@@ -170,6 +222,8 @@ def write(path, name, corner_name, cells, command):
                     lines.append(f'          values ("{", ".join(number(value / FJ) for value in tables[group])}");')
                     lines.append("        }")
                 lines.append("      }")
+            for constraint in (found for found in model.constraints if found.constraint.pin == pin):
+                constraint_group(lines, constraint, 6)
             lines.append("    }")
         for pin, function in cell.outputs:
             lines.append(f"    pin ({pin}) {{")

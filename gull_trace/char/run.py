@@ -3,7 +3,7 @@ from pathlib import Path
 
 from .. import jobs, kit
 from . import arcs as arcs_module
-from . import grid, liberty, measure
+from . import grid, liberty, measure, sequential
 
 TIMING = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 ENERGY = ("rise_power", "fall_power")
@@ -28,19 +28,69 @@ def axis(low, high, count):
     return [float(liberty.number(value)) for value in grid.log_axis(low, high, count)]
 
 
+def timing_module(cell):
+    """The deck and figures of a cell's delay arcs: a flop's are taken from the clock edge."""
+    return sequential if cell.flop else measure
+
+
 def timing_points(cell, arc, points, leakage, settings):
-    decks = [measure.timing(cell, arc, settings.corner, slew, load, settings.build) for slew, load in points]
+    module = timing_module(cell)
+    decks = [module.timing(cell, arc, settings.corner, slew, load, settings.build) for slew, load in points]
     results = jobs.run_all(decks, settings.jobs, label=f"{cell.name} {arc.name}")
-    figures = [measure.timing_figures(cell, arc, settings.corner, slew, load, result.values, leakage)
+    figures = [module.timing_figures(cell, arc, settings.corner, slew, load, result.values, leakage)
                for (slew, load), result in zip(points, results)]
     return figures
 
 
+# PIN CAPACITANCE
+def capacitance_states(cell):
+    """(pin, side) of each pin-capacitance run. A combinational input is taken in its first arc's side state,
+    a flop's clock with the data at the stored value, and its data pin with the clock high.
+
+    The data pin of DFFHQNx1 with the clock low does not settle to 0.1% within the flop's 5 ns hold, and a
+    longer hold stalls ngspice, so that state stands in signoff/pending."""
+    if cell.flop:
+        flop = cell.flop
+        stored = tuple(arcs_module.outputs_of(cell, 0).items())
+        return [(flop.clock, ((flop.data, 0),) + stored), (flop.data, ((flop.clock, 1),) + stored)]
+    found = {}
+    for arc in arcs_module.arcs(cell):
+        found.setdefault(arc.related, (arc.related, arc.side))
+    return list(found.values())
+
+
+def larger(figures):
+    """Each figure's largest value over several runs: the load that every state of the pin presents at least."""
+    if not figures:
+        raise ValueError("no figures to choose from")
+    return {name: max(found[name] for found in figures) for name in figures[0]}
+
+
+def pin_capacitance(cell, settings):
+    states = capacitance_states(cell)
+    decks = [measure.capacitance(cell, pin, side, settings.corner, settings.build) for pin, side in states]
+    results = jobs.run_all(decks, settings.jobs, label=f"{cell.name} capacitance")
+    found = {}
+    for (pin, _), result in zip(states, results):
+        found.setdefault(pin, []).append(measure.capacitance_figures(cell, pin, settings.corner, result.values))
+    return {pin: larger(figures) for pin, figures in found.items()}
+
+
 # LEAKAGE
 def leakage_states(cell, settings, scale=1.0):
+    if cell.flop:
+        # each state stored by a short run, then solved at its operating point
+        states = list(arcs_module.states(cell))
+        stored = jobs.run_all([measure.flop_state(cell, state, settings.corner, settings.build, scale) for state in states],
+                              settings.jobs, label=f"{cell.name} states")
+        decks = [measure.state_leakage_deck(cell, state, settings.corner, result.values, settings.build)
+                 for state, result in zip(states, stored)]
+        results = jobs.run_all(decks, settings.jobs, label=f"{cell.name} leakage")
+        return [(state, measure.operating_leakage(cell, state, settings.corner, result.values))
+                for state, result in zip(states, results)]
     deck, states = measure.leakage(cell, settings.corner, settings.build, scale)
     result, = jobs.run_all([deck], settings.jobs, label=f"{cell.name} leakage")
-    return measure.leakage_figures(settings.corner, states, result.values)
+    return measure.leakage_figures(cell, settings.corner, states, result.values)
 
 
 # STEP CHECK
@@ -55,15 +105,29 @@ def step_check(cell, leakage, settings):
 
     # arc
     arc = arcs_module.arcs(cell)[0]
+    module = timing_module(cell)
     slew, load = settings.slew_range[0], cell.loads[0]
-    decks = [measure.timing(cell, arc, settings.corner, slew, load, settings.build, scale) for scale in (1, 0.25)]
-    coarse, fine = (measure.timing_figures(cell, arc, settings.corner, slew, load, result.values, leakage)
+    decks = [module.timing(cell, arc, settings.corner, slew, load, settings.build, scale) for scale in (1, 0.25)]
+    coarse, fine = (module.timing_figures(cell, arc, settings.corner, slew, load, result.values, leakage)
                     for result in jobs.run_all(decks, settings.jobs, label=f"{cell.name} step"))
     report += [("arc", *row) for row in measure.step_differences(coarse, fine, TIMING + ENERGY)]
 
+    # constraint trial, its clock-to-output delay with the data far from the clock edge
+    if cell.flop:
+        slew = sequential.CONSTRAINT_SLEWS[0]
+        item = sequential.Trial("setup", 1, slew, slew, sequential.far(cell, "setup", slew, slew, sequential.constraint_load(cell)))
+        made = [sequential.trial(cell, item, settings.corner, sequential.constraint_load(cell), settings.build, scale)
+                for scale in (1, 0.25)]
+        results = jobs.run_all([deck for deck, _ in made], settings.jobs, label=f"{cell.name} step")
+        vdd = kit.corner(settings.corner).vdd
+        coarse, fine = ({"clock_to_output": sequential.delay(result.values, middle, 0, vdd)[1]}
+                        for (_, middle), result in zip(made, results))
+        report += [("trial", *row) for row in measure.step_differences(coarse, fine, ("clock_to_output",))]
+
     # pin capacitance
-    decks = [measure.capacitance(cell, arc, settings.corner, settings.build, scale) for scale in (1, 0.25)]
-    coarse, fine = (measure.capacitance_figures(cell, arc, settings.corner, result.values)
+    pin, side = capacitance_states(cell)[0]
+    decks = [measure.capacitance(cell, pin, side, settings.corner, settings.build, scale) for scale in (1, 0.25)]
+    coarse, fine = (measure.capacitance_figures(cell, pin, settings.corner, result.values)
                     for result in jobs.run_all(decks, settings.jobs, label=f"{cell.name} step"))
     report += [("capacitance", *row) for row in measure.step_differences(coarse, fine, CAPACITANCE)]
 
@@ -83,7 +147,14 @@ def step_check(cell, leakage, settings):
 
 
 # ONE CELL
-def characterise(name, settings):
+@dataclasses.dataclass(frozen=True)
+class Parts:
+    """What of a cell to build: constraints maps a kind to its Liberty groups (None: all); input_power."""
+    constraints: dict = None
+    input_power: bool = True
+
+
+def characterise(name, settings, parts=Parts()):
     cell = arcs_module.cell(name)
     kit.extract_cell(name, settings.build)
     leakage = leakage_states(cell, settings)
@@ -91,7 +162,7 @@ def characterise(name, settings):
     slews = axis(*settings.slew_range, settings.count)
     loads = axis(*cell.loads, settings.count)
 
-    models, capacitance = [], {}
+    models = []
     for arc in arcs_module.arcs(cell):
         # every distinct point is one ngspice run on a cold cache
         simulated = set()
@@ -107,23 +178,20 @@ def characterise(name, settings):
                   "centres": found.checked, "passes": found.passes, "ngspice runs": len(simulated)}
         models.append(liberty.ArcModel(arc, found.slews, found.loads, tables, found.misses, points))
 
-        # pin capacitance
-        if arc.related not in capacitance:
-            result, = jobs.run_all([measure.capacitance(cell, arc, settings.corner, settings.build)], settings.jobs,
-                                   label=f"{cell.name} {arc.related} capacitance")
-            capacitance[arc.related] = measure.capacitance_figures(cell, arc, settings.corner, result.values)
+    capacitance = pin_capacitance(cell, settings)
+    constraints = sequential.constraint_models(cell, settings, parts.constraints) if cell.flop else []
 
     # input edges that move no output
     input_power = {}
-    for pin in cell.inputs:
-        for side in arcs_module.quiet_states(cell, pin):
-            decks = [measure.input_power(cell, pin, side, settings.corner, slew, settings.build) for slew in slews]
-            results = jobs.run_all(decks, settings.jobs, label=f"{cell.name} {pin} input power")
-            figures = [measure.input_power_figures(cell, pin, side, settings.corner, slew, result.values, leakage)
-                       for slew, result in zip(slews, results)]
-            tables = {group: [found[group] for found in figures] for group in ENERGY}
-            input_power.setdefault(pin, []).append((side, slews, tables))
+    quiet = [(pin, side) for pin in (cell.inputs if parts.input_power else ()) for side in arcs_module.quiet_states(cell, pin)]
+    decks = [measure.input_power(cell, pin, side, settings.corner, slew, settings.build) for pin, side in quiet for slew in slews]
+    results = iter(jobs.run_all(decks, settings.jobs, label=f"{cell.name} input power"))
+    for pin, side in quiet:
+        figures = [measure.input_power_figures(cell, pin, side, settings.corner, slew, next(results).values, leakage)
+                   for slew in slews]
+        tables = {group: [found[group] for found in figures] for group in ENERGY}
+        input_power.setdefault(pin, []).append((side, slews, tables))
 
     model = liberty.CellModel(cell, kit.area(name), capacitance, leakage, models,
-                              {pin: cell.loads[1] for pin, _ in cell.outputs}, input_power)
+                              {pin: cell.loads[1] for pin, _ in cell.outputs}, input_power, constraints)
     return model, steps

@@ -1,5 +1,8 @@
 import re
 
+import numpy as np
+
+from . import arcs as arcs_module
 from . import grid
 
 # SPECIFY POINT
@@ -17,6 +20,26 @@ def delay(arc_model, group):
     return f"{value / 1e-12:.4f}"
 
 
+def constraint(model, kind, group=None):
+    """A specify limit: the table entry at SLEW on both axes; setup and hold take the larger of the data edges."""
+    found = next((entry for entry in model.constraints if entry.constraint.kind == kind), None)
+    if found is None:
+        raise KeyError(f"{model.cell.name} has no {kind} table")
+    groups = [group] if group else list(found.tables)
+
+    def entry(name):
+        table = found.tables[name]
+        if found.index_2:
+            return grid.bilinear(found.index_1, found.index_2, table, SLEW, SLEW)
+        return float(np.interp(SLEW, found.index_1, table))
+
+    return max(entry(name) for name in groups)
+
+
+def ps(value):
+    return f"{value / 1e-12:.4f}"
+
+
 def write(folder, model, command):
     cell = model.cell
     pins = [pin for pin, _ in cell.outputs] + list(cell.inputs)
@@ -25,9 +48,26 @@ def write(folder, model, command):
              f"module {cell.name} ({', '.join(pins)});"]
     lines += [f"  output {pin};" for pin, _ in cell.outputs]
     lines += [f"  input {pin};" for pin in cell.inputs]
+    if cell.flop:
+        flop = cell.flop
+        lines.append(f"  reg {flop.state};")
+        lines.append(f"  always @(posedge {flop.clock}) {flop.state} <= {flop.data};")
     lines += [f"  assign {pin} = {expression(function)};" for pin, function in cell.outputs]
     paths = [arc_model for arc_model in model.arcs if arc_model.arc.kind == "combinational"]
-    if paths:
+    if cell.flop:
+        flop = cell.flop
+        lines.append("  specify")
+        for arc_model in model.arcs:
+            # the output follows the data pin through the stored value
+            polarity = "+" if arcs_module.outputs_of(cell, 1)[arc_model.arc.pin] else "-"
+            lines.append(f"    (posedge {flop.clock} => ({arc_model.arc.pin} {polarity}: {flop.data})) = "
+                         f"({delay(arc_model, 'cell_rise')}, {delay(arc_model, 'cell_fall')});")
+        lines.append(f"    $setup({flop.data}, posedge {flop.clock}, {ps(constraint(model, 'setup_rising'))});")
+        lines.append(f"    $hold(posedge {flop.clock}, {flop.data}, {ps(constraint(model, 'hold_rising'))});")
+        lines.append(f"    $width(posedge {flop.clock}, {ps(constraint(model, 'min_pulse_width', 'rise_constraint'))});")
+        lines.append(f"    $width(negedge {flop.clock}, {ps(constraint(model, 'min_pulse_width', 'fall_constraint'))});")
+        lines.append("  endspecify")
+    elif paths:
         lines.append("  specify")
         for arc_model in paths:
             arc = arc_model.arc

@@ -8,15 +8,14 @@
 vdd vdd 0 ${vdd}
 vss vss 0 0
 
-* SIDE INPUTS
-${side_sources}
-
 * STIMULUS
-vin ${related_node} 0 pwl(0 0 ${t_first} 0 ${t_first_end} ${vdd} ${t_second} ${vdd} ${t_second_end} 0)
+* side inputs, and the related input as vin
+${sources}
+${initial_conditions}
 
 * DEVICE UNDER TEST
 xdut ${ports} ${cell}
-cload ${pin_node} 0 ${load}
+${output_loads}
 
 * CHARGE METER
 * The input current is integrated on a capacitor of the circuit, by the simulator's own rule, so the
@@ -26,7 +25,7 @@ fmeter 0 charge vin 1
 cmeter charge 0 1f
 .ic v(charge)=0
 
-.tran ${t_step} ${t_stop} 0 ${t_max_step}
+.tran ${t_step} ${t_stop} 0 ${t_max_step} ${tran_flags}
 
 * MEASUREMENTS
 .meas tran charge_first_start find v(charge) at=${t_first}

@@ -8,17 +8,16 @@
 vdd vdd 0 ${vdd}
 vss vss 0 0
 
-* SIDE INPUTS
-${side_sources}
-
 * STIMULUS
-vin ${related_node} 0 pwl(0 0 ${t_first} 0 ${t_first_end} ${vdd} ${t_second} ${vdd} ${t_second_end} 0)
+* side inputs, and the related input as vin
+${sources}
+${initial_conditions}
 
 * DEVICE UNDER TEST
 xdut ${ports} ${cell}
 ${output_loads}
 
-.tran ${t_step} ${t_end} 0 ${t_max_step}
+.tran ${t_step} ${t_end} 0 ${t_max_step} ${tran_flags}
 
 * MEASUREMENTS
 .meas tran supply_first integ i(vdd) from=${t_first} to=${t_second}

@@ -10,12 +10,13 @@ vss vss 0 0
 
 * STIMULUS
 ${sources}
+${initial_conditions}
 
 * DEVICE UNDER TEST
 xdut ${ports} ${cell}
 ${output_loads}
 
-.tran ${t_step} ${t_stop} 0 ${t_max_step}
+.tran ${t_step} ${t_stop} 0 ${t_max_step} ${tran_flags}
 
 * MEASUREMENTS
 ${measurements}

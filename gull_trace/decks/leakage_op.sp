@@ -2,7 +2,7 @@
 .include ${models}
 .include ${cell_netlist}
 .temp ${temp}
-.options reltol=1e-6 abstol=1e-16 vntol=1e-9
+.options ${options}
 
 * SUPPLIES
 vdd vdd 0 ${vdd}
@@ -13,6 +13,9 @@ ${sources}
 
 * DEVICE UNDER TEST
 xdut ${ports} ${cell}
+
+* STORED STATE
+${nodesets}
 
 * OPERATING POINT
 * ngspice takes no .meas on an .op, so the operating point is a DC sweep of one point. A find at that

@@ -6,16 +6,24 @@ Every number in our models comes from our own ngspice runs of the kit's cell net
 
 ## What is built
 
-The characteriser writes our own Liberty (NLDM) and Verilog models for INVx1_ASAP7_75t_R and NAND2xp5_ASAP7_75t_R at the tt corner (7nm_TT, 0.70 V, 25 C).
+The characteriser writes our own Liberty (NLDM) and Verilog models for INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R and the flip-flop DFFHQNx1_ASAP7_75t_R at the tt corner (7nm_TT, 0.70 V, 25 C).
 
 | view | file | written by |
 |---|---|---|
 | tt library | liberty/gull_asap7_tt.lib | `make liberty` |
-| CI sample (INVx1 in full) | liberty/sample_tt.lib | `make liberty`, rebuilt in CI by `make sample` |
+| CI sample (INVx1 in full, DFFHQNx1 CLK to QN and the setup of a rising D) | liberty/sample_tt.lib | `make liberty`, rebuilt in CI by `make sample` |
 | Verilog models with specify delays | liberty/verilog/*.v | `make liberty` |
 | runs and refinement report | liberty/char_tt.md | `make liberty` |
 
 Delay and slew tables start on a 7 by 7 grid, log-spaced from 5 to 320 ps and over the kit's load range of the cell. Each grid cell's centre is simulated, and the cell is split where the bilinear value misses ngspice by more than 2% or 0.8 ps, for at most 3 passes. The library uses the kit's units and thresholds (ps, fF, fJ, pW, delay at 50%, slew from 10 to 90%). The input waveform is a straight ramp from rail to rail whose 10 to 90% time is the slew. Pin capacitance is the input's charge between the settled states on either side of a 10 ps edge, over the swing. Each edge is held for 1 us, because a stack node behind the input can take 100 ns to settle, and what the input leaks in its new state is taken out. The rise and fall figures of a pin therefore agree to within the leakage read. Leakage of each input state is the current that VSS and the input sources return after a 2 us hold, because ngspice rounds the VDD branch current in steps of 0.23 pA. A specify delay in the Verilog models is the table entry at an input slew of 20 ps and a load of 2.88 fF.
+
+### Flip-flops
+
+The operating point of DFFHQNx1 with CLK and D low does not converge, so every flop deck runs from `uic`, with `.ic` on QN at the level of the value to be stored, and a clock pulse in a 400 ps preamble stores that value before anything is measured. CLK to QN delay, slew and energy come from two captures in one deck, and the table is refined like a combinational one.
+
+Setup, hold and pulse width are found by bisection on one criterion for every flip-flop. A run passes when QN ends within 10% of the captured value's rail and its last 50% crossing comes at most 10% later after the clock's 50% point than in a reference run with the data (or the pulse end) far from the clock edge. Each point is bracketed from its neighbour in the table (10 ps either side, doubled outwards up to 400 ps from the clock edge) and bisected to 0.5 ps, and the passing end is written. A point with no pass in the widest bracket stops the build with an error that names it. The tables sit on a fixed 5 by 5 grid of 5, 20, 80, 160 and 320 ps (D slew by CLK slew), with QN loaded by 0.72 fF. min_pulse_width holds the high pulse in rise_constraint and the low pulse in fall_constraint, each the larger over both captured values. A pulse shorter than the ramp turns where its two ramps meet.
+
+A flop held for more than a few ns stalls ngspice's step control, because stack nodes that its edges drove past the rails drift back for microseconds. Its leakage states therefore come from DC solves at each state's input levels, started from `.nodeset` on every node at its voltage at the end of a short run that stored the state. Gmin and source stepping are off, because they start afresh and lose the stored value. Where the direct solve fails, ngspice's own transient operating point finishes it, and in the states where both converged they agreed within 0.05%. A solve whose QN is not at the state's level fails. Its pin capacitance uses a 5 ns hold in place of 1 us, with the same settled test. D is taken with CLK high; with CLK low it does not settle within the hold, and that state stands in signoff/pending.
 
 Everything not built yet stands in signoff/pending, one row each with its reason.
 
