@@ -39,6 +39,12 @@ def report(path, found, corner, command, seconds, cores):
         for arc in model.arcs:
             lines.append(f"| {model.cell.name} | {arc.arc.name} | {arc.runs['initial grid']} | {arc.runs['final grid']} "
                          f"| {arc.runs['centres']} | {arc.runs['ngspice runs']} | {arc.runs['passes']} | {len(arc.misses)} |")
+    constraints = [(model.cell.name, entry, group) for model, _ in found for entry in model.constraints for group in entry.tables]
+    if constraints:
+        lines += ["", "Constraint tables, each point by bisection to 0.5 ps from its neighbour's bracket:", "",
+                  "| cell | timing_type | group | points | ngspice runs (cold cache) |", "|---|---|---|---|---|"]
+        lines += [f"| {cell} | {entry.constraint.kind} | {group} | {entry.tables[group].size} | {entry.runs[group]} |"
+                  for cell, entry, group in constraints]
     misses = [(model.cell.name, arc.arc.name, miss) for model, _ in found for arc in model.arcs for miss in arc.misses]
     lines += ["", "Cells still missing the refinement bound after the last pass:", ""]
     lines += [f"- {cell} {arc}: {miss}" for cell, arc, miss in misses] or ["- none"]

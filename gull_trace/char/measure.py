@@ -34,7 +34,7 @@ def max_step(slew, scale=1.0):
 
 
 def flop_step(slew, scale=1.0):
-    # a flop has some 20 times the nodes of an inverter; its edges are left to the step control
+    # a flop has some ten times the nodes of an inverter; its edges are left to the step control
     return min(max(ramp(slew) / 12, 0.5e-12), 4e-12) * scale
 
 
@@ -246,8 +246,8 @@ def timing_figures(cell, arc, corner_name, slew, load, values, leakage):
 # leaks in its new state is taken out with the slope of the last half of the hold.
 CHARGE_HOLD = 1e-6
 # A flop held for more than a few ns stalls ngspice's step control: stack nodes that its own edges drove past
-# the rails drift back for microseconds with some 25 Newton iterations a step. Its inputs drive gates and
-# transmission gates, whose charge settles within the hold below, and the settled test still applies.
+# the rails drift back for microseconds with some 25 Newton iterations a step. It is held for the time below,
+# and the settled test still applies (D of DFFHQNx1 with CLK low fails it).
 FLOP_CHARGE_HOLD = 5e-9
 CHARGE_MAX_STEP = 1e-9
 METER = 1e-15  # C per volt on the charge meter
@@ -397,7 +397,7 @@ def leakage(cell, corner_name, build="build", scale=1.0):
 STATE_SETTLE = 300e-12
 OPERATING_POINT = "reltol=1e-6 abstol=1e-16 vntol=1e-9"
 # With the clock low, the flop's DC solve stops on "timestep too small" at the clock input's net for any
-# reltol under 1e-3. Where both converge, 1e-3 moves the leakage by under 0.1%.
+# reltol under 1e-3. In a state where both converged, 1e-3 moved the leakage by 0.002%.
 FLOP_OPERATING_POINT = "reltol=1e-3 gminsteps=0 srcsteps=0 itl1=2000"
 
 

@@ -115,7 +115,7 @@ def step_check(cell, leakage, settings):
     # constraint trial, its clock-to-output delay with the data far from the clock edge
     if cell.flop:
         slew = sequential.CONSTRAINT_SLEWS[0]
-        item = sequential.Trial("setup", 1, slew, slew, sequential.far(cell, "setup", slew, slew, sequential.constraint_load(cell)))
+        item = sequential.Trial("setup", 1, slew, slew, sequential.far("setup", slew, slew, sequential.constraint_load(cell)))
         made = [sequential.trial(cell, item, settings.corner, sequential.constraint_load(cell), settings.build, scale)
                 for scale in (1, 0.25)]
         results = jobs.run_all([deck for deck, _ in made], settings.jobs, label=f"{cell.name} step")

@@ -105,7 +105,7 @@ class Trial:
     offset: float
 
 
-def far(cell, kind, data_slew, clock_slew, load):
+def far(kind, data_slew, clock_slew, load):
     """An offset at which the data edge or the pulse width cannot disturb the capture."""
     data, clock = ramp(data_slew), ramp(clock_slew)
     if kind == "setup":
@@ -282,7 +282,7 @@ def constraint_models(cell, settings, wanted=None):
 
     # references, with the data or the pulse far from the clock edge
     references = {}
-    for key, (reached, found) in zip(keys, outcomes([(key, far(cell, kind_of(key), *slews_of(key), load)) for key in keys])):
+    for key, (reached, found) in zip(keys, outcomes([(key, far(kind_of(key), *slews_of(key), load)) for key in keys])):
         if not reached or not (math.isfinite(found) and found > 0):
             raise CriterionError(f"{describe(key)}: the reference run, far from the clock edge, does not capture")
         references[key] = found
