@@ -23,7 +23,7 @@ The operating point of DFFHQNx1 with CLK and D low does not converge, so every f
 
 Setup, hold and pulse width are found by bisection on one criterion for every flip-flop. A run passes when QN ends within 10% of the captured value's rail and its last 50% crossing comes at most 10% later after the clock's 50% point than in a reference run with the data (or the pulse end) far from the clock edge. Each point is bracketed from its neighbour in the table (10 ps either side, doubled outwards up to 400 ps from the clock edge) and bisected to 0.5 ps, and the passing end is written. A point with no pass in the widest bracket stops the build with an error that names it. The tables sit on a fixed 5 by 5 grid of 5, 20, 80, 160 and 320 ps (D slew by CLK slew), with QN loaded by 0.72 fF. min_pulse_width holds the high pulse in rise_constraint and the low pulse in fall_constraint, each the larger over both captured values. A pulse shorter than the ramp turns where its two ramps meet.
 
-A flop held for more than a few ns stalls ngspice's step control, because stack nodes that its edges drove past the rails drift back for microseconds. Its leakage states therefore come from DC solves at each state's input levels, started from `.nodeset` on every node at its voltage at the end of a short run that stored the state. Gmin and source stepping are off, because they start afresh and lose the stored value. Where the direct solve fails, ngspice's own transient operating point finishes it, and in the states where both converged they agreed within 0.05%. A solve whose QN is not at the state's level fails. Its pin capacitance uses a 5 ns hold in place of 1 us, with the same settled test. D is taken with CLK high; with CLK low it does not settle within the hold, and that state stands in signoff/pending.
+A flop held for more than a few ns stalls ngspice's step control, because stack nodes that its edges drove past the rails drift back for microseconds. Its leakage states therefore come from DC solves at each state's input levels, started from `.nodeset` on every node at its voltage at the end of a short run that stored the state. Gmin and source stepping are off, because they start afresh and lose the stored value. Where the direct solve fails, ngspice's own transient operating point finishes it, and in the two states where both ways converged they agreed within 0.1%. A solve whose QN is not at the state's level fails. Its pin capacitance uses a 5 ns hold in place of 1 us, with the same settled test. D is taken with CLK high. With CLK low it does not settle within the hold, and that state stands in signoff/pending.
 
 Everything not built yet stands in signoff/pending, one row each with its reason.
 
