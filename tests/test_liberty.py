@@ -172,6 +172,7 @@ def test_flop_constraints_round_trip_through_parser(tmp_path):
         for group, entry in groups.items():
             table = timing[kind].get_group(group)
             assert table.get_array("index_1")[0] == pytest.approx(np.array(CONSTRAINT_SLEWS) / liberty.PS)
+            assert table.get_array("index_2")[0] == pytest.approx(np.array(CONSTRAINT_SLEWS) / liberty.PS)
             assert table.get_array("values") == pytest.approx(constraint_table(*entry) / liberty.PS)
     width = cell.get_group("pin", "CLK").get_group("timing")
     assert width["timing_type"] == "min_pulse_width"

@@ -75,8 +75,9 @@ def test_drive_counts_trials_of_each_search():
 def test_drive_names_failing_key():
     searches = {"good": search.bisect(GUESS, HALF, WIDEST), "bad": search.bisect(GUESS, HALF, WIDEST)}
 
-    with pytest.raises(SearchError, match=r"^bad: no pass up to"):
+    with pytest.raises(SearchError, match=r"^bad: no pass up to") as raised:
         search.drive(searches, against({"good": 0.0, "bad": 1.0}))
+    assert raised.value.key == "bad" and raised.value.reason.startswith("no pass up to")
 
 
 def test_drive_rejects_wrong_outcome_count():

@@ -211,6 +211,18 @@ def test_pulse_starting_before_last_point_raises():
         wave.pulse(MIDDLE + 10e-12, 10e-12, SLEW)
 
 
+# REFERENCE RUN
+def test_reference_delay_taken_where_captured():
+    assert sequential.reference_delay(True, REFERENCE) == REFERENCE
+
+
+@pytest.mark.parametrize("reached, delay", [(False, REFERENCE), (True, 0.0), (True, -1e-12), (True, math.nan)],
+                         ids=["not-captured", "zero", "negative", "nan"])
+def test_reference_delay_that_cannot_serve_raises(reached, delay):
+    with pytest.raises(CriterionError, match="reference run"):
+        sequential.reference_delay(reached, delay)
+
+
 # FLOP PREAMBLE
 FLOP = arcs.cell(f"DFFHQNx1{kit.SUFFIX}")
 

@@ -45,11 +45,11 @@ def liberty_function(function):
     return f"({function})"
 
 
-def table(lines, name, template, slews, loads, values, scale, indent, second="loads"):
+def table(lines, name, template, slews, loads, values, scale, indent, second_unit=FF):
     pad = " " * indent
     lines.append(f"{pad}{name} ({template}) {{")
     lines.append(f'{pad}  index_1 ("{index(slews, PS)}");')
-    lines.append(f'{pad}  index_2 ("{index(loads, FF if second == "loads" else PS)}");')
+    lines.append(f'{pad}  index_2 ("{index(loads, second_unit)}");')
     rows = [f'"{", ".join(number(value / scale) for value in row)}"' for row in np.asarray(values)]
     lines.append(f"{pad}  values ( \\")
     lines.extend(f"{pad}    {row}{', ' if at < len(rows) - 1 else ''}\\" for at, row in enumerate(rows))
@@ -100,7 +100,7 @@ def constraint_group(lines, model, indent):
         values = np.asarray(model.tables[group])
         if model.index_2:
             table(lines, group, f"constraint_template_{len(model.index_1)}x{len(model.index_2)}",
-                  model.index_1, model.index_2, values, PS, indent + 2, "index_2")
+                  model.index_1, model.index_2, values, PS, indent + 2, second_unit=PS)
         else:
             lines.append(f"{pad}  {group} (width_template_{len(model.index_1)}) {{")
             lines.append(f'{pad}    index_1 ("{index(model.index_1, PS)}");')

@@ -2,7 +2,9 @@ import dataclasses
 
 
 class SearchError(Exception):
-    pass
+    def __init__(self, reason, key=None):
+        super().__init__(reason if key is None else f"{key}: {reason}")
+        self.reason, self.key = reason, key
 
 
 # BISECTION
@@ -54,7 +56,8 @@ class Found:
 def drive(searches, evaluate):
     """Runs {key: generator} together, one trial of every open search per round.
 
-    evaluate takes [(key, value)] and returns a pass or fail for each. Returns {key: Found}.
+    evaluate takes [(key, value)] and returns a pass or fail for each. Returns {key: Found}; a search that
+    fails raises SearchError with its key.
     """
     found, trials, pending = {}, {}, {}
     for key, search in searches.items():
@@ -73,7 +76,7 @@ def drive(searches, evaluate):
                 found[key] = Found(done.value, trials[key])
                 del pending[key]
             except SearchError as error:
-                raise SearchError(f"{key}: {error}") from None
+                raise SearchError(error.reason, key) from None
     return found
 
 

@@ -189,6 +189,15 @@ def delay(values, clock_middle, level, vdd):
     return reached, crossing - clock_middle
 
 
+def reference_delay(reached, delay_found):
+    """The clock-to-output delay of a reference run, which must capture with a positive delay."""
+    if not reached:
+        raise CriterionError("the reference run, far from the clock edge, does not capture")
+    if not (math.isfinite(delay_found) and delay_found > 0):
+        raise CriterionError(f"the reference run's clock-to-output delay {delay_found} is not a positive time")
+    return delay_found
+
+
 def passes(reached, delay_found, reference):
     """One pass/fail criterion for every sequential cell: the captured value is reached with a clock-to-output
     delay at most PUSHOUT_PCT over the reference's."""
@@ -283,9 +292,10 @@ def constraint_models(cell, settings, wanted=None):
     # references, with the data or the pulse far from the clock edge
     references = {}
     for key, (reached, found) in zip(keys, outcomes([(key, far(kind_of(key), *slews_of(key), load)) for key in keys])):
-        if not reached or not (math.isfinite(found) and found > 0):
-            raise CriterionError(f"{describe(key)}: the reference run, far from the clock edge, does not capture")
-        references[key] = found
+        try:
+            references[key] = reference_delay(reached, found)
+        except CriterionError as error:
+            raise CriterionError(f"{describe(key)}: {error}") from None
 
     def evaluate(trials):
         return [passes(reached, found, references[key]) for (key, _), (reached, found) in zip(trials, outcomes(trials))]
@@ -296,7 +306,7 @@ def constraint_models(cell, settings, wanted=None):
     try:
         found = search.table(keys, neighbour, start, HALF, lambda key: widest(kind_of(key), slews_of(key)[1]), evaluate)
     except search.SearchError as error:
-        raise search.SearchError(describe_from(error, keys, describe)) from None
+        raise search.SearchError(f"{describe(error.key)}: {error.reason}" if error.key else str(error)) from None
 
     models = []
     for constraint in constraints:
@@ -315,11 +325,3 @@ def constraint_models(cell, settings, wanted=None):
         models.append(ConstraintModel(constraint, slews, second, tables, runs))
     return models
 
-
-def describe_from(error, keys, describe):
-    """The search error with its point named in slews and the captured value."""
-    text = str(error)
-    for key in keys:
-        if text.startswith(f"{key}: "):
-            return f"{describe(key)}: {text[len(str(key)) + 2:]}"
-    return text
