@@ -82,3 +82,35 @@ def test_garbled_function_raises(function):
 def test_condition_forms():
     assert arcs.condition((("A", 1), ("B", 0))) == "A & !B"
     assert arcs.condition({"A": 0, "B": 1}, " && ") == "!A && B"
+
+
+# FLOP
+FLOP = arcs.cell("DFFHQNx1_ASAP7_75t_R")
+
+
+def test_flop_has_non_unate_clock_arc_and_three_constraints():
+    assert arcs.arcs(FLOP) == [Arc("rising_edge", "QN", "CLK", "non_unate", ())]
+    assert [(found.kind, found.pin, found.related) for found in arcs.constraints(FLOP)] == [
+        ("setup_rising", "D", "CLK"), ("hold_rising", "D", "CLK"), ("min_pulse_width", "CLK", "CLK")]
+    assert arcs.constraints(arcs.cell(INVERTER)) == []
+
+
+def test_flop_states_name_stored_value_by_output():
+    states = list(arcs.states(FLOP))
+
+    assert len(states) == 8 and all(set(state) == {"CLK", "D", "QN"} for state in states)
+    assert [arcs.stored(FLOP, {"QN": level}) for level in (0, 1)] == [1, 0]
+    assert arcs.outputs_of(FLOP, 1) == {"QN": 0}
+    with pytest.raises(KeyError):
+        arcs.stored(FLOP, {"CLK": 0})
+
+
+def test_flop_clock_is_quiet_only_where_data_holds_stored_value():
+    assert arcs.quiet_states(FLOP, "CLK") == [(("D", 0), ("QN", 1)), (("D", 1), ("QN", 0))]
+    assert len(arcs.quiet_states(FLOP, "D")) == 4
+
+
+def test_flop_output_that_ignores_state_raises():
+    cell = arcs.Cell("BADFLOP", ("CLK", "D"), (("QN", "1"),), LOADS, arcs.Flop("CLK", "D"))
+    with pytest.raises(CellError, match="does not follow the stored value"):
+        arcs.arcs(cell)
