@@ -1,0 +1,2 @@
+class NetError(Exception):
+    pass

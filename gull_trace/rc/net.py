@@ -1,0 +1,261 @@
+import dataclasses
+import json
+import math
+from pathlib import Path
+
+from . import NetError
+
+
+@dataclasses.dataclass(frozen=True)
+class Root:
+    node: str
+    cell: str  # driver cell
+    input_pin: str
+    input_slew: float  # s, 10 to 90%
+    holding_resistance: float | None = None  # ohm, root to its grounded source when the driver holds
+
+
+@dataclasses.dataclass(frozen=True)
+class Edge:
+    parent: str
+    child: str
+    resistance: float  # ohm
+
+
+@dataclasses.dataclass(frozen=True)
+class Sink:
+    node: str
+    cell: str
+    pin: str
+
+
+@dataclasses.dataclass(frozen=True)
+class Tree:
+    name: str
+    root: Root
+    nodes: tuple  # (name, ground capacitance in F) pairs
+    edges: tuple
+    sinks: tuple
+
+
+@dataclasses.dataclass(frozen=True)
+class Coupling:
+    first: tuple  # (tree, node)
+    second: tuple
+    capacitance: float  # F
+
+
+@dataclasses.dataclass(frozen=True)
+class Net:
+    name: str
+    trees: tuple
+    couplings: tuple
+    about: str = ""  # what the net is and, for a written one, what wrote it
+
+    def tree(self, name):
+        for tree in self.trees:
+            if tree.name == name:
+                return tree
+        raise KeyError(name)
+
+
+# READING
+class Reader:
+    """Walks the JSON with its path, so that every rejection names the file, the place and the reason."""
+
+    def __init__(self, source):
+        self.source = source
+
+    def fail(self, path, reason):
+        raise NetError(f"{self.source}: {path or '$'}: {reason}")
+
+    def object(self, value, path, required, optional=()):
+        if not isinstance(value, dict):
+            self.fail(path, f"expected an object, found {type(value).__name__}")
+        for key in value:
+            if key not in required and key not in optional:
+                self.fail(f"{path}.{key}", "unknown key")
+        for key in required:
+            if key not in value:
+                self.fail(path, f"missing field '{key}'")
+        return value
+
+    def list(self, value, path, empty=True):
+        if not isinstance(value, list):
+            self.fail(path, f"expected a list, found {type(value).__name__}")
+        if not value and not empty:
+            self.fail(path, "empty list")
+        return value
+
+    def text(self, value, path):
+        if not isinstance(value, str) or not value:
+            self.fail(path, "expected a non-empty string")
+        return value
+
+    def number(self, value, path, positive=False):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            self.fail(path, "expected a finite number")
+        if positive and value <= 0:
+            self.fail(path, f"must be positive, found {value}")
+        if value < 0:
+            self.fail(path, f"must not be negative, found {value}")
+        return float(value)
+
+
+def unique_keys(pairs):
+    keys = [key for key, _ in pairs]
+    repeated = sorted({key for key in keys if keys.count(key) > 1})
+    if repeated:
+        raise ValueError(f"key '{repeated[0]}' given twice in one object")
+    return dict(pairs)
+
+
+def load(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise NetError(f"{path}: cannot read: {error.strerror}") from None
+    return parse(text, path)
+
+
+def parse(text, source="<net>"):
+    try:
+        document = json.loads(text, object_pairs_hook=unique_keys)
+    except json.JSONDecodeError as error:
+        raise NetError(f"{source}: line {error.lineno} column {error.colno}: not valid JSON ({error.msg})") from None
+    except ValueError as error:
+        raise NetError(f"{source}: {error}") from None
+    return build(document, Reader(source))
+
+
+def build(document, reader):
+    top = reader.object(document, "$", ("name", "trees"), ("couplings", "about"))
+    name = reader.text(top["name"], "$.name")
+    about = reader.text(top["about"], "$.about") if "about" in top else ""
+    trees = [read_tree(item, f"$.trees[{index}]", reader)
+             for index, item in enumerate(reader.list(top["trees"], "$.trees", empty=False))]
+
+    names = [tree.name for tree in trees]
+    for index, tree in enumerate(trees):
+        if names.index(tree.name) != index:
+            reader.fail(f"$.trees[{index}].name", f"tree '{tree.name}' given twice")
+
+    nodes = {(tree.name, node) for tree in trees for node, _ in tree.nodes}
+    couplings = [read_coupling(item, f"$.couplings[{index}]", nodes, reader)
+                 for index, item in enumerate(reader.list(top.get("couplings", []), "$.couplings"))]
+    return Net(name, tuple(trees), tuple(couplings), about)
+
+
+def read_tree(item, path, reader):
+    item = reader.object(item, path, ("name", "root", "nodes", "edges", "sinks"))
+    name = reader.text(item["name"], f"{path}.name")
+
+    # root
+    where = f"{path}.root"
+    root = reader.object(item["root"], where, ("node", "cell", "input_pin", "input_slew"), ("holding_resistance",))
+    holding = root.get("holding_resistance")
+    root = Root(reader.text(root["node"], f"{where}.node"), reader.text(root["cell"], f"{where}.cell"),
+                reader.text(root["input_pin"], f"{where}.input_pin"),
+                reader.number(root["input_slew"], f"{where}.input_slew", positive=True),
+                None if holding is None else reader.number(holding, f"{where}.holding_resistance", positive=True))
+
+    # nodes
+    nodes = []
+    for index, node in enumerate(reader.list(item["nodes"], f"{path}.nodes", empty=False)):
+        where = f"{path}.nodes[{index}]"
+        node = reader.object(node, where, ("name", "capacitance"))
+        node_name = reader.text(node["name"], f"{where}.name")
+        if node_name in dict(nodes):
+            reader.fail(f"{where}.name", f"node '{node_name}' given twice")
+        nodes.append((node_name, reader.number(node["capacitance"], f"{where}.capacitance")))
+    known = dict(nodes)
+    if root.node not in known:
+        reader.fail(f"{path}.root.node", f"root node '{root.node}' is not among the tree's nodes")
+
+    # edges
+    edges = []
+    for index, edge in enumerate(reader.list(item["edges"], f"{path}.edges")):
+        where = f"{path}.edges[{index}]"
+        if isinstance(edge, dict) and "line" in edge:
+            reader.fail(f"{where}.line", "distributed line edges are not supported yet")
+        edge = reader.object(edge, where, ("from", "to", "resistance"))
+        parent, child = reader.text(edge["from"], f"{where}.from"), reader.text(edge["to"], f"{where}.to")
+        for key, node in (("from", parent), ("to", child)):
+            if node not in known:
+                reader.fail(f"{where}.{key}", f"unknown node '{node}'")
+        edges.append(Edge(parent, child, reader.number(edge["resistance"], f"{where}.resistance", positive=True)))
+    check_tree(name, root.node, [node for node, _ in nodes], edges, path, reader)
+
+    # sinks
+    sinks = []
+    for index, sink in enumerate(reader.list(item["sinks"], f"{path}.sinks")):
+        where = f"{path}.sinks[{index}]"
+        sink = reader.object(sink, where, ("node", "cell", "pin"))
+        node = reader.text(sink["node"], f"{where}.node")
+        if node not in known:
+            reader.fail(f"{where}.node", f"unknown node '{node}'")
+        sinks.append(Sink(node, reader.text(sink["cell"], f"{where}.cell"), reader.text(sink["pin"], f"{where}.pin")))
+
+    return Tree(name, root, tuple(nodes), tuple(edges), tuple(sinks))
+
+
+def check_tree(name, root, nodes, edges, path, reader):
+    parents = {}
+    for index, edge in enumerate(edges):
+        where = f"{path}.edges[{index}]"
+        if edge.child == root:
+            reader.fail(f"{where}.to", f"edge into the root '{root}' of tree '{name}'")
+        if edge.child in parents:
+            reader.fail(f"{where}.to", f"node '{edge.child}' has two parents ('{parents[edge.child]}' and '{edge.parent}')")
+        parents[edge.child] = edge.parent
+
+    # every node must reach the root, and a walk that comes back to a node is a resistor loop
+    for node in nodes:
+        seen = [node]
+        while seen[-1] != root:
+            if seen[-1] not in parents:
+                reader.fail(f"{path}.nodes", f"node '{node}' is not connected to the root '{root}'")
+            step = parents[seen[-1]]
+            if step in seen:
+                reader.fail(f"{path}.edges", "resistor loop through " + " - ".join(seen[seen.index(step):] + [step]))
+            seen.append(step)
+
+
+def read_coupling(item, path, nodes, reader):
+    if isinstance(item, dict) and "lines" in item:
+        reader.fail(f"{path}.lines", "distributed couplings are not supported yet")
+    item = reader.object(item, path, ("between", "capacitance"))
+    ends = reader.list(item["between"], f"{path}.between")
+    if len(ends) != 2:
+        reader.fail(f"{path}.between", f"expected two ends, found {len(ends)}")
+    found = []
+    for index, end in enumerate(ends):
+        where = f"{path}.between[{index}]"
+        end = reader.object(end, where, ("tree", "node"))
+        key = (reader.text(end["tree"], f"{where}.tree"), reader.text(end["node"], f"{where}.node"))
+        if key not in nodes:
+            reader.fail(where, f"unknown node '{key[1]}' of tree '{key[0]}'")
+        found.append(key)
+    if found[0][0] == found[1][0]:
+        reader.fail(f"{path}.between", f"both ends on tree '{found[0][0]}'; a coupling joins two trees")
+    return Coupling(found[0], found[1], reader.number(item["capacitance"], f"{path}.capacitance", positive=True))
+
+
+# WRITING
+def to_json(net):
+    document = {"name": net.name} | ({"about": net.about} if net.about else {}) | {"trees": [], "couplings": []}
+    for tree in net.trees:
+        root = {"node": tree.root.node, "cell": tree.root.cell, "input_pin": tree.root.input_pin,
+                "input_slew": tree.root.input_slew}
+        if tree.root.holding_resistance is not None:
+            root["holding_resistance"] = tree.root.holding_resistance
+        document["trees"].append({
+            "name": tree.name, "root": root,
+            "nodes": [{"name": node, "capacitance": capacitance} for node, capacitance in tree.nodes],
+            "edges": [{"from": edge.parent, "to": edge.child, "resistance": edge.resistance} for edge in tree.edges],
+            "sinks": [{"node": sink.node, "cell": sink.cell, "pin": sink.pin} for sink in tree.sinks]})
+    for coupling in net.couplings:
+        document["couplings"].append({"between": [{"tree": tree, "node": node} for tree, node in (coupling.first, coupling.second)],
+                                      "capacitance": coupling.capacitance})
+    return json.dumps(document, indent=1) + "\n"

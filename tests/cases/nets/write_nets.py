@@ -1,0 +1,95 @@
+"""Writes the lumped test nets of the moment and Elmore benches: python tests/cases/nets/write_nets.py"""
+from pathlib import Path
+
+from gull_trace.rc import net
+
+HERE = Path(__file__).parent
+DRIVER = ("INVx1_ASAP7_75t_R", "A", 20e-12)
+RECEIVER = ("INVx1_ASAP7_75t_R", "A")
+FEMTO = 1e-15
+
+# M2 of the asap7 platform
+M2_RESISTANCE = 46.2  # ohm/um
+M2_CAPACITANCE = 0.185e-15  # F/um
+
+
+def tree(name, nodes, edges, sinks, holding=None):
+    """nodes: (name, fF); edges: (parent, child, ohm); the first node is the root."""
+    root = net.Root(nodes[0][0], *DRIVER, holding)
+    return net.Tree(name, root, tuple((node, value * FEMTO) for node, value in nodes),
+                    tuple(net.Edge(*edge) for edge in edges), tuple(net.Sink(sink, *RECEIVER) for sink in sinks))
+
+
+def coupling(first, second, value):
+    return net.Coupling(first, second, value * FEMTO)
+
+
+def single_rc():
+    return net.Net("single_rc", (tree("wire", [("r", 0), ("n1", 1)], [("r", "n1", 1000)], ["n1"]),), ())
+
+
+def coupled_trees():
+    # two trees of three nodes beside each other, coupled node by node
+    first = tree("t1", [("r", 0), ("n1", 1.0), ("n2", 1.5), ("n3", 0.8)],
+                 [("r", "n1", 200), ("n1", "n2", 150), ("n1", "n3", 300)], ["n2", "n3"], holding=3000)
+    second = tree("t2", [("r", 0), ("n1", 0.9), ("n2", 1.2), ("n3", 1.1)],
+                  [("r", "n1", 250), ("n1", "n2", 100), ("n1", "n3", 400)], ["n2", "n3"], holding=2500)
+    couplings = [coupling(("t1", node), ("t2", node), value) for node, value in (("n1", 0.4), ("n2", 0.6), ("n3", 0.3))]
+    return net.Net("coupled_trees", (first, second), tuple(couplings))
+
+
+def stiff_pair():
+    # victim near 0.2 ps beside an aggressor near 300 ps
+    victim = tree("victim", [("r", 0), ("v1", 0.5), ("v2", 0.5)], [("r", "v1", 100), ("v1", "v2", 100)], ["v2"], holding=1000)
+    aggressor = tree("aggressor", [("r", 0), ("a1", 5), ("a2", 5)], [("r", "a1", 20000), ("a1", "a2", 20000)], ["a2"])
+    return net.Net("stiff_pair", (victim, aggressor), (coupling(("victim", "v2"), ("aggressor", "a2"), 0.3),))
+
+
+def branching_victim():
+    victim = tree("victim", [("r", 0), ("trunk", 1.2), ("b1", 0.8), ("s1", 0.9), ("b2", 0.7), ("s2", 1.1)],
+                  [("r", "trunk", 300), ("trunk", "b1", 250), ("b1", "s1", 200), ("trunk", "b2", 400), ("b2", "s2", 150)],
+                  ["s1", "s2"], holding=2000)
+    first = tree("left", [("r", 0), ("a1", 1.0), ("a2", 0.9)], [("r", "a1", 500), ("a1", "a2", 300)], ["a2"], holding=1500)
+    second = tree("right", [("r", 0), ("a1", 0.6), ("a2", 1.4)], [("r", "a1", 150), ("a1", "a2", 700)], ["a2"], holding=4000)
+    couplings = [coupling(("victim", "b1"), ("left", "a1"), 0.5), coupling(("victim", "s1"), ("left", "a2"), 0.7),
+                 coupling(("victim", "trunk"), ("right", "a1"), 0.3), coupling(("victim", "s2"), ("right", "a2"), 0.9)]
+    return net.Net("branching_victim", (victim, first, second), tuple(couplings))
+
+
+def line(name, segments, pin):
+    """Segments of M2 (um, coupled share, sections), each section a symmetric pi; returns the tree and its coupled nodes."""
+    nodes, edges, coupled = [[f"{name}0", 0.0]], [], []
+    for length, share, sections in segments:
+        resistance = length * M2_RESISTANCE / sections
+        ground = length * M2_CAPACITANCE * (1 - share) / sections / FEMTO
+        for _ in range(sections):
+            nodes[-1][1] += ground / 2
+            nodes.append([f"{name}{len(nodes)}", ground / 2])
+            edges.append((nodes[-2][0], nodes[-1][0], resistance))
+            if share:
+                coupled.append((nodes[-1][0], length * M2_CAPACITANCE * share / sections / FEMTO))
+    nodes[-1][1] += pin
+    return tree(name, [tuple(node) for node in nodes], edges, [nodes[-1][0]]), coupled
+
+
+def r6_same_mode():
+    # the victim's 36 um coupled at 46% lie next to its driver, the aggressor's behind a 54 um lead
+    victim, victim_coupled = line("v", [(36, 0.46, 4), (54, 0, 4)], 0.5)
+    aggressor, aggressor_coupled = line("a", [(54, 0, 2), (36, 0.46, 4), (20, 0, 2)], 0.5)
+    couplings = [coupling(("v", first), ("a", second), value)
+                 for (first, value), (second, _) in zip(victim_coupled, aggressor_coupled)]
+    return net.Net("r6_same_mode", (victim, aggressor), tuple(couplings))
+
+
+NETS = (single_rc, coupled_trees, stiff_pair, branching_victim, r6_same_mode)
+
+
+def main():
+    for make in NETS:
+        found = make()
+        found = net.Net(found.name, found.trees, found.couplings, "lumped test net, written by python tests/cases/nets/write_nets.py")
+        (HERE / f"{found.name}.json").write_text(net.to_json(found))
+
+
+if __name__ == "__main__":
+    main()
