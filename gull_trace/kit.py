@@ -60,7 +60,7 @@ def osdi(kit="asap7"):
 
 
 def write_spiceinit(folder, kit="asap7"):
-    text = f"osdi {osdi(kit)}\nset num_threads=1\n"
+    text = (f"osdi {osdi(kit)}\n" if kit else "") + "set num_threads=1\n"
     (Path(folder) / ".spiceinit").write_text(text)
 
 

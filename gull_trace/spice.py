@@ -23,7 +23,7 @@ class Deck:
     values: tuple  # sorted (name, value) pairs
     includes: tuple  # (name, path) pairs, each placed in the deck as ${name}
     runs: str = "build/runs"
-    kit: str = "asap7"
+    kit: str | None = "asap7"  # None for a deck of linear elements only
     optional: tuple = ()  # measures whose failure is an outcome of the run, read as NaN
 
     @property
@@ -66,6 +66,8 @@ def toolchain(kit_name):
         version = subprocess.run([NGSPICE, "-v"], capture_output=True, text=True).stdout.strip()
     except FileNotFoundError:
         raise SpiceError(f"{NGSPICE} is not installed") from None
+    if kit_name is None:
+        return version
     return version + hashlib.sha256(kit.osdi(kit_name).read_bytes()).hexdigest()
 
 

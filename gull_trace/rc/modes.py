@@ -111,13 +111,17 @@ class Analysis:
         return pi_model(y[1], y[2], y[3])
 
     # GLITCH
+    def holding(self, victim):
+        """The runs with the victim's root tied to ground through its holding resistance."""
+        if victim not in self.held:
+            flags = numpy.array([tree.name == victim for tree in self.net.trees])
+            self.held[victim] = engine.moments(self.forest, self.orders, held=flags)
+        return self.held[victim]
+
     def glitch(self, mode):
         """Moments of every node with the victim held through its holding resistance and the aggressors switching."""
-        if mode.victim not in self.held:
-            flags = numpy.array([tree.name == mode.victim for tree in self.net.trees])
-            self.held[mode.victim] = engine.moments(self.forest, self.orders, held=flags)
         total = numpy.zeros((self.orders + 1, len(self.nodes())))
         for tree in self.net.trees:
             if tree.name != mode.victim:
-                total += mode.direction(tree.name) * self.run(tree.name, self.held[mode.victim])
+                total += mode.direction(tree.name) * self.run(tree.name, self.holding(mode.victim))
         return total

@@ -72,6 +72,8 @@ class Reader:
     def object(self, value, path, required, optional=()):
         if not isinstance(value, dict):
             self.fail(path, f"expected an object, found {type(value).__name__}")
+        for key in getattr(value, "repeated", ()):
+            self.fail(f"{path}.{key}", "key given twice in one object")
         for key in value:
             if key not in required and key not in optional:
                 self.fail(f"{path}.{key}", "unknown key")
@@ -102,12 +104,16 @@ class Reader:
         return float(value)
 
 
-def unique_keys(pairs):
+class Object(dict):
+    """A JSON object that keeps its repeated keys, so the walk can reject them with their path."""
+    repeated = ()
+
+
+def keep_repeats(pairs):
+    found = Object(pairs)
     keys = [key for key, _ in pairs]
-    repeated = sorted({key for key in keys if keys.count(key) > 1})
-    if repeated:
-        raise ValueError(f"key '{repeated[0]}' given twice in one object")
-    return dict(pairs)
+    found.repeated = sorted({key for key in keys if keys.count(key) > 1})
+    return found
 
 
 def load(path):
@@ -121,7 +127,7 @@ def load(path):
 
 def parse(text, source="<net>"):
     try:
-        document = json.loads(text, object_pairs_hook=unique_keys)
+        document = json.loads(text, object_pairs_hook=keep_repeats)
     except json.JSONDecodeError as error:
         raise NetError(f"{source}: line {error.lineno} column {error.colno}: not valid JSON ({error.msg})") from None
     except ValueError as error:

@@ -1,0 +1,78 @@
+import argparse
+import sys
+from pathlib import Path
+
+from . import jobs, spice
+from .rc import NetError, modes, net
+from .study import ac, steps
+
+NETS = Path("tests/cases/nets")
+
+
+def nets(folder=NETS):
+    paths = sorted(Path(folder).glob("*.json"))
+    if not paths:
+        raise NetError(f"{folder}: no net files")
+    return [net.load(path) for path in paths]
+
+
+def moment_points(found, runs_folder="build/runs", jobs_count=None):
+    """Engine moments against the fit of ngspice AC, every run of every net."""
+    work = []
+    for item in found:
+        analysis = modes.Analysis(item)
+        tau = ac.tau_max(analysis)
+        work += [(analysis, run, tau, ac.deck(analysis, run, tau, runs_folder)) for run in ac.runs(item)]
+    results = jobs.run_all([deck for *_, deck in work], jobs_count, label="ac")
+    return [point for (analysis, run, tau, _), result in zip(work, results) for point in ac.compare(analysis, run, tau, result)]
+
+
+def elmore_points(found, runs_folder="build/runs", jobs_count=None):
+    """Equivalent Elmore delays and glitch areas against the integrals of ngspice step responses, every mode."""
+    work = []
+    for item in found:
+        analysis = modes.Analysis(item)
+        tau = ac.tau_max(analysis)
+        work += [(analysis, case, steps.deck(analysis, case, tau, runs_folder)) for case in steps.cases(item)]
+    results = jobs.run_all([deck for *_, deck in work], jobs_count, label="steps")
+    return [point for (analysis, case, _), result in zip(work, results) for point in steps.compare(analysis, case, result)]
+
+
+FIGURES = {
+    "moments": ("moment_error_max_pct", moment_points),
+    "elmore": ("elmore_error_max_pct", elmore_points),
+}
+
+
+def summary(points):
+    lines = []
+    for name in dict.fromkeys(point.net for point in points):
+        worst = ac.worst([point for point in points if point.net == name])
+        lines.append(f"{name}: worst {100 * worst.error:.3g}% of {sum(point.net == name for point in points)} points "
+                     f"({worst.run}, {worst.place}, order {worst.order}: engine {worst.engine:.10g}, ngspice {worst.spice:.10g})")
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m gull_trace.bench")
+    parser.add_argument("bench", choices=sorted(FIGURES))
+    parser.add_argument("--nets", type=Path, default=NETS)
+    parser.add_argument("--runs", type=Path, default=Path("build/runs"))
+    parser.add_argument("--jobs", type=int, default=None)
+    options = parser.parse_args(argv)
+
+    figure, points = FIGURES[options.bench]
+    try:
+        found = points(nets(options.nets), options.runs, options.jobs)
+        worst = ac.worst(found)
+    except (NetError, spice.SpiceError, ac.ProofError) as error:
+        print(f"bench {options.bench}: {error}", file=sys.stderr)
+        return 1
+    for line in summary(found):
+        print(line)
+    print(f"{figure} = {100 * worst.error:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,180 @@
+import dataclasses
+import math
+
+import numpy
+
+from .. import spice
+
+POINTS = 50  # per decade
+BAND = (1e-3, 1e-2)  # omega times tau_max
+HIGHEST = 7  # m0 to m7 are fitted, m1 to m3 judged
+JUDGED = (1, 2, 3)
+
+
+class ProofError(Exception):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Run:
+    driven: str  # tree whose root carries the source
+    held: str | None = None  # tree whose root reaches ground through its holding resistance
+
+    @property
+    def name(self):
+        return f"{self.driven} driven" + (f", {self.held} held" if self.held else "")
+
+
+def runs(net):
+    """One run per driven root, and one more for each other root that has a holding resistance."""
+    found = [Run(tree.name) for tree in net.trees]
+    for holder in net.trees:
+        if holder.root.holding_resistance:
+            found += [Run(tree.name, holder.name) for tree in net.trees if tree is not holder]
+    return found
+
+
+def engine_run(analysis, run):
+    """Node moments (orders by nodes) and driving-point moments of one run, from the engine."""
+    result = analysis.holding(run.held) if run.held else analysis.delay
+    driven = analysis.index[run.driven]
+    return analysis.run(run.driven, result), result.root[:, driven, driven]
+
+
+def tau_max(analysis):
+    """The slowest time constant of the coupled set, the largest m2/m1 of any node in any run."""
+    largest = 0.0
+    for run in runs(analysis.net):
+        node, _ = engine_run(analysis, run)
+        first, second = node[1], node[2]
+        usable = first != 0
+        if usable.any():
+            largest = max(largest, float(numpy.max(numpy.abs(second[usable] / first[usable]))))
+    if not largest > 0:
+        raise ProofError(f"net {analysis.net.name}: no node has a first moment, so the band cannot be set")
+    return largest
+
+
+# NETLIST
+def number(value):
+    return format(float(value), ".17g")
+
+
+def network(analysis):
+    """Resistors, grounded and coupling capacitors of a net; node k of analysis.nodes() is x<k>."""
+    net = analysis.net
+    names = {key: f"x{position}" for position, key in enumerate(analysis.nodes())}
+    lines = ["* NETWORK"] + [f"* {name} {tree}/{node}" for (tree, node), name in names.items()]
+    for tree in net.trees:
+        for position, edge in enumerate(tree.edges):
+            lines.append(f"r{names[(tree.name, edge.child)]} {names[(tree.name, edge.parent)]} {names[(tree.name, edge.child)]} "
+                         f"{number(edge.resistance)}")
+        for node, capacitance in tree.nodes:
+            if capacitance > 0:
+                lines.append(f"c{names[(tree.name, node)]} {names[(tree.name, node)]} 0 {number(capacitance)}")
+    for position, coupling in enumerate(net.couplings):
+        lines.append(f"cc{position} {names[coupling.first]} {names[coupling.second]} {number(coupling.capacitance)}")
+    return "\n".join(lines), names
+
+
+def root_source(tree, position, names, value, held=False):
+    """A root's source; a held root reaches it through the tree's holding resistance."""
+    root = names[(tree.name, tree.root.node)]
+    if not held:
+        return [f"v{position} {root} 0 {value}"]
+    return [f"v{position} h{position} 0 {value}", f"rh{position} h{position} {root} {number(tree.root.holding_resistance)}"]
+
+
+def deck(analysis, run, tau, runs_folder="build/runs"):
+    text, names = network(analysis)
+    sources = []
+    for position, tree in enumerate(analysis.net.trees):
+        value = "dc 0 ac 1" if tree.name == run.driven else "dc 0 ac 0"
+        sources += root_source(tree, position, names, value, held=tree.name == run.held)
+    driven = analysis.index[run.driven]
+    outputs = " ".join(f"vr({name}) vi({name})" for name in names.values())
+    outputs += f" real(v{driven}#branch) imag(v{driven}#branch)"
+    low, high = (edge / (2 * math.pi * tau) for edge in BAND)
+    return spice.deck("rc_ac", {}, runs_folder, None, network=text, sources="\n".join(sources), outputs=outputs,
+                      points=POINTS, f_start=number(low), f_stop=number(high))
+
+
+def read(folder, count):
+    """Frequency, node voltages (points by nodes) and the driving-point admittance from a run's ac.data."""
+    path = folder / "ac.data"
+    try:
+        table = numpy.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise ProofError(f"{path}: cannot read: {error}") from None
+    if table.shape[1] != 1 + 2 * count + 2 or len(table) < 2 * (HIGHEST + 1):
+        raise ProofError(f"{path}: {table.shape[1]} columns and {len(table)} points, expected {3 + 2 * count} columns "
+                         f"and at least {2 * (HIGHEST + 1)} points")
+    voltages = table[:, 1:1 + 2 * count:2] + 1j * table[:, 2:2 + 2 * count:2]
+    admittance = -(table[:, -2] + 1j * table[:, -1])
+    return table[:, 0], voltages, admittance
+
+
+# FIT
+def fit_moments(omega, values, tau, highest=HIGHEST):
+    """Moments m0 to m(highest) of each column of values, H(j omega) = sum of m_k (j omega)^k, by least squares.
+
+    Re H holds the even moments with alternating signs and Im H the odd ones. w is scaled by tau and by the top of the
+    band, so that every column of the fit is of order one."""
+    omega = numpy.asarray(omega, dtype=float)
+    values = numpy.asarray(values).reshape(len(omega), -1)
+    scale = float(numpy.max(omega)) * tau
+    unit = omega * tau / scale
+    moments = numpy.zeros((highest + 1, values.shape[1]))
+    for part, orders in ((values.real, range(0, highest + 1, 2)), (values.imag, range(1, highest + 1, 2))):
+        orders = list(orders)
+        columns = numpy.stack([(-1) ** (order // 2) * unit ** order for order in orders], axis=1)
+        solution, *_ = numpy.linalg.lstsq(columns, part, rcond=None)
+        for row, order in enumerate(orders):
+            moments[order] = solution[row] * (tau / scale) ** order
+    return moments
+
+
+# COMPARISON
+@dataclasses.dataclass(frozen=True)
+class Point:
+    net: str
+    run: str
+    place: str  # tree/node, or the driving point
+    order: int
+    engine: float
+    spice: float
+    scale: float  # what the difference is taken relative to
+
+    @property
+    def error(self):
+        return abs(self.spice - self.engine) / self.scale
+
+
+def worst(points):
+    if not points:
+        raise ProofError("no moment was compared")
+    return max(points, key=lambda point: point.error)
+
+
+def compare(analysis, run, tau, result):
+    """Points of one run: every node that is not an ideal source, and the driving point, orders 1 to 3."""
+    node, driving = engine_run(analysis, run)
+    frequency, voltages, admittance = read(result.folder, len(analysis.nodes()))
+    omega = 2 * math.pi * frequency
+    fitted = fit_moments(omega, voltages, tau)
+    fitted_driving = fit_moments(omega, admittance, tau)[:, 0]
+
+    sources = {(tree.name, tree.root.node) for tree in analysis.net.trees if tree.name != run.held}
+    points = []
+    for order in JUDGED:
+        # a node the run leaves untouched is judged against the largest moment of the run
+        scale = float(numpy.max(numpy.abs(node[order])))
+        for column, key in enumerate(analysis.nodes()):
+            if key in sources:
+                continue
+            engine = float(node[order, column])
+            points.append(Point(analysis.net.name, run.name, "/".join(key), order, engine, float(fitted[order, column]),
+                                abs(engine) or scale))
+        points.append(Point(analysis.net.name, run.name, "driving point", order, float(driving[order]),
+                            float(fitted_driving[order]), abs(float(driving[order]))))
+    return points
