@@ -3,9 +3,9 @@ Design review
 
 We keep here each finding of the design review of the architecture and of the
 second review of the plan, with its failing case, its severity, the fix and the
-test or run that covers it. Only the characteriser is built today. A finding
-whose part is not built yet says so plainly in the last column and names the
-part that will carry it.
+test or run that covers it. The characteriser and the moment engine for
+lumped elements are built today. A finding whose part is not built yet says so
+plainly in the last column and names the part that will carry it.
 
 Design review of the architecture
 ---------------------------------
@@ -33,8 +33,15 @@ Design review of the architecture
        1e-3 to 1e-2 of 1/(2 pi tau_max). AC results are printed to 12 digits,
        and symmetric pi sections are run at N and 2N and extrapolated (the
        architecture, section Study).
-     - Not built yet. The moment engine and its AC bench will carry it, held
-       by the spec row for m1 to m3 (0.1%) and the split-source fault.
+     - ``test_fit_to_third_order_misses_by_several_percent`` repeats the
+       failing case on an exact single RC (51 log-spaced points, m0 to m3:
+       m2 7.1% low, m3 9.7% low in magnitude) and shows m0 to m7 in the
+       planned band within 1e-6. ``test_fit_recovers_moments_of_a_known_rational_response``
+       fits a three-pole H(s). The moment bench runs every lumped net of
+       ``tests/cases/nets`` (the stiff pair among them) and is held by the
+       spec row ``moment_error`` (0.1%). The ``split_source_sign`` fault
+       turns that row from pass to fail. Lumped nets need no sections, so
+       the N and 2N extrapolation waits for the distributed lines.
    * - R2
      - Rings with an even number of inversions, STA loop cut in the wrong
        place
@@ -97,7 +104,13 @@ Design review of the architecture
      - The pi model is used only where 0 < C_far < y1 and R_pi > 0.
        Otherwise C_near = 0, C_far = y1 and R_pi = -y2 / y1^2. The net is
        added to ``tests/cases``.
-     - Not built yet. The moment engine and its benches will carry it.
+     - ``pi_model`` in ``gull_trace/rc/modes.py``, with tests just past each
+       bound. The net ``tests/cases/nets/r6_same_mode.json`` is a lumped
+       form of the failing case (M2 in symmetric pi sections, the
+       aggressor's coupled 36 um behind a 54 um lead). In the same mode its
+       three-moment C_far is 15.27 fF against y1 = 14.09 fF, so it falls
+       back to C_near = 0 (``test_modes.py``), and its quiet and opposite
+       modes keep a pi. Its moments are proven in both benches.
    * - R7
      - Receiver pin capacitance missing from the moments
      - OpenSTA takes a reduced net's pi as wire plus pins. A same-mode net of
@@ -212,10 +225,14 @@ Design review of the architecture
      - Each node is integrated against its own swing. Nodes with no swing are
        held to their glitch area (the integral of v) against m1 (the
        architecture, section Study).
-     - Not built yet. The moment engine and its transient Elmore bench will
-       carry it, held by the spec row for the equivalent Elmore delay of
-       "Moment Computation of Coupled RC Trees", section 2.2.2 (0.5%), and by
-       the opposite-doubling fault.
+     - The Elmore bench (``gull_trace/study/steps.py``) integrates every
+       switching node against its own source and swing and every quiet node
+       (a quiet aggressor, or the victim held through its holding resistance)
+       as the integral of v against m1. It runs every mode of every tree as
+       victim and is held by the spec row ``elmore_error`` (0.5%). The
+       ``no_opposite_doubling`` fault turns that row from pass to fail.
+       ``test_integrals_against_own_swing_and_quiet_area`` checks both
+       integrals on known waveforms.
 
 Second review of the plan
 -------------------------
@@ -292,3 +309,43 @@ Second review of the plan
        five skews, with one stated zero-skew reference. Both budgets are
        recomputed.
      - Not built yet. The fit and the path study will carry it.
+
+Changes found while building
+----------------------------
+
+Two readings of the moment proof had to be settled when the benches were
+built. Each is reviewed like a finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 31 7 24 19
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - B1
+     - tau_max taken over every mode gives a meaningless band
+     - On ``branching_victim.json`` with ``left`` as victim, ``victim``
+       quiet and ``right`` opposite, the glitch area at ``victim/trunk``
+       cancels to 5.0e-29 s, and its m2/m1 is 137 s. A band set from it
+       would lie near 1e-15 Hz, against tau_max = 20.5 ps from the runs.
+     - high
+     - tau_max is the largest m2/m1 of any node in any run (one driven
+       root, the others grounded or held), which are the responses the AC
+       analysis measures. Modes are sums of runs and add no slower pole.
+     - ``test_tau_max_is_the_slowest_in_either_order`` and the moment bench.
+   * - B2
+     - A relative error at a node whose superposed terms cancel
+     - In the same case the engine's glitch area at ``victim/trunk`` is
+       -5.0e-29 s and ngspice's integral is -1.3e-24 s, both rounding noise
+       on terms near 1e-12 s. Taken relative to the node's own value, the
+       Elmore row read 2.6e6% on a correct engine.
+     - high
+     - Each node's error is taken relative to the sum of the magnitudes of
+       the runs superposed at it. Where no term cancels this is the node's
+       own value.
+     - The Elmore bench (``gull_trace/study/steps.py``, ``magnitude``) and
+       the ``no_opposite_doubling`` fault, which still fails the row.

@@ -5,6 +5,7 @@ from pathlib import Path
 
 from . import jobs, kit, spice
 from .char import arcs, liberty, measure, run, verilog
+from .rc import NetError, modes, net
 
 LIBRARY_CELLS = ("INVx1_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R")
 
@@ -61,6 +62,55 @@ def report(path, found, corner, command, seconds, cores):
     path.write_text("\n".join(lines) + "\n")
 
 
+# MOMENT TABLES
+def moment_table(analysis, victim):
+    """Node moments and equivalent Elmore delay of every mode, and the reduced load the driver sees."""
+    found = analysis.net
+    aggressors = [tree.name for tree in found.trees if tree.name != victim]
+    lines = [f"net {found.name}: victim {victim}" + (f", aggressors {', '.join(aggressors)}" if aggressors else ""), ""]
+    for mode in modes.modes(found, victim):
+        total = analysis.mode_moments(mode)
+        delays, areas = analysis.elmore(mode)
+        lines += [f"mode {mode.name}", "",
+                  "| node | m1 (ps) | m2 (ps^2) | m3 (ps^3) | Elmore (ps) | glitch area (ps) |", "|---|---|---|---|---|---|"]
+        for column, key in enumerate(analysis.nodes()):
+            # a source node's delay is written 0, not -0
+            delay = f"{delays[key] * 1e12 + 0.0:.5g}" if key in delays else ""
+            area = f"{areas[key] * 1e12:.5g}" if key in areas else ""
+            lines.append(f"| {'/'.join(key)} | {total[1, column] * 1e12:.5g} | {total[2, column] * 1e24:.5g} "
+                         f"| {total[3, column] * 1e36:.5g} | {delay} | {area} |")
+        y = analysis.driving_point(mode)
+        pi = analysis.pi(mode)
+        lines += ["", f"driving point: y1 {y[1] * 1e15:.5g} fF, y2 {y[2] * 1e27:.5g} fF ps, y3 {y[3] * 1e39:.5g} fF ps^2",
+                  f"{pi.kind}: C_near {pi.near * 1e15:.5g} fF, R_pi {pi.resistance:.5g} ohm, C_far {pi.far * 1e15:.5g} fF", ""]
+
+    # glitch with the victim held
+    holding = found.tree(victim).root.holding_resistance
+    if holding and aggressors:
+        lines += [f"glitch with {victim} held through {holding:.5g} ohm", "",
+                  "| aggressors | node | m1, area (ps) | m2 (ps^2) | m3 (ps^3) |", "|---|---|---|---|---|"]
+        for mode in modes.modes(found, victim):
+            if not any(direction for _, direction in mode.directions):
+                continue
+            total = analysis.glitch(mode)
+            for column, key in enumerate(analysis.nodes()):
+                if key[0] == victim:
+                    lines.append(f"| {mode.name} | {'/'.join(key)} | {total[1, column] * 1e12:.5g} "
+                                 f"| {total[2, column] * 1e24:.5g} | {total[3, column] * 1e36:.5g} |")
+        lines.append("")
+    return "\n".join(lines)
+
+
+def moments_command(path, victim):
+    found = net.load(path)
+    victim = victim or found.trees[0].name
+    try:
+        found.tree(victim)
+    except KeyError:
+        raise NetError(f"{path}: no tree named '{victim}'") from None
+    print(moment_table(modes.Analysis(found), victim), end="")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="gull-trace")
     parser.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: the core count)")
@@ -76,7 +126,18 @@ def main(argv=None):
     sample = commands.add_parser("sample", help="build the CI sample")
     sample.add_argument("--corner", default="tt")
     sample.add_argument("--out", type=Path, required=True)
+    moment = commands.add_parser("moments", help="node moments, equivalent Elmore delays and the pi model of a net file")
+    moment.add_argument("net", type=Path)
+    moment.add_argument("--victim", help="tree that switches (default: the first)")
     options = parser.parse_args(argv)
+
+    if options.command == "moments":
+        try:
+            moments_command(options.net, options.victim)
+        except NetError as error:
+            print(f"gull-trace: {error}", file=sys.stderr)
+            return 1
+        return 0
 
     command = {"char": "gull-trace char", "sample": "gull-trace sample", "liberty": "make liberty (gull-trace liberty)"}[options.command]
     settings = run.Settings(corner=options.corner, build=options.build, jobs=options.jobs)

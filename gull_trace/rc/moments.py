@@ -32,25 +32,40 @@ class Forest:
         return int(self.rank.max()) + 1 if len(self.rank) else 0
 
 
-def build(parent, resistance, capacitance, tree, rank, holding, coupled=None, coupling=None):
-    """A forest from nodes in any order; parent indices refer to that order, and each tree has one root (parent -1)."""
+def build(parent, resistance, capacitance, tree, rank, holding, coupled=None, coupling=None, net=None):
+    """A forest from nodes in any order; parent indices refer to that order, and each tree has one root (parent -1).
+
+    net gives each tree's net, so that a coupling between two nets, which the runs by rank would mix, is refused."""
     parent = numpy.asarray(parent, dtype=numpy.int64)
     size = len(parent)
     tree = numpy.asarray(tree, dtype=numpy.int64)
+    rank = numpy.asarray(rank, dtype=numpy.int64)
     coupled = numpy.zeros((0, 2), dtype=numpy.int64) if coupled is None else numpy.asarray(coupled, dtype=numpy.int64).reshape(-1, 2)
     coupling = numpy.zeros(0) if coupling is None else numpy.asarray(coupling, dtype=float)
 
-    # depth by pointer jumping, one level a sweep
+    # indices
+    if numpy.any((parent < -1) | (parent >= size)):
+        raise NetError("a parent index is out of range")
+    if len(coupled) != len(coupling):
+        raise NetError(f"{len(coupled)} coupled pairs for {len(coupling)} coupling capacitors")
+    if len(coupled) and (coupled.min() < 0 or coupled.max() >= size):
+        raise NetError("a coupled node index is out of range")
+    if net is not None and len(coupled) and numpy.any(numpy.asarray(net)[tree[coupled[:, 0]]] != numpy.asarray(net)[tree[coupled[:, 1]]]):
+        raise NetError("a coupling joins two nets")
+
+    # depth, one frontier a level
+    children = numpy.argsort(parent, kind="stable")[numpy.count_nonzero(parent < 0):]
+    count = numpy.bincount(parent[parent >= 0], minlength=size)
+    first = numpy.concatenate([[0], numpy.cumsum(count)[:-1]]) if size else count
     depth = numpy.full(size, -1, dtype=numpy.int64)
-    depth[parent < 0] = 0
-    for level in range(1, size + 1):
-        open_nodes = numpy.flatnonzero(depth < 0)
-        if not len(open_nodes):
-            break
-        ready = open_nodes[depth[parent[open_nodes]] == level - 1]
-        if not len(ready):
-            raise NetError(f"{len(open_nodes)} nodes do not reach a root")
-        depth[ready] = level
+    frontier, level = numpy.flatnonzero(parent < 0), 0
+    while len(frontier):
+        depth[frontier] = level
+        counts = count[frontier]
+        offsets = numpy.repeat(first[frontier] - numpy.cumsum(counts) + counts, counts)
+        frontier, level = children[offsets + numpy.arange(int(counts.sum()))], level + 1
+    if numpy.any(depth < 0):
+        raise NetError(f"{numpy.count_nonzero(depth < 0)} nodes do not reach a root")
 
     # depth order
     order = numpy.argsort(depth, kind="stable")
@@ -66,19 +81,24 @@ def build(parent, resistance, capacitance, tree, rank, holding, coupled=None, co
     if len(roots) != tree_count or len(numpy.unique(tree[roots])) != tree_count:
         raise NetError("every tree must have exactly one root")
     roots = roots[numpy.argsort(tree[roots])]
+    inner = parent >= 0
+    if numpy.any(tree[inner] != tree[parent[inner]]):
+        raise NetError("an edge joins two trees")
 
     return Forest(parent, numpy.asarray(resistance, dtype=float)[order], numpy.asarray(capacitance, dtype=float)[order], tree,
-                  levels, roots, numpy.asarray(rank, dtype=numpy.int64), numpy.asarray(holding, dtype=float),
-                  position[coupled] if len(coupled) else coupled, coupling, order)
+                  levels, roots, rank, numpy.asarray(holding, dtype=float), position[coupled] if len(coupled) else coupled,
+                  coupling, order)
 
 
 def from_nets(nets):
     """One forest of the given nets; node indices are kept in places under (net index, tree name, node name)."""
     parent, resistance, capacitance, tree_of, rank, holding, coupled, coupling, places = [], [], [], [], [], [], [], [], {}
+    net_of = []
     for net_index, net in enumerate(nets):
         for tree_rank, tree in enumerate(net.trees):
             tree_index = len(rank)
             rank.append(tree_rank)
+            net_of.append(net_index)
             holding.append(tree.root.holding_resistance or 0.0)
             for node, _ in tree.nodes:
                 places[(net_index, tree.name, node)] = len(places)
@@ -93,7 +113,7 @@ def from_nets(nets):
             coupled.append((places[(net_index, *item.first)], places[(net_index, *item.second)]))
             coupling.append(item.capacitance)
 
-    forest = build(parent, resistance, capacitance, tree_of, rank, holding, coupled, coupling)
+    forest = build(parent, resistance, capacitance, tree_of, rank, holding, coupled, coupling, net_of)
     forest.nets = list(nets)
     position = numpy.empty(forest.size, dtype=numpy.int64)
     position[forest.order] = numpy.arange(forest.size)

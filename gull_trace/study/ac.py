@@ -1,5 +1,6 @@
 import dataclasses
 import math
+import warnings
 
 import numpy
 
@@ -99,19 +100,27 @@ def deck(analysis, run, tau, runs_folder="build/runs"):
                       points=POINTS, f_start=number(low), f_stop=number(high))
 
 
+def table(path, columns, points):
+    """A wrdata table without its header line."""
+    try:
+        with warnings.catch_warnings():
+            # an empty file is a warning to numpy and a failed run to us
+            warnings.simplefilter("error")
+            found = numpy.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError, UserWarning) as error:
+        raise ProofError(f"{path}: cannot read: {error}") from None
+    if found.shape[1] != columns or len(found) < points:
+        raise ProofError(f"{path}: {found.shape[1]} columns and {len(found)} points, expected {columns} columns "
+                         f"and at least {points} points")
+    return found
+
+
 def read(folder, count):
     """Frequency, node voltages (points by nodes) and the driving-point admittance from a run's ac.data."""
-    path = folder / "ac.data"
-    try:
-        table = numpy.loadtxt(path, skiprows=1, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise ProofError(f"{path}: cannot read: {error}") from None
-    if table.shape[1] != 1 + 2 * count + 2 or len(table) < 2 * (HIGHEST + 1):
-        raise ProofError(f"{path}: {table.shape[1]} columns and {len(table)} points, expected {3 + 2 * count} columns "
-                         f"and at least {2 * (HIGHEST + 1)} points")
-    voltages = table[:, 1:1 + 2 * count:2] + 1j * table[:, 2:2 + 2 * count:2]
-    admittance = -(table[:, -2] + 1j * table[:, -1])
-    return table[:, 0], voltages, admittance
+    found = table(folder / "ac.data", 3 + 2 * count, 2 * (HIGHEST + 1))
+    voltages = found[:, 1:1 + 2 * count:2] + 1j * found[:, 2:2 + 2 * count:2]
+    admittance = -(found[:, -2] + 1j * found[:, -1])
+    return found[:, 0], voltages, admittance
 
 
 # FIT

@@ -70,14 +70,8 @@ def deck(analysis, case, tau, runs_folder="build/runs"):
 
 
 def read(folder, count):
-    path = folder / "tran.data"
-    try:
-        table = numpy.loadtxt(path, skiprows=1, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise ac.ProofError(f"{path}: cannot read: {error}") from None
-    if table.shape[1] != 1 + count or len(table) < 3:
-        raise ac.ProofError(f"{path}: {table.shape[1]} columns and {len(table)} points, expected {1 + count} columns")
-    return table[:, 0], table[:, 1:]
+    found = ac.table(folder / "tran.data", 1 + count, 3)
+    return found[:, 0], found[:, 1:]
 
 
 def integrals(time, voltages, swings, sources):

@@ -25,6 +25,20 @@ Setup, hold and pulse width are found by bisection on one criterion for every fl
 
 A flop held for more than a few ns stalls ngspice's step control, because stack nodes that its edges drove past the rails drift back for microseconds. Its leakage states therefore come from DC solves at each state's input levels, started from `.nodeset` on every node at its voltage at the end of a short run that stored the state. Gmin and source stepping are off, because they start afresh and lose the stored value. Where the direct solve fails, ngspice's own transient operating point finishes it, and in the two states where both ways converged they agreed within 0.1%. A solve whose QN is not at the state's level fails. Its pin capacitance uses a 5 ns hold in place of 1 us, with the same settled test. D is taken with CLK high. With CLK low it does not settle within the hold, and that state stands in signoff/pending.
 
+### Moment engine
+
+A net file (JSON, SI units) holds one or more RC trees and the coupling capacitors between them. Each tree has a root with its driver cell, input pin, input slew and an optional holding resistance to its grounded source, nodes with their ground capacitance, resistors from parent to child, and sinks with their receiver cell and pin. A resistor loop, a node with two parents or none, a zero or negative resistance, a negative capacitance, an unknown key, a missing field and broken JSON are rejected with the file, the JSON path and the reason. Distributed lines are rejected as not supported yet. Node capacitances are taken as written, so receiver pins must be included in them until the net generator places them.
+
+The engine (`gull_trace/rc/moments.py`) follows "Moment Computation of Coupled RC Trees" (sections 2 and 4). Many nets are held as one forest of arrays ordered by depth. Each coupling capacitor is split into two grounded sources, and each order takes one upstream pass (currents) and one downstream pass (voltages), both vectorised over the nodes of one depth in every net. One run is made per driven root, and no linear system is solved. The switching modes come from these runs by superposition (`gull_trace/rc/modes.py`): quiet, same and opposite for each aggressor, the equivalent Elmore delay of every node, glitch moments with the victim's root held through its holding resistance, the driving-point moments y1 to y3 and the pi model. Where the three-moment pi has C_far outside 0 to y1, the model keeps y1 and y2 alone with C_near = 0.
+
+```
+gull-trace moments tests/cases/nets/coupled_trees.json [--victim t2]
+```
+
+prints the node moments and the equivalent Elmore delay of every mode, the driving-point moments and the pi model.
+
+Two benches prove the engine against ngspice on the lumped nets of tests/cases/nets (written by `python tests/cases/nets/write_nets.py`). The moment bench runs each net as an AC analysis per driven root, over 1e-3 to 1e-2 of 1/(2 pi tau_max) with tau_max the largest m2/m1 of any node in any run, and fits m0 to m7 to the 16-digit results. Its figure is the worst relative error of m1 to m3 over every node and the driving point. The Elmore bench runs each mode with ideal steps and integrates every switching node against its own source and swing, and every quiet node against its glitch area. A node's error is taken relative to the sum of the magnitudes of the runs superposed there, because the glitch area of a node between two aggressors switching opposite ways can cancel to nearly zero. Both are signoff spec rows, and each has a planted fault in tests/faults that turns it from pass to fail. Timings of the engine are in doc/results.md.
+
 Everything not built yet stands in signoff/pending, one row each with its reason.
 
 ## Set-up on a fresh machine
@@ -53,8 +67,9 @@ Both create the virtual environment in .venv and install the package with its te
 
 | folder | contents |
 |---|---|
-| gull_trace/ | kit adapter, ngspice runner, job runner, characteriser (char/), deck templates (decks/) |
+| gull_trace/ | kit adapter, ngspice runner, job runner, characteriser (char/), net files and moment engine (rc/), moment proof (study/), spec figures (bench.py), deck templates (decks/) |
+| benchmarks/ | timing of the moment engine |
 | liberty/ | committed Liberty, Verilog models and the characterisation report (generated) |
 | signoff/ | gull.toml, the locked gull.limits.toml, the pending list |
-| tests/ | pytest tests, our own inputs in cases/, inputs from other tools in fixtures/ |
-| doc/ | the project's review table |
+| tests/ | pytest tests, our own inputs in cases/, inputs from other tools in fixtures/, planted faults in faults/ |
+| doc/ | the project's review table and results |
