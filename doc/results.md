@@ -14,17 +14,31 @@ The reference is the same two runs through scipy's sparse LU (`splu`, default CO
 
 | nodes | nets | depth | build s | engine s | LU s | LU/engine | worst difference |
 |---:|---:|---:|---:|---:|---:|---:|---:|
-| 100,000 | 1,000 | 32 | 0.027 | 0.047 | 0.185 | 4.0 | 1.2e-12 |
-| 1,000,000 | 10,000 | 33 | 0.394 | 0.453 | 2.217 | 4.9 | 2.6e-12 |
+| 100,000 | 1,000 | 32 | 0.025 | 0.046 | 0.200 | 4.3 | 1.2e-12 |
+| 1,000,000 | 10,000 | 33 | 0.313 | 0.495 | 2.202 | 4.4 | 2.6e-12 |
 
 Build is `build()` from the arrays, engine is `moments()` for orders 0 to 3, and LU is the factorisation with its four solves. Assembly of G and C is not counted. Every time is the best of 3.
 
-The engine runs 1e6 nodes and 3 orders in 0.45 s, well inside the 2 s budget, and agrees with LU to about 1e-12. Over three runs of the benchmark its 1e6 time ranged from 0.35 to 0.45 s and the ratio from 4.9 to 5.8. Most of the LU time is the factorisation, which takes about 1.8 s at 1e6 nodes.
+The engine runs 1e6 nodes and 3 orders in 0.50 s, well inside the 2 s budget, and agrees with LU to about 1e-12. Over four runs of the benchmark its 1e6 time ranged from 0.35 to 0.50 s and the ratio from 4.4 to 5.8. Most of the LU time is the factorisation, which takes about 1.8 s at 1e6 nodes. `build()` finds the depth of every node one frontier at a time, so its cost grows with the node count and not with the depth times the node count.
 
-The figures were made on an 8-core machine (`os.cpu_count()`), with numpy and its BLAS held to one thread by the script. We used Python 3.11.7, numpy 2.4.6 and scipy 1.17.1, on commit 5649f41 with the benchmark script added in the working tree. The command was:
+The figures were made on an 8-core machine (`os.cpu_count()`), with numpy and its BLAS held to one thread by the script. We used Python 3.11.7, numpy 2.4.6 and scipy 1.17.1, on commit e2eb3f4. The command was:
 
 ```
 .venv/bin/python benchmarks/engine.py --nodes 100000 1000000
 ```
 
 scipy comes with the `benchmark` extra (`pip install -e '.[benchmark]'`).
+
+## Moment proof
+
+The engine's moments are held against ngspice on the lumped nets of tests/cases/nets. The moment bench fits m0 to m7 to AC runs (one per driven root, and one more for each other root that has a holding resistance) and judges m1 to m3 of every node and of the driving point. The Elmore bench integrates step responses in every mode of every tree as victim, and with each victim held through its holding resistance.
+
+| net | trees | moment points | worst moment error | Elmore points | worst Elmore error |
+|---|---:|---:|---:|---:|---:|
+| single_rc | 1 | 6 | 3.7e-9% | 1 | 1.0e-8% |
+| coupled_trees | 2 | 90 | 4.1e-7% | 64 | 1.8e-7% |
+| stiff_pair | 2 | 48 | 2.2e-4% | 34 | 2.1e-5% |
+| branching_victim | 3 | 288 | 4.7e-7% | 483 | 4.3e-7% |
+| r6_same_mode | 2 | 102 | 1.6e-7% | 96 | 1.2e-7% |
+
+The specification allows 0.1% for moments and 0.5% for the equivalent Elmore delay. The worst moment is m2 of the fast victim of the stiff pair, whose Elmore delay of 0.13 ps sits 2400 times below the band's tau_max of 314 ps. The figures come from `.venv/bin/python -m gull_trace.bench moments` and `.venv/bin/python -m gull_trace.bench elmore` on commit e2eb3f4, the same commands that signoff's spec rows run.
