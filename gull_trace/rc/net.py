@@ -167,15 +167,15 @@ def read_tree(item, path, reader):
                 None if holding is None else reader.number(holding, f"{where}.holding_resistance", positive=True))
 
     # nodes
-    nodes = []
+    nodes, known = [], {}
     for index, node in enumerate(reader.list(item["nodes"], f"{path}.nodes", empty=False)):
         where = f"{path}.nodes[{index}]"
         node = reader.object(node, where, ("name", "capacitance"))
         node_name = reader.text(node["name"], f"{where}.name")
-        if node_name in dict(nodes):
+        if node_name in known:
             reader.fail(f"{where}.name", f"node '{node_name}' given twice")
         nodes.append((node_name, reader.number(node["capacitance"], f"{where}.capacitance")))
-    known = dict(nodes)
+        known[node_name] = nodes[-1][1]
     if root.node not in known:
         reader.fail(f"{path}.root.node", f"root node '{root.node}' is not among the tree's nodes")
 
@@ -217,15 +217,18 @@ def check_tree(name, root, nodes, edges, path, reader):
         parents[edge.child] = edge.parent
 
     # every node must reach the root, and a walk that comes back to a node is a resistor loop
+    reached = {root}
     for node in nodes:
-        seen = [node]
-        while seen[-1] != root:
-            if seen[-1] not in parents:
+        walk, seen = [node], {node}
+        while walk[-1] not in reached:
+            if walk[-1] not in parents:
                 reader.fail(f"{path}.nodes", f"node '{node}' is not connected to the root '{root}'")
-            step = parents[seen[-1]]
+            step = parents[walk[-1]]
             if step in seen:
-                reader.fail(f"{path}.edges", "resistor loop through " + " - ".join(seen[seen.index(step):] + [step]))
-            seen.append(step)
+                reader.fail(f"{path}.edges", "resistor loop through " + " - ".join(walk[walk.index(step):] + [step]))
+            walk.append(step)
+            seen.add(step)
+        reached.update(walk)
 
 
 def read_coupling(item, path, nodes, reader):
