@@ -314,7 +314,7 @@ Changes found while building
 ----------------------------
 
 Two readings of the moment proof had to be settled when the benches were
-built. Each is reviewed like a finding.
+built. Each is written up like a finding, with its failing case, fix and coverage.
 
 .. list-table::
    :header-rows: 1
