@@ -67,7 +67,7 @@ def network(analysis):
     names = {key: f"x{position}" for position, key in enumerate(analysis.nodes())}
     lines = ["* NETWORK"] + [f"* {name} {tree}/{node}" for (tree, node), name in names.items()]
     for tree in net.trees:
-        for position, edge in enumerate(tree.edges):
+        for edge in tree.edges:
             lines.append(f"r{names[(tree.name, edge.child)]} {names[(tree.name, edge.parent)]} {names[(tree.name, edge.child)]} "
                          f"{number(edge.resistance)}")
         for node, capacitance in tree.nodes:
