@@ -1,4 +1,5 @@
 import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -38,6 +39,13 @@ def elmore_points(found, runs_folder="build/runs", jobs_count=None):
     return [point for (analysis, case, _), result in zip(work, results) for point in steps.compare(analysis, case, result)]
 
 
+def runs_folder(environment=os.environ):
+    # signoff gives each run of a command its own folder
+    if environment.get("SIGNOFF_DIR"):
+        return Path(environment["SIGNOFF_DIR"]) / "runs"
+    return Path("build/runs")
+
+
 FIGURES = {
     "moments": ("moment_error_max_pct", moment_points),
     "elmore": ("elmore_error_max_pct", elmore_points),
@@ -57,13 +65,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m gull_trace.bench")
     parser.add_argument("bench", choices=sorted(FIGURES))
     parser.add_argument("--nets", type=Path, default=NETS)
-    parser.add_argument("--runs", type=Path, default=Path("build/runs"))
+    parser.add_argument("--runs", type=Path, default=None,
+                        help="run folders (default: runs in $SIGNOFF_DIR when signoff calls, else build/runs)")
     parser.add_argument("--jobs", type=int, default=None)
     options = parser.parse_args(argv)
 
     figure, points = FIGURES[options.bench]
+    runs = options.runs or runs_folder()
     try:
-        found = points(nets(options.nets), options.runs, options.jobs)
+        found = points(nets(options.nets), runs, options.jobs)
         worst = ac.worst(found)
     except (NetError, spice.SpiceError, ac.ProofError) as error:
         print(f"bench {options.bench}: {error}", file=sys.stderr)

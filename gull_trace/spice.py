@@ -3,8 +3,10 @@ import functools
 import hashlib
 import os
 import re
+import shutil
 import string
 import subprocess
+import tempfile
 from pathlib import Path
 
 from . import kit
@@ -142,21 +144,38 @@ def run(item):
     if finished.is_file():
         return Result(read(folder, (folder / "deck.sp").read_text(), optional=item.optional), folder, True)
 
-    # run folder
-    folder.mkdir(parents=True, exist_ok=True)
+    # private run folder, so that two processes given the same deck never share its files
+    folder.parent.mkdir(parents=True, exist_ok=True)
+    work = Path(tempfile.mkdtemp(prefix=f".{folder.name}-", dir=folder.parent))
     text = item.text({name: Path(path).resolve() for name, path in item.includes})
-    (folder / "deck.sp").write_text(text)
-    kit.write_spiceinit(folder, item.kit)
+    (work / "deck.sp").write_text(text)
+    kit.write_spiceinit(work, item.kit)
 
     # simulate
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
-        done = subprocess.run([NGSPICE, "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True, text=True)
+        done = subprocess.run([NGSPICE, "-b", "deck.sp"], cwd=work, env=environment, capture_output=True, text=True)
     except FileNotFoundError:
+        shutil.rmtree(work, ignore_errors=True)
         raise SpiceError(f"{folder / 'deck.sp'}: {NGSPICE} is not installed") from None
-    (folder / "deck.log").write_text(done.stdout + done.stderr)
+    (work / "deck.log").write_text(done.stdout + done.stderr)
 
-    # check and read
-    found = read(folder, text, done.returncode, item.optional)
-    finished.write_text("")
+    # check, place and read
+    try:
+        found = read(work, text, done.returncode, item.optional)
+    except SpiceError as error:
+        place(work, folder)
+        raise SpiceError(str(error).replace(str(work), str(folder))) from None
+    (work / "finished").write_text("")
+    place(work, folder)
     return Result(found, folder, False)
+
+
+def place(work, folder):
+    """Moves a private run folder to its deck's folder; a finished folder that another process placed first stands."""
+    if folder.is_dir() and not (folder / "finished").is_file():
+        shutil.rmtree(folder, ignore_errors=True)
+    try:
+        work.rename(folder)
+    except OSError:
+        shutil.rmtree(work, ignore_errors=True)

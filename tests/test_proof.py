@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy
 import pytest
@@ -169,6 +170,12 @@ def test_bench_without_nets_fails(tmp_path):
 def test_bench_with_a_garbled_net_fails(tmp_path):
     (tmp_path / "bad.json").write_text("{")
     assert bench.main(["elmore", "--nets", str(tmp_path), "--runs", str(tmp_path / "runs")]) == 1
+
+
+def test_bench_runs_in_the_folder_signoff_gives():
+    assert bench.runs_folder({"SIGNOFF_DIR": "/tmp/signoff/spec/elmore/tt"}) == Path("/tmp/signoff/spec/elmore/tt/runs")
+    assert bench.runs_folder({"SIGNOFF_DIR": ""}) == Path("build/runs")
+    assert bench.runs_folder({}) == Path("build/runs")
 
 
 def test_single_rc_against_ngspice(tmp_path, capsys):

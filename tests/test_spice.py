@@ -1,3 +1,4 @@
+import concurrent.futures
 import math
 import subprocess
 from pathlib import Path
@@ -72,6 +73,51 @@ def test_repeated_deck_is_cache_hit(decks, build, ngspice, monkeypatch):
     assert second.values == first.values
     assert 0 < first.values["delay"] < 50e-12  # five RC time constants
 
+
+
+@pytest.mark.spice
+def test_simulation_runs_in_a_private_folder(decks, build, ngspice, monkeypatch):
+    item = rc_deck(decks, build)
+    places = []
+    real_run = subprocess.run
+
+    def recording_run(command, *args, **kwargs):
+        if "-b" in command:
+            places.append(Path(kwargs["cwd"]))
+        return real_run(command, *args, **kwargs)
+
+    # a half-written deck of another process
+    item.folder().mkdir(parents=True)
+    (item.folder() / "deck.sp").write_text("* half")
+    monkeypatch.setattr(spice.subprocess, "run", recording_run)
+    result = spice.run(item)
+
+    assert places and places[0] != item.folder() and places[0].parent == item.folder().parent
+    assert result.folder == item.folder() and (item.folder() / "finished").is_file()
+    assert "r1 in out 1k" in (item.folder() / "deck.sp").read_text()
+    assert sorted(path.name for path in item.folder().parent.iterdir()) == [item.folder().name]
+
+
+@pytest.mark.spice
+def test_one_deck_in_several_processes_at_once(decks, build, ngspice):
+    item = rc_deck(decks, build)
+    with concurrent.futures.ProcessPoolExecutor(max_workers=4) as pool:
+        results = list(pool.map(spice.run, [item] * 4))
+
+    assert all(result.values == results[0].values for result in results)
+    assert (item.folder() / "finished").is_file()
+    assert sorted(path.name for path in item.folder().parent.iterdir()) == [item.folder().name]
+
+
+@pytest.mark.spice
+def test_failed_run_replaces_an_older_failed_folder(decks, build, ngspice):
+    item = spice.deck(str(decks / "unknown_subcircuit.sp"), {}, runs=build / "runs", capacitance="10f")
+    for _ in range(2):
+        with pytest.raises(SpiceError, match="unknown subckt"):
+            spice.run(item)
+
+    assert (item.folder() / "deck.log").is_file() and not (item.folder() / "finished").exists()
+    assert sorted(path.name for path in item.folder().parent.iterdir()) == [item.folder().name]
 
 def test_missing_template_value_raises(decks, build, ngspice):
     item = spice.deck(str(decks / "rc.sp"), {}, runs=build / "runs", resistance="1k", target=0.5)
