@@ -46,10 +46,9 @@ def test_to_json_round_trips_exactly(path):
 
 def test_writer_gives_the_committed_nets():
     module = writer()
-    about = "lumped test net, written by python tests/cases/nets/write_nets.py"
     written = {}
     for make in module.NETS:
-        found = dataclasses.replace(make(), about=about)
+        found = dataclasses.replace(make(), about=module.ABOUT)
         written[found.name] = net.to_json(found)
 
     assert sorted(written) == [path.stem for path in COMMITTED]
@@ -82,10 +81,6 @@ def test_tree_name_given_twice_is_rejected():
     assert rejection("duplicate_tree") == "$.trees[1].name: tree 'victim' given twice"
 
 
-def test_distributed_line_edge_is_not_supported_yet():
-    assert rejection("line_edge") == "$.trees[0].edges[1].line: distributed line edges are not supported yet"
-
-
 # COUPLINGS
 def test_coupling_to_unknown_node_is_rejected():
     assert rejection("coupling_to_unknown_node") == "$.couplings[0].between[1]: unknown node 'a3' of tree 'aggressor'"
@@ -96,8 +91,56 @@ def test_coupling_within_one_tree_is_rejected():
         "$.couplings[0].between: both ends on tree 'victim'; a coupling joins two trees")
 
 
-def test_distributed_coupling_is_not_supported_yet():
-    assert rejection("line_coupling") == "$.couplings[0].lines: distributed couplings are not supported yet"
+# LINES
+@pytest.mark.parametrize("name, expected", [
+    ("line_zero_length", "$.trees[0].edges[0].line.length: must be positive, found 0"),
+    ("line_missing_length", "$.trees[0].edges[0].line: missing field 'length'"),
+    ("line_with_resistance", "$.trees[0].edges[0].resistance: unknown key"),
+])
+def test_bad_line_edge_is_rejected(name, expected):
+    assert rejection(name) == expected
+
+
+def test_lines_of_unequal_length_in_one_coupling_are_rejected():
+    assert rejection("line_unequal_lengths") == (
+        "$.couplings[0].lines: lines of unequal length (3e-05 m and 3.1e-05 m) in one coupling")
+
+
+def test_distributed_coupling_to_a_lumped_node_is_rejected():
+    assert rejection("line_coupling_to_lumped_node") == (
+        "$.couplings[1].lines[0]: the edge of tree 'victim' to 's2' is a lumped resistor, and a distributed coupling "
+        "joins two lines along their length")
+
+
+@pytest.mark.parametrize("name, expected", [
+    ("line_coupling_unknown_line", "$.couplings[0].lines[1]: no edge of tree 'aggressor' ends at 'r'"),
+    ("line_coupling_within_one_tree", "$.couplings[0].lines: both lines on tree 'victim'; a coupling joins two trees"),
+    ("line_coupling_three_lines", "$.couplings[0].lines: expected two lines, found 3"),
+    ("line_coupling_orientation", "$.couplings[0].far_end_beside: expected far or near, found 'middle'"),
+])
+def test_bad_distributed_coupling_is_rejected(name, expected):
+    assert rejection(name) == expected
+
+
+def test_line_lengths_equal_to_rounding_are_accepted():
+    found = net.load(NETS / "coupled_lines_near.json")
+    ends = [found.tree(tree).edges[0] for tree in ("victim", "aggressor")]
+    assert found.line_couplings[0].reversed and ends[0].line.length == ends[1].line.length == pytest.approx(30e-6)
+
+
+def test_sectioned_line_keeps_its_totals():
+    found = net.load(NETS / "coupled_lines_near.json")
+    lumped = net.sectioned(found, 8)
+    victim = lumped.tree("victim")
+    line = found.tree("victim").edges[0]
+    assert len(victim.edges) == 8 and not lumped.line_couplings
+    assert sum(edge.resistance for edge in victim.edges) == pytest.approx(line.resistance, rel=1e-12)
+    assert sum(value for _, value in victim.nodes) == pytest.approx(line.line.capacitance + 0.5e-15, rel=1e-12)
+    assert sum(item.capacitance for item in lumped.couplings) == pytest.approx(found.line_couplings[0].capacitance, rel=1e-12)
+
+    # opposite runs: the victim's far end faces the aggressor's near end
+    ends = {item.first[1]: item.second[1] for item in lumped.couplings}
+    assert ends["f"] == "r" and ends["r"] == "f" and ends["f@2/8"] == "f@6/8"
 
 
 # VALUES

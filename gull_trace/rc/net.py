@@ -16,10 +16,17 @@ class Root:
 
 
 @dataclasses.dataclass(frozen=True)
+class Line:
+    capacitance: float  # F, total to ground, spread evenly
+    length: float  # m
+
+
+@dataclasses.dataclass(frozen=True)
 class Edge:
-    parent: str
-    child: str
-    resistance: float  # ohm
+    parent: str  # near end of a line
+    child: str  # far end of a line
+    resistance: float  # ohm, total for a line
+    line: Line | None = None  # distributed line, else a lumped resistor
 
 
 @dataclasses.dataclass(frozen=True)
@@ -46,11 +53,30 @@ class Coupling:
 
 
 @dataclasses.dataclass(frozen=True)
+class LineCoupling:
+    """Coupling spread evenly along two lines of equal length, each line named by its tree and far node."""
+
+    first: tuple  # (tree, far node of the line)
+    second: tuple
+    capacitance: float  # F, total
+    far_end_beside: str  # end of the second line beside the far end of the first: far or near
+
+    @property
+    def reversed(self):
+        return self.far_end_beside == "near"
+
+
+FAR_END_BESIDE = ("far", "near")
+LENGTH_MATCH = 1e-9  # relative
+
+
+@dataclasses.dataclass(frozen=True)
 class Net:
     name: str
     trees: tuple
     couplings: tuple
     about: str = ""  # what the net is and, for a written one, what wrote it
+    line_couplings: tuple = ()
 
     def tree(self, name):
         for tree in self.trees:
@@ -148,9 +174,14 @@ def build(document, reader):
             reader.fail(f"$.trees[{index}].name", f"tree '{tree.name}' given twice")
 
     nodes = {(tree.name, node) for tree in trees for node, _ in tree.nodes}
-    couplings = [read_coupling(item, f"$.couplings[{index}]", nodes, reader)
-                 for index, item in enumerate(reader.list(top.get("couplings", []), "$.couplings"))]
-    return Net(name, tuple(trees), tuple(couplings), about)
+    edges = {(tree.name, edge.child): edge for tree in trees for edge in tree.edges}
+    couplings, line_couplings = [], []
+    for index, item in enumerate(reader.list(top.get("couplings", []), "$.couplings")):
+        if isinstance(item, dict) and "lines" in item:
+            line_couplings.append(read_line_coupling(item, f"$.couplings[{index}]", edges, reader))
+        else:
+            couplings.append(read_coupling(item, f"$.couplings[{index}]", nodes, reader))
+    return Net(name, tuple(trees), tuple(couplings), about, tuple(line_couplings))
 
 
 def read_tree(item, path, reader):
@@ -183,14 +214,16 @@ def read_tree(item, path, reader):
     edges = []
     for index, edge in enumerate(reader.list(item["edges"], f"{path}.edges")):
         where = f"{path}.edges[{index}]"
-        if isinstance(edge, dict) and "line" in edge:
-            reader.fail(f"{where}.line", "distributed line edges are not supported yet")
-        edge = reader.object(edge, where, ("from", "to", "resistance"))
+        distributed = isinstance(edge, dict) and "line" in edge
+        edge = reader.object(edge, where, ("from", "to", "line" if distributed else "resistance"))
         parent, child = reader.text(edge["from"], f"{where}.from"), reader.text(edge["to"], f"{where}.to")
         for key, node in (("from", parent), ("to", child)):
             if node not in known:
                 reader.fail(f"{where}.{key}", f"unknown node '{node}'")
-        edges.append(Edge(parent, child, reader.number(edge["resistance"], f"{where}.resistance", positive=True)))
+        if distributed:
+            edges.append(read_line(edge["line"], f"{where}.line", parent, child, reader))
+        else:
+            edges.append(Edge(parent, child, reader.number(edge["resistance"], f"{where}.resistance", positive=True)))
     check_tree(name, root.node, [node for node, _ in nodes], edges, path, reader)
 
     # sinks
@@ -204,6 +237,13 @@ def read_tree(item, path, reader):
         sinks.append(Sink(node, reader.text(sink["cell"], f"{where}.cell"), reader.text(sink["pin"], f"{where}.pin")))
 
     return Tree(name, root, tuple(nodes), tuple(edges), tuple(sinks))
+
+
+def read_line(item, path, parent, child, reader):
+    item = reader.object(item, path, ("resistance", "capacitance", "length"))
+    return Edge(parent, child, reader.number(item["resistance"], f"{path}.resistance", positive=True),
+                Line(reader.number(item["capacitance"], f"{path}.capacitance"),
+                     reader.number(item["length"], f"{path}.length", positive=True)))
 
 
 def check_tree(name, root, nodes, edges, path, reader):
@@ -232,8 +272,6 @@ def check_tree(name, root, nodes, edges, path, reader):
 
 
 def read_coupling(item, path, nodes, reader):
-    if isinstance(item, dict) and "lines" in item:
-        reader.fail(f"{path}.lines", "distributed couplings are not supported yet")
     item = reader.object(item, path, ("between", "capacitance"))
     ends = reader.list(item["between"], f"{path}.between")
     if len(ends) != 2:
@@ -251,6 +289,33 @@ def read_coupling(item, path, nodes, reader):
     return Coupling(found[0], found[1], reader.number(item["capacitance"], f"{path}.capacitance", positive=True))
 
 
+def read_line_coupling(item, path, edges, reader):
+    item = reader.object(item, path, ("lines", "capacitance", "far_end_beside"))
+    ends = reader.list(item["lines"], f"{path}.lines")
+    if len(ends) != 2:
+        reader.fail(f"{path}.lines", f"expected two lines, found {len(ends)}")
+    found, lengths = [], []
+    for index, end in enumerate(ends):
+        where = f"{path}.lines[{index}]"
+        end = reader.object(end, where, ("tree", "to"))
+        key = (reader.text(end["tree"], f"{where}.tree"), reader.text(end["to"], f"{where}.to"))
+        if key not in edges:
+            reader.fail(where, f"no edge of tree '{key[0]}' ends at '{key[1]}'")
+        if edges[key].line is None:
+            reader.fail(where, f"the edge of tree '{key[0]}' to '{key[1]}' is a lumped resistor, and a distributed "
+                               "coupling joins two lines along their length")
+        found.append(key)
+        lengths.append(edges[key].line.length)
+    if found[0][0] == found[1][0]:
+        reader.fail(f"{path}.lines", f"both lines on tree '{found[0][0]}'; a coupling joins two trees")
+    if abs(lengths[0] - lengths[1]) > LENGTH_MATCH * max(lengths):
+        reader.fail(f"{path}.lines", f"lines of unequal length ({lengths[0]:.6g} m and {lengths[1]:.6g} m) in one coupling")
+    beside = reader.text(item["far_end_beside"], f"{path}.far_end_beside")
+    if beside not in FAR_END_BESIDE:
+        reader.fail(f"{path}.far_end_beside", f"expected far or near, found '{beside}'")
+    return LineCoupling(found[0], found[1], reader.number(item["capacitance"], f"{path}.capacitance", positive=True), beside)
+
+
 # WRITING
 def to_json(net):
     document = {"name": net.name} | ({"about": net.about} if net.about else {}) | {"trees": [], "couplings": []}
@@ -262,9 +327,68 @@ def to_json(net):
         document["trees"].append({
             "name": tree.name, "root": root,
             "nodes": [{"name": node, "capacitance": capacitance} for node, capacitance in tree.nodes],
-            "edges": [{"from": edge.parent, "to": edge.child, "resistance": edge.resistance} for edge in tree.edges],
+            "edges": [edge_json(edge) for edge in tree.edges],
             "sinks": [{"node": sink.node, "cell": sink.cell, "pin": sink.pin} for sink in tree.sinks]})
     for coupling in net.couplings:
         document["couplings"].append({"between": [{"tree": tree, "node": node} for tree, node in (coupling.first, coupling.second)],
                                       "capacitance": coupling.capacitance})
+    for coupling in net.line_couplings:
+        document["couplings"].append({"lines": [{"tree": tree, "to": node} for tree, node in (coupling.first, coupling.second)],
+                                      "capacitance": coupling.capacitance, "far_end_beside": coupling.far_end_beside})
     return json.dumps(document, indent=1) + "\n"
+
+
+def edge_json(edge):
+    if edge.line is None:
+        return {"from": edge.parent, "to": edge.child, "resistance": edge.resistance}
+    return {"from": edge.parent, "to": edge.child,
+            "line": {"resistance": edge.resistance, "capacitance": edge.line.capacitance, "length": edge.line.length}}
+
+
+# SECTIONING
+def section_node(edge, step, sections):
+    """The node at step of sections along a line: its near node at 0, its far node at sections."""
+    if step == 0:
+        return edge.parent
+    if step == sections:
+        return edge.child
+    return f"{edge.child}@{step}/{sections}"
+
+
+def sectioned(net, sections):
+    """The lumped net with each line cut into symmetric pi sections, for the references that the engine is held to.
+
+    Section k of a line has R/N with C/2N at each end, and a coupling puts Cc/2N between the facing ends of each pair
+    of facing sections. Interior nodes are named far node@k/N, with k counted from the near end."""
+    if sections < 1:
+        raise NetError(f"{sections} sections")
+    trees, lines = [], {}
+    for tree in net.trees:
+        capacitance = dict(tree.nodes)
+        added, edges = [], []
+        for edge in tree.edges:
+            if edge.line is None:
+                edges.append(edge)
+                continue
+            lines[(tree.name, edge.child)] = edge
+            share = edge.line.capacitance / sections
+            capacitance[edge.parent] += share / 2
+            capacitance[edge.child] += share / 2
+            for step in range(1, sections + 1):
+                if step < sections:
+                    added.append((section_node(edge, step, sections), share))
+                edges.append(Edge(section_node(edge, step - 1, sections), section_node(edge, step, sections),
+                                  edge.resistance / sections))
+        nodes = tuple((node, capacitance[node]) for node, _ in tree.nodes) + tuple(added)
+        trees.append(Tree(tree.name, tree.root, nodes, tuple(edges), tree.sinks))
+
+    couplings = list(net.couplings)
+    for coupling in net.line_couplings:
+        first, second = lines[coupling.first], lines[coupling.second]
+        share = coupling.capacitance / sections
+        for step in range(sections + 1):
+            beside = sections - step if coupling.reversed else step
+            couplings.append(Coupling((coupling.first[0], section_node(first, step, sections)),
+                                      (coupling.second[0], section_node(second, beside, sections)),
+                                      share / 2 if step in (0, sections) else share))
+    return Net(net.name, tuple(trees), tuple(couplings), net.about)

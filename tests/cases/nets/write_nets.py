@@ -1,4 +1,5 @@
-"""Writes the lumped test nets of the moment and Elmore benches: python tests/cases/nets/write_nets.py"""
+"""Writes the test nets of the moment and Elmore benches: python tests/cases/nets/write_nets.py"""
+import dataclasses
 from pathlib import Path
 
 from gull_trace.rc import net
@@ -11,6 +12,11 @@ FEMTO = 1e-15
 # M2 of the asap7 platform
 M2_RESISTANCE = 46.2  # ohm/um
 M2_CAPACITANCE = 0.185e-15  # F/um
+
+# layer table of the asap7 platform, ohm/um and fF/um
+LAYERS = {"M2": (46.2, 0.185), "M3": (36.3, 0.154), "M4": (20.3, 0.189), "M5": (19.3, 0.172)}
+MICRO = 1e-6
+ABOUT = "test net, written by python tests/cases/nets/write_nets.py"
 
 
 def tree(name, nodes, edges, sinks, holding=None):
@@ -81,13 +87,66 @@ def r6_same_mode():
     return net.Net("r6_same_mode", (victim, aggressor), tuple(couplings))
 
 
-NETS = (single_rc, coupled_trees, stiff_pair, branching_victim, r6_same_mode)
+# DISTRIBUTED
+def wire(parent, child, layer, length, coupled=0.0):
+    """A line edge of a layer (um); coupled is the share of its capacitance that goes to its neighbours."""
+    resistance, capacitance = LAYERS[layer]
+    return net.Edge(parent, child, resistance * length, net.Line(capacitance * length * (1 - coupled) * FEMTO, length * MICRO))
+
+
+def line_coupling(first, second, layer, length, share, far_end_beside="far"):
+    return net.LineCoupling(first, second, LAYERS[layer][1] * length * share * FEMTO, far_end_beside)
+
+
+def routed(name, nodes, edges, sinks, holding=None):
+    """nodes: (name, fF) with the root first; edges are Edge objects."""
+    made = tree(name, nodes, [], sinks, holding)
+    return net.Tree(made.name, made.root, made.nodes, tuple(edges), made.sinks)
+
+
+def open_line():
+    # 40 um of M2 with nothing at its far end
+    only = routed("wire", [("r", 0), ("f", 0)], [wire("r", "f", "M2", 40)], ["f"])
+    return net.Net("open_line", (only,), ())
+
+
+def coupled_lines(far_end_beside):
+    # two 30 um M3 lines side by side, 40% of their capacitance to each other
+    trees = tuple(routed(name, [("r", 0), ("f", 0.5)], [wire("r", "f", "M3", 30, 0.4)], ["f"], holding=holding)
+                  for name, holding in (("victim", 2000), ("aggressor", 3000)))
+    coupling = line_coupling(("victim", "f"), ("aggressor", "f"), "M3", 30, 0.4, far_end_beside)
+    return net.Net(f"coupled_lines_{far_end_beside}", trees, (), "", (coupling,))
+
+
+def mixed_tree():
+    # a victim of lumped and distributed branches, one line coupled to the aggressor's and one node coupled lumped
+    victim = routed("victim", [("r", 0), ("n1", 0.6), ("b1", 0.3), ("s1", 0.5), ("s2", 0.7)],
+                    [net.Edge("r", "n1", 150.0), wire("n1", "b1", "M2", 12), wire("b1", "s1", "M4", 25, 0.5),
+                     net.Edge("b1", "s2", 400.0)], ["s1", "s2"], holding=1800)
+    aggressor = routed("aggressor", [("r", 0), ("a1", 0.2), ("a2", 0.9)],
+                       [wire("r", "a1", "M4", 25, 0.5), net.Edge("a1", "a2", 250.0)], ["a2"], holding=2500)
+    return net.Net("mixed_tree", (victim, aggressor), (coupling(("victim", "s2"), ("aggressor", "a2"), 0.4),), "",
+                   (line_coupling(("victim", "s1"), ("aggressor", "a1"), "M4", 25, 0.5),))
+
+
+def three_line_bus():
+    # three 50 um M3 lines, the middle one between the other two, the right one driven from the far end
+    trees = tuple(routed(name, [("r", 0), ("f", 0.5)], [wire("r", "f", "M3", 50, share)], ["f"], holding=holding)
+                  for name, share, holding in (("left", 0.35, 2200), ("middle", 0.6, 1900), ("right", 0.35, 2600)))
+    couplings = (line_coupling(("left", "f"), ("middle", "f"), "M3", 50, 0.3),
+                 line_coupling(("middle", "f"), ("right", "f"), "M3", 50, 0.3, "near"),
+                 line_coupling(("left", "f"), ("right", "f"), "M3", 50, 0.05, "near"))
+    return net.Net("three_line_bus", trees, (), "", couplings)
+
+
+NETS = (single_rc, coupled_trees, stiff_pair, branching_victim, r6_same_mode, open_line, lambda: coupled_lines("far"),
+        lambda: coupled_lines("near"), mixed_tree, three_line_bus)
 
 
 def main():
     for make in NETS:
         found = make()
-        found = net.Net(found.name, found.trees, found.couplings, "lumped test net, written by python tests/cases/nets/write_nets.py")
+        found = dataclasses.replace(found, about=ABOUT)
         (HERE / f"{found.name}.json").write_text(net.to_json(found))
 
 
