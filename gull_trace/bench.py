@@ -23,9 +23,9 @@ def moment_points(found, runs_folder="build/runs", jobs_count=None):
     for item in found:
         analysis = modes.Analysis(item)
         tau = ac.tau_max(analysis)
-        work += [(analysis, run, tau, ac.deck(analysis, run, tau, runs_folder)) for run in ac.runs(item)]
-    results = jobs.run_all([deck for *_, deck in work], jobs_count, label="ac")
-    return [point for (analysis, run, tau, _), result in zip(work, results) for point in ac.compare(analysis, run, tau, result)]
+        work += [(analysis, run, tau, sectioned(ac.deck, analysis, run, tau, runs_folder)) for run in ac.runs(item)]
+    results = iter(jobs.run_all([deck for *_, pair in work for deck in pair], jobs_count, label="ac"))
+    return [point for analysis, run, tau, _ in work for point in ac.compare(analysis, run, tau, (next(results), next(results)))]
 
 
 def elmore_points(found, runs_folder="build/runs", jobs_count=None):
@@ -34,9 +34,14 @@ def elmore_points(found, runs_folder="build/runs", jobs_count=None):
     for item in found:
         analysis = modes.Analysis(item)
         tau = ac.tau_max(analysis)
-        work += [(analysis, case, steps.deck(analysis, case, tau, runs_folder)) for case in steps.cases(item)]
-    results = jobs.run_all([deck for *_, deck in work], jobs_count, label="steps")
-    return [point for (analysis, case, _), result in zip(work, results) for point in steps.compare(analysis, case, result)]
+        work += [(analysis, case, sectioned(steps.deck, analysis, case, tau, runs_folder)) for case in steps.cases(item)]
+    results = iter(jobs.run_all([deck for *_, pair in work for deck in pair], jobs_count, label="steps"))
+    return [point for analysis, case, _ in work for point in steps.compare(analysis, case, (next(results), next(results)))]
+
+
+def sectioned(make, *arguments):
+    """The decks of a reference at ac.SECTIONS and twice as many sections a line, one deck twice for a lumped net."""
+    return [make(*arguments, sections=sections) for sections in (ac.SECTIONS, 2 * ac.SECTIONS)]
 
 
 def runs_folder(environment=os.environ):

@@ -73,7 +73,7 @@ def moment_table(analysis, victim):
         delays, areas = analysis.elmore(mode)
         lines += [f"mode {mode.name}", "",
                   "| node | m1 (ps) | m2 (ps^2) | m3 (ps^3) | Elmore (ps) | glitch area (ps) |", "|---|---|---|---|---|---|"]
-        for column, key in enumerate(analysis.nodes()):
+        for column, key in enumerate(analysis.places()):
             # a source node's delay is written 0, not -0
             delay = f"{delays[key] * 1e12 + 0.0:.5g}" if key in delays else ""
             area = f"{areas[key] * 1e12:.5g}" if key in areas else ""
@@ -93,7 +93,7 @@ def moment_table(analysis, victim):
             if not any(direction for _, direction in mode.directions):
                 continue
             total = analysis.glitch(mode)
-            for column, key in enumerate(analysis.nodes()):
+            for column, key in enumerate(analysis.places()):
                 if key[0] == victim:
                     lines.append(f"| {mode.name} | {'/'.join(key)} | {total[1, column] * 1e12:.5g} "
                                  f"| {total[2, column] * 1e24:.5g} | {total[3, column] * 1e36:.5g} |")

@@ -26,6 +26,21 @@ found["aggressor_area"] = analysis.elmore(modes.modes(pair, "victim")[0])[1][("a
 print(json.dumps(found))
 """
 
+# two unequal coupled lines, the aggressor's far end beside the victim's far end or its near end
+LINES = """
+import json
+from gull_trace.rc import modes, net
+root = net.Root("r", "INVx1_ASAP7_75t_R", "A", 2e-11)
+found = {}
+for beside in ("far", "near"):
+    trees = tuple(net.Tree(name, root, (("r", 0.0), ("f", 0.0)), (net.Edge("r", "f", resistance, net.Line(capacitance, 1e-5)),), ())
+                  for name, resistance, capacitance in (("victim", 1000.0, 2e-15), ("aggressor", 1700.0, 1.6e-15)))
+    pair = net.Net("pair", trees, (), "", (net.LineCoupling(("victim", "f"), ("aggressor", "f"), 0.7e-15, beside),))
+    analysis = modes.Analysis(pair)
+    found[beside] = analysis.run("victim")[:, analysis.places().index(("aggressor", "f"))].tolist()
+print(json.dumps(found))
+"""
+
 
 def copy(tmp_path, fault=None):
     folder = tmp_path / "copy"
@@ -38,14 +53,14 @@ def copy(tmp_path, fault=None):
     return folder
 
 
-def hand(folder):
+def hand(folder, script=HAND):
     environment = dict(os.environ, PYTHONPATH=str(folder))
-    done = subprocess.run([sys.executable, "-c", HAND], cwd=folder, env=environment, capture_output=True, text=True)
+    done = subprocess.run([sys.executable, "-c", script], cwd=folder, env=environment, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     return json.loads(done.stdout)
 
 
-@pytest.mark.parametrize("fault", ["split_source_sign", "no_opposite_doubling"])
+@pytest.mark.parametrize("fault", ["split_source_sign", "no_opposite_doubling", "line_orientation_ignored"])
 def test_fault_patch_says_it_is_deliberate(fault):
     first = (FAULTS / f"{fault}.patch").read_text().split("\n")[0]
     assert first.startswith("# deliberate test bug")
@@ -67,3 +82,15 @@ def test_split_source_sign_turns_the_glitch_over(tmp_path):
 def test_no_opposite_doubling_counts_coupling_once(tmp_path):
     found = hand(copy(tmp_path, "no_opposite_doubling"))
     assert found["opposite"] == pytest.approx(found["quiet"], rel=1e-12)
+
+
+def test_clean_copy_tells_the_line_orientations_apart(tmp_path):
+    found = hand(copy(tmp_path), LINES)
+    assert found["far"][1] == pytest.approx(found["near"][1], rel=1e-12)  # m1 of a constant density
+    assert abs(found["near"][2] / found["far"][2] - 1) > 0.05
+
+
+def test_line_orientation_ignored_faces_the_ends_alike(tmp_path):
+    clean, faulty = hand(copy(tmp_path / "clean"), LINES), hand(copy(tmp_path / "faulty", "line_orientation_ignored"), LINES)
+    assert faulty["near"][2:] == pytest.approx(clean["far"][2:], rel=1e-12)
+    assert faulty["far"] == pytest.approx(clean["far"], rel=1e-12)

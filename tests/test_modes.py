@@ -137,7 +137,7 @@ def branching():
 
 def dense_columns(analysis):
     index = {key: number for number, key in enumerate(keys(analysis.net))}
-    return [index[key] for key in analysis.nodes()]
+    return [index[key] for key in analysis.places()]
 
 
 def test_branching_victim_modes_match_dense_solve(branching):
@@ -154,10 +154,10 @@ def test_branching_victim_modes_match_dense_solve(branching):
 
         # equivalent Elmore of switching nodes, glitch area of quiet ones
         delays, areas = branching.elmore(mode)
-        found = numpy.array([delays[key] if key in delays else areas[key] for key in branching.nodes()])
+        found = numpy.array([delays[key] if key in delays else areas[key] for key in branching.places()])
         expected = numpy.array([-node[1, column] / mode.direction(key[0]) if mode.direction(key[0]) else node[1, column]
-                                for key, column in zip(branching.nodes(), columns)])
-        assert set(areas) == {key for key in branching.nodes() if not mode.direction(key[0])}
+                                for key, column in zip(branching.places(), columns)])
+        assert set(areas) == {key for key in branching.places() if not mode.direction(key[0])}
         assert scaled(found, expected) < TOLERANCE
 
 

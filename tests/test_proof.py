@@ -195,8 +195,40 @@ def test_moment_point_of_a_single_rc_run(tmp_path):
     analysis = modes.Analysis(net.load(f"{NETS}/single_rc.json"))
     tau = ac.tau_max(analysis)
     result = spice.run(ac.deck(analysis, ac.Run("wire"), tau, tmp_path))
-    first = [point for point in ac.compare(analysis, ac.Run("wire"), tau, result) if point.order == 1]
+    results = (result, result)
+    first = [point for point in ac.compare(analysis, ac.Run("wire"), tau, results) if point.order == 1]
     node = next(point for point in first if point.place == "wire/n1")
     assert node.spice == pytest.approx(-1e-12, rel=1e-8)
     driving = next(point for point in first if point.place == "driving point")
     assert driving.spice == pytest.approx(1e-15, rel=1e-8)
+
+
+# LINES
+def test_extrapolation_takes_out_the_square_term():
+    exact, error = numpy.array([1.0, -2.0]), numpy.array([0.3, 0.7])
+    assert ac.extrapolate(exact + error / 16 ** 2, exact + error / 32 ** 2) == pytest.approx(exact, rel=1e-14)
+
+
+def test_open_line_points_against_ngspice(tmp_path):
+    # m1(z) = -RC (z - z^2/2): a point placed at the wrong section, or the far end read as the middle, would be caught
+    found = net.load(f"{NETS}/open_line.json")
+    edge = found.tree("wire").edge("f")
+    analysis = modes.Analysis(found)
+    tau = ac.tau_max(analysis)
+    results = [spice.run(ac.deck(analysis, ac.Run("wire"), tau, tmp_path, sections)) for sections in (16, 32)]
+    points = {point.place: point for point in ac.compare(analysis, ac.Run("wire"), tau, results) if point.order == 1}
+    product = edge.resistance * edge.line.capacitance
+    for place, z in (("wire/f@0.25", 0.25), ("wire/f@0.5", 0.5), ("wire/f@0.75", 0.75), ("wire/f", 1.0)):
+        assert points[place].spice == pytest.approx(-product * (z - z * z / 2), rel=1e-7)
+    assert points["driving point"].spice == pytest.approx(edge.line.capacitance, rel=1e-7)
+
+
+def test_sectioned_network_faces_opposite_ends():
+    analysis = modes.Analysis(net.load(f"{NETS}/coupled_lines_near.json"))
+    text, names = ac.network(analysis, 4)
+    couplings = [line.split() for line in text.splitlines() if line.startswith("cc")]
+    victim_far, aggressor_root = names[("victim", "f")], names[("aggressor", "r")]
+    assert any({victim_far, aggressor_root} == set(line[1:3]) for line in couplings)
+    assert len(couplings) == 5
+    quarter = [line for line in couplings if names[("victim", "f@0.25")] in line[1:3]]
+    assert len(quarter) == 1 and names[("aggressor", "f@0.75")] in quarter[0][1:3]

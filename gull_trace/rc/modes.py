@@ -6,6 +6,7 @@ import numpy
 from . import moments as engine
 
 DIRECTIONS = {"quiet": 0, "same": 1, "opposite": -1}
+ALONG = (0.25, 0.5, 0.75)  # points of each line that are reported beside the nodes
 
 
 @dataclasses.dataclass(frozen=True)
@@ -70,27 +71,35 @@ class Analysis:
     def node(self, tree, node):
         return self.forest.places[(0, tree, node)]
 
-    def nodes(self):
-        return [(tree.name, node) for tree in self.net.trees for node, _ in tree.nodes]
+    def places(self):
+        """Every node, then points along each line named far node@z."""
+        return ([(tree.name, node) for tree in self.net.trees for node, _ in tree.nodes]
+                + [(tree, f"{node}@{z:g}") for tree, node in self.lines() for z in ALONG])
+
+    def lines(self):
+        return [(tree.name, edge.child) for tree in self.net.trees for edge in tree.edges if edge.line]
 
     def run(self, tree, result=None):
-        """Moments of every node with one tree driven (orders by nodes)."""
+        """Moments of every place with one tree driven (orders by places)."""
         result = result or self.delay
-        return result.node[:, [self.node(*key) for key in self.nodes()], self.index[tree]]
+        run = self.index[tree]
+        nodes = [self.node(tree.name, node) for tree in self.net.trees for node, _ in tree.nodes]
+        along = [result.along(self.forest.line_places[(0, *line)], z)[:, run] for line in self.lines() for z in ALONG]
+        return numpy.concatenate([result.node[:, nodes, run], numpy.array(along).reshape(-1, self.orders + 1).T], axis=1)
 
     # SWITCHING MODES
     def mode_moments(self, mode):
         """Moments of every node when the victim steps up by 1 and each aggressor by its direction."""
-        total = numpy.zeros((self.orders + 1, len(self.nodes())))
+        total = numpy.zeros((self.orders + 1, len(self.places())))
         for tree in self.net.trees:
             total += mode.direction(tree.name) * self.run(tree.name)
         return total
 
     def elmore(self, mode):
-        """Equivalent Elmore delay of each switching node, and the glitch area (m1) of each node of a quiet tree."""
+        """Equivalent Elmore delay of each switching place, and the glitch area (m1) of each place of a quiet tree."""
         total = self.mode_moments(mode)
         delays, areas = {}, {}
-        for column, (tree, node) in enumerate(self.nodes()):
+        for column, (tree, node) in enumerate(self.places()):
             direction = mode.direction(tree)
             if direction:
                 delays[(tree, node)] = -total[1, column] / direction
@@ -119,8 +128,8 @@ class Analysis:
         return self.held[victim]
 
     def glitch(self, mode):
-        """Moments of every node with the victim held through its holding resistance and the aggressors switching."""
-        total = numpy.zeros((self.orders + 1, len(self.nodes())))
+        """Moments of every place with the victim held through its holding resistance and the aggressors switching."""
+        total = numpy.zeros((self.orders + 1, len(self.places())))
         for tree in self.net.trees:
             if tree.name != mode.victim:
                 total += mode.direction(tree.name) * self.run(tree.name, self.holding(mode.victim))

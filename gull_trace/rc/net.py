@@ -44,6 +44,12 @@ class Tree:
     edges: tuple
     sinks: tuple
 
+    def edge(self, child):
+        for edge in self.edges:
+            if edge.child == child:
+                return edge
+        raise KeyError(child)
+
 
 @dataclasses.dataclass(frozen=True)
 class Coupling:

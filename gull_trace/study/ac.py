@@ -5,11 +5,13 @@ import warnings
 import numpy
 
 from .. import spice
+from ..rc import net as nets
 
 POINTS = 50  # per decade
 BAND = (1e-3, 1e-2)  # omega times tau_max
 HIGHEST = 7  # m0 to m7 are fitted, m1 to m3 judged
 JUDGED = (1, 2, 3)
+SECTIONS = 16  # pi sections a line in the coarse reference, twice as many in the fine one
 
 
 class ProofError(Exception):
@@ -61,20 +63,30 @@ def number(value):
     return format(float(value), ".17g")
 
 
-def network(analysis):
-    """Resistors, grounded and coupling capacitors of a net; node k of analysis.nodes() is x<k>."""
-    net = analysis.net
-    names = {key: f"x{position}" for position, key in enumerate(analysis.nodes())}
-    lines = ["* NETWORK"] + [f"* {name} {tree}/{node}" for (tree, node), name in names.items()]
-    for tree in net.trees:
+def network(analysis, sections=SECTIONS):
+    """Resistors, grounded and coupling capacitors of a net with its lines cut into sections; place k of
+    analysis.places() is x<k>, and the interior nodes of the lines follow."""
+    lumped = nets.sectioned(analysis.net, sections)
+    names = {key: f"x{position}" for position, key in enumerate(analysis.places())}
+    spice_nodes = {}
+    for tree, place in names:
+        node, _, z = place.partition("@")
+        spice_nodes[(tree, nets.section_node(analysis.net.tree(tree).edge(node), round(float(z) * sections), sections)
+                     if z else node)] = names[(tree, place)]
+    for tree in lumped.trees:
+        for node, _ in tree.nodes:
+            spice_nodes.setdefault((tree.name, node), f"x{len(spice_nodes)}")
+
+    lines = ["* NETWORK", f"* lines in {sections} sections"] + [f"* {name} {tree}/{node}" for (tree, node), name in names.items()]
+    for tree in lumped.trees:
         for edge in tree.edges:
-            lines.append(f"r{names[(tree.name, edge.child)]} {names[(tree.name, edge.parent)]} {names[(tree.name, edge.child)]} "
-                         f"{number(edge.resistance)}")
+            lines.append(f"r{spice_nodes[(tree.name, edge.child)]} {spice_nodes[(tree.name, edge.parent)]} "
+                         f"{spice_nodes[(tree.name, edge.child)]} {number(edge.resistance)}")
         for node, capacitance in tree.nodes:
             if capacitance > 0:
-                lines.append(f"c{names[(tree.name, node)]} {names[(tree.name, node)]} 0 {number(capacitance)}")
-    for position, coupling in enumerate(net.couplings):
-        lines.append(f"cc{position} {names[coupling.first]} {names[coupling.second]} {number(coupling.capacitance)}")
+                lines.append(f"c{spice_nodes[(tree.name, node)]} {spice_nodes[(tree.name, node)]} 0 {number(capacitance)}")
+    for position, coupling in enumerate(lumped.couplings):
+        lines.append(f"cc{position} {spice_nodes[coupling.first]} {spice_nodes[coupling.second]} {number(coupling.capacitance)}")
     return "\n".join(lines), names
 
 
@@ -86,8 +98,8 @@ def root_source(tree, position, names, value, held=False):
     return [f"v{position} h{position} 0 {value}", f"rh{position} h{position} {root} {number(tree.root.holding_resistance)}"]
 
 
-def deck(analysis, run, tau, runs_folder="build/runs"):
-    text, names = network(analysis)
+def deck(analysis, run, tau, runs_folder="build/runs", sections=SECTIONS):
+    text, names = network(analysis, sections)
     sources = []
     for position, tree in enumerate(analysis.net.trees):
         value = "dc 0 ac 1" if tree.name == run.driven else "dc 0 ac 0"
@@ -165,24 +177,35 @@ def worst(points):
     return max(points, key=lambda point: point.error)
 
 
-def compare(analysis, run, tau, result):
-    """Points of one run: every node that is not an ideal source, and the driving point, orders 1 to 3."""
-    node, driving = engine_run(analysis, run)
-    frequency, voltages, admittance = read(result.folder, len(analysis.nodes()))
+def extrapolate(coarse, fine):
+    """The sectioned references at N and 2N sections with the 1/N^2 term of their error taken out."""
+    return (4 * fine - coarse) / 3
+
+
+def fitted(analysis, tau, result):
+    frequency, voltages, admittance = read(result.folder, len(analysis.places()))
     omega = 2 * math.pi * frequency
-    fitted = fit_moments(omega, voltages, tau)
-    fitted_driving = fit_moments(omega, admittance, tau)[:, 0]
+    return fit_moments(omega, voltages, tau), fit_moments(omega, admittance, tau)[:, 0]
+
+
+def compare(analysis, run, tau, results):
+    """Points of one run: every place that is not an ideal source, and the driving point, orders 1 to 3.
+
+    results are the runs at SECTIONS and twice as many sections a line, which are one run for a lumped net."""
+    node, driving = engine_run(analysis, run)
+    (coarse, coarse_driving), (fine, fine_driving) = (fitted(analysis, tau, result) for result in results)
+    fitted_node, fitted_driving = extrapolate(coarse, fine), extrapolate(coarse_driving, fine_driving)
 
     sources = {(tree.name, tree.root.node) for tree in analysis.net.trees if tree.name != run.held}
     points = []
     for order in JUDGED:
         # a node the run leaves untouched is judged against the largest moment of the run
         scale = float(numpy.max(numpy.abs(node[order])))
-        for column, key in enumerate(analysis.nodes()):
+        for column, key in enumerate(analysis.places()):
             if key in sources:
                 continue
             engine = float(node[order, column])
-            points.append(Point(analysis.net.name, run.name, "/".join(key), order, engine, float(fitted[order, column]),
+            points.append(Point(analysis.net.name, run.name, "/".join(key), order, engine, float(fitted_node[order, column]),
                                 abs(engine) or scale))
         points.append(Point(analysis.net.name, run.name, "driving point", order, float(driving[order]),
                             float(fitted_driving[order]), abs(float(driving[order]))))

@@ -41,7 +41,7 @@ def engine_case(analysis, case):
     if case.held:
         first = analysis.glitch(case.mode)[1]
         return {key: (-first[column] / case.direction(key[0]) if case.direction(key[0]) else first[column])
-                for column, key in enumerate(analysis.nodes())}
+                for column, key in enumerate(analysis.places())}
     delays, areas = analysis.elmore(case.mode)
     return delays | areas
 
@@ -56,8 +56,8 @@ def magnitude(analysis, case):
     return total
 
 
-def deck(analysis, case, tau, runs_folder="build/runs"):
-    text, names = ac.network(analysis)
+def deck(analysis, case, tau, runs_folder="build/runs", sections=ac.SECTIONS):
+    text, names = ac.network(analysis, sections)
     ramp = ac.number(RAMP * tau)
     levels = {1: f"pwl(0 0 {ramp} 1)", -1: f"pwl(0 1 {ramp} 0)", 0: "dc 0"}
     sources = []
@@ -87,17 +87,21 @@ def integrals(time, voltages, swings, sources):
     return found
 
 
-def compare(analysis, case, result):
-    """Points of one case: every node that is not an ideal source, against -m1 over its swing or, quiet, m1.
+def compare(analysis, case, results):
+    """Points of one case: every place that is not an ideal source, against -m1 over its swing or, quiet, m1.
 
-    A node's error is taken relative to the sum of the magnitudes of the runs superposed there, because the glitch
-    area of a node between two aggressors switching opposite ways can cancel to nearly zero."""
+    A place's error is taken relative to the sum of the magnitudes of the runs superposed there, because the glitch
+    area of a node between two aggressors switching opposite ways can cancel to nearly zero. results are the runs at
+    SECTIONS and twice as many sections a line."""
     figures, scales = engine_case(analysis, case), magnitude(analysis, case)
-    time, voltages = read(result.folder, len(analysis.nodes()))
-    nodes = analysis.nodes()
+    nodes = analysis.places()
     roots = {tree.name: nodes.index((tree.name, tree.root.node)) for tree in analysis.net.trees}
     swings = [case.direction(tree) for tree, _ in nodes]
-    found = integrals(time, voltages, swings, [roots[tree] for tree, _ in nodes])
+    found = []
+    for result in results:
+        time, voltages = read(result.folder, len(nodes))
+        found.append(integrals(time, voltages, swings, [roots[tree] for tree, _ in nodes]))
+    found = ac.extrapolate(*found)
 
     points = []
     for column, (tree, node) in enumerate(nodes):
