@@ -40,8 +40,10 @@ Design review of the architecture
        fits a three-pole H(s). The moment bench runs every lumped net of
        ``tests/cases/nets`` (the stiff pair among them) and is held by the
        spec row ``moment_error`` (0.1%). The ``split_source_sign`` fault
-       turns that row from pass to fail. Lumped nets need no sections, so
-       the N and 2N extrapolation waits for the distributed lines.
+       turns that row from pass to fail. Lines are cut into 16 and 32
+       symmetric pi sections and extrapolated as (4 m(2N) - m(N))/3, which
+       ``test_open_line_points_against_ngspice`` holds to -RC (z - z^2/2)
+       within 1e-7 at z = 1/4, 1/2, 3/4 and 1.
    * - R2
      - Rings with an even number of inversions, STA loop cut in the wrong
        place
@@ -313,8 +315,9 @@ Second review of the plan
 Changes found while building
 ----------------------------
 
-Two readings of the moment proof had to be settled when the benches were
-built. Each is written up like a finding, with its failing case, fix and coverage.
+Readings of the moment proof that had to be settled when the benches were
+built, and faults that the runs showed. Each is written up like a finding, with
+its failing case, fix and coverage.
 
 .. list-table::
    :header-rows: 1
@@ -349,3 +352,32 @@ built. Each is written up like a finding, with its failing case, fix and coverag
        own value.
      - The Elmore bench (``gull_trace/study/steps.py``, ``magnitude``) and
        the ``no_opposite_doubling`` fault, which still fails the row.
+   * - B3
+     - A sectioned line gives m1 exactly, so no Elmore figure sees a line's
+       orientation
+     - At order 1 the current density along a line is constant, and the
+       section currents of a symmetric pi ladder are the exact currents at
+       the section middles. Two unequal coupled lines give the same m1 at
+       every point whether the aggressor's far end lies beside the victim's
+       far end or its near end (``test_clean_copy_tells_the_line_orientations_apart``),
+       so an engine that ignores the orientation passes the Elmore row.
+     - medium
+     - The moment bench judges m2 and m3 at the nodes and at z = 1/4, 1/2
+       and 3/4 of every line, on nets with lines running both ways
+       (``coupled_lines_near``, ``three_line_bus``).
+     - The ``line_orientation_ignored`` fault, which fails the spec row
+       ``moment_error`` (98.3% in the run of signoff on the commit that added it).
+   * - B4
+     - Two processes given one deck shared its run folder
+     - signoff runs a bench command several times at once. Each run of the
+       Elmore bench wrote the same deck into the folder named by the deck's
+       hash while another ngspice read it, and one CI run failed with
+       "incomplete or empty netlist" in 2 of 3 runs.
+     - high
+     - ngspice works in a private folder beside the deck's folder, which is
+       moved into place when the run ends. A finished folder that another
+       process placed first is kept. Under signoff the benches run in the
+       folder that signoff gives each run.
+     - ``test_simulation_runs_in_a_private_folder``,
+       ``test_one_deck_in_several_processes_at_once`` and
+       ``test_bench_runs_in_the_folder_signoff_gives``.

@@ -282,9 +282,11 @@ def line_density(lines, previous, turn):
     density = lines.capacitance[:, None, None] * previous
     if len(lines.coupling):
         first, second = lines.coupled[:, 0], lines.coupled[:, 1]
-        beside = numpy.where(lines.reversed[:, None, None], numpy.einsum("ik,lkr->lir", turn, previous[second]), previous[second])
+        beside = previous[second]
+        beside[lines.reversed] = turn @ beside[lines.reversed]
         flow = lines.coupling[:, None, None] * (previous[first] - beside)
-        back = numpy.where(lines.reversed[:, None, None], numpy.einsum("ik,lkr->lir", turn, flow), flow)
+        back = flow.copy()
+        back[lines.reversed] = turn @ flow[lines.reversed]
         shape = density.shape
         density += scatter(numpy.concatenate([first, second]), numpy.concatenate([flow, -back]).reshape(2 * len(first), -1),
                            shape[0]).reshape(shape)

@@ -27,17 +27,17 @@ A flop held for more than a few ns stalls ngspice's step control, because stack 
 
 ### Moment engine
 
-A net file (JSON, SI units) holds one or more RC trees and the coupling capacitors between them. Each tree has a root with its driver cell, input pin, input slew and an optional holding resistance to its grounded source, nodes with their ground capacitance, resistors from parent to child, and sinks with their receiver cell and pin. A resistor loop, a node with two parents or none, a zero or negative resistance, a negative capacitance, an unknown key, a missing field and broken JSON are rejected with the file, the JSON path and the reason. Distributed lines are rejected as not supported yet. Node capacitances are taken as written, so receiver pins must be included in them until the net generator places them.
+A net file (JSON, SI units) holds one or more RC trees and the coupling capacitors between them. Each tree has a root with its driver cell, input pin, input slew and an optional holding resistance to its grounded source, nodes with their ground capacitance, resistors from parent to child, and sinks with their receiver cell and pin. An edge can also be a distributed line with its total resistance, ground capacitance and length, and a distributed coupling joins two lines of equal length, with `far_end_beside` saying whether the far end of the second line lies beside the far end (`far`) or the near end (`near`) of the first. A resistor loop, a node with two parents or none, a zero or negative resistance, a negative capacitance, a line of zero length, lines of unequal length in one coupling, a distributed coupling to a lumped resistor, an unknown key, a missing field and broken JSON are rejected with the file, the JSON path and the reason. Node capacitances are taken as written, so receiver pins must be included in them until the net generator places them.
 
-The engine (`gull_trace/rc/moments.py`) follows "Moment Computation of Coupled RC Trees" (sections 2 and 4). Many nets are held as one forest of arrays ordered by depth. Each coupling capacitor is split into two grounded sources, and each order takes one upstream pass (currents) and one downstream pass (voltages), both vectorised over the nodes of one depth in every net. One run is made per driven root, and no linear system is solved. The switching modes come from these runs by superposition (`gull_trace/rc/modes.py`): quiet, same and opposite for each aggressor, the equivalent Elmore delay of every node, glitch moments with the victim's root held through its holding resistance, the driving-point moments y1 to y3 and the pi model. Where the three-moment pi has C_far outside 0 to y1, the model keeps y1 and y2 alone with C_near = 0.
+The engine (`gull_trace/rc/moments.py`) follows "Moment Computation of Coupled RC Trees" (sections 2 to 4). Many nets are held as one forest of arrays ordered by depth. Each coupling capacitor is split into two grounded sources, and each order takes one upstream pass (currents) and one downstream pass (voltages), both vectorised over the nodes of one depth in every net. One run is made per driven root, and no linear system is solved. A line is never cut into sections. Its moment of order k is a polynomial of degree 2k in the coordinate z along it (0 at the near end, 1 at the far end), whose coefficients are carried exactly, and the line appears to its tree as a current source J at its near node and a voltage source E in series with its resistance. `Moments.along(line, z)` gives the moments at any point of a line. The switching modes come from these runs by superposition (`gull_trace/rc/modes.py`): quiet, same and opposite for each aggressor, the equivalent Elmore delay of every node, glitch moments with the victim's root held through its holding resistance, the driving-point moments y1 to y3 and the pi model. Where the three-moment pi has C_far outside 0 to y1, the model keeps y1 and y2 alone with C_near = 0.
 
 ```
 gull-trace moments tests/cases/nets/coupled_trees.json [--victim t2]
 ```
 
-prints the node moments and the equivalent Elmore delay of every mode, the driving-point moments and the pi model.
+prints the moments and the equivalent Elmore delay of every node and of the points at z = 1/4, 1/2 and 3/4 of every line (named far node@z) in every mode, the driving-point moments and the pi model.
 
-Two benches prove the engine against ngspice on the lumped nets of tests/cases/nets (written by `python tests/cases/nets/write_nets.py`). The moment bench runs each net as an AC analysis per driven root, over 1e-3 to 1e-2 of 1/(2 pi tau_max) with tau_max the largest m2/m1 of any node in any run, and fits m0 to m7 to the 16-digit results. Its figure is the worst relative error of m1 to m3 over every node and the driving point. The Elmore bench runs each mode with ideal steps and integrates every switching node against its own source and swing, and every quiet node against its glitch area. A node's error is taken relative to the sum of the magnitudes of the runs superposed there, because the glitch area of a node between two aggressors switching opposite ways can cancel to nearly zero. Both are signoff spec rows, and each has a planted fault in tests/faults that turns it from pass to fail. Timings of the engine are in doc/results.md.
+Two benches prove the engine against ngspice on the nets of tests/cases/nets (written by `python tests/cases/nets/write_nets.py`), five lumped and five with lines. For ngspice each line is cut into 16 and into 32 symmetric pi sections, and the two results are extrapolated as (4 m(32) - m(16))/3, because the sectioning error falls as 1/N^2. The moment bench runs each net as an AC analysis per driven root, over 1e-3 to 1e-2 of 1/(2 pi tau_max) with tau_max the largest m2/m1 of any node in any run, and fits m0 to m7 to the 16-digit results. Its figure is the worst relative error of m1 to m3 over every node, the three points along each line and the driving point. The Elmore bench runs each mode with ideal steps and integrates every switching node against its own source and swing, and every quiet node against its glitch area. A node's error is taken relative to the sum of the magnitudes of the runs superposed there, because the glitch area of a node between two aggressors switching opposite ways can cancel to nearly zero. Both are signoff spec rows, and planted faults in tests/faults turn each from pass to fail: `split_source_sign` and `line_orientation_ignored` the moment row, `no_opposite_doubling` the Elmore row. Timings of the engine are in doc/results.md.
 
 Everything not built yet stands in signoff/pending, one row each with its reason.
 
