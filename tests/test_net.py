@@ -101,6 +101,11 @@ def test_bad_line_edge_is_rejected(name, expected):
     assert rejection(name) == expected
 
 
+def test_node_name_with_the_line_point_mark_is_rejected():
+    assert rejection("node_name_with_at") == (
+        "$.trees[0].nodes[1].name: 'f@1/16': '@' marks a point along a line and cannot be in a node name")
+
+
 def test_lines_of_unequal_length_in_one_coupling_are_rejected():
     assert rejection("line_unequal_lengths") == (
         "$.couplings[0].lines: lines of unequal length (3e-05 m and 3.1e-05 m) in one coupling")

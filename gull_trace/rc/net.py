@@ -209,6 +209,8 @@ def read_tree(item, path, reader):
         where = f"{path}.nodes[{index}]"
         node = reader.object(node, where, ("name", "capacitance"))
         node_name = reader.text(node["name"], f"{where}.name")
+        if "@" in node_name:
+            reader.fail(f"{where}.name", f"'{node_name}': '@' marks a point along a line and cannot be in a node name")
         if node_name in known:
             reader.fail(f"{where}.name", f"node '{node_name}' given twice")
         nodes.append((node_name, reader.number(node["capacitance"], f"{where}.capacitance")))

@@ -27,7 +27,7 @@ A flop held for more than a few ns stalls ngspice's step control, because stack 
 
 ### Moment engine
 
-A net file (JSON, SI units) holds one or more RC trees and the coupling capacitors between them. Each tree has a root with its driver cell, input pin, input slew and an optional holding resistance to its grounded source, nodes with their ground capacitance, resistors from parent to child, and sinks with their receiver cell and pin. An edge can also be a distributed line with its total resistance, ground capacitance and length, and a distributed coupling joins two lines of equal length, with `far_end_beside` saying whether the far end of the second line lies beside the far end (`far`) or the near end (`near`) of the first. A resistor loop, a node with two parents or none, a zero or negative resistance, a negative capacitance, a line of zero length, lines of unequal length in one coupling, a distributed coupling to a lumped resistor, an unknown key, a missing field and broken JSON are rejected with the file, the JSON path and the reason. Node capacitances are taken as written, so receiver pins must be included in them until the net generator places them.
+A net file (JSON, SI units) holds one or more RC trees and the coupling capacitors between them. Each tree has a root with its driver cell, input pin, input slew and an optional holding resistance to its grounded source, nodes with their ground capacitance, resistors from parent to child, and sinks with their receiver cell and pin. An edge can also be a distributed line with its total resistance, ground capacitance and length, and a distributed coupling joins two lines of equal length, with `far_end_beside` saying whether the far end of the second line lies beside the far end (`far`) or the near end (`near`) of the first. A resistor loop, a node with two parents or none, a zero or negative resistance, a negative capacitance, a line of zero length, lines of unequal length in one coupling, a distributed coupling to a lumped resistor, a node name containing `@` (which names points along lines), an unknown key, a missing field and broken JSON are rejected with the file, the JSON path and the reason. Node capacitances are taken as written, so receiver pins must be included in them until the net generator places them.
 
 The engine (`gull_trace/rc/moments.py`) follows "Moment Computation of Coupled RC Trees" (sections 2 to 4). Many nets are held as one forest of arrays ordered by depth. Each coupling capacitor is split into two grounded sources, and each order takes one upstream pass (currents) and one downstream pass (voltages), both vectorised over the nodes of one depth in every net. One run is made per driven root, and no linear system is solved. A line is never cut into sections. Its moment of order k is a polynomial of degree 2k in the coordinate z along it (0 at the near end, 1 at the far end), whose coefficients are carried exactly, and the line appears to its tree as a current source J at its near node and a voltage source E in series with its resistance. `Moments.along(line, z)` gives the moments at any point of a line. The switching modes come from these runs by superposition (`gull_trace/rc/modes.py`): quiet, same and opposite for each aggressor, the equivalent Elmore delay of every node, glitch moments with the victim's root held through its holding resistance, the driving-point moments y1 to y3 and the pi model. Where the three-moment pi has C_far outside 0 to y1, the model keeps y1 and y2 alone with C_near = 0.
 
