@@ -89,7 +89,7 @@ class Analysis:
 
     # SWITCHING MODES
     def mode_moments(self, mode):
-        """Moments of every node when the victim steps up by 1 and each aggressor by its direction."""
+        """Moments of every place when the victim steps up by 1 and each aggressor by its direction."""
         total = numpy.zeros((self.orders + 1, len(self.places())))
         for tree in self.net.trees:
             total += mode.direction(tree.name) * self.run(tree.name)

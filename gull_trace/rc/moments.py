@@ -164,7 +164,7 @@ def from_nets(nets):
         for item in net.couplings:
             coupled.append((places[(net_index, *item.first)], places[(net_index, *item.second)]))
             coupling.append(item.capacitance)
-        for item in getattr(net, "line_couplings", ()):
+        for item in net.line_couplings:
             line_coupled.append((line_places[(net_index, *item.first)], line_places[(net_index, *item.second)]))
             line_coupling.append(item.capacitance)
             line_reversed.append(item.reversed)
@@ -243,13 +243,14 @@ def moments(forest, orders=3, held=None):
             flow = forest.coupling[:, None] * (previous[first] - previous[second])
             current += scatter(numpy.concatenate([first, second]), numpy.concatenate([flow, -flow]), forest.size)
 
-        # line current densities in z, and J at each near node
+        # line current densities in z, J at each near node and E in series with each line
         density = line_density(lines, line[order - 1], turn)
         injected = numpy.einsum("lkr,k->lr", density, 1 / (powers + 1))
-        drop = numpy.zeros_like(current)
-        drop[lines.node] = line_resistance[:, None] * numpy.einsum("lkr,k->lr", density, 1 / (powers + 2))
+        drop = None
         if lines.count:
             current += scatter(near, injected, forest.size)
+            drop = numpy.zeros_like(current)
+            drop[lines.node] = line_resistance[:, None] * numpy.einsum("lkr,k->lr", density, 1 / (powers + 2))
 
         # upstream, leaves to root
         for depth in range(len(forest.levels) - 2, 0, -1):
@@ -263,8 +264,9 @@ def moments(forest, orders=3, held=None):
         moment[forest.roots] = -root_resistance * current[forest.roots]
         for depth in range(1, len(forest.levels) - 1):
             start, end = forest.levels[depth], forest.levels[depth + 1]
-            moment[start:end] = (moment[forest.parent[start:end]] - forest.resistance[start:end, None] * current[start:end]
-                                 - drop[start:end])
+            moment[start:end] = moment[forest.parent[start:end]] - forest.resistance[start:end, None] * current[start:end]
+            if drop is not None:
+                moment[start:end] -= drop[start:end]
 
         # line polynomials, m(z) = m(0) - R (I_far + J) z + R Q(z), Q the double integral of the density
         polynomial = line[order]
