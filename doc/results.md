@@ -19,7 +19,7 @@ The reference is the same two runs through scipy's sparse LU (`splu`, default CO
 
 Build is `build()` from the arrays, engine is `moments()` for orders 0 to 3, and LU is the factorisation with its four solves. Assembly of G and C is not counted. Every time is the best of 3.
 
-The engine runs 1e6 nodes and 3 orders in 0.50 s, well inside the 2 s budget, and agrees with LU to about 1e-12. Over four runs of the benchmark its 1e6 time ranged from 0.35 to 0.50 s and the ratio from 4.4 to 5.8. Most of the LU time is the factorisation, which takes about 1.8 s at 1e6 nodes. `build()` finds the depth of every node one frontier at a time, so its cost grows with the node count and not with the depth times the node count.
+The engine runs 1e6 nodes and 3 orders in 0.50 s, well inside the 2 s budget, and agrees with LU to about 1e-12. Over four runs of the benchmark its 1e6 time ranged from 0.35 to 0.50 s and the ratio from 4.4 to 5.8. After the distributed lines came into the engine, a run on commit dc24233 gave 0.394 s and a ratio of 5.6 at 1e6 nodes, because a forest with no lines skips the line terms. Most of the LU time is the factorisation, which takes about 1.8 s at 1e6 nodes. `build()` finds the depth of every node one frontier at a time, so its cost grows with the node count and not with the depth times the node count.
 
 The figures were made on an 8-core machine (`os.cpu_count()`), with numpy and its BLAS held to one thread by the script. We used Python 3.11.7, numpy 2.4.6 and scipy 1.17.1, on commit e2eb3f4. The command was:
 
