@@ -81,10 +81,11 @@ def test_line_polynomial_degree_is_twice_the_order():
         assert coefficients[2 * order] != 0 and not coefficients[2 * order + 1:].any()
 
 
-def test_point_off_the_line_is_refused():
+@pytest.mark.parametrize("z", [-1e-12, 1 + 1e-12, 1.5])
+def test_point_off_the_line_is_refused(z):
     analysis = modes.Analysis(pair("far"))
     with pytest.raises(ValueError, match="off the line"):
-        analysis.delay.along(0, 1.5)
+        analysis.delay.along(0, z)
 
 
 # SECTIONED REFERENCE

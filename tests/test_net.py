@@ -1,5 +1,6 @@
 import dataclasses
 import importlib.util
+import json
 from pathlib import Path
 
 import pytest
@@ -125,6 +126,18 @@ def test_distributed_coupling_to_a_lumped_node_is_rejected():
 ])
 def test_bad_distributed_coupling_is_rejected(name, expected):
     assert rejection(name) == expected
+
+
+@pytest.mark.parametrize("ratio, accepted", [(1 + 0.5 * net.LENGTH_MATCH, True), (1 + 2 * net.LENGTH_MATCH, False),
+                                              (1 - 2 * net.LENGTH_MATCH, False)])
+def test_line_lengths_must_match_to_the_bound(ratio, accepted):
+    document = json.loads((NETS / "coupled_lines_far.json").read_text())
+    document["trees"][1]["edges"][0]["line"]["length"] *= ratio
+    if accepted:
+        net.parse(json.dumps(document))
+    else:
+        with pytest.raises(NetError, match="lines of unequal length"):
+            net.parse(json.dumps(document))
 
 
 def test_line_lengths_equal_to_rounding_are_accepted():
