@@ -26,28 +26,35 @@ SEED = 2024
 def nets(count, seed=SEED):
     """Arrays of count coupled nets, each a victim (rank 0) and an aggressor (rank 1) tree of TREE_NODES nodes."""
     random = numpy.random.default_rng(seed)
+    arrays = lumped(random, count, TREE_NODES, COUPLINGS)
+    arrays["holding"] = random.uniform(1e3, 5e3, size=2 * count)
+    return arrays
+
+
+def lumped(random, count, tree_nodes, couplings):
+    """Node arrays of count nets of two trees of tree_nodes nodes, with couplings capacitors a net; no holding."""
     trees = 2 * count
-    start = numpy.arange(trees)[:, None] * TREE_NODES
+    start = numpy.arange(trees)[:, None] * tree_nodes
 
     # tree shapes
-    local = numpy.arange(TREE_NODES)
-    parent = numpy.maximum(local - random.integers(1, REACH + 1, size=(trees, TREE_NODES)), 0) + start
+    local = numpy.arange(tree_nodes)
+    parent = numpy.maximum(local - random.integers(1, REACH + 1, size=(trees, tree_nodes)), 0) + start
     parent[:, 0] = -1
 
     # wires
-    resistance = random.uniform(10.0, 1e3, size=(trees, TREE_NODES))
+    resistance = random.uniform(10.0, 1e3, size=(trees, tree_nodes))
     resistance[:, 0] = 0.0
-    capacitance = random.uniform(0.05e-15, 2e-15, size=(trees, TREE_NODES))
+    capacitance = random.uniform(0.05e-15, 2e-15, size=(trees, tree_nodes))
 
     # couplings, victim node to aggressor node of the same net
-    victim = start[0::2] + random.integers(1, TREE_NODES, size=(count, COUPLINGS))
-    aggressor = start[1::2] + random.integers(1, TREE_NODES, size=(count, COUPLINGS))
+    victim = start[0::2] + random.integers(1, tree_nodes, size=(count, couplings))
+    aggressor = start[1::2] + random.integers(1, tree_nodes, size=(count, couplings))
     coupled = numpy.stack([victim.ravel(), aggressor.ravel()], axis=1)
     coupling = random.uniform(0.1e-15, 1e-15, size=len(coupled))
 
     return dict(parent=parent.ravel(), resistance=resistance.ravel(), capacitance=capacitance.ravel(),
-                tree=numpy.repeat(numpy.arange(trees), TREE_NODES), rank=numpy.tile([0, 1], count),
-                holding=random.uniform(1e3, 5e3, size=trees), coupled=coupled, coupling=coupling)
+                tree=numpy.repeat(numpy.arange(trees), tree_nodes), rank=numpy.tile([0, 1], count),
+                coupled=coupled, coupling=coupling)
 
 
 # NODAL REFERENCE

@@ -10,13 +10,12 @@ os.environ["OPENBLAS_NUM_THREADS"] = "1"
 
 import numpy
 
-# Nodal and best come from the lumped benchmark beside this file, benchmarks/engine.py.
-from engine import Nodal, best
+# Nodal, best and lumped come from the lumped benchmark beside this file, benchmarks/engine.py.
+from engine import Nodal, best, lumped
 from gull_trace.rc import moments as engine
 
 TREE_NODES = 8  # root and 7 edges a tree
 TREE_LINES = 3  # of those edges, the rest are lumped resistors
-REACH = 3  # a node hangs on one of the last REACH nodes
 COUPLINGS = 2  # lumped coupling capacitors a net
 ORDERS = 3
 REPEATS = 3
@@ -33,20 +32,7 @@ def nets(count, length, seed=SEED):
     random = numpy.random.default_rng(seed)
     trees = 2 * count
     start = numpy.arange(trees)[:, None] * TREE_NODES
-
-    # tree shapes
-    local = numpy.arange(TREE_NODES)
-    parent = numpy.maximum(local - random.integers(1, REACH + 1, size=(trees, TREE_NODES)), 0) + start
-    parent[:, 0] = -1
-
-    # lumped parts
-    resistance = random.uniform(10.0, 1e3, size=(trees, TREE_NODES))
-    resistance[:, 0] = 0.0
-    capacitance = random.uniform(0.05e-15, 2e-15, size=(trees, TREE_NODES))
-    victim = start[0::2] + random.integers(1, TREE_NODES, size=(count, COUPLINGS))
-    aggressor = start[1::2] + random.integers(1, TREE_NODES, size=(count, COUPLINGS))
-    coupled = numpy.stack([victim.ravel(), aggressor.ravel()], axis=1)
-    coupling = random.uniform(0.1e-15, 1e-15, size=len(coupled))
+    arrays = lumped(random, count, TREE_NODES, COUPLINGS)
 
     # lines, victim line i beside aggressor line i on one layer
     edge = numpy.argsort(random.random((trees, TREE_NODES - 1)), axis=1)[:, :TREE_LINES] + 1
@@ -55,16 +41,14 @@ def nets(count, length, seed=SEED):
     share = random.uniform(*SIDE, size=(count, TREE_LINES))
     opposite = random.random((count, TREE_LINES)) < 0.5
     per_length = numpy.concatenate([layer, layer], axis=1)
-    resistance.ravel()[far.ravel()] = length * per_length[..., 0].ravel()
+    arrays["resistance"][far.ravel()] = length * per_length[..., 0].ravel()
 
     line_index = numpy.arange(count)[:, None] * 2 * TREE_LINES + numpy.arange(TREE_LINES)
     lines = engine.Lines(far.ravel(), length * per_length[..., 1].ravel(),
                          numpy.stack([line_index.ravel(), (line_index + TREE_LINES).ravel()], axis=1),
                          (share * length * layer[..., 1]).ravel(), opposite.ravel())
 
-    arrays = dict(parent=parent.ravel(), resistance=resistance.ravel(), capacitance=capacitance.ravel(),
-                  tree=numpy.repeat(numpy.arange(trees), TREE_NODES), rank=numpy.tile([0, 1], count),
-                  holding=random.uniform(1e3, 5e3, size=trees), coupled=coupled, coupling=coupling)
+    arrays["holding"] = random.uniform(1e3, 5e3, size=trees)
     return arrays, lines
 
 

@@ -173,7 +173,7 @@ def test_bench_with_a_garbled_net_fails(tmp_path):
 
 
 def test_bench_runs_in_the_folder_signoff_gives():
-    assert bench.runs_folder({"SIGNOFF_DIR": "/tmp/signoff/spec/elmore/tt"}) == Path("/tmp/signoff/spec/elmore/tt/runs")
+    assert bench.runs_folder({"SIGNOFF_DIR": "build/signoff/gull/spec/elmore/tt"}) == Path("build/signoff/gull/spec/elmore/tt/runs")
     assert bench.runs_folder({"SIGNOFF_DIR": ""}) == Path("build/runs")
     assert bench.runs_folder({}) == Path("build/runs")
 
@@ -221,6 +221,13 @@ def test_open_line_points_against_ngspice(tmp_path):
     for place, z in (("wire/f@0.25", 0.25), ("wire/f@0.5", 0.5), ("wire/f@0.75", 0.75), ("wire/f", 1.0)):
         assert points[place].spice == pytest.approx(-product * (z - z * z / 2), rel=1e-7)
     assert points["driving point"].spice == pytest.approx(edge.line.capacitance, rel=1e-7)
+
+
+def test_line_point_between_section_ends_is_refused():
+    analysis = modes.Analysis(net.load(f"{NETS}/open_line.json"))
+    with pytest.raises(ac.ProofError, match="wire/f@0.25: no section end lies there when a line has 10 sections"):
+        ac.network(analysis, 10)
+    ac.network(analysis, 12)
 
 
 def test_sectioned_network_faces_opposite_ends():

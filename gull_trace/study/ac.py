@@ -71,23 +71,26 @@ def network(analysis, sections=SECTIONS):
     spice_nodes = {}
     for tree, place in names:
         node, _, z = place.partition("@")
-        spice_nodes[(tree, nets.section_node(analysis.net.tree(tree).edge(node), round(float(z) * sections), sections)
+        step = float(z) * sections if z else 0
+        if step != round(step):
+            raise ProofError(f"{tree}/{place}: no section end lies there when a line has {sections} sections")
+        spice_nodes[(tree, nets.section_node(analysis.net.tree(tree).edge(node), round(step), sections)
                      if z else node)] = names[(tree, place)]
     for tree in lumped.trees:
         for node, _ in tree.nodes:
             spice_nodes.setdefault((tree.name, node), f"x{len(spice_nodes)}")
 
-    lines = ["* NETWORK", f"* lines in {sections} sections"] + [f"* {name} {tree}/{node}" for (tree, node), name in names.items()]
+    cards = ["* NETWORK", f"* lines in {sections} sections"] + [f"* {name} {tree}/{node}" for (tree, node), name in names.items()]
     for tree in lumped.trees:
         for edge in tree.edges:
-            lines.append(f"r{spice_nodes[(tree.name, edge.child)]} {spice_nodes[(tree.name, edge.parent)]} "
+            cards.append(f"r{spice_nodes[(tree.name, edge.child)]} {spice_nodes[(tree.name, edge.parent)]} "
                          f"{spice_nodes[(tree.name, edge.child)]} {number(edge.resistance)}")
         for node, capacitance in tree.nodes:
             if capacitance > 0:
-                lines.append(f"c{spice_nodes[(tree.name, node)]} {spice_nodes[(tree.name, node)]} 0 {number(capacitance)}")
+                cards.append(f"c{spice_nodes[(tree.name, node)]} {spice_nodes[(tree.name, node)]} 0 {number(capacitance)}")
     for position, coupling in enumerate(lumped.couplings):
-        lines.append(f"cc{position} {spice_nodes[coupling.first]} {spice_nodes[coupling.second]} {number(coupling.capacitance)}")
-    return "\n".join(lines), names
+        cards.append(f"cc{position} {spice_nodes[coupling.first]} {spice_nodes[coupling.second]} {number(coupling.capacitance)}")
+    return "\n".join(cards), names
 
 
 def root_source(tree, position, names, value, held=False):
