@@ -61,7 +61,7 @@ Both create the virtual environment in .venv and install the package with its te
 | OpenROAD-flow-scripts platform asap7 in $FLOW_HOME | cell areas from the platform LEF |
 | `signoff` | the project's sign-off |
 
-`signoff run signoff/gull.toml` is the project's sign-off. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list, and SIGNOFF FAIL or SIGNOFF ERROR is a failure. CI runs it whole and fails when it fails. A pass covers the cells, corner and spec rows that signoff/gull.toml names. The rows of signoff/pending under gull-trace: are the project's own open items, which signoff does not judge, and no release is made while the list holds a row.
+`signoff run signoff/gull.toml` is the project's sign-off. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list, and SIGNOFF FAIL or SIGNOFF ERROR is a failure. CI runs it whole and fails when it fails. A pass covers the cells, corner and spec rows that signoff/gull.toml names, with those of the locked signoff/gull.limits.toml that it includes. The locked file is a copy of the specification's and is never edited here. The rows of signoff/pending under gull-trace: are the project's own open items, which signoff does not judge, and no release is made while the list holds a row.
 
 ## Layout
 
