@@ -3,9 +3,9 @@ Design review
 
 We keep here each finding of the design review of the architecture and of the
 second review of the plan, with its failing case, its severity, the fix and the
-test or run that covers it. The characteriser and the moment engine for
-lumped elements are built today. A finding whose part is not built yet says so
-plainly in the last column and names the part that will carry it.
+test or run that covers it. The characteriser, the moment engine, the net
+generator and the writers are built today. A finding whose part is not built
+yet says so plainly in the last column and names the part that will carry it.
 
 Design review of the architecture
 ---------------------------------
@@ -68,7 +68,14 @@ Design review of the architecture
      - No pole-residue model goes into SPEF. The load models are ``elmore``
        and ``fit``. The two-pole response belongs to the fit, with a
        single-pole fallback where m0 m2 - m1^2 vanishes.
-     - Not built yet. The reduced SPEF writer will carry it.
+     - The reduced SPEF writer (``gull_trace/write/spef.py``) writes
+       ``*C2_R1_C1`` and one ``*RC`` per load and nothing else, which
+       ``test_reduced_spef_holds_the_pi_and_elmore_of_the_mode`` checks line
+       by line. The load model built today is ``elmore``. How OpenSTA turns
+       ``*RC`` into a wire delay and a load slew is established in
+       ``tests/test_opensta.py`` and written up in "Moment method and OpenSTA"
+       (section How OpenSTA uses what we write). The ``fit`` load model comes
+       with the fit.
    * - R4
      - Fit target does not match what OpenSTA adds
      - DFFHQNx1 drives a 60 um M2 victim with one opposite aggressor, which
@@ -92,8 +99,15 @@ Design review of the architecture
        study writes one SPEF per victim edge and mode, the users' max and min
        files take the larger and smaller value per sink, and SDF carries
        separate rise and fall values.
-     - Not built yet. The net generator and the SPEF and SDF writers will
-       carry it.
+     - Net files name the driver cell, input pin and input slew, and
+       ``gull-trace write`` gives one reduced SPEF per victim edge and mode,
+       the max and min files, and an SDF whose rise and fall values are each
+       edge's own wire delay (``test_bound_file_takes_each_sink_from_the_right_edge``
+       in both orders, ``test_sdf_triple_is_same_quiet_opposite``). OpenSTA
+       3.1.0 reads an ``*R_NET`` into the rising edge in max analysis alone
+       (B5), so the same models also go out as OpenSTA commands that set each
+       edge and each of min and max (``reduced_<mode>.tcl`` and
+       ``reduced.tcl``, ``test_tcl_sets_each_edge_and_bound``).
    * - R6
      - Negative near capacitance in the same mode
      - A victim with 36 um of M2 coupled at 46% and a 54 um tail into a
@@ -123,8 +137,18 @@ Design review of the architecture
      - Receiver pin capacitances from our Liberty are placed on the sink
        nodes before the moment passes. The ``*RC`` hand calculation is done in
        both of OpenSTA's regimes (pi model and plain capacitor).
-     - Not built yet. The net generator and the reduced SPEF writer will
-       carry it.
+     - A generated net holds wire capacitance alone and says so
+       (``"pin_capacitance": "from_liberty"``), and ``with_pins`` in
+       ``gull_trace/rc/loads.py`` places each receiver's pin capacitance from
+       our Liberty on its sink node before any moment is taken, for the
+       writers, the range check and ``gull-trace moments`` alike.
+       ``test_opensta_takes_the_pi_as_the_whole_load`` writes the same net
+       with and without the pins in the moments and finds OpenSTA's driver
+       delay at the table value of the pi total each time, within 0.01 ps, so
+       OpenSTA adds no pin to an ``*R_NET``. The hand calculation covers both
+       regimes (``test_rc_becomes_a_pole_on_the_driver_waveform`` and
+       ``test_rc_is_the_wire_delay_on_a_plain_capacitor``). The detailed SPEF
+       holds wire alone, because OpenSTA adds the pins to a ``*D_NET``.
    * - R8
      - Generated nets beyond the characterised range
      - Four coupled 80 um M4 sink segments at 70% coupling give an
@@ -137,8 +161,16 @@ Design review of the architecture
        driver's max_capacitance and the output slew is within the
        characterised range, and it reports the rejections. The study refuses
        and lists any net outside the range.
-     - Not built yet. The net generator and the study's writers will carry
-       it.
+     - ``violations`` in ``gull_trace/rc/loads.py`` takes every tree of a
+       draw as victim in every mode and checks y1 against its driver's
+       max_capacitance, then the driver's slower output transition from our
+       Liberty at y1 against the smallest max_transition of its receivers
+       (``default_max_transition``, 320 ps, in our library). ``gull-trace
+       nets`` prints the rejections by reason, and the writers refuse a net
+       outside the range (``test_writers_refuse_a_net_outside_the_range``).
+       ``tests/test_netgen.py`` puts a draw just past and just under each
+       bound and takes the worst mode with the values in both orders. The
+       study's own refusal comes with the net bench.
    * - R9
      - CI over budget once faults re-run the path benches
      - A path deck takes 4 s, a path needs 7 runs per edge, and a fault on the
@@ -381,3 +413,56 @@ its failing case, fix and coverage.
      - ``test_simulation_runs_in_a_private_folder``,
        ``test_one_deck_in_several_processes_at_once`` and
        ``test_bench_runs_in_the_folder_signoff_gives``.
+   * - B5
+     - OpenSTA reads an ``*R_NET`` into the rising edge in max analysis alone
+     - An INVx1 drives net ``n1`` to a second INVx1, and the SPEF gives
+       ``*C2_R1_C1 3 300 5`` and ``*RC u2:A 20``. OpenSTA 3.1.0 moves the max
+       rise arrival at ``u2/A`` by more than 20 ps, while the max fall and
+       both min arrivals stay those of the run with no parasitics (pin
+       capacitance alone and no wire delay). Nothing is printed. Its SPEF
+       reader keeps the model under the rising edge and max analysis only.
+       Every falling victim edge and every min arrival of the study would be
+       timed with no wire, and the users' min file does nothing in OpenSTA.
+     - high
+     - The writer also gives each reduced model as OpenSTA commands
+       (``sta::set_pi_model_cmd`` and ``sta::set_elmore_cmd``), one line per
+       edge and analysis, which reach both edges and both analyses. The
+       SPEF files stay for other tools and for the rising max arrival, where
+       both forms give the same arrival.
+     - ``test_rnet_reaches_only_the_rising_edge_in_max_analysis`` and
+       ``test_commands_reach_both_edges_and_both_analyses``.
+   * - B6
+     - An ``*RC`` on a pin of another net is dropped without a warning
+     - In the same two-cell case, ``*RC u1:A`` in the ``*R_NET`` of ``n1``
+       leaves ``u2/A`` with no wire delay, and only
+       ``report_parasitic_annotation`` shows it as a partially unannotated
+       driver.
+     - medium
+     - ``gull_trace/sta/arrivals.tcl`` fails unless the annotation report
+       finds no partially unannotated driver, and any Warning or Error line
+       of OpenSTA fails the run.
+     - ``test_load_of_another_net_fails``, ``test_warning_fails``,
+       ``test_garbled_spef_fails`` and ``test_tcl_error_fails``.
+   * - B7
+     - ``get_property`` crashes OpenSTA after ``read_spef``
+     - Asking a pin's ``arrival_max_rise`` right after ``read_spef`` ends
+       OpenSTA 3.1.0 with a segmentation fault (exit status 139), before it
+       writes anything.
+     - medium
+     - The arrivals script updates timing (``sta::find_timing``) before the
+       first ``get_property``.
+     - Every test of ``tests/test_opensta.py`` that reads a SPEF.
+   * - B8
+     - An SDF of Elmore delays does not match the SPEF of the same model
+     - With ``*RC`` 20 ps on the two-cell case OpenSTA's wire delay is
+       18.39 ps rising and 17.89 ps falling, because it passes the driver's
+       waveform through one pole. An SDF that carried the Elmore delay itself
+       would time the same net about 2 ps later than the SPEF and with equal
+       rise and fall values.
+     - medium
+     - The SDF carries, per edge and mode, the wire delay that OpenSTA gives
+       the reduced model of that mode, from the driver's table at its input
+       slew (``gull_trace/wire_delay.py``).
+     - ``test_sdf_wire_delay_is_what_opensta_gives_the_reduced_model`` holds
+       the SDF values to OpenSTA's wire delays with each mode's commands,
+       within 0.2 ps, on every sample net, edge and mode.

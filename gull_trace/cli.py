@@ -3,9 +3,11 @@ import sys
 import time
 from pathlib import Path
 
-from . import jobs, kit, spice
+from . import jobs, kit, opensta, spice
+from .library import LibraryError, load as load_library
 from .char import arcs, liberty, measure, run, verilog
-from .rc import NetError, modes, net
+from .rc import NetError, loads, modes, net, netgen
+from .write import netlist, sdf, spef, tcl
 
 LIBRARY_CELLS = ("INVx1_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R")
 
@@ -101,14 +103,56 @@ def moment_table(analysis, victim):
     return "\n".join(lines)
 
 
-def moments_command(path, victim):
+def moments_command(path, victim, liberty_path):
     found = net.load(path)
+    if found.pin_capacitance == "from_liberty":
+        found = loads.with_pins(found, load_library(liberty_path))
     victim = victim or found.trees[0].name
     try:
         found.tree(victim)
     except KeyError:
         raise NetError(f"{path}: no tree named '{victim}'") from None
     print(moment_table(modes.Analysis(found), victim), end="")
+
+
+# NETS AND WRITERS
+def nets_command(options, command):
+    report = netgen.generate(options.range, load_library(options.liberty), options.candidates)
+    netgen.write(report, options.out)
+    print("\n".join(report.lines()))
+    print(f"{len(report.kept)} nets written to {options.out}")
+
+
+def write_command(options, command):
+    found = net.load(options.net)
+    found_library = load_library(options.liberty)
+    out = options.out
+    out.mkdir(parents=True, exist_ok=True)
+    written = {f"{found.name}.v": netlist.write(found, found_library, command),
+               "detailed.spef": spef.detailed(found, found_library, command)}
+    for word in spef.WORDS:
+        for edge in spef.EDGES:
+            written[f"reduced_{word}_{edge}.spef"] = spef.reduced(found, found_library, word, edge, options.load_model, command)
+    for bound in spef.BOUNDS:
+        written[f"{bound}.spef"] = spef.bounded(found, found_library, bound, options.load_model, command)
+    for word in spef.WORDS:
+        written[f"reduced_{word}.tcl"] = tcl.reduced(found, found_library, word, options.load_model, command)
+    written["reduced.tcl"] = tcl.bounded(found, found_library, options.load_model, command)
+    written["interconnect.sdf"] = sdf.interconnect(found, found_library, command, options.load_model)
+    for name, text in written.items():
+        (out / name).write_text(text)
+    print(f"{len(written)} files written to {out}: {', '.join(written)}")
+
+
+def arrivals_command(options, command):
+    found = net.load(options.net)
+    found_library = load_library(options.liberty)
+    figures = opensta.net_arrivals(found, found_library, options.liberty, options.out, command, options.spef, options.sdf, options.tcl)
+    print("| pin | max rise (ps) | max fall (ps) | min rise (ps) | min fall (ps) | slew rise (ps) | slew fall (ps) |")
+    print("|---|---|---|---|---|---|---|")
+    for pin, values in figures.items():
+        print(f"| {pin} | " + " | ".join("" if values[name] is None else f"{values[name] * 1e12:.3f}"
+                                        for name in opensta.PROPERTIES) + " |")
 
 
 def main(argv=None):
@@ -129,12 +173,42 @@ def main(argv=None):
     moment = commands.add_parser("moments", help="node moments, equivalent Elmore delays and the pi model of a net file")
     moment.add_argument("net", type=Path)
     moment.add_argument("--victim", help="tree that switches (default: the first)")
+    moment.add_argument("--liberty", type=Path, default=Path("liberty/gull_asap7_tt.lib"),
+                        help="receiver pins of a net whose node capacitances are wire alone")
+    generator = commands.add_parser("nets", help="draw coupled nets from a seed range and keep those in range")
+    generator.add_argument("--range", choices=sorted(netgen.RANGES), required=True)
+    generator.add_argument("--candidates", type=int, default=netgen.CANDIDATES, help="seeds drawn from the start of the range")
+    generator.add_argument("--liberty", type=Path, default=Path("liberty/gull_asap7_tt.lib"))
+    generator.add_argument("--out", type=Path, required=True)
+    writer = commands.add_parser("write", help="Verilog netlist, detailed and reduced SPEF and SDF of a net file")
+    writer.add_argument("net", type=Path)
+    writer.add_argument("--liberty", type=Path, default=Path("liberty/gull_asap7_tt.lib"))
+    writer.add_argument("--load-model", default="elmore", choices=spef.LOAD_MODELS)
+    writer.add_argument("--out", type=Path, required=True)
+    timing = commands.add_parser("arrivals", help="OpenSTA's arrivals at the drivers and receivers of a net file")
+    timing.add_argument("net", type=Path)
+    timing.add_argument("--liberty", type=Path, default=Path("liberty/gull_asap7_tt.lib"))
+    parasitics = timing.add_mutually_exclusive_group()
+    parasitics.add_argument("--spef", type=Path)
+    parasitics.add_argument("--sdf", type=Path)
+    parasitics.add_argument("--tcl", type=Path, help="reduced models as OpenSTA commands (gull-trace write)")
+    timing.add_argument("--out", type=Path, required=True, help="folder for the netlist and OpenSTA's run")
     options = parser.parse_args(argv)
+
+    handlers = {"nets": nets_command, "write": write_command, "arrivals": arrivals_command}
+    if options.command in handlers:
+        command = "gull-trace " + " ".join(str(item) for item in (argv if argv is not None else sys.argv[1:]))
+        try:
+            handlers[options.command](options, command)
+        except (NetError, LibraryError, opensta.StaError) as error:
+            print(f"gull-trace: {error}", file=sys.stderr)
+            return 1
+        return 0
 
     if options.command == "moments":
         try:
-            moments_command(options.net, options.victim)
-        except NetError as error:
+            moments_command(options.net, options.victim, options.liberty)
+        except (NetError, LibraryError) as error:
             print(f"gull-trace: {error}", file=sys.stderr)
             return 1
         return 0

@@ -3,17 +3,24 @@ from pathlib import Path
 
 import pytest
 
-from gull_trace import kit
+from gull_trace import kit, library
 
 CASES = Path(__file__).parent / "cases"
 PENDING = Path(__file__).parents[1] / "signoff" / "pending"
 INVERTER = f"INVx1{kit.SUFFIX}"
 NAND = f"NAND2xp5{kit.SUFFIX}"
+TT = Path(__file__).parents[1] / "liberty" / "gull_asap7_tt.lib"
 
 
 @pytest.fixture
 def build(tmp_path):
     return tmp_path / "build"
+
+
+@pytest.fixture(scope="session")
+def tt():
+    """Our committed tt library, as the net generator and the writers read it."""
+    return library.load(TT)
 
 
 @pytest.fixture

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 from gull_trace import cli
 
 NETS = "tests/cases/nets"
@@ -27,3 +29,38 @@ def test_moments_command_rejects_an_unknown_victim(capsys):
 def test_moments_command_rejects_a_garbled_net(capsys):
     assert cli.main(["moments", f"{NETS}/garbled/truncated.json"]) == 1
     assert "not valid JSON" in capsys.readouterr().err
+
+
+# NETS AND WRITERS
+def test_nets_command_reports_its_rejections(tmp_path, capsys):
+    assert cli.main(["nets", "--range", "unseen", "--candidates", "8", "--out", str(tmp_path)]) == 0
+    text = capsys.readouterr().out
+    assert "seeds 100000 to 100007: 8 candidates, 5 kept, 3 rejected" in text
+    assert "3 with y1 past the max_capacitance of the victim driver" in text
+    assert sorted(path.name for path in tmp_path.iterdir()) == sorted(path.name for path in Path(f"{NETS}/unseen").iterdir())
+    assert (tmp_path / "seed_100000.json").read_text() == open(f"{NETS}/unseen/seed_100000.json").read()
+
+
+def test_moments_command_places_the_pins(capsys):
+    assert cli.main(["moments", f"{NETS}/training/seed_3.json"]) == 0
+    text = capsys.readouterr().out
+    assert "net seed_3: victim victim, aggressors aggressor1" in text
+
+
+def test_write_and_arrivals_commands(tmp_path, capsys):
+    assert cli.main(["write", f"{NETS}/training/seed_3.json", "--out", str(tmp_path / "files")]) == 0
+    assert "15 files written" in capsys.readouterr().out
+    assert cli.main(["arrivals", f"{NETS}/training/seed_3.json", "--tcl", str(tmp_path / "files" / "reduced.tcl"),
+                     "--out", str(tmp_path / "run")]) == 0
+    assert "| r_victim_1/A |" in capsys.readouterr().out
+
+
+def test_write_command_rejects_a_garbled_net(tmp_path, capsys):
+    assert cli.main(["write", f"{NETS}/garbled/truncated.json", "--out", str(tmp_path)]) == 1
+    assert "not valid JSON" in capsys.readouterr().err
+
+
+def test_arrivals_command_fails_on_a_missing_liberty(tmp_path, capsys):
+    assert cli.main(["arrivals", f"{NETS}/training/seed_3.json", "--liberty", str(tmp_path / "none.lib"),
+                     "--out", str(tmp_path)]) == 1
+    assert "cannot read" in capsys.readouterr().err

@@ -73,6 +73,7 @@ class LineCoupling:
 
 
 FAR_END_BESIDE = ("far", "near")
+PIN_CAPACITANCE = ("in_nodes", "from_liberty")
 LENGTH_MATCH = 1e-9  # relative
 
 
@@ -83,6 +84,7 @@ class Net:
     couplings: tuple
     about: str = ""  # what the net is and, for a written one, what wrote it
     line_couplings: tuple = ()
+    pin_capacitance: str = "in_nodes"  # in_nodes, or from_liberty where the node capacitances are wire alone
 
     def tree(self, name):
         for tree in self.trees:
@@ -168,9 +170,12 @@ def parse(text, source="<net>"):
 
 
 def build(document, reader):
-    top = reader.object(document, "$", ("name", "trees"), ("couplings", "about"))
+    top = reader.object(document, "$", ("name", "trees"), ("couplings", "about", "pin_capacitance"))
     name = reader.text(top["name"], "$.name")
     about = reader.text(top["about"], "$.about") if "about" in top else ""
+    pins = reader.text(top["pin_capacitance"], "$.pin_capacitance") if "pin_capacitance" in top else "in_nodes"
+    if pins not in PIN_CAPACITANCE:
+        reader.fail("$.pin_capacitance", f"expected in_nodes or from_liberty, found '{pins}'")
     trees = [read_tree(item, f"$.trees[{index}]", reader)
              for index, item in enumerate(reader.list(top["trees"], "$.trees", empty=False))]
 
@@ -187,7 +192,7 @@ def build(document, reader):
             line_couplings.append(read_line_coupling(item, f"$.couplings[{index}]", edges, reader))
         else:
             couplings.append(read_coupling(item, f"$.couplings[{index}]", nodes, reader))
-    return Net(name, tuple(trees), tuple(couplings), about, tuple(line_couplings))
+    return Net(name, tuple(trees), tuple(couplings), about, tuple(line_couplings), pins)
 
 
 def read_tree(item, path, reader):
@@ -326,7 +331,10 @@ def read_line_coupling(item, path, edges, reader):
 
 # WRITING
 def to_json(net):
-    document = {"name": net.name} | ({"about": net.about} if net.about else {}) | {"trees": [], "couplings": []}
+    document = {"name": net.name} | ({"about": net.about} if net.about else {})
+    if net.pin_capacitance != "in_nodes":
+        document["pin_capacitance"] = net.pin_capacitance
+    document |= {"trees": [], "couplings": []}
     for tree in net.trees:
         root = {"node": tree.root.node, "cell": tree.root.cell, "input_pin": tree.root.input_pin,
                 "input_slew": tree.root.input_slew}
@@ -399,4 +407,4 @@ def sectioned(net, sections):
             couplings.append(Coupling((coupling.first[0], section_node(first, step, sections)),
                                       (coupling.second[0], section_node(second, beside, sections)),
                                       share / 2 if step in (0, sections) else share))
-    return Net(net.name, tuple(trees), tuple(couplings), net.about)
+    return Net(net.name, tuple(trees), tuple(couplings), net.about, pin_capacitance=net.pin_capacitance)

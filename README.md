@@ -39,6 +39,29 @@ prints the moments and the equivalent Elmore delay of every node and of the poin
 
 Two benches prove the engine against ngspice on the nets of tests/cases/nets (written by `python tests/cases/nets/write_nets.py`), five lumped and five with lines. For ngspice each line is cut into 16 and into 32 symmetric pi sections, and the two results are extrapolated as (4 m(32) - m(16))/3, because the sectioning error falls as 1/N^2. The moment bench runs each net as an AC analysis per driven root, over 1e-3 to 1e-2 of 1/(2 pi tau_max) with tau_max the largest m2/m1 of any node in any run, and fits m0 to m7 to the 16-digit results. Its figure is the worst relative error of m1 to m3 over every node, the three points along each line and the driving point. The Elmore bench runs each mode with ideal steps and integrates every switching node against its own source and swing, and every quiet node against its glitch area. A node's error is taken relative to the sum of the magnitudes of the runs superposed there, because the glitch area of a node between two aggressors switching opposite ways can cancel to nearly zero. Both are signoff spec rows, and planted faults in tests/faults turn each from pass to fail: `split_source_sign` and `line_orientation_ignored` the moment row, `no_opposite_doubling` the Elmore row. Timings of the engine are in doc/results.md.
 
+### Nets and writers
+
+The net generator draws coupled sets from a seed and the layer table of the asap7 platform (M2 to M5): one victim tree with 1 to 4 sinks, one or two aggressor trees, segments of 2 to 80 um that are lumped or distributed, and facing segment pairs coupled at 20 to 70% of their capacitance. Drivers and receivers are cells of our Liberty. A generated net holds wire capacitance alone (`"pin_capacitance": "from_liberty"`), and each receiver's pin capacitance is placed on its sink node before any moment is taken. A draw is kept only if, with every tree as victim in every mode, y1 stays within the driver's max_capacitance and the driver's slower output transition at y1 within the max_transition of its receivers. Seeds 0 to 999 are the training range and seeds from 100000 up the unseen range. A sample of each range is committed in tests/cases/nets/training and tests/cases/nets/unseen (the kept nets among the first 8 seeds).
+
+```
+gull-trace nets --range training --out build/nets/training      # 1000 candidates, with the rejections by reason
+gull-trace write tests/cases/nets/training/seed_0.json --out build/files/seed_0
+gull-trace arrivals tests/cases/nets/training/seed_0.json --tcl build/files/seed_0/reduced.tcl --out build/sta/seed_0
+```
+
+`gull-trace write` gives these files for one net, each saying in its first lines that it is generated and by which command:
+
+| file | contents |
+|---|---|
+| NET.v | structural Verilog: each driver from its own input port (a flop from `clk`), every receiver on its tree's net, side inputs tied high |
+| reduced_MODE_EDGE.spef | `*R_NET` per tree: the mode's pi model (receiver pins included) and the equivalent Elmore delay of each load as `*RC`, for the study |
+| max.spef, min.spef | the opposite mode with each load's larger value of the two edges, and the same mode with the smaller |
+| reduced_MODE.tcl, reduced.tcl | the same models as OpenSTA commands for each edge, and for max (opposite) and min (same) analysis |
+| detailed.spef | `*D_NET` per tree: wire alone, lines in pi sections of at most 5 um, couplings as two-node `*CAP` |
+| interconnect.sdf | INTERCONNECT from each driver pin to each receiver pin, rise and fall, (min:typ:max) from the same, quiet and opposite modes |
+
+OpenSTA 3.1.0 reads an `*R_NET` into the rising driver edge in max analysis alone. The fall edge and every min arrival then see the pin capacitance and no wire, without a warning. The commands files reach both edges and both analyses, and they are what the net bench is to load. The SDF values are the wire delays that OpenSTA gives each edge's reduced model, so the SDF and the commands agree on each wire to within a few tenths of a ps. How OpenSTA turns `*RC` into a wire delay, and the rest of what the tests established, is written up in "Moment method and OpenSTA". `gull-trace arrivals` writes the netlist and times it with one file, and any Warning or Error line of OpenSTA, or a load that the parasitics leave out, fails it.
+
 Everything not built yet stands in signoff/pending, one row each with its reason.
 
 ## Set-up on a fresh machine
@@ -55,7 +78,7 @@ Both create the virtual environment in .venv and install the package with its te
 | tool | use |
 |---|---|
 | ngspice 45 with OSDI | every simulation, with the kit's bsimcmg.osdi |
-| OpenSTA (`sta`) | reads our Liberty in the tests |
+| OpenSTA (`sta`) | reads our Liberty and times the nets with the files we write, in the tests and `gull-trace arrivals` |
 | Yosys | reads our Liberty in sign-off |
 | ASAP7 in $PDK_ROOT/asap7 | cell netlists and model cards |
 | OpenROAD-flow-scripts platform asap7 in $FLOW_HOME | cell areas from the platform LEF |
@@ -67,9 +90,9 @@ Both create the virtual environment in .venv and install the package with its te
 
 | folder | contents |
 |---|---|
-| gull_trace/ | kit adapter, ngspice runner, job runner, characteriser (char/), net files and moment engine (rc/), moment proof (study/), spec figures (bench.py), deck templates (decks/) |
+| gull_trace/ | kit adapter, ngspice runner, job runner, characteriser (char/), Liberty reader (library.py), net files, moment engine and net generator (rc/), writers (write/), OpenSTA runner and its Tcl (opensta.py, sta/), OpenSTA's wire delay (wire_delay.py), moment proof (study/), spec figures (bench.py), deck templates (decks/) |
 | benchmarks/ | timing of the moment engine |
 | liberty/ | committed Liberty, Verilog models and the characterisation report (generated) |
 | signoff/ | gull.toml, the locked gull.limits.toml, the pending list |
 | tests/ | pytest tests, our own inputs in cases/, inputs from other tools in fixtures/, planted faults in faults/ |
-| doc/ | the project's review table and results |
+| doc/ | the method as built, the project's review table and results |
