@@ -110,13 +110,13 @@ def aggressor_segments(draw, facing):
 
 
 def tree(name, root, segments, sinks):
-    capacitance = collections.defaultdict(float, {root.node: 0.0})
+    capacitance = {root.node: 0.0}
     edges = []
     for segment in segments:
         resistance, per_length = LAYERS[segment.layer]
         micrometres = segment.length / MICRO
         ground = per_length * micrometres * FEMTO * (1 - segment.share)
-        capacitance[segment.child] += 0.0
+        capacitance.setdefault(segment.child, 0.0)
         if segment.distributed:
             edges.append(Edge(segment.parent, segment.child, resistance * micrometres, Line(ground, segment.length)))
         else:

@@ -41,7 +41,7 @@ Two benches prove the engine against ngspice on the nets of tests/cases/nets (wr
 
 ### Nets and writers
 
-The net generator draws coupled sets from a seed and the layer table of the asap7 platform (M2 to M5): one victim tree with 1 to 4 sinks, one or two aggressor trees, segments of 2 to 80 um that are lumped or distributed, and facing segment pairs coupled at 20 to 70% of their capacitance. Drivers and receivers are cells of our Liberty. A generated net holds wire capacitance alone (`"pin_capacitance": "from_liberty"`), and each receiver's pin capacitance is placed on its sink node before any moment is taken. A draw is kept only if, with every tree as victim in every mode, y1 stays within the driver's max_capacitance and the driver's slower output transition at y1 within the max_transition of its receivers. Seeds 0 to 999 are the training range and seeds from 100000 up the unseen range. A sample of each range is committed in tests/cases/nets/training and tests/cases/nets/unseen (the kept nets among the first 8 seeds).
+The net generator draws coupled sets from a seed and the layer table of the asap7 platform (M2 to M5): one victim tree with 1 to 4 sinks, one or two aggressor trees, segments of 2 to 80 um that are lumped or distributed, and facing segment pairs coupled at 20 to 70% of their capacitance. Drivers and receivers are cells of our Liberty. A generated net holds wire capacitance alone (`"pin_capacitance": "from_liberty"`), and each receiver's pin capacitance is placed on its sink node before any moment is taken. A draw is kept only if, with every tree as victim in every mode, y1 stays within the driver's max_capacitance and the driver's slower output transition at y1 within the max_transition of its receivers. Seeds 0 to 999 are the training range and seeds from 100000 up the unseen range. A sample of each range is committed in tests/cases/nets/training and tests/cases/nets/unseen, the kept nets among the first 8 seeds of each, written by `gull-trace nets --range training --candidates 8 --out tests/cases/nets/training` and the same for `unseen`.
 
 ```
 gull-trace nets --range training --out build/nets/training      # 1000 candidates, with the rejections by reason
