@@ -55,7 +55,7 @@ The engine and both fallbacks are held against ngspice by the moment and Elmore 
 
 ## How OpenSTA uses what we write
 
-Each item below was shown by a test of tests/test_opensta.py, run with OpenSTA 3.1.0 and its default delay calculator. `D(s, C)` and `S(s, C)` are the driver's cell delay and transition tables of the output edge at input slew `s`.
+Each item below was shown by a test of tests/test_opensta.py, run with OpenSTA 3.1.0 and its default delay calculator, unless it says otherwise. `D(s, C)` and `S(s, C)` are the driver's cell delay and transition tables of the output edge at input slew `s`.
 
 **Reach of an `*R_NET`.** OpenSTA keeps a pi model read from SPEF under the rising driver edge and max analysis only. With an `*R_NET` the max rise arrival moves, while the max fall and both min arrivals stay those of a run with no parasitics, with no warning. The commands files set both edges and both analyses and give the same max rise arrival to 1e-6 ps. The net bench is therefore to load the commands, and the SPEF files serve other tools.
 
@@ -87,7 +87,7 @@ The figures are printed by `python -m pytest tests/test_opensta.py -k pole -s` o
 
 **SDF.** An INTERCONNECT value is taken as the wire delay itself, rise and fall separately, the max value in max analysis and the min value in min analysis. typ is not used. With no SPEF the driver sees its pins' capacitance alone. Our SDF therefore carries, for each edge and mode, the wire delay that OpenSTA gives that mode's reduced model by the relation above, and on every sample net, edge and mode it lies within 0.2 ps of OpenSTA's wire delay with that mode's commands. The driver's IOPATH per mode is not written yet (it comes with the fit), so a netlist with our Liberty and the SDF alone still times each driver at its pins' capacitance.
 
-**Warnings and annotation.** OpenSTA prints a warning and goes on for a pin it cannot find, and it drops without a word an `*RC` on a pin of another net. Our arrivals script fails on any Warning or Error line and unless the annotation report finds no partially unannotated driver. A `get_property` arrival asked right after `read_spef` ends OpenSTA with a segmentation fault, so the script updates timing first.
+**Warnings and annotation.** OpenSTA prints a warning and goes on for a pin it cannot find, and it drops without a word an `*RC` on a pin of another net. Our arrivals script fails on any Warning or Error line and unless the annotation report finds no partially unannotated driver. A `get_property` arrival asked right after `read_spef` ended OpenSTA with a segmentation fault (exit status 139) in runs while the script was written, so the script updates timing first, and no test asks it the other way.
 
 **Detailed SPEF.** OpenSTA reads our detailed files with no warning. In a run outside the tests on a hand-written pair of nets, it grounded each coupling capacitor at a factor of 1, added the load pins and reduced the net to a pi and Elmore delays of its own, so the baseline times every aggressor as quiet.
 
