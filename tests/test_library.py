@@ -53,6 +53,17 @@ def test_lookup_in_the_last_interval():
     assert TABLE.lookup(30e-12, 2.5e-15) == pytest.approx(expected)
 
 
+def test_lookup_extrapolates_along_the_end_intervals():
+    # past the last point on both axes, as OpenSTA takes a load above the table
+    x, y = 1.25, 1.5
+    expected = (1 - x) * (1 - y) * 5.0 + x * (1 - y) * 11.0 + (1 - x) * y * 8.0 + x * y * 17.0
+    assert TABLE.lookup(45e-12, 5e-15, extrapolate=True) == pytest.approx(expected)
+    # before the first point on the first axis, inside the second
+    x, y = -0.5, 0.5
+    expected = (1 - x) * (1 - y) * 1.0 + x * (1 - y) * 3.0 + (1 - x) * y * 2.0 + x * y * 5.0
+    assert TABLE.lookup(5e-12, 1.5e-15, extrapolate=True) == pytest.approx(expected)
+
+
 @pytest.mark.parametrize("first, second", [(9.9e-12, 2e-15), (41e-12, 2e-15), (20e-12, 0.9e-15), (20e-12, 4.1e-15)])
 def test_lookup_outside_the_grid_is_refused(first, second):
     with pytest.raises(LibraryError, match="outside index"):

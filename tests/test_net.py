@@ -58,6 +58,11 @@ def test_writer_gives_the_committed_nets():
 
 
 # TREE SHAPE
+def test_unknown_pin_capacitance_is_rejected():
+    assert rejection("unknown_pin_capacitance") == (
+        "$.pin_capacitance: expected in_nodes or from_liberty, found 'in_the_wire'")
+
+
 def test_resistor_loop_is_rejected():
     assert rejection("resistor_loop") == "$.trees[0].edges: resistor loop through v1 - v2 - v1"
 

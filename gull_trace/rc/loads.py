@@ -63,11 +63,12 @@ def driver_slew(library, root, load):
         raise NetError(f"driver {root.cell}/{root.input_pin}: {error}") from None
 
 
-def violations(found, library):
+def violations(found, library, analysis=None):
     """Every tree as victim in every mode: y1 against the driver's max_capacitance, then its output slew against the
-    max_transition of every receiver on the tree, each at the worst mode."""
+    max_transition of every receiver on the tree, each at the worst mode. analysis, where given, is that of the net
+    with its pins placed."""
     loaded = with_pins(found, library)
-    analysis = modes.Analysis(loaded)
+    analysis = analysis or modes.Analysis(loaded)
     found_violations = []
     for tree in loaded.trees:
         try:
@@ -89,8 +90,8 @@ def violations(found, library):
     return found_violations
 
 
-def check_range(found, library):
+def check_range(found, library, analysis=None):
     """Refuses a net that loads any driver past its characterised range."""
-    found_violations = violations(found, library)
+    found_violations = violations(found, library, analysis)
     if found_violations:
         raise NetError(f"net {found.name} is outside the characterised range: " + "; ".join(map(str, found_violations)))

@@ -25,9 +25,9 @@ def reductions(found, library, word, model="elmore"):
     if word not in WORDS:
         raise NetError(f"unknown mode '{word}' ({', '.join(WORDS)})")
     names.check(found)
-    loads.check_range(found, library)
     loaded = loads.with_pins(found, library)
     analysis = modes.Analysis(loaded)
+    loads.check_range(found, library, analysis)
     found_reductions = {}
     for tree in loaded.trees:
         mode = loads.uniform(loaded, tree.name, word)

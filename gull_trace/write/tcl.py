@@ -4,10 +4,6 @@ from . import names, spef
 ANALYSES = {"max": "opposite", "min": "same"}  # OpenSTA's min_max and the mode behind it
 
 
-def number(value):
-    return f"{value:.7g}"
-
-
 def reduced_text(found, library, models, about):
     """Commands that set OpenSTA's reduced parasitics; models[(edge, analysis)][tree] is a Reduction, analysis being
     max, min or min_max.
@@ -22,9 +18,9 @@ def reduced_text(found, library, models, about):
             if edge not in spef.EDGES or analysis not in ("max", "min", "min_max"):
                 raise NetError(f"no OpenSTA analysis '{analysis}' for edge '{edge}'")
             item = reductions[tree.name]
-            lines.append(f"sta::set_pi_model_cmd $driver {edge} {analysis} {number(item.pi.near)} "
-                         f"{number(item.pi.resistance)} {number(item.pi.far)}")
-            lines += [f"sta::set_elmore_cmd $driver [get_pins {names.sink_pin(tree, index)}] {edge} {analysis} {number(delay)}"
+            lines.append(f"sta::set_pi_model_cmd $driver {edge} {analysis} {spef.number(item.pi.near)} "
+                         f"{spef.number(item.pi.resistance)} {spef.number(item.pi.far)}")
+            lines += [f"sta::set_elmore_cmd $driver [get_pins {names.sink_pin(tree, index)}] {edge} {analysis} {spef.number(delay)}"
                       for index, delay in enumerate(item.delays)]
     return "\n".join(lines) + "\n"
 
