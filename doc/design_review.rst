@@ -298,8 +298,14 @@ Second review of the plan
      - A criterion per cell type. DHLx1 is judged by D-to-Q pushout before
        the closing edge. ICGx1 also fails any GCLK pulse above a stated peak
        while disabled and any shortened pulse while enabled.
-     - Not built yet. The DHLx1 characterisation and ICGx1 (release 2) will
-       carry it, and the rule stands in their rows on the pending list.
+     - DHLx1 is built with its own trial (``latch_trial.sp``): setup and
+       hold against the falling edge, D-to-Q pushout at most 10% and, for
+       hold, Q within 10% of its rail from the closing on.
+       ``test_latch_setup_entry_against_falling_clock_sweep`` checks the
+       committed entry with a deck of its own, and
+       ``test_latch_hold_excursion_just_inside_and_outside`` the criterion.
+       ICGx1 (release 2) is not built yet, and its rule stands in its row on
+       the pending list.
    * - S2
      - The fit's wire delay can be negative, which ``*RC`` in the reduced
        SPEF cannot carry
@@ -466,3 +472,68 @@ its failing case, fix and coverage.
      - ``test_sdf_wire_delay_is_what_opensta_gives_the_reduced_model`` holds
        the SDF values to OpenSTA's wire delays with each mode's commands,
        within 0.2 ps, on every sample net, edge and mode.
+   * - B9
+     - Yosys' dfflibmap maps no register onto our flops
+     - With QN written as ``(!IQ)``, Yosys 0.69 stops on the counter of
+       tests/cases/designs with ``$_DFFE_PP_ cannot be legalized: D
+       flip-flops are not supported``. It takes an output of an ``ff`` or
+       ``latch`` group only when its function is exactly ``IQ`` or ``IQN``.
+     - high
+     - The Liberty writer gives the outputs of a stored bit as the bare
+       state variable (``IQN`` for QN, ``IQ`` for Q).
+     - ``test_stored_outputs_are_bare_state_variables`` and
+       ``test_counter_maps_onto_cells_of_our_library``.
+   * - B10
+     - Runs of SDFHx1 and BUFx2 stall ngspice
+     - With Sparse 1.3 and abstol 1 pA, the floating nodes of SDFHx1's scan
+       mux take about 19 Newton iterations a time step, so a 1.2 ns clock
+       to output run takes 24 s against 1 s for DFFHQNx1, and some stored
+       states ran for over 3 minutes. The arc and leakage decks of BUFx2
+       ran for over 100 s without finishing.
+     - medium
+     - Every deck of the kit's cells runs with abstol=1e-11, and all but
+       the leakage deck and a combinational cell's pin-capacitance deck with
+       KLU (that deck of BUFx2 stalls with KLU, and the charge of DHLx1's D
+       settles only with it). The same 1.2 ns run then takes 1.4 s,
+       and delays and slews of DFFHQNx1, DHLx1 and BUFx2 moved by under
+       2 fs.
+     - The step check of every cell in liberty/char_tt.md, and the run
+       times of ``make liberty`` there.
+   * - B11
+     - The DC solve of DHLx1 storing 0 with CLK low fails
+     - At reltol 1e-3 Newton fails from the stored state's nodesets and
+       ngspice falls back to its transient operating point, which ran for
+       minutes.
+     - medium
+     - The leakage solve of a stored bit runs at reltol 1e-2. In a DHLx1
+       state where both converged, the VSS current moved by 0.07%.
+     - The leakage states of DHLx1 in liberty/gull_asap7_tt.lib, from
+       ``make liberty``.
+   * - B12
+     - The flop's first capture came at a fixed time whatever the load
+     - The first measured capture came 582.5 ps into the run. At CLK slew
+       5 ps and 46.08 fF, QN had not settled from the preamble by then, and
+       cell_fall read 215.74 ps against 215.90 ps with the capture 2 ns
+       later.
+     - low
+     - The first capture waits 80 ps plus 40 ps per fF of load after the
+       preamble.
+     - ``test_first_capture_after_output_settles`` holds cell_fall within
+       0.05 ps of a run with the capture 2 ns later.
+   * - B13
+     - The leakage of SDFHx1 with CLK high and 1 stored is not pinned by its
+       DC solve
+     - The run that stores the state at a quarter of its time step moves the
+       leakage of CLK & D & !SE & !SI & !QN from 157.34 to 162.44 pW (3.2%,
+       against the step check's 0.5%). A node of the master floats there,
+       and the solve lands within about 2% of where it starts. Solving again
+       from its own solution moves it by 1 to 2%, and neither a 2 us settle
+       nor KLU, abstol down to 1e-15 or reltol 1e-3 brought it within the
+       bound.
+     - low
+     - Not fixed. The miss stands in signoff/pending as
+       ``gull-trace:step:SDFHx1_ASAP7_75t_R/leakage``, which alone lets the
+       build go on past it. signoff compares leakage within a factor of
+       1.35.
+     - ``test_scan_flop_leakage_does_not_move_with_storing_step``, a strict
+       xfail on that row.

@@ -3,24 +3,33 @@ import sys
 import time
 from pathlib import Path
 
-from . import jobs, kit, opensta, spice
+from . import jobs, kit, opensta, spice, synthesis
 from .library import LibraryError, load as load_library
 from .char import arcs, liberty, measure, run, verilog
 from .rc import NetError, loads, modes, net, netgen
 from .write import netlist, sdf, spef, tcl
 
-LIBRARY_CELLS = ("INVx1_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R")
+LIBRARY_CELLS = ("INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R", "BUFx2_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R",
+                 "DFFHQNx1_ASAP7_75t_R", "SDFHx1_ASAP7_75t_R", "DHLx1_ASAP7_75t_R")
 
 # CI SAMPLE
 # INVx1 in full, and of DFFHQNx1 its clock-to-output tables and the setup table of a rising data edge
 SAMPLE = {
     "INVx1_ASAP7_75t_R": run.Parts(),
-    "DFFHQNx1_ASAP7_75t_R": run.Parts(constraints={"setup_rising": ("rise_constraint",)}, input_power=False),
+    "DFFHQNx1_ASAP7_75t_R": run.Parts(constraints={"setup_rising_D": ("rise_constraint",)}, input_power=False),
 }
 
 
 def characterise(names, settings, parts=None):
     return [run.characterise(name, settings, (parts or {}).get(name, run.Parts())) for name in names]
+
+
+def written(found):
+    """The models that go into a library; each cell left out is named on stderr with its worst miss."""
+    kept, out = liberty.left_out([model for model, _ in found])
+    for model, miss in out:
+        print(f"gull-trace: {model.cell.name} left out of the library, it misses the refinement bound: {miss}", file=sys.stderr)
+    return kept
 
 
 def shown(figure):
@@ -45,11 +54,11 @@ def report(path, found, corner, command, seconds, cores):
     constraints = [(model.cell.name, entry, group) for model, _ in found for entry in model.constraints for group in entry.tables]
     if constraints:
         lines += ["", "Constraint tables, each point by bisection to 0.5 ps from its neighbour's bracket:", "",
-                  "| cell | timing_type | group | points | ngspice runs (cold cache) |", "|---|---|---|---|---|"]
-        lines += [f"| {cell} | {entry.constraint.kind} | {group} | {entry.tables[group].size} | {entry.runs[group]} |"
-                  for cell, entry, group in constraints]
+                  "| cell | pin | timing_type | group | points | ngspice runs (cold cache) |", "|---|---|---|---|---|---|"]
+        lines += [f"| {cell} | {entry.constraint.pin} | {entry.constraint.kind} | {group} | {entry.tables[group].size} "
+                  f"| {entry.runs[group]} |" for cell, entry, group in constraints]
     misses = [(model.cell.name, arc.arc.name, miss) for model, _ in found for arc in model.arcs for miss in arc.misses]
-    lines += ["", "Cells still missing the refinement bound after the last pass:", ""]
+    lines += ["", "Cells still missing the refinement bound after the last pass, left out of the library:", ""]
     lines += [f"- {cell} {arc}: {miss}" for cell, arc, miss in misses] or ["- none"]
     lines += ["", "Each deck template at its time step against a run at a quarter of it, the figure nearest its bound "
               "(a negative excess is within):", ""]
@@ -58,8 +67,9 @@ def report(path, found, corner, command, seconds, cores):
             rows = [row for row in steps if row[0] == template]
             _, figure, coarse, fine, excess = measure.worst_step(rows)
             scale, unit = shown(figure)
+            listed = " (a miss that signoff/pending lists)" if excess > 0 else ""
             lines.append(f"- {model.cell.name} {template}: {figure} {coarse / scale:.5g} {unit} against {fine / scale:.5g} {unit}, "
-                         f"{excess / scale:+.3g} {unit} past the bound")
+                         f"{excess / scale:+.3g} {unit} past the bound{listed}")
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
 
@@ -155,6 +165,17 @@ def arrivals_command(options, command):
                                         for name in opensta.PROPERTIES) + " |")
 
 
+def map_command(options, command):
+    mapping = synthesis.map_design(options.design, options.liberty, options.top, options.out)
+    path = synthesis.register_path(options.out, options.liberty, mapping.netlist, options.top, options.clock,
+                                   options.period * 1e-12)
+    print(f"{mapping.netlist}: {', '.join(mapping.cells)}")
+    print("| startpoint | endpoint | arrival (ps) | slack (ps) |")
+    print("|---|---|---|---|")
+    print(f"| {path.startpoint} ({path.start_cell}) | {path.endpoint} ({path.end_cell}) "
+          f"| {path.arrival * 1e12:.2f} | {path.slack * 1e12:.2f} |")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="gull-trace")
     parser.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: the core count)")
@@ -193,14 +214,21 @@ def main(argv=None):
     parasitics.add_argument("--sdf", type=Path)
     parasitics.add_argument("--tcl", type=Path, help="reduced models as OpenSTA commands (gull-trace write)")
     timing.add_argument("--out", type=Path, required=True, help="folder for the netlist and OpenSTA's run")
+    mapper = commands.add_parser("map", help="map a design onto our Liberty with Yosys and time its worst register path")
+    mapper.add_argument("design", type=Path)
+    mapper.add_argument("--top", required=True)
+    mapper.add_argument("--liberty", type=Path, default=Path("liberty/gull_asap7_tt.lib"))
+    mapper.add_argument("--clock", default="clk", help="clock port")
+    mapper.add_argument("--period", type=float, default=1000.0, help="clock period (ps)")
+    mapper.add_argument("--out", type=Path, required=True, help="folder for the Yosys and OpenSTA runs")
     options = parser.parse_args(argv)
 
-    handlers = {"nets": nets_command, "write": write_command, "arrivals": arrivals_command}
+    handlers = {"nets": nets_command, "write": write_command, "arrivals": arrivals_command, "map": map_command}
     if options.command in handlers:
         command = "gull-trace " + " ".join(str(item) for item in (argv if argv is not None else sys.argv[1:]))
         try:
             handlers[options.command](options, command)
-        except (NetError, LibraryError, opensta.StaError) as error:
+        except (NetError, LibraryError, opensta.StaError, synthesis.SynthesisError) as error:
             print(f"gull-trace: {error}", file=sys.stderr)
             return 1
         return 0
@@ -219,16 +247,16 @@ def main(argv=None):
     try:
         if options.command == "char":
             found = characterise(options.cells or LIBRARY_CELLS, settings)
-            liberty.write(options.out, f"gull_asap7_{options.corner}", options.corner, [model for model, _ in found], command)
+            liberty.write(options.out, f"gull_asap7_{options.corner}", options.corner, written(found), command)
         elif options.command == "sample":
             found = characterise(SAMPLE, settings, SAMPLE)
-            liberty.write(options.out, "gull_asap7_sample", options.corner, [model for model, _ in found], command)
+            liberty.write(options.out, "gull_asap7_sample", options.corner, written(found), command)
         else:
             found = characterise(LIBRARY_CELLS, settings)
-            models = [model for model, _ in found]
+            models = written(found)
             liberty.write(options.out / f"gull_asap7_{options.corner}.lib", f"gull_asap7_{options.corner}", options.corner, models, command)
             # the sample is built as CI builds it, from the runs just made
-            sample_models = [model for model, _ in characterise(SAMPLE, settings, SAMPLE)]
+            sample_models = written(characterise(SAMPLE, settings, SAMPLE))
             liberty.write(options.out / f"sample_{options.corner}.lib", "gull_asap7_sample", options.corner, sample_models,
                           "make liberty (gull-trace liberty), with the runs of gull-trace sample")
             for model in models:

@@ -47,7 +47,8 @@ def run(script, variables, folder):
 def arrivals(folder, liberty, netlist, top, pins, input_slews, clock_slew=0.0, spef=None, sdf=None, parasitics=None):
     """Arrivals and slews (s) at each pin, by property name, with the given parasitics (parasitics: a Tcl file of
     reduced models)."""
-    folder = Path(folder)
+    # OpenSTA runs inside folder, so the result path it is given must not be relative
+    folder = Path(folder).resolve()
     result = folder / "arrivals.json"
     result.unlink(missing_ok=True)
     variables = {"liberty": Path(liberty).resolve(), "netlist": Path(netlist).resolve(), "top": top,

@@ -111,6 +111,78 @@ def test_flop_clock_is_quiet_only_where_data_holds_stored_value():
 
 
 def test_flop_output_that_ignores_state_raises():
-    cell = arcs.Cell("BADFLOP", ("CLK", "D"), (("QN", "1"),), LOADS, arcs.Flop("CLK", "D"))
+    cell = arcs.Cell("BADFLOP", ("CLK", "D"), (("QN", "1"),), LOADS, arcs.Storage("CLK", "D"))
     with pytest.raises(CellError, match="does not follow the stored value"):
         arcs.arcs(cell)
+
+
+# SCAN FLOP
+SCAN = arcs.cell("SDFHx1_ASAP7_75t_R")
+
+
+def test_scan_flop_constrains_every_data_input():
+    assert arcs.arcs(SCAN) == [Arc("rising_edge", "QN", "CLK", "non_unate", ())]
+    assert [found.name for found in arcs.constraints(SCAN)] == [
+        "setup_rising_D", "hold_rising_D", "setup_rising_SE", "hold_rising_SE", "setup_rising_SI", "hold_rising_SI",
+        "min_pulse_width_CLK"]
+
+
+def test_scan_select_stores_either_level():
+    # SE decides only where D and SI differ, and then a rising SE stores SI
+    assert arcs.sensitising(SCAN, "SE") == [(("D", 0), ("SI", 1)), (("D", 1), ("SI", 0))]
+    # D and SI decide under either level of the other one
+    assert arcs.sensitising(SCAN, "D") == [(("SE", 0), ("SI", 0)), (("SE", 0), ("SI", 1))]
+    assert arcs.sensitising(SCAN, "SI") == [(("D", 0), ("SE", 1)), (("D", 1), ("SE", 1))]
+
+
+def test_pin_with_no_path_to_stored_value_raises():
+    cell = arcs.Cell("NOPATH", ("CLK", "D", "SE"), (("QN", "!IQ"),), LOADS, arcs.Storage("CLK", "D", "D"))
+    with pytest.raises(CellError, match="SE has no path to the stored value"):
+        arcs.sensitising(cell, "SE")
+
+
+def test_scan_flop_stores_through_data_pin():
+    assert arcs.storing(SCAN, 1) == {"D": 1, "SE": 0, "SI": 0}
+    assert arcs.storing(SCAN, 0) == {"D": 0, "SE": 0, "SI": 0}
+    assert len(list(arcs.states(SCAN))) == 32
+
+
+def test_scan_flop_clock_is_quiet_only_where_inputs_present_stored_value():
+    for side in arcs.quiet_states(SCAN, "CLK"):
+        levels = dict(side)
+        assert arcs.next_value(SCAN, levels) == arcs.stored(SCAN, levels)
+    assert len(arcs.quiet_states(SCAN, "CLK")) == 8
+    assert len(arcs.quiet_states(SCAN, "SE")) == 16
+
+
+# LATCH
+LATCH = arcs.cell("DHLx1_ASAP7_75t_R")
+
+
+def test_latch_has_clock_and_transparent_data_arcs():
+    assert arcs.arcs(LATCH) == [Arc("rising_edge", "Q", "CLK", "non_unate", ()),
+                                Arc("combinational", "Q", "D", "positive_unate", (("CLK", 1),))]
+    assert [(found.kind, found.pin, found.related) for found in arcs.constraints(LATCH)] == [
+        ("setup_falling", "D", "CLK"), ("hold_falling", "D", "CLK")]
+
+
+def test_open_latch_states_follow_data():
+    states = list(arcs.states(LATCH))
+
+    assert len(states) == 6
+    assert all(state["Q"] == state["D"] for state in states if state["CLK"])
+    assert arcs.complete(LATCH, {"CLK": 1, "D": 0}) == {"CLK": 1, "D": 0, "Q": 0}
+    with pytest.raises(CellError, match="depend on what is stored"):
+        arcs.complete(LATCH, {"CLK": 0, "D": 1})
+
+
+def test_latch_data_edge_is_quiet_only_while_closed():
+    assert arcs.quiet_states(LATCH, "D") == [(("CLK", 0), ("Q", 0)), (("CLK", 0), ("Q", 1))]
+    assert arcs.quiet_states(LATCH, "CLK") == [(("D", 0), ("Q", 0)), (("D", 1), ("Q", 1))]
+
+
+def test_open_latch_output_edge_follows_data():
+    transparent = arcs.arcs(LATCH)[1]
+
+    assert arcs.output_edge(LATCH, transparent, 1) == 1
+    assert arcs.output_edge(LATCH, transparent, 0) == 0

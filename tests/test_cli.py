@@ -2,6 +2,8 @@ from pathlib import Path
 
 from gull_trace import cli
 
+from conftest import CASES
+
 NETS = "tests/cases/nets"
 
 
@@ -64,3 +66,19 @@ def test_arrivals_command_fails_on_a_missing_liberty(tmp_path, capsys):
     assert cli.main(["arrivals", f"{NETS}/training/seed_3.json", "--liberty", str(tmp_path / "none.lib"),
                      "--out", str(tmp_path)]) == 1
     assert "cannot read" in capsys.readouterr().err
+
+
+def test_map_command_prints_cells_and_register_path(tmp_path, capsys):
+    design = CASES / "designs" / "scan_counter.sv"
+
+    assert cli.main(["map", str(design), "--top", "scan_counter", "--out", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "DFFHQNx1_ASAP7_75t_R" in out and "DHLx1_ASAP7_75t_R" in out
+    assert "/CLK (DFFHQNx1_ASAP7_75t_R) |" in out
+
+
+def test_map_command_fails_on_a_missing_top(tmp_path, capsys):
+    design = CASES / "designs" / "scan_counter.sv"
+
+    assert cli.main(["map", str(design), "--top", "no_such_top", "--out", str(tmp_path)]) == 1
+    assert "no_such_top" in capsys.readouterr().err

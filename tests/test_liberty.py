@@ -209,3 +209,87 @@ def test_flop_specify_takes_worse_data_edge(tmp_path):
     assert re.search(r"\$width\(posedge CLK, 37\.5000\);", text), text
     assert re.search(r"\$width\(negedge CLK, 28\.5000\);", text), text
     assert re.search(r"\(posedge CLK => \(QN -: D\)\) = \(", text), text
+
+
+# SCAN FLOP AND LATCH
+SCAN = arcs.cell(f"SDFHx1{kit.SUFFIX}")
+LATCH = arcs.cell(f"DHLx1{kit.SUFFIX}")
+
+
+def storage_model(cell):
+    model = cell_model(cell)
+    for index, constraint in enumerate(found for found in arcs.constraints(cell) if found.kind != "min_pulse_width"):
+        tables = {group: constraint_table(5.0 + index, 0.5 + index) for group in ("rise_constraint", "fall_constraint")}
+        model.constraints.append(sequential.ConstraintModel(constraint, CONSTRAINT_SLEWS, CONSTRAINT_SLEWS, tables, {}))
+    return model
+
+
+def test_stored_outputs_are_bare_state_variables(tmp_path):
+    path = liberty.write(tmp_path / "gull_test.lib", "gull_test", "tt", [cell_model(FLOP), cell_model(LATCH)], "pytest")
+    found = parse_liberty(path.read_text())
+
+    assert found.get_group("cell", FLOP.name).get_group("pin", "QN")["function"] == "IQN"
+    assert found.get_group("cell", LATCH.name).get_group("pin", "Q")["function"] == "IQ"
+    assert liberty.liberty_function("!A") == "(!A)"
+
+
+def test_scan_flop_next_state_and_constraints_on_every_data_pin(tmp_path):
+    path = liberty.write(tmp_path / "gull_test.lib", "gull_test", "tt", [storage_model(SCAN)], "pytest")
+    cell = parse_liberty(path.read_text()).get_group("cell", SCAN.name)
+
+    flop, = (group for group in cell.groups if group.group_name == "ff")
+    assert flop["next_state"] == "(SE & SI) | (!SE & D)"
+    for pin in ("D", "SE", "SI"):
+        kinds = sorted(timing["timing_type"] for timing in cell.get_group("pin", pin).get_groups("timing"))
+        assert kinds == ["hold_rising", "setup_rising"]
+
+
+def test_latch_group_and_falling_constraints(tmp_path):
+    model = storage_model(LATCH)
+    path = liberty.write(tmp_path / "gull_test.lib", "gull_test", "tt", [model], "pytest")
+    cell = parse_liberty(path.read_text()).get_group("cell", LATCH.name)
+
+    latch, = (group for group in cell.groups if group.group_name == "latch")
+    assert latch.args == ["IQ", "IQN"] and latch["enable"] == "CLK" and latch["data_in"] == "D"
+    timings = {timing["related_pin"]: timing for timing in cell.get_group("pin", "Q").get_groups("timing")}
+    assert timings["CLK"]["timing_type"] == "rising_edge"
+    assert timings["D"]["timing_type"] == "combinational" and timings["D"]["timing_sense"] == "positive_unate"
+    kinds = sorted(timing["timing_type"] for timing in cell.get_group("pin", "D").get_groups("timing"))
+    assert kinds == ["hold_falling", "setup_falling"]
+
+    text = verilog.write(tmp_path / "verilog", model, "pytest").read_text()
+    assert "always @* if (CLK) IQ = D;" in text
+    assert re.search(r"\$setup\(D, negedge CLK, [-0-9.]+\);", text), text
+    assert re.search(r"\$hold\(negedge CLK, D, [-0-9.]+\);", text), text
+    assert "$width" not in text
+
+
+def test_opensta_reads_scan_flop_and_latch_quietly(tmp_path, opensta):
+    path = liberty.write(tmp_path / "gull_test.lib", "gull_test", "tt", [storage_model(SCAN), storage_model(LATCH)], "pytest")
+
+    for cell in (SCAN, LATCH):
+        done, log = read_with_opensta(opensta, path, cell.name)
+        assert done.returncode == 0, log
+        assert not re.search(r"warning|error", log, re.I), log
+
+
+# CELLS LEFT OUT
+def test_cell_missing_refinement_bound_is_left_out_and_named(tmp_path, capsys):
+    from gull_trace import cli
+    from gull_trace.char import grid
+
+    # the worst miss is named, whichever order the misses come in
+    worse, smaller = grid.Miss("cell_rise", 40e-12, 5e-15, 22e-12, 20e-12), grid.Miss("cell_fall", 40e-12, 5e-15, 31e-12, 30e-12)
+    for order in ((worse, smaller), (smaller, worse)):
+        missing = cell_model(arcs.cell(INVERTER))
+        missing.arcs[0].misses.extend(order)
+        kept_model = cell_model(FLOP)
+
+        kept, out = liberty.left_out([missing, kept_model])
+        assert kept == [kept_model]
+        assert [(model.cell.name, miss.figure) for model, miss in out] == [(INVERTER, "cell_rise")]
+
+    models = cli.written([(missing, []), (kept_model, [])])
+    path = liberty.write(tmp_path / "gull_test.lib", "gull_test", "tt", models, "pytest")
+    assert INVERTER not in path.read_text()
+    assert f"{INVERTER} left out of the library" in capsys.readouterr().err

@@ -229,3 +229,10 @@ def test_sdf_wire_delay_is_what_opensta_gives_the_reduced_model(tmp_path, tt, pa
                 for edge in spef.EDGES:
                     wire = sink[f"arrival_max_{edge}"] - driver[f"arrival_max_{edge}"]
                     assert delays[edge][tree.name][index] == pytest.approx(wire, abs=0.2 * PICO)
+
+
+def test_arrivals_in_relative_folder(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    found = opensta.arrivals("run", TT, TWO_CELLS, "top", PINS, {"a": INPUT_SLEW})
+
+    assert found["u2/A"]["arrival_max_rise"] > 0

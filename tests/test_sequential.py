@@ -37,7 +37,7 @@ def test_reference_not_a_positive_time_raises(reference):
 
 @pytest.mark.parametrize("delay", [0.0, -1e-12, math.nan])
 def test_reached_without_crossing_after_clock_raises(delay):
-    with pytest.raises(CriterionError, match="no crossing after the clock edge"):
+    with pytest.raises(CriterionError, match="no crossing after the edge"):
         sequential.passes(True, delay, REFERENCE)
 
 
@@ -70,6 +70,79 @@ def test_missing_trial_measure_raises(name):
     del values[name]
     with pytest.raises(KeyError):
         sequential.delay(values, CLOCK, 1, VDD)
+
+
+# LATCH TRIAL OUTCOME
+def latch_outcome(final, lowest, highest, first=CLOCK + 30e-12, last=CLOCK + 40e-12):
+    return {"final": final, "lowest": lowest, "highest": highest, "first": first, "last": last}
+
+
+@pytest.mark.parametrize("level", [0, 1])
+def test_latch_hold_excursion_just_inside_and_outside(level):
+    rail, inward = level * VDD, (-1 if level else 1)
+    margin = sequential.RAIL_PCT / 100 * VDD
+
+    reached, delay = sequential.latch_delay("hold", latch_outcome(rail, rail, rail + inward * 0.999 * margin) if not level
+                                            else latch_outcome(rail, rail + inward * 0.999 * margin, rail), CLOCK, level, VDD)
+    assert reached
+    assert delay * 1e12 == pytest.approx(30)
+
+    glitch = rail + inward * 1.001 * margin
+    values = latch_outcome(rail, rail, glitch) if not level else latch_outcome(rail, glitch, rail)
+    assert not sequential.latch_delay("hold", values, CLOCK, level, VDD)[0]
+
+
+def test_latch_setup_takes_last_crossing_and_ignores_excursion():
+    values = latch_outcome(VDD, 0.0, VDD)
+
+    reached, delay = sequential.latch_delay("setup", values, CLOCK, 1, VDD)
+
+    assert reached
+    assert delay * 1e12 == pytest.approx(40)
+
+
+def test_latch_final_value_just_outside_rail_fails():
+    margin = sequential.RAIL_PCT / 100 * VDD
+    assert not sequential.latch_delay("setup", latch_outcome(VDD - 1.001 * margin, 0.0, VDD), CLOCK, 1, VDD)[0]
+    assert sequential.latch_delay("setup", latch_outcome(VDD - 0.999 * margin, 0.0, VDD), CLOCK, 1, VDD)[0]
+
+
+@pytest.mark.parametrize("name", ["final", "lowest", "highest"])
+def test_latch_nan_outcome_raises(name):
+    values = latch_outcome(VDD, VDD, VDD) | {name: math.nan}
+    with pytest.raises(MeasureError, match="final, lowest and highest"):
+        sequential.latch_delay("hold", values, CLOCK, 1, VDD)
+
+
+@pytest.mark.parametrize("name", ["final", "lowest", "first"])
+def test_latch_missing_measure_raises(name):
+    values = latch_outcome(VDD, VDD, VDD)
+    del values[name]
+    with pytest.raises(KeyError):
+        sequential.latch_delay("hold", values, CLOCK, 1, VDD)
+
+
+# TRIALS
+SCAN = arcs.cell(f"SDFHx1{kit.SUFFIX}")
+
+
+@pytest.mark.parametrize("kind, edge, side, value", [
+    ("setup", 1, (("D", 0), ("SI", 1)), 1), ("setup", 1, (("D", 1), ("SI", 0)), 0),
+    ("setup", 0, (("D", 0), ("SI", 1)), 0), ("hold", 1, (("D", 0), ("SI", 1)), 0),
+    ("hold", 0, (("D", 1), ("SI", 0)), 0), ("hold", 0, (("D", 0), ("SI", 1)), 1),
+])
+def test_select_trial_captures_what_its_edge_selects(kind, edge, side, value):
+    item = sequential.Trial(kind, "SE", edge, side, 20e-12, 20e-12, 0.0)
+
+    assert sequential.captured(SCAN, item) == value
+    # the select starts where the stored value is the other one
+    assert arcs.next_value(SCAN, item.levels(item.start)) == 1 - value
+
+
+def test_trial_on_pin_that_decides_nothing_raises():
+    item = sequential.Trial("setup", "SE", 1, (("D", 1), ("SI", 1)), 20e-12, 20e-12, 0.0)
+    with pytest.raises(MeasureError, match="does not decide the stored value"):
+        sequential.begin(SCAN, item, "tt")
 
 
 def test_no_crossing_gives_nan_delay():
@@ -232,20 +305,27 @@ def level_at(wave, time):
     return float(np.interp(time, times, volts))
 
 
-@pytest.mark.parametrize("state", list(arcs.states(FLOP)), ids=arcs.condition)
-def test_preamble_stores_value_and_ends_in_state(state):
-    end, waves = measure.preamble(FLOP, state, VDD)
-    clock, data = waves["CLK"], waves["D"]
-    stored = arcs.stored(FLOP, state)
+STORING = [arcs.cell(f"{name}{kit.SUFFIX}") for name in ("DFFHQNx1", "SDFHx1", "DHLx1")]
 
-    assert level_at(clock, end) == pytest.approx(state["CLK"] * VDD)
-    assert level_at(data, end) == pytest.approx(state["D"] * VDD)
-    assert clock.end <= end and data.end <= end
 
-    # every rising clock edge comes while the data pin holds the stored value
-    rises = [time for (time, volts), (_, before) in zip(clock.points[1:], clock.points) if volts > before]
-    assert rises
-    assert all(level_at(data, time) == pytest.approx(stored * VDD) for time in rises)
+@pytest.mark.parametrize("cell, state", [(cell, state) for cell in STORING for state in arcs.states(cell)],
+                         ids=lambda item: item.name.split("_")[0] if isinstance(item, arcs.Cell) else arcs.condition(item))
+def test_preamble_stores_value_and_ends_in_state(cell, state):
+    end, waves = measure.preamble(cell, state, VDD)
+    clock = waves["CLK"]
+    stored = arcs.stored(cell, state)
+
+    assert set(waves) == set(cell.inputs)
+    for pin in cell.inputs:
+        assert level_at(waves[pin], end) == pytest.approx(state[pin] * VDD)
+        assert waves[pin].end <= end
+
+    # every clock pulse ends while the data inputs present the stored value
+    falls = [time for (time, volts), (_, before) in zip(clock.points[1:], clock.points) if volts < before]
+    assert falls
+    for time in falls:
+        levels = {pin: round(level_at(waves[pin], time) / VDD) for pin in cell.inputs if pin != "CLK"}
+        assert arcs.next_value(cell, levels) == stored
 
 
 def test_initial_conditions_set_outputs_of_stored_value():
@@ -280,3 +360,18 @@ def test_operating_leakage_garbled_input_fails():
     del values["input_d"]
     with pytest.raises(KeyError):
         measure.operating_leakage(FLOP, {"CLK": 1, "D": 0, "QN": 1}, "tt", values)
+
+
+# LISTED STEP MISSES
+def test_listed_step_names_only_its_own_cell(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("# CROSS-CHECKS\ngull-trace:step:SDFHx1_ASAP7_75t_R/leakage   reason\n"
+                    "gull-trace:step:DHLx1_ASAP7_75t_R/arc   reason\n\n")
+
+    assert run.listed_steps(SCAN, path) == {"leakage"}
+    assert run.listed_steps(FLOP, path) == set()
+
+
+def test_step_check_without_pending_list_fails(tmp_path):
+    with pytest.raises(run.StepError, match="pending list .* is missing"):
+        run.listed_steps(SCAN, tmp_path / "pending")

@@ -4,7 +4,7 @@ import numpy as np
 
 from .. import kit
 from . import arcs as arcs_module
-from . import measure
+from . import grid, measure
 
 # UNITS
 PS, FF, FJ, PW = 1e-12, 1e-15, 1e-15, 1e-12
@@ -32,6 +32,19 @@ class CellModel:
     constraints: list = dataclasses.field(default_factory=list)  # sequential.ConstraintModel
 
 
+def left_out(models):
+    """(kept, left out) of a list of cell models. A cell any of whose tables still misses the refinement bound
+    is left out of the written library, and each left-out cell comes with its worst miss."""
+    kept, out = [], []
+    for model in models:
+        found = [miss for arc in model.arcs for miss in arc.misses]
+        if found:
+            out.append((model, grid.worst(found)))
+        else:
+            kept.append(model)
+    return kept, out
+
+
 def number(value, digits=6):
     text = f"{value:.{digits}g}"
     return "0" if text == "-0" else text
@@ -41,7 +54,13 @@ def index(values, scale):
     return ", ".join(number(value / scale) for value in values)
 
 
-def liberty_function(function):
+def liberty_function(function, storage=None):
+    """A pin function in parentheses. An output of a stored bit is written as the bare state variable (IQ or
+    IQN), because Yosys' dfflibmap maps a register onto a cell only in that form."""
+    if storage:
+        for value, name in ((1, storage.state), (0, f"{storage.state}N")):
+            if all(arcs_module.evaluate(function, {storage.state: level}) == (level if value else 1 - level) for level in (0, 1)):
+                return name
     return f"({function})"
 
 
@@ -197,16 +216,22 @@ def write(path, name, corner_name, cells, command):
             lines.append(f'      when : "{arcs_module.condition(state)}";')
             lines.append(f"      value : {number(watts / PW)};")
             lines.append("    }")
-        if cell.flop:
-            lines.append(f"    ff ({cell.flop.state}, {cell.flop.state}N) {{")
-            lines.append(f'      clocked_on : "{cell.flop.clock}";')
-            lines.append(f'      next_state : "{cell.flop.data}";')
+        storage = cell.storage
+        if storage and storage.latch:
+            lines.append(f"    latch ({storage.state}, {storage.state}N) {{")
+            lines.append(f'      enable : "{storage.clock}";')
+            lines.append(f'      data_in : "{storage.function}";')
+            lines.append("    }")
+        elif storage:
+            lines.append(f"    ff ({storage.state}, {storage.state}N) {{")
+            lines.append(f'      clocked_on : "{storage.clock}";')
+            lines.append(f'      next_state : "{storage.function}";')
             lines.append("    }")
         for pin in cell.inputs:
             found = model.capacitance[pin]
             lines.append(f"    pin ({pin}) {{")
             lines.append("      direction : input;")
-            if cell.flop and pin == cell.flop.clock:
+            if cell.storage and pin == cell.storage.clock:
                 lines.append("      clock : true;")
             lines.append("      related_power_pin : VDD;")
             lines.append("      related_ground_pin : VSS;")
@@ -228,7 +253,7 @@ def write(path, name, corner_name, cells, command):
         for pin, function in cell.outputs:
             lines.append(f"    pin ({pin}) {{")
             lines.append("      direction : output;")
-            lines.append(f'      function : "{liberty_function(function)}";')
+            lines.append(f'      function : "{liberty_function(function, cell.storage)}";')
             lines.append("      related_power_pin : VDD;")
             lines.append("      related_ground_pin : VSS;")
             lines.append(f"      max_capacitance : {number(model.max_capacitance[pin] / FF)};")

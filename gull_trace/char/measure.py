@@ -39,7 +39,7 @@ def flop_step(slew, scale=1.0):
 
 
 def step_for(cell, slew, scale=1.0):
-    return flop_step(slew, scale) if cell.flop else max_step(slew, scale)
+    return flop_step(slew, scale) if cell.storage else max_step(slew, scale)
 
 
 def node(pin):
@@ -116,40 +116,53 @@ def sources(waves):
     return "\n".join(f"v{name} {node(pin)} 0 pwl({wave.text()})" for name, pin, wave in waves)
 
 
-# FLOP PREAMBLE
-# The operating point of a flop with clock and data low does not converge, so a flop deck starts from
+# PREAMBLE OF A STORED BIT
+# Every deck of the kit's cells runs with abstol=1e-11, and all but the leakage deck and a combinational cell's
+# pin-capacitance deck with KLU. With Sparse 1.3 and the default abstol of 1 pA, the floating nodes of SDFHx1's
+# scan mux take some 19 Newton iterations a step and a 1 ns run takes minutes, and the inner node of BUFx2
+# stalls its arc deck. With both changes a step takes two; delays and slews of DFFHQNx1, DHLx1 and BUFx2 moved
+# by under 2 fs and energies by under 0.01%. The pin-capacitance deck of BUFx2 stalls with KLU and runs in a
+# second without it, while the charge of DHLx1's D settles within the hold only with KLU.
+# The operating point of a flop with clock and data low does not converge, so a flop or latch deck starts from
 # uic with its outputs set by .ic, and a clock pulse stores the wanted value before anything is measured.
 PREAMBLE = 400e-12
 STORE_EDGE, STORE_WIDTH, STORE_GAP = 20e-12, 60e-12, 60e-12
 
 
 def store(cell, waves, levels, begin):
-    """Edges from begin that leave a flop in levels, its stored value taken by a clock pulse; returns their end."""
-    flop = cell.flop
-    clock, data = waves[flop.clock], waves[flop.data]
+    """Edges from begin that leave a flop or latch in levels, its stored value taken through the data pin by a
+    clock pulse; returns their end."""
+    storage = cell.storage
+    clock = waves[storage.clock]
+    data_pins = [pin for pin in cell.inputs if pin != storage.clock]
     time = begin + STORE_EDGE
     if clock.level:
         clock.edge(time, 0, QUICK_SLEW)
         time += STORE_GAP
-    if data.level != arcs_module.stored(cell, levels):
-        data.edge(time, arcs_module.stored(cell, levels), QUICK_SLEW)
+    presented = arcs_module.storing(cell, arcs_module.stored(cell, levels))
+    if any(waves[pin].level != presented[pin] for pin in data_pins):
+        for pin in data_pins:
+            waves[pin].edge(time, presented[pin], QUICK_SLEW)
         time += STORE_GAP
     clock.pulse(time, STORE_WIDTH, QUICK_SLEW)
     time += STORE_WIDTH + STORE_GAP
-    # a high clock comes up while the data pin still holds the stored value
-    if levels[flop.clock]:
+    # a high clock comes up while the data pins still present the stored value
+    if levels[storage.clock]:
         clock.edge(time, 1, QUICK_SLEW)
         time += STORE_GAP
-    data.edge(time, levels[flop.data], QUICK_SLEW)
+    for pin in data_pins:
+        waves[pin].edge(time, levels[pin], QUICK_SLEW)
     return time + ramp(QUICK_SLEW)
 
 
 def preamble(cell, levels, vdd):
-    """Waves of every input that leave the cell in levels (inputs, and for a flop its outputs) by the returned time."""
-    if not cell.flop:
+    """Waves of every input that leave the cell in levels (inputs, and for a stored bit its outputs) by the
+    returned time."""
+    if not cell.storage:
         return 0.0, {pin: Wave(levels[pin], vdd) for pin in cell.inputs}
-    flop = cell.flop
-    waves = {flop.clock: Wave(0, vdd), flop.data: Wave(arcs_module.stored(cell, levels), vdd)}
+    storage = cell.storage
+    presented = arcs_module.storing(cell, arcs_module.stored(cell, levels))
+    waves = {storage.clock: Wave(0, vdd)} | {pin: Wave(level, vdd) for pin, level in presented.items()}
     end = store(cell, waves, levels, 0.0)
     if end > PREAMBLE:
         raise MeasureError(f"{cell.name}: the preamble ends at {end:.4g} s, past {PREAMBLE:.4g} s")
@@ -158,7 +171,7 @@ def preamble(cell, levels, vdd):
 
 def initial(cell, levels, vdd):
     """The .tran flag and the initial conditions of a deck that starts in levels."""
-    if not cell.flop:
+    if not cell.storage:
         return "", "* none"
     number = spice.format_number
     outputs = arcs_module.outputs_of(cell, arcs_module.stored(cell, levels))
@@ -211,6 +224,7 @@ def settled_leakage(cell, side, pin, level, leakage):
 
 
 def state_leakage(cell, state, leakage):
+    state = arcs_module.complete(cell, state)
     table = {state_key(found): watts for found, watts in leakage}
     if state_key(state) not in table:
         raise KeyError(f"{cell.name}: no leakage figure for {state}")
@@ -280,7 +294,7 @@ def related_deck(template, cell, pin, side, corner_name, build, edges, **values)
 
 
 def charge_hold(cell):
-    return FLOP_CHARGE_HOLD if cell.flop else CHARGE_HOLD
+    return FLOP_CHARGE_HOLD if cell.storage else CHARGE_HOLD
 
 
 def capacitance(cell, pin, side, corner_name, build="build", scale=1.0):
@@ -296,7 +310,7 @@ def capacitance(cell, pin, side, corner_name, build="build", scale=1.0):
         ("t_second_half", stop - hold / 2), ("t_second_quarter", stop - hold / 4), ("t_stop", stop))}
     return related_deck(
         "capacitance", cell, pin, side, corner_name, build, (first, second, QUICK_SLEW),
-        output_loads=output_loads(cell, cell.loads[0]),
+        output_loads=output_loads(cell, cell.loads[0]), solver="klu" if cell.storage else "",
         t_step=number(max_step(QUICK_SLEW, scale)), t_max_step=number(CHARGE_MAX_STEP * scale), **times)
 
 
@@ -353,6 +367,9 @@ def input_power_figures(cell, pin, side, corner_name, slew, values, leakage):
 # subthreshold stack nodes settle over hundreds of ns, so each state is held for microseconds
 # The VDD branch current is rounded in steps of 2^-42 A (0.23 pA), up to 1.5% of a state's leakage, so the
 # supply current is summed from the return through VSS and the input sources, as the operating point takes it.
+# The deck runs at abstol=1e-11, because BUFx2 with A low stalls at the default of 1 pA. The VSS return of
+# that state matched a KLU operating point at the default abstol to 0.0002 pA, and INVx1 and NAND2xp5 moved by
+# under 0.001%.
 HOLD = 2e-6
 AVERAGE = 0.5e-6
 
@@ -365,7 +382,7 @@ def leakage(cell, corner_name, build="build", scale=1.0):
     start, waves = preamble(cell, states[0], vdd)
     for index, state in enumerate(states[1:], 1):
         begin = start + index * HOLD
-        if cell.flop:
+        if cell.storage:
             store(cell, waves, state, begin)
         else:
             for pin, wave in waves.items():
@@ -397,8 +414,10 @@ def leakage(cell, corner_name, build="build", scale=1.0):
 STATE_SETTLE = 300e-12
 OPERATING_POINT = "reltol=1e-6 abstol=1e-16 vntol=1e-9"
 # With the clock low, the flop's DC solve stops on "timestep too small" at the clock input's net for any
-# reltol under 1e-3. In a state where both converged, 1e-3 moved the leakage by 0.002%.
-FLOP_OPERATING_POINT = "reltol=1e-3 gminsteps=0 srcsteps=0 itl1=2000"
+# reltol under 1e-3, and DHLx1 storing 0 with the clock low converges only at 1e-2 (at 1e-3 Newton fails and
+# ngspice falls back to a transient operating point that runs for minutes). In a DHLx1 state where both
+# converged, 1e-2 moved the VSS current by 0.07%; in DFFHQNx1, 1e-3 against 1e-6 moved the leakage by 0.002%.
+FLOP_OPERATING_POINT = "reltol=1e-2 gminsteps=0 srcsteps=0 itl1=2000 klu"
 
 
 def flop_state(cell, state, corner_name, build="build", scale=1.0):

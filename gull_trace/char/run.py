@@ -22,6 +22,7 @@ class Settings:
     slew_range: tuple = (5e-12, 320e-12)
     count: int = 7
     passes: int = grid.PASSES
+    pending: Path = Path("signoff/pending")  # the list of unmet figures, for step misses that it names
 
 
 def axis(low, high, count):
@@ -29,8 +30,8 @@ def axis(low, high, count):
 
 
 def timing_module(cell):
-    """The deck and figures of a cell's delay arcs: a flop's are taken from the clock edge."""
-    return sequential if cell.flop else measure
+    """The deck and figures of a cell's delay arcs: a stored bit's are taken after a preamble that stores a value."""
+    return sequential if cell.storage else measure
 
 
 def timing_points(cell, arc, points, leakage, settings):
@@ -44,15 +45,22 @@ def timing_points(cell, arc, points, leakage, settings):
 
 # PIN CAPACITANCE
 def capacitance_states(cell):
-    """(pin, side) of each pin-capacitance run. A combinational input is taken in its first arc's side state,
-    a flop's clock with the data at the stored value, and its data pin with the clock high.
+    """(pin, side) of each pin-capacitance run. A combinational input is taken in its first arc's side state.
+    A stored bit's clock is taken with the data inputs presenting the stored value, and each data input with
+    the clock where its edges move nothing (high for a flop, low for a latch).
 
     The data pin of DFFHQNx1 with the clock low does not settle to 0.1% within the flop's 5 ns hold, and a
     longer hold stalls ngspice, so that state stands in signoff/pending."""
-    if cell.flop:
-        flop = cell.flop
+    if cell.storage:
+        storage = cell.storage
         stored = tuple(arcs_module.outputs_of(cell, 0).items())
-        return [(flop.clock, ((flop.data, 0),) + stored), (flop.data, ((flop.clock, 1),) + stored)]
+        low = tuple((pin, 0) for pin in cell.inputs if pin != storage.clock)
+        found = [(storage.clock, low + stored)]
+        quiet = 0 if storage.latch else 1
+        for pin in cell.inputs:
+            if pin != storage.clock:
+                found.append((pin, ((storage.clock, quiet),) + tuple(item for item in low if item[0] != pin) + stored))
+        return found
     found = {}
     for arc in arcs_module.arcs(cell):
         found.setdefault(arc.related, (arc.related, arc.side))
@@ -78,7 +86,7 @@ def pin_capacitance(cell, settings):
 
 # LEAKAGE
 def leakage_states(cell, settings, scale=1.0):
-    if cell.flop:
+    if cell.storage:
         # each state stored by a short run, then solved at its operating point
         states = list(arcs_module.states(cell))
         stored = jobs.run_all([measure.flop_state(cell, state, settings.corner, settings.build, scale) for state in states],
@@ -94,8 +102,19 @@ def leakage_states(cell, settings, scale=1.0):
 
 
 # STEP CHECK
+def listed_steps(cell, path):
+    """Deck templates whose step miss on this cell stands in the pending list, as gull-trace:step:CELL/TEMPLATE."""
+    path = Path(path)
+    if not path.is_file():
+        raise StepError(f"pending list {path} is missing")
+    prefix = f"gull-trace:step:{cell.name}/"
+    keys = [line.split()[0] for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    return {key[len(prefix):] for key in keys if key.startswith(prefix)}
+
+
 def step_check(cell, leakage, settings):
-    """Each deck template once against a run at a quarter of its step; raises where they differ."""
+    """Each deck template once against a run at a quarter of its step; raises where they differ, unless the
+    pending list names that cell and template."""
     report = []
 
     # leakage
@@ -113,14 +132,15 @@ def step_check(cell, leakage, settings):
     report += [("arc", *row) for row in measure.step_differences(coarse, fine, TIMING + ENERGY)]
 
     # constraint trial, its clock-to-output delay with the data far from the clock edge
-    if cell.flop:
-        slew = sequential.CONSTRAINT_SLEWS[0]
-        item = sequential.Trial("setup", 1, slew, slew, sequential.far("setup", slew, slew, sequential.constraint_load(cell)))
-        made = [sequential.trial(cell, item, settings.corner, sequential.constraint_load(cell), settings.build, scale)
-                for scale in (1, 0.25)]
+    if cell.storage:
+        slew, load = sequential.CONSTRAINT_SLEWS[0], sequential.constraint_load(cell)
+        data = cell.storage.data
+        side = arcs_module.sensitising(cell, data)[0]
+        item = sequential.Trial("setup", data, 1, side, slew, slew, sequential.far("setup", slew, slew, load, cell.storage.latch))
+        made = [sequential.trial(cell, item, settings.corner, load, settings.build, scale) for scale in (1, 0.25)]
         results = jobs.run_all([deck for deck, _ in made], settings.jobs, label=f"{cell.name} step")
         vdd = kit.corner(settings.corner).vdd
-        coarse, fine = ({"clock_to_output": sequential.delay(result.values, middle, 0, vdd)[1]}
+        coarse, fine = ({"clock_to_output": sequential.outcome(cell, item, result.values, middle, vdd)[1]}
                         for (_, middle), result in zip(made, results))
         report += [("trial", *row) for row in measure.step_differences(coarse, fine, ("clock_to_output",))]
 
@@ -140,7 +160,8 @@ def step_check(cell, leakage, settings):
                         for result in jobs.run_all(decks, settings.jobs, label=f"{cell.name} step"))
         report += [("input_power", *row) for row in measure.step_differences(coarse, fine, ENERGY)]
 
-    if bad := [row for row in report if row[-1] > 0]:
+    listed = listed_steps(cell, settings.pending)
+    if bad := [row for row in report if row[-1] > 0 and row[0] not in listed]:
         raise StepError(f"{cell.name}: a quarter of the time step moves " + "; ".join(
             f"{template} {figure} from {a:.6g} to {b:.6g}" for template, figure, a, b, _ in bad))
     return report
@@ -179,7 +200,7 @@ def characterise(name, settings, parts=Parts()):
         models.append(liberty.ArcModel(arc, found.slews, found.loads, tables, found.misses, points))
 
     capacitance = pin_capacitance(cell, settings)
-    constraints = sequential.constraint_models(cell, settings, parts.constraints) if cell.flop else []
+    constraints = sequential.constraint_models(cell, settings, parts.constraints) if cell.storage else []
 
     # input edges that move no output
     input_power = {}

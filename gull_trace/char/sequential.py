@@ -31,26 +31,43 @@ class CriterionError(MeasureError):
 
 
 # CLOCK TO OUTPUT DECK
-def timing(cell, arc, corner_name, slew, load, build="build", scale=1.0):
-    """CLK to output for both output edges: a preamble stores 0, the first measured edge captures 1 and the second 0."""
+def capture_wait(load):
+    """Time between the preamble and the first measured capture, so that the output stored by the preamble has
+    settled into the deck's load first."""
+    return settle(load)
+
+
+def timing(cell, arc, corner_name, slew, load, build="build", scale=1.0, later=0.0):
+    """CLK to output for both output edges: a preamble stores 0, the first measured edge captures 1 and the second 0.
+    A latch's data-to-output arc is taken with the clock held open after the preamble, the data pin rising and
+    then falling. later moves the first measured edge, and everything after it, by that much."""
     corner = kit.corner(corner_name)
     vdd = corner.vdd
-    flop = cell.flop
+    storage = cell.storage
     number = spice.format_number
     quick = ramp(measure.QUICK_SLEW)
     span, wait = ramp(slew), settle(load)
-    levels = {flop.clock: 0, flop.data: 0} | arcs_module.outputs_of(cell, 0)
+    levels = {storage.clock: 0} | arcs_module.storing(cell, 0) | arcs_module.outputs_of(cell, 0)
     start, waves = measure.preamble(cell, levels, vdd)
-    clock, data = waves[flop.clock], waves[flop.data]
+    start += capture_wait(load) + later
+    clock, data = waves[storage.clock], waves[storage.data]
 
-    data.edge(start + measure.START + quick / 2, 1, measure.QUICK_SLEW)
-    first = start + measure.START + quick + DATA_LEAD
-    first_fall = first + span + wait
-    clock.edge(first + span / 2, 1, slew).edge(first_fall + span / 2, 0, slew)
-    data.edge(first_fall + span + GAP + quick / 2, 0, measure.QUICK_SLEW)
-    second = first_fall + span + GAP + quick + DATA_LEAD
-    second_fall = second + span + wait
-    clock.edge(second + span / 2, 1, slew)
+    if arc.kind == "combinational":
+        # transparent
+        clock.edge(start + measure.START + quick / 2, 1, measure.QUICK_SLEW)
+        first = start + measure.START + quick + DATA_LEAD
+        first_fall = first + span + wait
+        data.edge(first + span / 2, 1, slew).edge(first_fall + span / 2, 0, slew)
+        second, second_fall = first_fall, first_fall + span + wait
+    else:
+        data.edge(start + measure.START + quick / 2, 1, measure.QUICK_SLEW)
+        first = start + measure.START + quick + DATA_LEAD
+        first_fall = first + span + wait
+        clock.edge(first + span / 2, 1, slew).edge(first_fall + span / 2, 0, slew)
+        data.edge(first_fall + span + GAP + quick / 2, 0, measure.QUICK_SLEW)
+        second = first_fall + span + GAP + quick + DATA_LEAD
+        second_fall = second + span + wait
+        clock.edge(second + span / 2, 1, slew)
 
     def bounds(level):
         low, high = measure.SLEW_LOWER * vdd, measure.SLEW_UPPER * vdd
@@ -68,6 +85,7 @@ def timing(cell, arc, corner_name, slew, load, build="build", scale=1.0):
         ports=measure.port_list(cell.name), load=number(load),
         t_first=number(first), t_first_fall=number(first_fall), t_second=number(second),
         t_second_fall=number(second_fall), t_stop=number(second_fall), t_step=number(step), t_max_step=number(step),
+        in_first="rise", in_second=("fall" if arc.kind == "combinational" else "rise"),
         out_first=("rise" if out_first else "fall"), out_second=("rise" if out_second else "fall"),
         first_from=number(first_from), first_to=number(first_to), second_from=number(second_from), second_to=number(second_to),
     )
@@ -77,9 +95,11 @@ def timing_figures(cell, arc, corner_name, slew, load, values, leakage):
     """Delays and slews (s) and internal energy (J) of each output edge from the rising clock edge.
 
     Each window runs from the clock edge's start to the clock's fall, and the leakage of the state it ends in
-    is taken out."""
+    is taken out. A latch's data-to-output arc has the windows of a combinational arc."""
+    if arc.kind == "combinational":
+        return measure.timing_figures(cell, arc, corner_name, slew, load, values, leakage)
     vdd = kit.corner(corner_name).vdd
-    flop = cell.flop
+    storage = cell.storage
     window = ramp(slew) + settle(load)
     figures = {}
     for order, value in (("first", 1), ("second", 0)):
@@ -87,7 +107,7 @@ def timing_figures(cell, arc, corner_name, slew, load, values, leakage):
         edge = "rise" if outputs[arc.pin] else "fall"
         figures[f"cell_{edge}"] = values[f"delay_{order}"]
         figures[f"{edge}_transition"] = values[f"slew_{order}"]
-        state = {flop.clock: 1, flop.data: value} | outputs
+        state = {storage.clock: 1} | arcs_module.storing(cell, value) | outputs
         drawn = -vdd * values[f"supply_{order}"] - measure.state_leakage(cell, state, leakage) * window
         figures[f"{edge}_power"] = drawn - load * vdd ** 2 if edge == "rise" else drawn
     return figures
@@ -96,20 +116,37 @@ def timing_figures(cell, arc, corner_name, slew, load, values, leakage):
 # TRIALS
 @dataclasses.dataclass(frozen=True)
 class Trial:
-    """One run of a constraint search: kind is setup, hold, high or low (the clock pulse), value is what the
-    measured clock edge must capture, and offset is the setup or hold time or the pulse width."""
+    """One run of a constraint search. kind is setup, hold, high or low (the clock pulse); pin moves, and edge is
+    the level that its constrained edge goes to (for a pulse, the level it carries into the capture); side holds
+    the other data inputs; offset is the setup or hold time or the pulse width."""
     kind: str
-    value: int
+    pin: str
+    edge: int
+    side: tuple
     data_slew: float
     clock_slew: float
     offset: float
 
+    def levels(self, level):
+        return dict(self.side) | {self.pin: level}
 
-def far(kind, data_slew, clock_slew, load):
+    @property
+    def start(self):
+        """The pin's level before the trial's first edge."""
+        return self.edge if self.kind == "hold" else 1 - self.edge
+
+
+def captured(cell, item):
+    """The value that the trial's clock edge must store."""
+    return arcs_module.next_value(cell, item.levels(1 - item.start))
+
+
+def far(kind, data_slew, clock_slew, load, latch=False):
     """An offset at which the data edge or the pulse width cannot disturb the capture."""
     data, clock = ramp(data_slew), ramp(clock_slew)
     if kind == "setup":
-        return clock / 2 + data / 2 + DATA_LEAD
+        # a latch's output must also have followed its data before the clock starts to close it
+        return clock / 2 + data / 2 + DATA_LEAD + (settle(load) if latch else 0)
     if kind == "hold":
         return clock / 2 + settle(load) + data / 2 + GAP
     if kind == "high":
@@ -123,33 +160,55 @@ def widest(kind, clock_slew):
     return search.STOP, 2 * ramp(clock_slew) + WIDEST
 
 
+def begin(cell, item, corner_name):
+    """(levels at the start, waves after the preamble, the preamble's end) of a trial."""
+    vdd = kit.corner(corner_name).vdd
+    old = 1 - captured(cell, item)
+    levels = {cell.storage.clock: 0} | item.levels(item.start) | arcs_module.outputs_of(cell, old)
+    if arcs_module.next_value(cell, levels) != old:
+        raise MeasureError(f"{cell.name}: {item.pin} with {dict(item.side)} does not decide the stored value")
+    start, waves = measure.preamble(cell, levels, vdd)
+    return levels, waves, start
+
+
+def trial_deck(template, cell, item, corner_name, load, build, scale, levels, waves, optional, **values):
+    """A trial deck with what every trial sets: sources, initial conditions, output load and time step."""
+    corner = kit.corner(corner_name)
+    number = spice.format_number
+    _, conditions = measure.initial(cell, levels, corner.vdd)
+    step = measure.flop_step(min(item.data_slew, item.clock_slew), scale)
+    return spice.deck(
+        template, measure.includes(cell.name, corner_name, build), runs=Path(build) / "runs", optional=optional,
+        cell=cell.name, trial=item.kind, value=captured(cell, item), temp=number(corner.temp), vdd=number(corner.vdd),
+        v_mid=number(measure.MIDDLE * corner.vdd), pin_node=node(cell.outputs[0][0]), load=number(load),
+        sources=measure.sources([(node(name), name, wave) for name, wave in waves.items()]),
+        initial_conditions=conditions, ports=measure.port_list(cell.name), t_step=number(step), t_max_step=number(step),
+        **{name: number(value) for name, value in values.items()})
+
+
 def trial(cell, item, corner_name, load, build="build", scale=1.0):
     """(deck, deck time of the measured clock edge's 50% point) for one trial."""
-    corner = kit.corner(corner_name)
-    vdd = corner.vdd
-    flop = cell.flop
-    number = spice.format_number
-    old = 1 - item.value
+    if cell.storage.latch:
+        return latch_trial(cell, item, corner_name, load, build, scale)
     data_span, clock_span = ramp(item.data_slew), ramp(item.clock_slew)
-    levels = {flop.clock: 0, flop.data: old} | arcs_module.outputs_of(cell, old)
-    start, waves = measure.preamble(cell, levels, vdd)
-    clock, data = waves[flop.clock], waves[flop.data]
+    levels, waves, start = begin(cell, item, corner_name)
+    clock, data = waves[cell.storage.clock], waves[item.pin]
     ends = []
     if item.kind == "setup":
         # the data edge comes offset before the clock edge
         middle = start + GAP + max(clock_span / 2, item.offset + data_span / 2)
-        data.edge(middle - item.offset, item.value, item.data_slew)
+        data.edge(middle - item.offset, item.edge, item.data_slew)
         clock.edge(middle, 1, item.clock_slew)
     elif item.kind == "hold":
         # the data takes the value well before the clock edge and leaves it offset after
         lead = max(clock_span / 2 + data_span / 2 + DATA_LEAD, data_span + GAP - item.offset)
         middle = start + GAP + data_span / 2 + lead
-        data.edge(middle - lead, item.value, item.data_slew).edge(middle + item.offset, old, item.data_slew)
+        data.edge(middle - lead, 1 - item.edge, item.data_slew).edge(middle + item.offset, item.edge, item.data_slew)
         clock.edge(middle, 1, item.clock_slew)
         ends.append(middle + item.offset + data_span / 2)
     elif item.kind == "high":
         # a high pulse of the given width captures
-        data.edge(start + GAP + data_span / 2, item.value, item.data_slew)
+        data.edge(start + GAP + data_span / 2, item.edge, item.data_slew)
         middle = start + GAP + data_span + DATA_LEAD + clock_span / 2
         clock.pulse(middle, item.offset, item.clock_slew)
         ends.append(middle + item.offset + clock_span / 2)
@@ -158,25 +217,50 @@ def trial(cell, item, corner_name, load, build="build", scale=1.0):
         rise = start + GAP + clock_span / 2
         clock.edge(rise, 1, item.clock_slew)
         change = rise + clock_span / 2 + DATA_LEAD + data_span / 2
-        data.edge(change, item.value, item.data_slew)
+        data.edge(change, item.edge, item.data_slew)
         fall = change + data_span / 2 + DATA_LEAD + clock_span / 2
         clock.pulse(fall, item.offset, item.clock_slew)
         middle = fall + item.offset
     else:
         raise MeasureError(f"unknown trial kind {item.kind!r}")
     stop = max([middle + clock_span / 2 + settle(load)] + [end + settle(load) for end in ends])
-    _, conditions = measure.initial(cell, levels, vdd)
-    step = measure.flop_step(min(item.data_slew, item.clock_slew), scale)
-    pin = cell.outputs[0][0]
-    deck = spice.deck(
-        "flop_trial", measure.includes(cell.name, corner_name, build), runs=Path(build) / "runs", optional=("crossing",),
-        cell=cell.name, trial=item.kind, value=item.value, temp=number(corner.temp), vdd=number(vdd),
-        v_mid=number(measure.MIDDLE * vdd), pin_node=node(pin), load=number(load),
-        sources=measure.sources([(node(name), name, wave) for name, wave in waves.items()]), initial_conditions=conditions,
-        ports=measure.port_list(cell.name), t_clock=number(middle), t_stop=number(stop), t_end=number(stop + 2e-12),
-        t_step=number(step), t_max_step=number(step),
-    )
+    deck = trial_deck("flop_trial", cell, item, corner_name, load, build, scale, levels, waves, ("crossing",),
+                      t_clock=middle, t_stop=stop, t_end=stop + 2e-12)
     return deck, middle
+
+
+def latch_trial(cell, item, corner_name, load, build="build", scale=1.0):
+    """(deck, deck time of the data edge's 50% point) for one trial of a high-transparent latch, whose setup and
+    hold are taken against the clock's fall. The clock opens first, the data edge that sets the captured value
+    comes while it is open, and the clock closes offset after it (setup); or the data leaves the captured value
+    offset after the clock closes (hold)."""
+    data_span, clock_span = ramp(item.data_slew), ramp(item.clock_slew)
+    levels, waves, start = begin(cell, item, corner_name)
+    clock, data = waves[cell.storage.clock], waves[item.pin]
+    opening = start + GAP + clock_span / 2
+    clock.edge(opening, 1, item.clock_slew)
+    open_end = opening + clock_span / 2 + DATA_LEAD
+    if item.kind == "setup":
+        closing = open_end + max(clock_span / 2, item.offset + data_span / 2)
+        capture = closing - item.offset
+        data.edge(capture, item.edge, item.data_slew)
+        clock.edge(closing, 0, item.clock_slew)
+        watch = closing
+        stop = max(closing + clock_span / 2, capture + data_span / 2) + settle(load)
+    elif item.kind == "hold":
+        capture = open_end + data_span / 2
+        lead = max(clock_span / 2 + data_span / 2 + settle(load) + DATA_LEAD, data_span + GAP - item.offset)
+        closing = capture + lead
+        leaving = closing + item.offset
+        data.edge(capture, 1 - item.edge, item.data_slew).edge(leaving, item.edge, item.data_slew)
+        clock.edge(closing, 0, item.clock_slew)
+        watch = min(closing - clock_span / 2, leaving - data_span / 2)
+        stop = max(closing + clock_span / 2, leaving + data_span / 2) + settle(load)
+    else:
+        raise MeasureError(f"a latch has no {item.kind} trial")
+    deck = trial_deck("latch_trial", cell, item, corner_name, load, build, scale, levels, waves, ("first", "last"),
+                      t_capture=capture - data_span / 2, t_watch=watch, t_stop=stop, t_end=stop + 2e-12)
+    return deck, capture
 
 
 def delay(values, clock_middle, level, vdd):
@@ -189,6 +273,22 @@ def delay(values, clock_middle, level, vdd):
     return reached, crossing - clock_middle
 
 
+def latch_delay(kind, values, data_middle, level, vdd):
+    """(reached, data-to-output delay) of one latch trial. reached needs the output to end within RAIL_PCT of
+    level's rail and, in a hold trial, to stay there from the clock's closing (or the data's leaving, if that
+    comes first) on. The delay runs from the data edge's 50% point to the output's last 50% crossing in a setup
+    trial and to its first crossing after that edge in a hold trial (NaN where it never crosses)."""
+    final, lowest, highest = values["final"], values["lowest"], values["highest"]
+    if not all(math.isfinite(value) for value in (final, lowest, highest)):
+        raise MeasureError(f"the output's final, lowest and highest values are {final}, {lowest}, {highest}")
+    rail = level * vdd
+    reached = abs(final - rail) <= RAIL_PCT / 100 * vdd
+    if kind == "hold":
+        reached = reached and max(abs(lowest - rail), abs(highest - rail)) <= RAIL_PCT / 100 * vdd
+    crossing = values["last"] if kind == "setup" else values["first"]
+    return reached, crossing - data_middle
+
+
 def reference_delay(reached, delay_found):
     """The clock-to-output delay of a reference run, which must capture with a positive delay."""
     if not reached:
@@ -199,16 +299,24 @@ def reference_delay(reached, delay_found):
 
 
 def passes(reached, delay_found, reference):
-    """One pass/fail criterion for every sequential cell: the captured value is reached with a clock-to-output
-    delay at most PUSHOUT_PCT over the reference's."""
+    """One pass/fail criterion for every sequential cell: the captured value is reached with a delay at most
+    PUSHOUT_PCT over the reference's (clock to output for a flop, data to output for a latch)."""
     if not (math.isfinite(reference) and reference > 0):
-        raise CriterionError(f"reference clock-to-output delay {reference} is not a positive time")
+        raise CriterionError(f"reference delay {reference} is not a positive time")
     if not reached:
         return False
     if not math.isfinite(delay_found) or delay_found <= 0:
-        raise CriterionError(f"the output reaches the captured value with no crossing after the clock edge "
+        raise CriterionError(f"the output reaches the captured value with no crossing after the edge "
                              f"(delay {delay_found})")
     return delay_found <= (1 + PUSHOUT_PCT / 100) * reference
+
+
+def outcome(cell, item, values, middle, vdd):
+    """(reached, delay) of one trial's run."""
+    level = arcs_module.outputs_of(cell, captured(cell, item))[cell.outputs[0][0]]
+    if cell.storage.latch:
+        return latch_delay(item.kind, values, middle, level, vdd)
+    return delay(values, middle, level, vdd)
 
 
 # CONSTRAINT TABLES
@@ -219,15 +327,18 @@ class ConstraintModel:
     index_2: list  # related pin's slews; empty for a pulse width
     tables: dict  # rise_constraint, fall_constraint: arrays in s
     runs: dict  # ngspice runs per table
+    found: dict = dataclasses.field(default_factory=dict)  # group: {(captured value, data, clock): s}, before the worst
 
 
-# each Liberty group is one search kind and the value that the clock edge captures:
-# setup of a rising data edge captures 1; hold of a rising data edge keeps 0 captured;
-# a pulse width takes the worse of both values
+# each Liberty group is one search kind and the level that the constrained pin's edge goes to: setup of a rising
+# data edge has the pin rise before the clock edge; hold of a rising edge has it rise after. A pulse width
+# carries either level of the data pin into the capture and takes the worse.
 GROUPS = {
-    "setup_rising": {"rise_constraint": ("setup", (1,)), "fall_constraint": ("setup", (0,))},
-    "hold_rising": {"rise_constraint": ("hold", (0,)), "fall_constraint": ("hold", (1,))},
-    "min_pulse_width": {"rise_constraint": ("high", (0, 1)), "fall_constraint": ("low", (0, 1))},
+    "setup_rising": {"rise_constraint": ("setup", 1), "fall_constraint": ("setup", 0)},
+    "hold_rising": {"rise_constraint": ("hold", 1), "fall_constraint": ("hold", 0)},
+    "setup_falling": {"rise_constraint": ("setup", 1), "fall_constraint": ("setup", 0)},
+    "hold_falling": {"rise_constraint": ("hold", 1), "fall_constraint": ("hold", 0)},
+    "min_pulse_width": {"rise_constraint": ("high", None), "fall_constraint": ("low", None)},
 }
 
 
@@ -244,30 +355,53 @@ def worst(found):
     return max(found)
 
 
-def constraint_models(cell, settings, wanted=None):
+def variants(cell, constraint, group):
+    """(pin, edge, side) of every search behind one table, whose entry is the largest of them: one for each set of
+    side levels under which the pin decides the stored value (a select pin's store either level), and for a
+    pulse one for each level that the data pin carries."""
+    kind, edge = GROUPS[constraint.kind][group]
+    if edge is None:
+        data = cell.storage.data
+        side = arcs_module.sensitising(cell, data)[0]
+        return [(data, level, side) for level in (0, 1)]
+    return [(constraint.pin, edge, side) for side in arcs_module.sensitising(cell, constraint.pin)]
+
+
+def constraint_models(cell, settings, wanted=None, slews=CONSTRAINT_SLEWS):
     """Every constraint table of the cell by bisection at every point, all tables searched together.
 
-    wanted maps a constraint kind to the Liberty groups to build (default: all of them). A setup or hold point is
-    (data slew, clock slew); each is bracketed from the point before it on the data-slew axis, the first data
-    slew from the point before it on the clock-slew axis, and the first point of a table from start()."""
-    slews = list(CONSTRAINT_SLEWS)
+    wanted maps a constraint name (kind_pin) to the Liberty groups to build (default: all of them). A setup or
+    hold point is (data slew, clock slew); each is bracketed from the point before it on the data-slew axis, the
+    first data slew from the point before it on the clock-slew axis, and the first point of a table from start()."""
+    slews = list(slews)
     load = constraint_load(cell)
     vdd = kit.corner(settings.corner).vdd
-    constraints = [found for found in arcs_module.constraints(cell) if wanted is None or found.kind in wanted]
+    latch = cell.storage.latch
+    constraints = [found for found in arcs_module.constraints(cell) if wanted is None or found.name in wanted]
+
+    def groups(constraint):
+        return (wanted or {}).get(constraint.name, GROUPS[constraint.kind])
+
+    # a key is (constraint name, group, (pin, edge, side), (data slew index, clock slew index))
     keys = []
     for constraint in constraints:
-        for group in (wanted or {}).get(constraint.kind, GROUPS[constraint.kind]):
-            kind, values = GROUPS[constraint.kind][group]
+        for group in groups(constraint):
+            kind = GROUPS[constraint.kind][group][0]
             data_axis = range(len(slews)) if kind in ("setup", "hold") else [None]
-            keys += [(constraint.kind, group, value, (data, clock)) for value in values for data in data_axis
-                     for clock in range(len(slews))]
+            keys += [(constraint.name, group, variant, (data, clock)) for variant in variants(cell, constraint, group)
+                     for data in data_axis for clock in range(len(slews))]
+    kinds = {(found.name, group): GROUPS[found.kind][group][0] for found in constraints for group in groups(found)}
 
     def kind_of(key):
-        return GROUPS[key[0]][key[1]][0]
+        return kinds[key[:2]]
 
     def slews_of(key):
         data, clock = key[3]
         return (measure.QUICK_SLEW if data is None else slews[data]), slews[clock]
+
+    def item(key, offset):
+        pin, edge, side = key[2]
+        return Trial(kind_of(key), pin, edge, side, *slews_of(key), offset)
 
     def neighbour(key):
         head, (data, clock) = key[:3], key[3]
@@ -279,19 +413,21 @@ def constraint_models(cell, settings, wanted=None):
 
     def describe(key):
         data_slew, clock_slew = slews_of(key)
-        return (f"{cell.name} {key[0]} {key[1]} capturing {key[2]} at data slew {data_slew * 1e12:.4g} ps, "
-                f"clock slew {clock_slew * 1e12:.4g} ps")
+        pin, edge, side = key[2]
+        held = f" with {arcs_module.condition(side)}" if side else ""
+        return (f"{cell.name} {key[0]} {key[1]} storing {captured(cell, item(key, 0.0))}{held} at data slew "
+                f"{data_slew * 1e12:.4g} ps, clock slew {clock_slew * 1e12:.4g} ps")
 
     def outcomes(trials):
-        made = [trial(cell, Trial(kind_of(key), key[2], *slews_of(key), offset), settings.corner, load, settings.build)
-                for key, offset in trials]
+        made = [trial(cell, item(key, offset), settings.corner, load, settings.build) for key, offset in trials]
         results = jobs.run_all([deck for deck, _ in made], settings.jobs, label=f"{cell.name} constraints")
-        return [delay(result.values, middle, arcs_module.outputs_of(cell, key[2])[cell.outputs[0][0]], vdd)
-                for (key, _), (_, middle), result in zip(trials, made, results)]
+        return [outcome(cell, item(key, offset), result.values, middle, vdd)
+                for (key, offset), (_, middle), result in zip(trials, made, results)]
 
     # references, with the data or the pulse far from the clock edge
     references = {}
-    for key, (reached, found) in zip(keys, outcomes([(key, far(kind_of(key), *slews_of(key), load)) for key in keys])):
+    far_trials = [(key, far(kind_of(key), *slews_of(key), load, latch)) for key in keys]
+    for key, (reached, found) in zip(keys, outcomes(far_trials)):
         try:
             references[key] = reference_delay(reached, found)
         except CriterionError as error:
@@ -310,18 +446,17 @@ def constraint_models(cell, settings, wanted=None):
 
     models = []
     for constraint in constraints:
-        tables, runs = {}, {}
-        for group in (wanted or {}).get(constraint.kind, GROUPS[constraint.kind]):
-            own = [key for key in keys if key[:2] == (constraint.kind, group)]
+        tables, runs, each = {}, {}, {}
+        for group in groups(constraint):
+            own = [key for key in keys if key[:2] == (constraint.name, group)]
             runs[group] = len(own) + sum(found[key].trials for key in own)
-            values = GROUPS[constraint.kind][group][1]
+            each[group] = {(captured(cell, item(key, 0.0)),) + key[3]: found[key].value for key in own}
+            points = sorted({key[3] for key in own}, key=lambda point: (point[0] or 0, point[1]))
+            values = {point: worst([found[key].value for key in own if key[3] == point]) for point in points}
             if kind_of(own[0]) in ("setup", "hold"):
-                tables[group] = np.array([[found[(constraint.kind, group, values[0], (data, clock))].value
-                                           for clock in range(len(slews))] for data in range(len(slews))])
+                tables[group] = np.array([[values[data, clock] for clock in range(len(slews))] for data in range(len(slews))])
             else:
-                tables[group] = np.array([worst([found[(constraint.kind, group, value, (None, clock))].value for value in values])
-                                          for clock in range(len(slews))])
+                tables[group] = np.array([values[None, clock] for clock in range(len(slews))])
         second = slews if constraint.kind != "min_pulse_width" else []
-        models.append(ConstraintModel(constraint, slews, second, tables, runs))
+        models.append(ConstraintModel(constraint, slews, second, tables, runs, each))
     return models
-

@@ -2,7 +2,7 @@
 .include ${models}
 .include ${cell_netlist}
 .temp ${temp}
-.options method=gear reltol=1e-4 chgtol=1e-16 noinit
+.options method=gear reltol=1e-4 abstol=1e-11 chgtol=1e-16 noinit klu
 
 * SUPPLIES
 vdd vdd 0 ${vdd}

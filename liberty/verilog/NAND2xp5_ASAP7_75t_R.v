@@ -6,7 +6,7 @@ module NAND2xp5_ASAP7_75t_R (Y, A, B);
   input B;
   assign Y = ~(A & B);
   specify
-    (A => Y) = (28.0285, 25.9989);
+    (A => Y) = (28.0285, 25.9990);
     (B => Y) = (27.3871, 26.5742);
   endspecify
 endmodule

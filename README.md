@@ -6,7 +6,7 @@ Every number in our models comes from our own ngspice runs of the kit's cell net
 
 ## What is built
 
-The characteriser writes our own Liberty (NLDM) and Verilog models for INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R and the flip-flop DFFHQNx1_ASAP7_75t_R at the tt corner (7nm_TT, 0.70 V, 25 C).
+The characteriser writes our own Liberty (NLDM) and Verilog models for the release-1 cells at the tt corner (7nm_TT, 0.70 V, 25 C): INVx1, INVx2, BUFx2 and NAND2xp5, the flip-flop DFFHQNx1, the scan flip-flop SDFHx1 and the high-transparent latch DHLx1, each with the suffix `_ASAP7_75t_R`. A cell any of whose tables still misses the refinement bound after the last pass is left out of the written library, named on stderr and in liberty/char_tt.md with its worst miss, and must stand in signoff/pending until it passes.
 
 | view | file | written by |
 |---|---|---|
@@ -17,13 +17,37 @@ The characteriser writes our own Liberty (NLDM) and Verilog models for INVx1_ASA
 
 Delay and slew tables start on a 7 by 7 grid, log-spaced from 5 to 320 ps and over the kit's load range of the cell. Each grid cell's centre is simulated, and the cell is split where the bilinear value misses ngspice by more than 2% or 0.8 ps, for at most 3 passes. The library uses the kit's units and thresholds (ps, fF, fJ, pW, delay at 50%, slew from 10 to 90%). The input waveform is a straight ramp from rail to rail whose 10 to 90% time is the slew. Pin capacitance is the input's charge between the settled states on either side of a 10 ps edge, over the swing. Each edge is held for 1 us, because a stack node behind the input can take 100 ns to settle, and what the input leaks in its new state is taken out. The rise and fall figures of a pin therefore agree to within the leakage read. Leakage of each input state is the current that VSS and the input sources return after a 2 us hold, because ngspice rounds the VDD branch current in steps of 0.23 pA. A specify delay in the Verilog models is the table entry at an input slew of 20 ps and a load of 2.88 fF.
 
-### Flip-flops
+Before its tables, each cell runs every deck template once more at a quarter of its time step. A delay or slew that moves by more than 0.5% or 0.1 ps, whichever is larger, a charge or an energy by more than 1%, or a leakage by more than 0.5% stops the build, unless signoff/pending lists it as `gull-trace:step:CELL/TEMPLATE`. The figures nearest their bounds, and any listed miss, are in liberty/char_tt.md.
 
-The operating point of DFFHQNx1 with CLK and D low does not converge, so every flop deck runs from `uic`, with `.ic` on QN at the level of the value to be stored, and a clock pulse in a 400 ps preamble stores that value before anything is measured. CLK to QN delay, slew and energy come from two captures in one deck, and the table is refined like a combinational one.
+### Flip-flops and the latch
 
-Setup, hold and pulse width are found by bisection on one criterion for every flip-flop. A run passes when QN ends within 10% of the captured value's rail and its last 50% crossing comes at most 10% later after the clock's 50% point than in a reference run with the data (or the pulse end) far from the clock edge. Each point is bracketed from its neighbour in the table (10 ps either side, doubled outwards up to 400 ps from the clock edge) and bisected to 0.5 ps, and the passing end is written. A point with no pass in the widest bracket stops the build with an error that names it. The tables sit on a fixed 5 by 5 grid of 5, 20, 80, 160 and 320 ps (D slew by CLK slew), with QN loaded by 0.72 fF. min_pulse_width holds the high pulse in rise_constraint and the low pulse in fall_constraint, each the larger over both captured values. A pulse shorter than the ramp turns where its two ramps meet.
+The operating point of DFFHQNx1 with CLK and D low does not converge, so every deck of a stored bit runs from `uic`, with `.ic` on the output at the level of the value to be stored, and a clock pulse in a 400 ps preamble stores that value through the data pin before anything is measured. The other data inputs present the data pin to the stored bit during the preamble (SE low on SDFHx1). CLK to output delay, slew and energy come from two captures in one deck, and the table is refined like a combinational one. The first measured capture comes 80 ps plus 40 ps per fF of load after the preamble, so that the output stored by the preamble has settled into the load first. At CLK slew 5 ps and 46.08 fF, moving it 2 ns later moves cell_fall of DFFHQNx1 by less than 0.05 ps (tests/test_flop.py). The latch's D to Q arc is taken in the same deck with CLK held high after the preamble and D rising then falling.
 
-A flop held for more than a few ns stalls ngspice's step control, because stack nodes that its edges drove past the rails drift back for microseconds. Its leakage states therefore come from DC solves at each state's input levels, started from `.nodeset` on every node at its voltage at the end of a short run that stored the state. Gmin and source stepping are off, because they start afresh and lose the stored value. Where the direct solve fails, ngspice's own transient operating point finishes it, and in the two states where both ways converged they agreed within 0.1%. A solve whose QN is not at the state's level fails. Its pin capacitance uses a 5 ns hold in place of 1 us, with the same settled test. D is taken with CLK high. With CLK low it does not settle within the hold, and that state stands in signoff/pending.
+Setup, hold and pulse width are found by bisection. A flip-flop run passes when the output ends within 10% of the captured value's rail and its last 50% crossing comes at most 10% later after the clock's 50% point than in a reference run with the data (or the pulse end) far from the clock edge. Each point is bracketed from its neighbour in the table (10 ps either side, doubled outwards up to 400 ps from the clock edge) and bisected to 0.5 ps, and the passing end is written. A point with no pass in the widest bracket stops the build with an error that names it. The tables sit on a fixed 5 by 5 grid of 5, 20, 80, 160 and 320 ps (data slew by CLK slew), with the output loaded by 0.72 fF. min_pulse_width holds the high pulse in rise_constraint and the low pulse in fall_constraint, each the larger over both captured values. A pulse shorter than the ramp turns where its two ramps meet.
+
+SDFHx1 stores SE ? SI : D, and each of D, SE and SI has its own setup and hold against the rising clock edge. Each entry is searched under every set of levels of the other two data inputs in which its pin decides the stored value, and the largest is written. D is searched with SE low and SI either way, and SI with SE high and D either way. SE decides only where D and SI differ, and then it can store either level, so each SE entry is searched once with D low and SI high and once the other way. A pin that decides nothing under its side levels is refused before any run.
+
+DHLx1 follows D while CLK is high, and its setup_falling and hold_falling are taken against the closing (falling) clock edge. Its output follows D while the clock is open, so a clock-to-output delay means nothing there, and a run passes on its own criterion instead. Q must end within 10% of the captured value's rail. In a setup run, its last 50% crossing must come at most 10% later after D's 50% point than with D well inside the open phase. In a hold run, Q must also stay within 10% of the rail from the clock's closing on (or from D's leaving edge, if that comes first).
+
+| cell | arcs | constraints |
+|---|---|---|
+| DFFHQNx1 | CLK to QN (rising_edge) | setup_rising, hold_rising on D; min_pulse_width on CLK |
+| SDFHx1 | CLK to QN (rising_edge) | setup_rising, hold_rising on D, SE and SI; min_pulse_width on CLK |
+| DHLx1 | CLK to Q (rising_edge), D to Q (combinational) | setup_falling, hold_falling on D |
+
+A flop held for more than a few ns stalls ngspice's step control, because stack nodes that its edges drove past the rails drift back for microseconds. Its leakage states therefore come from DC solves at each state's input levels, started from `.nodeset` on every node at its voltage at the end of a short run that stored the state. Gmin and source stepping are off, because they start afresh and lose the stored value. The solve runs at reltol 1e-2, because DHLx1 storing 0 with CLK low converges at no tighter setting, and in the states where both converged 1e-2 moved the current by under 0.1%. A solve whose output is not at the state's level fails. Pin capacitance uses a 5 ns hold in place of 1 us, with the same settled test. Data inputs of a flip-flop are taken with CLK high. D of DFFHQNx1 with CLK low does not settle within the hold, and that state stands in signoff/pending. D of the latch is taken with CLK low, where it is closed.
+
+Every deck of the kit's cells runs with abstol=1e-11, and all but the leakage deck and a combinational cell's pin-capacitance deck with the KLU solver. The pin-capacitance deck of BUFx2 stalls with KLU and runs in a second without it, while the charge of DHLx1's D settles within the hold only with KLU. With ngspice's default solver and abstol of 1 pA, the floating nodes of SDFHx1's scan mux take some 19 Newton iterations a time step, and one run takes minutes. The inner node of BUFx2 stalls its arc and leakage decks in the same way. With both changes a step takes about two iterations, and the delays and slews of DFFHQNx1, DHLx1 and BUFx2 moved by under 2 fs. The leakage of INVx1 and NAND2xp5 moved by under 0.001%.
+
+### Yosys mapping
+
+`gull-trace map` synthesises a design with Yosys (`read_slang`, `synth`, `dfflibmap -liberty` and `abc -liberty` on our library), writes the netlist, and times its worst register-to-register path with OpenSTA, failing on any Warning or Error line.
+
+```
+gull-trace map tests/cases/designs/scan_counter.sv --top scan_counter --out build/map
+```
+
+The sample design is an 8-bit counter with a scan chain and a count enable held in a latch. dfflibmap maps a register onto a cell only when the output function is the bare state variable, so the library writes QN as `IQN` and Q as `IQ`. It maps the counter's flops onto DFFHQNx1 with an inverter behind QN, and the enable latch onto DHLx1. It does not use SDFHx1, whose next state is a mux, so the scan mux comes out as NAND2xp5 and inverters. `abc -liberty` refuses a library without a buffer cell.
 
 ### Moment engine
 
@@ -79,7 +103,7 @@ Both create the virtual environment in .venv and install the package with its te
 |---|---|
 | ngspice 45 with OSDI | every simulation, with the kit's bsimcmg.osdi |
 | OpenSTA (`sta`) | reads our Liberty and times the nets with the files we write, in the tests and `gull-trace arrivals` |
-| Yosys | reads our Liberty in sign-off |
+| Yosys (with `read_slang`) | maps designs onto our Liberty (`gull-trace map`, the tests) and reads it in sign-off |
 | ASAP7 in $PDK_ROOT/asap7 | cell netlists and model cards |
 | OpenROAD-flow-scripts platform asap7 in $FLOW_HOME | cell areas from the platform LEF |
 | `signoff` | the project's sign-off |
@@ -90,9 +114,9 @@ Both create the virtual environment in .venv and install the package with its te
 
 | folder | contents |
 |---|---|
-| gull_trace/ | kit adapter, ngspice runner, job runner, characteriser (char/), Liberty reader (library.py), net files, moment engine and net generator (rc/), writers (write/), OpenSTA runner and its Tcl (opensta.py, sta/), OpenSTA's wire delay (wire_delay.py), moment proof (study/), spec figures (bench.py), deck templates (decks/) |
+| gull_trace/ | kit adapter, ngspice runner, job runner, characteriser (char/), Liberty reader (library.py), net files, moment engine and net generator (rc/), writers (write/), OpenSTA runner and its Tcl (opensta.py, sta/), Yosys mapping (synthesis.py), OpenSTA's wire delay (wire_delay.py), moment proof (study/), spec figures (bench.py), deck templates (decks/) |
 | benchmarks/ | timing of the moment engine |
 | liberty/ | committed Liberty, Verilog models and the characterisation report (generated) |
 | signoff/ | gull.toml, the locked gull.limits.toml, the pending list |
-| tests/ | pytest tests, our own inputs in cases/, inputs from other tools in fixtures/, planted faults in faults/ |
+| tests/ | pytest tests, our own inputs in cases/ (nets, decks, designs), inputs from other tools in fixtures/, planted faults in faults/ |
 | doc/ | the method as built, the project's review table and results |
