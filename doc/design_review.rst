@@ -494,9 +494,10 @@ its failing case, fix and coverage.
      - Every deck of the kit's cells runs with abstol=1e-11, and all but
        the leakage deck and a combinational cell's pin-capacitance deck with
        KLU (that deck of BUFx2 stalls with KLU, and the charge of DHLx1's D
-       settles only with it). The same 1.2 ns run then takes 1.4 s,
-       and delays and slews of DFFHQNx1, DHLx1 and BUFx2 moved by under
-       2 fs.
+       settles only with it). The same 1.2 ns run then takes 1.4 s. In the
+       runs compared, delays and slews of DFFHQNx1, DHLx1 and BUFx2 moved by
+       under 2 fs. Over the rebuilt table of DFFHQNx1, entries below the
+       heaviest load moved by at most 0.17 ps.
      - The step check of every cell in liberty/char_tt.md, and the run
        times of ``make liberty`` there.
    * - B11
