@@ -502,12 +502,12 @@ its failing case, fix and coverage.
        times of ``make liberty`` there.
    * - B11
      - The DC solve of DHLx1 storing 0 with CLK low fails
-     - At reltol 1e-3 Newton fails from the stored state's nodesets and
-       ngspice falls back to its transient operating point, which ran for
-       minutes.
+     - With Sparse 1.3 at reltol 1e-3, Newton fails from the stored
+       state's nodesets and ngspice falls back to its transient operating
+       point, which ran for minutes. With KLU it converges.
      - medium
-     - The leakage solve of a stored bit runs at reltol 1e-2. In a DHLx1
-       state where both converged, the VSS current moved by 0.07%.
+     - The leakage solve of a stored bit runs with KLU at reltol 1e-2. In a
+       DHLx1 state where both converged, the VSS current moved by 0.07%.
      - The leakage states of DHLx1 in liberty/gull_asap7_tt.lib, from
        ``make liberty``.
    * - B12

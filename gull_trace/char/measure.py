@@ -413,10 +413,11 @@ def leakage(cell, corner_name, build="build", scale=1.0):
 # afresh and lose the stored value; it either converges near the nodesets or fails. The outputs are checked.
 STATE_SETTLE = 300e-12
 OPERATING_POINT = "reltol=1e-6 abstol=1e-16 vntol=1e-9"
-# With the clock low, the flop's DC solve stops on "timestep too small" at the clock input's net for any
-# reltol under 1e-3, and DHLx1 storing 0 with the clock low converges only at 1e-2 (at 1e-3 Newton fails and
-# ngspice falls back to a transient operating point that runs for minutes). In a DHLx1 state where both
-# converged, 1e-2 moved the VSS current by 0.07%; in DFFHQNx1, 1e-3 against 1e-6 moved the leakage by 0.002%.
+# With Sparse 1.3 and the clock low, the flop's DC solve stops on "timestep too small" at the clock input's net
+# for any reltol under 1e-3, and DHLx1 storing 0 with the clock low converged only at 1e-2 (at 1e-3 Newton
+# failed and ngspice fell back to a transient operating point that runs for minutes). In a DHLx1 state where
+# both converged, 1e-2 moved the VSS current by 0.07%; in DFFHQNx1, 1e-3 against 1e-6 moved the leakage by
+# 0.002%. SDFHx1 with the clock high and QN low lands within about 2% of its start at any setting tried.
 FLOP_OPERATING_POINT = "reltol=1e-2 gminsteps=0 srcsteps=0 itl1=2000 klu"
 
 

@@ -35,7 +35,7 @@ DHLx1 follows D while CLK is high, and its setup_falling and hold_falling are ta
 | SDFHx1 | CLK to QN (rising_edge) | setup_rising, hold_rising on D, SE and SI; min_pulse_width on CLK |
 | DHLx1 | CLK to Q (rising_edge), D to Q (combinational) | setup_falling, hold_falling on D |
 
-A flop held for more than a few ns stalls ngspice's step control, because stack nodes that its edges drove past the rails drift back for microseconds. Its leakage states therefore come from DC solves at each state's input levels, started from `.nodeset` on every node at its voltage at the end of a short run that stored the state. Gmin and source stepping are off, because they start afresh and lose the stored value. The solve runs at reltol 1e-2, because DHLx1 storing 0 with CLK low converges at no tighter setting, and in the states where both converged 1e-2 moved the current by under 0.1%. A solve whose output is not at the state's level fails. Pin capacitance uses a 5 ns hold in place of 1 us, with the same settled test. Data inputs of a flip-flop are taken with CLK high. D of DFFHQNx1 with CLK low does not settle within the hold, and that state stands in signoff/pending. D of the latch is taken with CLK low, where it is closed.
+A flop held for more than a few ns stalls ngspice's step control, because stack nodes that its edges drove past the rails drift back for microseconds. Its leakage states therefore come from DC solves at each state's input levels, started from `.nodeset` on every node at its voltage at the end of a short run that stored the state. Gmin and source stepping are off, because they start afresh and lose the stored value. The solve runs with KLU at reltol 1e-2. With ngspice's default solver, DHLx1 storing 0 with CLK low converged at no tighter setting, and in the states where both converged 1e-2 moved the current by under 0.1%. In SDFHx1 with CLK high and QN low the solve is numerically noisy by about 2% at every setting tried, and the pending list holds that miss. A solve whose output is not at the state's level fails. Pin capacitance uses a 5 ns hold in place of 1 us, with the same settled test. Data inputs of a flip-flop are taken with CLK high. D of DFFHQNx1 with CLK low does not settle within the hold, and that state stands in signoff/pending. D of the latch is taken with CLK low, where it is closed.
 
 Every deck of the kit's cells runs with abstol=1e-11, and all but the leakage deck and a combinational cell's pin-capacitance deck with the KLU solver. The pin-capacitance deck of BUFx2 stalls with KLU and runs in a second without it, while the charge of DHLx1's D settles within the hold only with KLU. With ngspice's default solver and abstol of 1 pA, the floating nodes of SDFHx1's scan mux take some 19 Newton iterations a time step, and one run takes minutes. The inner node of BUFx2 stalls its arc and leakage decks in the same way. With both changes a step takes about two iterations. In the runs compared before and after (clock to output of DFFHQNx1 and DHLx1 at 5 ps and 46.08 fF, A to Y of BUFx2 at 5 ps and 1.44 fF), delays and slews moved by under 2 fs, and the leakage of INVx1 and NAND2xp5 by under 0.001%. Over the whole table of DFFHQNx1, where the later first capture came in too, entries below the heaviest load moved by at most 0.17 ps (fall_transition at 40 ps and 0.72 fF, 0.8%).
 
