@@ -5,9 +5,9 @@ import subprocess
 from pathlib import Path
 
 from . import opensta
+from .write import names
 
 PICO = opensta.PICO
-VERILOG_KEYWORDS = {"module", "input", "output", "inout", "wire", "reg", "assign", "endmodule"}
 INSTANCE = re.compile(r"^\s*(\\\S+|[A-Za-z_][\w$]*)\s+(\\\S+|[A-Za-z_][\w$]*)\s*\(", re.M)
 
 
@@ -34,7 +34,7 @@ class RegisterPath:
 # MAPPING
 def cell_types(netlist):
     found = (match.group(1) for match in INSTANCE.finditer(Path(netlist).read_text()))
-    return sorted({name.lstrip("\\") for name in found if name not in VERILOG_KEYWORDS})
+    return sorted({name.lstrip("\\") for name in found if name not in names.KEYWORDS})
 
 
 def map_design(design, liberty, top, folder):

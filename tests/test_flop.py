@@ -145,7 +145,7 @@ def test_select_search_finds_value_for_each_stored_level(build, ngspice, kit_roo
     assert [model.constraint.name for model in models] == list(wanted)
     for model in models:
         found = model.found["rise_constraint"]
-        assert sorted(value for value, _, _ in found) == [0, 1]
+        assert sorted(value for value, _, _, _ in found) == [0, 1]
         assert all(-sequential.WIDEST < value < sequential.WIDEST for value in found.values())
         assert model.tables["rise_constraint"][0, 0] == max(found.values())
         print(model.constraint.name, {key: f"{value * 1e12:.2f} ps" for key, value in found.items()})

@@ -116,13 +116,16 @@ def sources(waves):
     return "\n".join(f"v{name} {node(pin)} 0 pwl({wave.text()})" for name, pin, wave in waves)
 
 
-# PREAMBLE OF A STORED BIT
+# SOLVER SETTINGS
 # Every deck of the kit's cells runs with abstol=1e-11, and all but the leakage deck and a combinational cell's
 # pin-capacitance deck with KLU. With Sparse 1.3 and the default abstol of 1 pA, the floating nodes of SDFHx1's
 # scan mux take some 19 Newton iterations a step and a 1 ns run takes minutes, and the inner node of BUFx2
 # stalls its arc deck. With both changes a step takes two; in the runs compared (DFFHQNx1 and DHLx1 at 5 ps and
-# 46.08 fF, BUFx2 at 5 ps and 1.44 fF) delays and slews moved by under 2 fs and energies by under 0.01%. The pin-capacitance deck of BUFx2 stalls with KLU and runs in a
-# second without it, while the charge of DHLx1's D settles within the hold only with KLU.
+# 46.08 fF, BUFx2 at 5 ps and 1.44 fF) delays and slews moved by under 2 fs and energies by under 0.01%. The
+# pin-capacitance deck of BUFx2 stalls with KLU and runs in a second without it, while the charge of DHLx1's D
+# settles within the hold only with KLU.
+
+# PREAMBLE OF A STORED BIT
 # The operating point of a flop with clock and data low does not converge, so a flop or latch deck starts from
 # uic with its outputs set by .ic, and a clock pulse stores the wanted value before anything is measured.
 PREAMBLE = 400e-12

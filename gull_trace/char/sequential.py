@@ -327,7 +327,7 @@ class ConstraintModel:
     index_2: list  # related pin's slews; empty for a pulse width
     tables: dict  # rise_constraint, fall_constraint: arrays in s
     runs: dict  # ngspice runs per table
-    found: dict = dataclasses.field(default_factory=dict)  # group: {(captured value, data, clock): s}, before the worst
+    found: dict = dataclasses.field(default_factory=dict)  # group: {(stored value, side, data, clock): s}, before the worst
 
 
 # each Liberty group is one search kind and the level that the constrained pin's edge goes to: setup of a rising
@@ -450,7 +450,7 @@ def constraint_models(cell, settings, wanted=None, slews=CONSTRAINT_SLEWS):
         for group in groups(constraint):
             own = [key for key in keys if key[:2] == (constraint.name, group)]
             runs[group] = len(own) + sum(found[key].trials for key in own)
-            each[group] = {(captured(cell, item(key, 0.0)),) + key[3]: found[key].value for key in own}
+            each[group] = {(captured(cell, item(key, 0.0)), key[2][2]) + key[3]: found[key].value for key in own}
             points = sorted({key[3] for key in own}, key=lambda point: (point[0] or 0, point[1]))
             values = {point: worst([found[key].value for key in own if key[3] == point]) for point in points}
             if kind_of(own[0]) in ("setup", "hold"):
