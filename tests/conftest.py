@@ -1,6 +1,8 @@
 import shutil
+from collections.abc import Mapping
 from pathlib import Path
 
+import numpy
 import pytest
 
 from gull_trace import kit, library
@@ -10,6 +12,25 @@ PENDING = Path(__file__).parents[1] / "signoff" / "pending"
 INVERTER = f"INVx1{kit.SUFFIX}"
 NAND = f"NAND2xp5{kit.SUFFIX}"
 TT = Path(__file__).parents[1] / "liberty" / "gull_asap7_tt.lib"
+
+
+# APPROX GUARD
+# pytest.approx keeps an absolute tolerance of 1e-12 even when rel is given, which passes almost any figure in
+# farads, seconds, joules or watts, so an expected value this small must come with its own abs
+SMALLEST_WITHOUT_ABS = 1e-9
+_approx = pytest.approx
+
+
+def guarded_approx(expected, rel=None, abs=None, nan_ok=False):
+    if abs is None:
+        values = list(expected.values()) if isinstance(expected, Mapping) else expected
+        magnitudes = numpy.abs(numpy.asarray(values, dtype=complex)).ravel()
+        if magnitudes.size and magnitudes.min() < SMALLEST_WITHOUT_ABS:
+            raise ValueError(f"approx of {magnitudes.min():.3g} without abs: compare in ps, fF, fJ or pW, or give abs")
+    return _approx(expected, rel=rel, abs=abs, nan_ok=nan_ok)
+
+
+pytest.approx = guarded_approx
 
 
 @pytest.fixture

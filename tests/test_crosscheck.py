@@ -13,6 +13,7 @@ NAND_CELL = arcs.cell(NAND)
 INVERTER_ARC = arcs.arcs(INVERTER_CELL)[0]
 NAND_A_ARC = next(arc for arc in arcs.arcs(NAND_CELL) if arc.related == "A")
 SLEW, LOAD = 40e-12, 5.76e-15  # mid-grid point of the energy check
+FEMTO = 1e-15
 
 
 # REAL CELLS
@@ -152,7 +153,8 @@ def test_ac_legs_add_miller_charge():
     slopes = {"input": 1e-15, "output": -0.2e-15}
     values = {f"current_{index}": -2 * math.pi * crosscheck.FREQUENCY * slopes[driven]
               for index, (_, _, driven, _) in enumerate(legs)}
-    assert crosscheck.capacitance_ac_figure(INVERTER_CELL, INVERTER_ARC, "tt", values) == pytest.approx(1.2e-15)
+    found = crosscheck.capacitance_ac_figure(INVERTER_CELL, INVERTER_ARC, "tt", values)
+    assert found / FEMTO == pytest.approx(1.2, rel=1e-9)
 
 
 def test_train_energy_by_hand():
@@ -160,4 +162,4 @@ def test_train_energy_by_hand():
     period = crosscheck.train_timing(SLEW, LOAD)[2]
     values = {"supply": -(crosscheck.CYCLES - 1) * 3e-15 / vdd, "output_before_rise": vdd, "output_before_fall": 0.0}
     found = crosscheck.energy_per_cycle(INVERTER_CELL, INVERTER_ARC, "tt", SLEW, LOAD, values, (1e-11, 3e-11))
-    assert found == pytest.approx(3e-15 - 2e-11 * period - LOAD * vdd ** 2)
+    assert found / FEMTO == pytest.approx((3e-15 - 2e-11 * period - LOAD * vdd ** 2) / FEMTO, rel=1e-9)

@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 
 FAULTS = Path("tests/faults")
+PICO = 1e-12
 
 # victim behind R1 with C1, aggressor behind R2 with C2, one coupling capacitor between them
 HAND = """
@@ -60,6 +61,17 @@ def hand(folder, script=HAND):
     return json.loads(done.stdout)
 
 
+def in_ps(found):
+    """Hand figures in ps, and line moments m0 up in ps^k."""
+    scaled = {}
+    for key, value in found.items():
+        if isinstance(value, list):
+            scaled[key] = [moment / PICO ** order for order, moment in enumerate(value)]
+        else:
+            scaled[key] = value / PICO
+    return scaled
+
+
 @pytest.mark.parametrize("fault", ["split_source_sign", "no_opposite_doubling", "line_orientation_ignored"])
 def test_fault_patch_says_it_is_deliberate(fault):
     first = (FAULTS / f"{fault}.patch").read_text().split("\n")[0]
@@ -67,30 +79,32 @@ def test_fault_patch_says_it_is_deliberate(fault):
 
 
 def test_clean_copy_meets_the_hand_calculation(tmp_path):
-    found = hand(copy(tmp_path))
-    assert found["quiet"] == pytest.approx(100 * 2.5e-15, rel=1e-12)
-    assert found["same"] == pytest.approx(100 * 2e-15, rel=1e-12)
-    assert found["opposite"] == pytest.approx(100 * 3e-15, rel=1e-12)
-    assert found["aggressor_area"] == pytest.approx(300 * 0.5e-15, rel=1e-12)
+    found = in_ps(hand(copy(tmp_path)))
+    assert found["quiet"] == pytest.approx(100 * 2.5e-15 / PICO, rel=1e-12)
+    assert found["same"] == pytest.approx(100 * 2e-15 / PICO, rel=1e-12)
+    assert found["opposite"] == pytest.approx(100 * 3e-15 / PICO, rel=1e-12)
+    assert found["aggressor_area"] == pytest.approx(300 * 0.5e-15 / PICO, rel=1e-12)
 
 
 def test_split_source_sign_turns_the_glitch_over(tmp_path):
-    found = hand(copy(tmp_path, "split_source_sign"))
-    assert found["aggressor_area"] == pytest.approx(-300 * 0.5e-15, rel=1e-12)
+    found = in_ps(hand(copy(tmp_path, "split_source_sign")))
+    assert found["aggressor_area"] == pytest.approx(-300 * 0.5e-15 / PICO, rel=1e-12)
 
 
 def test_no_opposite_doubling_counts_coupling_once(tmp_path):
-    found = hand(copy(tmp_path, "no_opposite_doubling"))
+    found = in_ps(hand(copy(tmp_path, "no_opposite_doubling")))
     assert found["opposite"] == pytest.approx(found["quiet"], rel=1e-12)
 
 
 def test_clean_copy_tells_the_line_orientations_apart(tmp_path):
-    found = hand(copy(tmp_path), LINES)
+    found = in_ps(hand(copy(tmp_path), LINES))
     assert found["far"][1] == pytest.approx(found["near"][1], rel=1e-12)  # m1 of a constant density
     assert abs(found["near"][2] / found["far"][2] - 1) > 0.05
 
 
 def test_line_orientation_ignored_faces_the_ends_alike(tmp_path):
-    clean, faulty = hand(copy(tmp_path / "clean"), LINES), hand(copy(tmp_path / "faulty", "line_orientation_ignored"), LINES)
+    clean, faulty = (in_ps(hand(copy(tmp_path / name, fault), LINES))
+                     for name, fault in (("clean", None), ("faulty", "line_orientation_ignored")))
     assert faulty["near"][2:] == pytest.approx(clean["far"][2:], rel=1e-12)
-    assert faulty["far"] == pytest.approx(clean["far"], rel=1e-12)
+    assert faulty["far"][0] == clean["far"][0] == 0
+    assert faulty["far"][1:] == pytest.approx(clean["far"][1:], rel=1e-12)

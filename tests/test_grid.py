@@ -1,6 +1,9 @@
+import numpy as np
 import pytest
 
 from gull_trace.char import grid
+
+PICO = 1e-12
 
 # BILINEAR
 XS = [1.0, 2.0, 4.0]
@@ -19,19 +22,19 @@ def test_bilinear_last_interval():
 
 
 def test_bilinear_past_both_upper_ends():
-    # u = v = 1.5 on the last intervals
-    expected = (-0.5) * (-0.5) * 7 + 1.5 * (-0.5) * 13 + (-0.5) * 1.5 * 11 + 1.5 * 1.5 * 29
+    # u = 1.5 and v = 1.25 on the last intervals, unequal so that a transposed read is caught
+    expected = (-0.5) * (-0.25) * 7 + 1.5 * (-0.25) * 13 + (-0.5) * 1.25 * 11 + 1.5 * 1.25 * 29
 
-    assert grid.bilinear(XS, YS, TABLE, 5.0, 50.0) == pytest.approx(expected)
-    assert expected == 49.0
+    assert grid.bilinear(XS, YS, TABLE, 5.0, 45.0) == pytest.approx(expected)
+    assert expected == 43.5
 
 
 def test_bilinear_below_both_lower_ends():
-    # u = v = -0.5 on the first intervals
-    expected = 1.5 * 1.5 * 1 + (-0.5) * 1.5 * 3 + 1.5 * (-0.5) * 2 + (-0.5) * (-0.5) * 7
+    # u = -0.5 and v = -0.25 on the first intervals
+    expected = 1.5 * 1.25 * 1 + (-0.5) * 1.25 * 3 + 1.5 * (-0.25) * 2 + (-0.5) * (-0.25) * 7
 
-    assert grid.bilinear(XS, YS, TABLE, 0.5, 5.0) == pytest.approx(expected)
-    assert expected == 0.25
+    assert grid.bilinear(XS, YS, TABLE, 0.5, 7.5) == pytest.approx(expected)
+    assert expected == 0.125
 
 
 def test_bilinear_last_interval_and_past_end():
@@ -53,7 +56,8 @@ CENTRE = (30e-12, 3e-15)  # centre of the cell (20 ps, 40 ps) by (2 fF, 4 fF)
 
 
 def plane(slew, load):
-    return 30e-12 + 0.5 * slew + 5e3 * load + 1e14 * slew * load
+    # every point of the 3 by 3 grid differs from its mirror, so a table read across its axes is caught
+    return 30e-12 + 0.5 * slew + 12e3 * load + 1e14 * slew * load
 
 
 def small_plane(slew, load):
@@ -127,18 +131,28 @@ def test_pass_limit_reports_remaining_misses():
     assert found.checked == 1 + 4
     assert len(found.misses) == 4
     assert sorted({miss.slew for miss in found.misses}) == [20e-12, 40e-12]
+
+    # interpolated and simulated values in ps at each centre
+    by_hand = {20e-12: (50, 40), 40e-12: (170, 160)}
     for miss in found.misses:
         assert miss.figure == "cell_rise"
-        assert miss.error == pytest.approx(10e-12)
-        assert miss.error == pytest.approx(miss.table - miss.simulated)
+        assert [miss.table / PICO, miss.simulated / PICO] == pytest.approx(by_hand[miss.slew], rel=1e-9)
+        assert miss.error / PICO == pytest.approx(10, rel=1e-9)
+        assert miss.error / PICO == pytest.approx((miss.table - miss.simulated) / PICO, rel=1e-9)
 
 
 def test_grid_table_follows_axes():
     found = grid.refine(bumped(plane, 0.0), SLEWS, LOADS, ["cell_rise"])
 
     table = found.table("cell_rise")
+    expected = np.array([[plane(slew, load) / PICO for load in LOADS] for slew in SLEWS])
     assert table.shape == (3, 3)
-    assert table[2, 0] == pytest.approx(plane(40e-12, 1e-15))
+    assert table / PICO == pytest.approx(expected, rel=1e-9)
+    assert table[2, 0] / PICO == pytest.approx(plane(40e-12, 1e-15) / PICO, rel=1e-9)
+    assert table[0, 2] / PICO == pytest.approx(plane(10e-12, 4e-15) / PICO, rel=1e-9)
+
+    # the plane itself must tell the axes apart, or the checks above pass on a transposed table
+    assert np.all(np.abs(expected - expected.T)[~np.eye(3, dtype=bool)] > 1)
 
 
 # WORST MISS

@@ -60,6 +60,40 @@ def test_unknown_corner_is_refused(kit_root):
         kit.corner("xx")
 
 
+def test_unset_pdk_root_is_refused(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(kit.KitError, match="PDK_ROOT is not set"):
+        kit.root()
+
+
+def test_missing_kit_folder_is_refused(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(kit.KitError, match=f"kit asap7 is not installed at {tmp_path / 'asap7'}"):
+        kit.root()
+    with pytest.raises(kit.KitError, match="kit asap7 is not installed"):
+        kit.model_card("tt")
+
+
+def test_model_card_is_found_only_where_it_lies(monkeypatch, tmp_path):
+    card = tmp_path / "asap7" / kit.CORNERS["tt"].model
+    card.parent.mkdir(parents=True)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(kit.KitError, match=f"model card {card} is missing"):
+        kit.model_card("tt")
+
+    card.write_text("* tt\n")
+    assert kit.model_card("tt") == card
+    with pytest.raises(kit.KitError, match="7nm_SS.pm is missing"):
+        kit.model_card("ss")
+
+
+def test_missing_cell_netlist_is_refused(monkeypatch, tmp_path):
+    (tmp_path / "asap7").mkdir()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(kit.KitError, match="cell netlist .* is missing"):
+        kit.ports(INVERTER)
+
+
 # LEF AREA
 @pytest.fixture
 def lef():
@@ -76,6 +110,11 @@ def test_inverter_area_from_lef(lef):
 def test_missing_cell_has_no_area(lef):
     with pytest.raises(kit.KitError, match="NOSUCHx1"):
         kit.area(f"NOSUCHx1{kit.SUFFIX}")
+
+
+def test_missing_platform_lef_is_refused(tmp_path):
+    with pytest.raises(kit.KitError, match="platform LEF .* is missing"):
+        kit.area(INVERTER, tmp_path)
 
 
 def test_nodes_name_inner_nodes_under_their_instances(kit_root):

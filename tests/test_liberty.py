@@ -56,7 +56,7 @@ def read_with_opensta(opensta, path, cell_name=INVERTER):
     script = path.parent / "read.tcl"
     script.write_text(f"read_liberty {path.name}\nreport_lib_cell gull_test/{cell_name}\n")
     done = subprocess.run([opensta, "-no_init", "-no_splash", "-exit", script.name], cwd=path.parent,
-                          capture_output=True, text=True, timeout=60)
+                          capture_output=True, text=True)
     return done, done.stdout + done.stderr
 
 

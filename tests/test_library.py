@@ -8,13 +8,14 @@ from conftest import CASES, INVERTER, NAND, TT
 
 RANGE = CASES / "liberty" / "range.lib"
 FLOP = "DFFHQNx1_ASAP7_75t_R"
+FEMTO, PICO = 1e-15, 1e-12
 
 
 # OUR LIBERTY AGAINST A SECOND READER
 @pytest.mark.parametrize("cell, pin", [(INVERTER, "A"), (NAND, "A"), (NAND, "B"), (FLOP, "D"), (FLOP, "CLK")])
 def test_pin_capacitance_as_a_second_reader_gives(cell, pin):
     other = parse_liberty(TT.read_text()).get_group("cell", cell).get_group("pin", pin)
-    assert library.load(TT).input_capacitance(cell, pin) == pytest.approx(float(other["capacitance"]) * 1e-15, rel=1e-12)
+    assert library.load(TT).input_capacitance(cell, pin) / FEMTO == pytest.approx(float(other["capacitance"]), rel=1e-12)
 
 
 def test_transition_table_as_a_second_reader_gives():
@@ -24,9 +25,9 @@ def test_transition_table_as_a_second_reader_gives():
     table = tables["fall_transition"]
     values = other.get_array("values")
     assert timing_type == "rising_edge"
-    assert table.values[2][5] == pytest.approx(values[2][5] * 1e-12, rel=1e-12)
-    assert table.index_2[-1] == pytest.approx(46.08e-15, rel=1e-12)
-    assert library.load(TT).pin(FLOP, "QN").max_capacitance == pytest.approx(46.08e-15, rel=1e-12)
+    assert table.values[2][5] / PICO == pytest.approx(values[2][5], rel=1e-12)
+    assert table.index_2[-1] / FEMTO == pytest.approx(46.08, rel=1e-12)
+    assert library.load(TT).pin(FLOP, "QN").max_capacitance / FEMTO == pytest.approx(46.08, rel=1e-12)
 
 
 # INTERPOLATION
@@ -83,8 +84,8 @@ def test_unknown_cell_and_pin():
 
 def test_max_transition_of_pin_before_library_default():
     found = library.load(RANGE)
-    assert found.max_transition("TIGHT", "A") == pytest.approx(60e-12)
-    assert found.max_transition("DRIVER", "A") == pytest.approx(320e-12)
+    assert found.max_transition("TIGHT", "A") / PICO == pytest.approx(60, rel=1e-12)
+    assert found.max_transition("DRIVER", "A") / PICO == pytest.approx(320, rel=1e-12)
 
 
 # GARBLED FILES

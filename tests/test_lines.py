@@ -3,7 +3,7 @@ import pytest
 
 from gull_trace.rc import NetError, modes, net
 from gull_trace.rc import moments as engine
-from test_moments import FEMTO, dense, keys, relative
+from test_moments import FEMTO, PICO, dense, in_ps, keys, relative
 
 R, C, COUPLING = 1000.0, 2e-15, 0.7e-15
 SEEDS = range(8)
@@ -50,7 +50,7 @@ def agree(found, expected, tolerance):
 # HAND CALCULATIONS
 def test_open_line_far_end():
     analysis = modes.Analysis(net.Net("open", (line_tree("wire", R, C),), ()))
-    assert far_moments(analysis, "wire", "wire") == pytest.approx(sech(R * C), rel=1e-12)
+    assert in_ps(far_moments(analysis, "wire", "wire")) == pytest.approx(in_ps(sech(R * C)), rel=1e-12)
 
 
 def test_identical_coupled_lines_by_even_and_odd_modes():
@@ -58,10 +58,11 @@ def test_identical_coupled_lines_by_even_and_odd_modes():
     even, odd = sech(R * C), sech(R * (C + 2 * COUPLING))
 
     victim, aggressor = far_moments(analysis, "victim", "victim"), far_moments(analysis, "aggressor", "victim")
-    assert victim == pytest.approx((even + odd) / 2, rel=1e-9)
-    assert aggressor[1:] == pytest.approx(((even - odd) / 2)[1:], rel=1e-9)
-    assert victim[1] == pytest.approx(-R * (C + COUPLING) / 2, rel=1e-12)
-    assert aggressor[1] == pytest.approx(R * COUPLING / 2, rel=1e-12)
+    assert in_ps(victim) == pytest.approx(in_ps((even + odd) / 2), rel=1e-9)
+    assert aggressor[0] == 0
+    assert in_ps(aggressor)[1:] == pytest.approx(in_ps((even - odd) / 2)[1:], rel=1e-9)
+    assert victim[1] / PICO == pytest.approx(-R * (C + COUPLING) / 2 / PICO, rel=1e-12)
+    assert aggressor[1] / PICO == pytest.approx(R * COUPLING / 2 / PICO, rel=1e-12)
 
 
 def test_lines_at_their_ends_are_their_nodes():

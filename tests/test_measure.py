@@ -6,6 +6,7 @@ from gull_trace.char import arcs, measure
 
 INVERTER = arcs.cell("INVx1_ASAP7_75t_R")
 NAND = arcs.cell("NAND2xp5_ASAP7_75t_R")
+PICO, FEMTO = 1e-12, 1e-15
 
 
 # STEP CHECK BOUNDS
@@ -61,8 +62,8 @@ def test_energy_and_edges_by_hand():
     assert figures["cell_rise"] == 13e-12 and figures["rise_transition"] == 23e-12
 
     # leakage taken out, the load's C V^2 taken from the rising edge only
-    assert figures["fall_power"] == pytest.approx(0.2e-15)
-    assert figures["rise_power"] == pytest.approx(5e-15 - load * vdd ** 2)
+    assert figures["fall_power"] / FEMTO == pytest.approx(0.2, rel=1e-9)
+    assert figures["rise_power"] / FEMTO == pytest.approx((5e-15 - load * vdd ** 2) / FEMTO, rel=1e-9)
 
 
 def test_missing_measure_fails():
@@ -76,7 +77,7 @@ def test_leakage_summed_from_ground_and_inputs():
               "ground_1": 7.5e-11, "input_a_1": -1.67e-12, "input_b_1": -1.67e-12}
     figures = measure.leakage_figures(NAND, "tt", states, values)
     assert [state for state, _ in figures] == states
-    assert [watts for _, watts in figures] == pytest.approx([0.7 * 4.6814e-11, 0.7 * 7.166e-11])
+    assert [watts / PICO for _, watts in figures] == pytest.approx([0.7 * 46.814, 0.7 * 71.66], rel=1e-9)
     with pytest.raises(measure.MeasureError, match="is nan"):
         measure.leakage_figures(NAND, "tt", states, values | {"input_a_0": math.nan})
     del values["input_b_1"]
@@ -90,7 +91,7 @@ def test_missing_leakage_state_fails():
 
 
 def test_ramp_is_slew_over_ten_to_ninety():
-    assert measure.ramp(80e-12) == pytest.approx(100e-12)
+    assert measure.ramp(80e-12) / PICO == pytest.approx(100, rel=1e-9)
 
 
 # PIN CAPACITANCE
@@ -112,8 +113,8 @@ def meter(rise, fall, leak_high=-1.7e-12, leak_low=1.3e-12, tail=0.0):
 
 def test_capacitance_by_hand():
     figures = measure.capacitance_figures(NAND, "A", "tt", meter(-0.35e-15, 0.364e-15))
-    assert figures["rise_capacitance"] == pytest.approx(0.5e-15, rel=1e-9)
-    assert figures["fall_capacitance"] == pytest.approx(0.52e-15, rel=1e-9)
+    assert figures["rise_capacitance"] / FEMTO == pytest.approx(0.5, rel=1e-9)
+    assert figures["fall_capacitance"] / FEMTO == pytest.approx(0.52, rel=1e-9)
 
 
 def test_capacitance_settled_just_inside_and_past():
@@ -156,8 +157,8 @@ def test_quiet_output_just_inside_and_past():
     leakage = [({"A": 1, "B": 0}, 3e-11), ({"A": 0, "B": 0}, 2e-11)]
     figures = measure.input_power_figures(NAND, "A", side, "tt", 20e-12, quiet_values(0.36, 0.70), leakage)
     window = measure.ramp(20e-12) + measure.settle(NAND.loads[0])
-    assert figures["rise_power"] == pytest.approx(0.7e-16 - 3e-11 * window)
-    assert figures["fall_power"] == pytest.approx(-0.7e-16 - 2e-11 * window)
+    assert figures["rise_power"] / FEMTO == pytest.approx((0.7e-16 - 3e-11 * window) / FEMTO, rel=1e-9)
+    assert figures["fall_power"] / FEMTO == pytest.approx((-0.7e-16 - 2e-11 * window) / FEMTO, rel=1e-9)
     with pytest.raises(measure.MeasureError, match="move the output"):
         measure.input_power_figures(NAND, "A", side, "tt", 20e-12, quiet_values(0.34, 0.70), leakage)
 

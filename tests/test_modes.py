@@ -7,7 +7,7 @@ from gull_trace.rc import modes, net
 from gull_trace.rc.modes import Mode, pi_model
 from gull_trace.rc.net import Coupling, Net
 
-from test_moments import FEMTO, ORDERS, TOLERANCE, dense, keys, relative, tree
+from test_moments import FEMTO, ORDERS, PICO, TOLERANCE, dense, in_femto, keys, relative, tree
 
 NETS = Path(__file__).parent / "cases" / "nets"
 
@@ -46,22 +46,28 @@ def test_pair_equivalent_elmore(kind):
     delays, areas = analysis.elmore(mode)
     share = MILLER[kind]
 
-    assert delays[("victim", "v1")] == pytest.approx(
-        VICTIM_RESISTANCE * (VICTIM_CAPACITANCE + share * COUPLING), rel=1e-12)
+    assert delays[("victim", "v1")] / PICO == pytest.approx(
+        VICTIM_RESISTANCE * (VICTIM_CAPACITANCE + share * COUPLING) / PICO, rel=1e-12)
     assert delays[("victim", "r")] == 0
     if kind == "quiet":
-        assert areas[("aggressor", "a1")] == pytest.approx(AGGRESSOR_RESISTANCE * COUPLING, rel=1e-12)
+        assert areas[("aggressor", "a1")] / PICO == pytest.approx(AGGRESSOR_RESISTANCE * COUPLING / PICO, rel=1e-12)
     else:
-        assert delays[("aggressor", "a1")] == pytest.approx(
-            AGGRESSOR_RESISTANCE * (AGGRESSOR_CAPACITANCE + share * COUPLING), rel=1e-12)
+        assert delays[("aggressor", "a1")] / PICO == pytest.approx(
+            AGGRESSOR_RESISTANCE * (AGGRESSOR_CAPACITANCE + share * COUPLING) / PICO, rel=1e-12)
 
 
 @pytest.mark.parametrize("kind", ["quiet", "same", "opposite"])
 def test_pair_driving_point(kind):
     analysis = modes.Analysis(pair())
     mode = Mode("victim", (("aggressor", modes.DIRECTIONS[kind]),))
-    y1 = analysis.driving_point(mode)[1]
-    assert y1 == pytest.approx(VICTIM_CAPACITANCE + MILLER[kind] * COUPLING, rel=1e-12)
+    y = analysis.driving_point(mode)
+    assert y[1] / FEMTO == pytest.approx((VICTIM_CAPACITANCE + MILLER[kind] * COUPLING) / FEMTO, rel=1e-12)
+
+    # the driving point and the node moments of one mode must draw the same charge
+    moments = analysis.mode_moments(mode)
+    victim, aggressor = (analysis.places().index(key) for key in (("victim", "v1"), ("aggressor", "a1")))
+    drawn = VICTIM_CAPACITANCE * moments[:-1, victim] + COUPLING * (moments[:-1, victim] - moments[:-1, aggressor])
+    assert in_femto(y[1:]) == pytest.approx(in_femto(drawn), rel=1e-12)
 
 
 def test_pair_mode_names():
@@ -76,7 +82,7 @@ def test_single_rc_pi():
     analysis = modes.Analysis(net.load(NETS / "single_rc.json"))
     pi = analysis.pi(modes.modes(analysis.net, "wire")[0])
     assert pi.resistance == pytest.approx(1000, rel=1e-12)
-    assert pi.far == pytest.approx(1 * FEMTO, rel=1e-12)
+    assert pi.far / FEMTO == pytest.approx(1, rel=1e-12)
     assert abs(pi.near) <= 1e-12 * FEMTO
 
 
@@ -96,7 +102,7 @@ def test_same_mode_falls_back_to_two_moments():
         pi = analysis.pi(found[name])
         assert pi.kind == "pi"
         assert 0 < pi.far < y[1] and pi.resistance > 0
-        assert pi_moments(pi) == pytest.approx(tuple(y[1:4]), rel=1e-12)
+        assert in_femto(pi_moments(pi)) == pytest.approx(in_femto(y[1:4]), rel=1e-12)
 
 
 # y1 = 1, so C_far = y2^2 / y3 is weighed against 1. R_pi > 0 cannot fail once y2 < 0 and y3 > 0, so it has no
@@ -123,9 +129,10 @@ def test_pi_model_bounds(y2, y3, kind):
         assert (pi.near, pi.far) == (0, y1)
         assert pi.resistance == pytest.approx(-y2 / y1 ** 2, rel=1e-15)
     else:
-        assert pi.far == pytest.approx(y2 ** 2 / y3, rel=1e-15)
-        assert pi.resistance == pytest.approx(-y3 ** 2 / y2 ** 3, rel=1e-15)
-        assert pi.near == pytest.approx(y1 - pi.far, rel=1e-15)
+        # y2-just-negative puts C_far at 1e-9, where the default abs of 1e-12 would allow an error of 1e-3
+        assert pi.far == pytest.approx(y2 ** 2 / y3, rel=1e-15, abs=0)
+        assert pi.resistance == pytest.approx(-y3 ** 2 / y2 ** 3, rel=1e-15, abs=0)
+        assert pi.near == pytest.approx(y1 - pi.far, rel=1e-15, abs=0)
         assert 0 < pi.near and pi.resistance > 0
 
 

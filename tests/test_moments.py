@@ -5,7 +5,7 @@ from gull_trace.rc import NetError
 from gull_trace.rc import moments as engine
 from gull_trace.rc.net import Coupling, Edge, Net, Root, Tree
 
-FEMTO = 1e-15
+PICO, FEMTO = 1e-12, 1e-15
 ORDERS = 7  # the proof fits up to m7
 TOLERANCE = 1e-9
 SEEDS = range(12)
@@ -19,6 +19,19 @@ def tree(name, nodes, edges, holding=None):
 
 def keys(net):
     return [(item.name, node) for item in net.trees for node, _ in item.nodes]
+
+
+# UNITS
+def in_ps(moments):
+    """Node moments m0 up along the first axis, m_k in ps^k."""
+    moments = numpy.asarray(moments, dtype=float)
+    return moments / (PICO ** numpy.arange(len(moments))).reshape(-1, *[1] * (moments.ndim - 1))
+
+
+def in_femto(admittance):
+    """Driving-point moments y1 up along the first axis, y_k in fF ps^(k-1)."""
+    admittance = numpy.asarray(admittance, dtype=float)
+    return in_ps(admittance) / FEMTO
 
 
 # DENSE NODAL SOLVE
@@ -122,10 +135,11 @@ def test_single_rc_moments():
     tau = resistance * capacitance
 
     far = result.node[:, forest.places[(0, "wire", "n1")], 0]
-    assert far == pytest.approx([1, -tau, tau ** 2, -tau ** 3], rel=1e-12)
+    assert in_ps(far) == pytest.approx(in_ps([1, -tau, tau ** 2, -tau ** 3]), rel=1e-12)
     assert result.node[:, forest.places[(0, "wire", "r")], 0] == pytest.approx([1, 0, 0, 0], abs=0)
-    assert result.root[:, 0, 0] == pytest.approx([0, capacitance, -tau * capacitance, tau ** 2 * capacitance],
-                                                 rel=1e-12)
+    assert result.root[0, 0, 0] == 0
+    assert in_femto(result.root[1:, 0, 0]) == pytest.approx(
+        in_femto([capacitance, -tau * capacitance, tau ** 2 * capacitance]), rel=1e-12)
 
 
 def test_coupled_pair_moments():
@@ -139,11 +153,11 @@ def test_coupled_pair_moments():
     result = engine.moments(forest, 1)
     victim, aggressor = forest.places[(0, "victim", "v1")], forest.places[(0, "aggressor", "a1")]
 
-    assert result.node[1, victim, 0] == pytest.approx(-victim_resistance * (victim_capacitance + coupling), rel=1e-12)
-    assert result.node[1, aggressor, 0] == pytest.approx(aggressor_resistance * coupling, rel=1e-12)
-    assert result.node[1, aggressor, 1] == pytest.approx(
-        -aggressor_resistance * (aggressor_capacitance + coupling), rel=1e-12)
-    assert result.node[1, victim, 1] == pytest.approx(victim_resistance * coupling, rel=1e-12)
+    first = result.node[1] / PICO
+    assert first[victim, 0] == pytest.approx(-victim_resistance * (victim_capacitance + coupling) / PICO, rel=1e-12)
+    assert first[aggressor, 0] == pytest.approx(aggressor_resistance * coupling / PICO, rel=1e-12)
+    assert first[aggressor, 1] == pytest.approx(-aggressor_resistance * (aggressor_capacitance + coupling) / PICO, rel=1e-12)
+    assert first[victim, 1] == pytest.approx(victim_resistance * coupling / PICO, rel=1e-12)
 
 
 # AGAINST THE DENSE SOLVE
@@ -257,4 +271,4 @@ def test_deep_chain_depth():
     assert len(forest.levels) == size + 1
     first = engine.moments(forest, 1).node[1, -1, 0]
     # Elmore of the chain's end: sum over edges of R times the capacitance below
-    assert -first == pytest.approx(10.0 * 1e-16 * sum(range(1, size)), rel=1e-12)
+    assert -first / PICO == pytest.approx(10.0 * 1e-16 * sum(range(1, size)) / PICO, rel=1e-12)

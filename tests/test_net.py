@@ -8,6 +8,7 @@ import pytest
 from gull_trace.rc import NetError, net
 
 NETS = Path(__file__).parent / "cases" / "nets"
+FEMTO = 1e-15
 GARBLED = NETS / "garbled"
 COMMITTED = sorted(NETS.glob("*.json"))
 
@@ -158,8 +159,9 @@ def test_sectioned_line_keeps_its_totals():
     line = found.tree("victim").edges[0]
     assert len(victim.edges) == 8 and not lumped.line_couplings
     assert sum(edge.resistance for edge in victim.edges) == pytest.approx(line.resistance, rel=1e-12)
-    assert sum(value for _, value in victim.nodes) == pytest.approx(line.line.capacitance + 0.5e-15, rel=1e-12)
-    assert sum(item.capacitance for item in lumped.couplings) == pytest.approx(found.line_couplings[0].capacitance, rel=1e-12)
+    assert sum(value for _, value in victim.nodes) / FEMTO == pytest.approx((line.line.capacitance + 0.5e-15) / FEMTO, rel=1e-12)
+    assert sum(item.capacitance for item in lumped.couplings) / FEMTO == pytest.approx(
+        found.line_couplings[0].capacitance / FEMTO, rel=1e-12)
 
     # opposite runs: the victim's far end faces the aggressor's near end
     ends = {item.first[1]: item.second[1] for item in lumped.couplings}

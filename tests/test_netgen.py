@@ -9,12 +9,24 @@ from conftest import CASES
 
 RANGE = CASES / "liberty" / "range.lib"
 SAMPLES = sorted((CASES / "nets").glob("*/seed_*.json"))
-FEMTO, MICRO = 1e-15, 1e-6
+FEMTO, PICO, MICRO = 1e-15, 1e-12, 1e-6
 
 
 @pytest.fixture(scope="module")
 def range_library():
     return library.load(RANGE)
+
+
+@pytest.fixture(scope="module", params=["rise", "fall"])
+def slower_edge_library(request, tmp_path_factory):
+    """range.lib, whose rising output reaches 60 ps at 5 fF with a 10 ps input, or the same file with the rise and
+    fall transition tables exchanged, so that the falling output is the one that reaches it."""
+    if request.param == "rise":
+        return library.load(RANGE)
+    text = RANGE.read_text().replace("rise_transition", "swapped").replace("fall_transition", "rise_transition")
+    path = tmp_path_factory.mktemp("fall") / "fall_slower.lib"
+    path.write_text(text.replace("swapped", "fall_transition"))
+    return library.load(path)
 
 
 # DRAWS
@@ -79,25 +91,53 @@ def test_load_just_past_max_capacitance_is_rejected(range_library):
     # the receiver pin adds 1 fF to the wire, and the driver allows 10 fF
     found = loads.violations(single(9 * FEMTO * (1 + 1e-6)), range_library)
     assert [(item.figure, item.mode) for item in found] == [("y1", "quiet")]
-    assert found[0].value == pytest.approx(10 * FEMTO, rel=1e-5)
+    assert found[0].value / FEMTO == pytest.approx(10, rel=1e-5)
 
 
 def test_load_just_under_max_capacitance_is_kept(range_library):
     assert loads.violations(single(9 * FEMTO * (1 - 1e-6)), range_library) == []
 
 
-def test_slew_just_past_max_transition_is_rejected(range_library):
-    # the rising output reaches the receiver's 60 ps at 5 fF with a 10 ps input
-    found = loads.violations(single(4 * FEMTO * (1 + 1e-5), receiver="TIGHT"), range_library)
+def test_slew_just_past_max_transition_is_rejected(slower_edge_library):
+    # the slower output edge reaches the receiver's 60 ps at 5 fF with a 10 ps input
+    found = loads.violations(single(4 * FEMTO * (1 + 1e-5), receiver="TIGHT"), slower_edge_library)
     assert [item.figure for item in found] == ["output slew"]
-    assert found[0].limit == pytest.approx(60e-12)
+    assert found[0].limit / PICO == pytest.approx(60, rel=1e-12)
+    assert found[0].value / PICO == pytest.approx(60, rel=1e-5)
 
 
-def test_slew_just_under_max_transition_is_kept(range_library):
-    assert loads.violations(single(4 * FEMTO * (1 - 1e-5), receiver="TIGHT"), range_library) == []
+def test_slew_just_under_max_transition_is_kept(slower_edge_library):
+    assert loads.violations(single(4 * FEMTO * (1 - 1e-5), receiver="TIGHT"), slower_edge_library) == []
 
 
-@pytest.mark.parametrize("values", [[("same", 1.0), ("opposite", 2.0)], [("opposite", 2.0), ("same", 1.0)]])
+# the falling output is the slower one below 2.8 fF and the rising one above
+@pytest.mark.parametrize("load, expected", [(2.0, 25 + 65 / 9), (5.0, 20 + 90 * 4 / 9)])
+def test_driver_slew_is_the_slower_edge(range_library, load, expected):
+    root = net.Root("n0", "DRIVER", "A", 10 * PICO)
+    assert loads.driver_slew(range_library, root, load * FEMTO) / PICO == pytest.approx(expected, rel=1e-9)
+
+
+def forked(receivers, wire):
+    """Two receivers on two branches of the root, half the wire at each."""
+    root = net.Root("n0", "DRIVER", "A", 10 * PICO)
+    tree = net.Tree("victim", root, (("n0", 0.0), ("n1", wire / 2), ("n2", wire / 2)),
+                    (net.Edge("n0", "n1", 100.0), net.Edge("n0", "n2", 100.0)),
+                    tuple(net.Sink(node, receiver, "A") for node, receiver in zip(("n1", "n2"), receivers)))
+    return net.Net("forked", (tree,), (), pin_capacitance="from_liberty")
+
+
+@pytest.mark.parametrize("receivers", [("TIGHT", "WIDE"), ("WIDE", "TIGHT")])
+def test_slew_is_judged_against_the_tightest_receiver(range_library, receivers):
+    # 6 fF of wire and two 1 fF pins give the rising output 90 ps, between the 60 ps of TIGHT and the 500 ps of WIDE
+    assert loads.violations(forked(("WIDE", "WIDE"), 6 * FEMTO), range_library) == []
+    found = loads.violations(forked(receivers, 6 * FEMTO), range_library)
+    assert [item.figure for item in found] == ["output slew"]
+    assert found[0].limit / PICO == pytest.approx(60, rel=1e-12)
+    assert found[0].value / PICO == pytest.approx(90, rel=1e-9)
+
+
+@pytest.mark.parametrize("values", [[("same", 1.0), ("opposite", 2.0)], [("opposite", 2.0), ("same", 1.0)],
+                                    [("same", 1.0), ("opposite", 2.0), ("quiet", 1.5)]])
 def test_worst_mode_in_either_order(values):
     assert loads.worst(values) == ("opposite", 2.0)
 
@@ -119,7 +159,7 @@ def test_range_is_judged_in_the_worst_mode(range_library):
     assert loads.violations(coupled(4 * FEMTO, 2 * FEMTO), range_library) == []
     found = loads.violations(coupled(6 * FEMTO, 2 * FEMTO), range_library)
     assert {(item.tree, item.mode) for item in found} == {("victim", "opposite"), ("aggressor", "opposite")}
-    assert found[0].value == pytest.approx(11 * FEMTO)
+    assert found[0].value / FEMTO == pytest.approx(11, rel=1e-9)
 
 
 # GARBLED NETS
@@ -141,6 +181,7 @@ def test_unknown_driver_cell_fails(range_library):
 def test_pins_are_placed_once(range_library):
     found = single(2 * FEMTO)
     placed = loads.with_pins(found, range_library)
-    assert dict(placed.trees[0].nodes)["n1"] == pytest.approx(3 * FEMTO)
+    assert dict(placed.trees[0].nodes)["n1"] / FEMTO == pytest.approx(3, rel=1e-9)
     assert loads.with_pins(placed, range_library) is placed
-    assert modes.Analysis(placed).driving_point(loads.uniform(placed, "victim", "quiet"))[1] == pytest.approx(3 * FEMTO)
+    y1 = modes.Analysis(placed).driving_point(loads.uniform(placed, "victim", "quiet"))[1]
+    assert y1 / FEMTO == pytest.approx(3, rel=1e-9)

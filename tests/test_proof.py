@@ -9,6 +9,7 @@ from gull_trace.rc import modes, net
 from gull_trace.study import ac, steps
 
 NETS = "tests/cases/nets"
+PICO, FEMTO = 1e-12, 1e-15
 
 
 def series(poles, highest):
@@ -41,7 +42,7 @@ def test_fit_recovers_moments_of_a_known_rational_response():
     fitted = ac.fit_moments(omega, response(poles, omega), tau)[:, 0]
     exact = series(poles, 3)
     for order in (1, 2, 3):
-        assert fitted[order] == pytest.approx(exact[order], rel=1e-6)
+        assert fitted[order] / PICO ** order == pytest.approx(exact[order] / PICO ** order, rel=1e-6)
 
 
 def test_fit_to_third_order_misses_by_several_percent():
@@ -53,8 +54,8 @@ def test_fit_to_third_order_misses_by_several_percent():
     assert abs(-short[3] / tau ** 3 - 1) > 0.05
 
     full = ac.fit_moments(band(tau), response((tau,), band(tau)), tau)[:, 0]
-    assert full[2] == pytest.approx(tau ** 2, rel=1e-6)
-    assert full[3] == pytest.approx(-tau ** 3, rel=1e-6)
+    assert full[2] / PICO ** 2 == pytest.approx(tau ** 2 / PICO ** 2, rel=1e-6)
+    assert full[3] / PICO ** 3 == pytest.approx(-tau ** 3 / PICO ** 3, rel=1e-6)
 
 
 def test_fit_takes_many_columns_at_once():
@@ -62,8 +63,8 @@ def test_fit_takes_many_columns_at_once():
     omega = band(tau)
     values = numpy.stack([response((2e-12,), omega), response((1e-12, 0.5e-12), omega)], axis=1)
     fitted = ac.fit_moments(omega, values, tau)
-    assert fitted[1, 0] == pytest.approx(-2e-12, rel=1e-7)
-    assert fitted[1, 1] == pytest.approx(-1.5e-12, rel=1e-7)
+    assert fitted[1, 0] / PICO == pytest.approx(-2e-12 / PICO, rel=1e-7)
+    assert fitted[1, 1] / PICO == pytest.approx(-1.5e-12 / PICO, rel=1e-7)
 
 
 # WORST AND TAU
@@ -98,7 +99,7 @@ def pair(slow_first):
 @pytest.mark.parametrize("slow_first", [True, False])
 def test_tau_max_is_the_slowest_in_either_order(slow_first):
     tau = ac.tau_max(modes.Analysis(pair(slow_first)))
-    assert tau == pytest.approx(ac.tau_max(modes.Analysis(pair(not slow_first))), rel=1e-12)
+    assert tau / PICO == pytest.approx(ac.tau_max(modes.Analysis(pair(not slow_first))) / PICO, rel=1e-12)
     assert tau > 100e3 * 1e-15
 
 
@@ -157,9 +158,9 @@ def test_integrals_against_own_swing_and_quiet_area():
     glitch = 0.2 * numpy.exp(-time / 2e-12)
     voltages = numpy.stack([source, rising, 1 - source, 1 - rising, glitch], axis=1)
     found = steps.integrals(time, voltages, [1, 1, -1, -1, 0], [0, 0, 2, 2, 4])
-    assert found[1] == pytest.approx(1e-12, rel=1e-6)
-    assert found[3] == pytest.approx(1e-12, rel=1e-6)
-    assert found[4] == pytest.approx(0.4e-12, rel=1e-6)
+    assert found[1] / PICO == pytest.approx(1e-12 / PICO, rel=1e-6)
+    assert found[3] / PICO == pytest.approx(1e-12 / PICO, rel=1e-6)
+    assert found[4] / PICO == pytest.approx(0.4e-12 / PICO, rel=1e-6)
 
 
 # BENCH
@@ -198,9 +199,9 @@ def test_moment_point_of_a_single_rc_run(tmp_path):
     results = (result, result)
     first = [point for point in ac.compare(analysis, ac.Run("wire"), tau, results) if point.order == 1]
     node = next(point for point in first if point.place == "wire/n1")
-    assert node.spice == pytest.approx(-1e-12, rel=1e-8)
+    assert node.spice / PICO == pytest.approx(-1e-12 / PICO, rel=1e-8)
     driving = next(point for point in first if point.place == "driving point")
-    assert driving.spice == pytest.approx(1e-15, rel=1e-8)
+    assert driving.spice / FEMTO == pytest.approx(1e-15 / FEMTO, rel=1e-8)
 
 
 # LINES
@@ -219,8 +220,8 @@ def test_open_line_points_against_ngspice(tmp_path):
     points = {point.place: point for point in ac.compare(analysis, ac.Run("wire"), tau, results) if point.order == 1}
     product = edge.resistance * edge.line.capacitance
     for place, z in (("wire/f@0.25", 0.25), ("wire/f@0.5", 0.5), ("wire/f@0.75", 0.75), ("wire/f", 1.0)):
-        assert points[place].spice == pytest.approx(-product * (z - z * z / 2), rel=1e-7)
-    assert points["driving point"].spice == pytest.approx(edge.line.capacitance, rel=1e-7)
+        assert points[place].spice / PICO == pytest.approx(-product * (z - z * z / 2) / PICO, rel=1e-7)
+    assert points["driving point"].spice / FEMTO == pytest.approx(edge.line.capacitance / FEMTO, rel=1e-7)
 
 
 def test_line_point_between_section_ends_is_refused():

@@ -8,6 +8,7 @@ from gull_trace.char import arcs, measure, run, sequential
 from gull_trace.char.measure import MeasureError, Wave, ramp
 from gull_trace.char.sequential import CriterionError
 
+PICO = 1e-12
 VDD = 0.7
 REFERENCE = 50e-12
 CLOCK = 1e-9
@@ -53,7 +54,7 @@ def test_rail_reached_just_inside_and_outside(level):
 
     reached, delay = sequential.delay(outcome(rail + inward * 0.999 * margin), CLOCK, level, VDD)
     assert reached
-    assert delay * 1e12 == pytest.approx(20)
+    assert delay / PICO == pytest.approx(20)
 
     reached, _ = sequential.delay(outcome(rail + inward * 1.001 * margin), CLOCK, level, VDD)
     assert not reached
@@ -85,7 +86,7 @@ def test_latch_hold_excursion_just_inside_and_outside(level):
     reached, delay = sequential.latch_delay("hold", latch_outcome(rail, rail, rail + inward * 0.999 * margin) if not level
                                             else latch_outcome(rail, rail + inward * 0.999 * margin, rail), CLOCK, level, VDD)
     assert reached
-    assert delay * 1e12 == pytest.approx(30)
+    assert delay / PICO == pytest.approx(30)
 
     glitch = rail + inward * 1.001 * margin
     values = latch_outcome(rail, rail, glitch) if not level else latch_outcome(rail, glitch, rail)
@@ -98,7 +99,7 @@ def test_latch_setup_takes_last_crossing_and_ignores_excursion():
     reached, delay = sequential.latch_delay("setup", values, CLOCK, 1, VDD)
 
     assert reached
-    assert delay * 1e12 == pytest.approx(40)
+    assert delay / PICO == pytest.approx(40)
 
 
 def test_latch_final_value_just_outside_rail_fails():
@@ -187,11 +188,12 @@ def test_larger_of_nothing_fails():
 SLEW = 40e-12
 SPAN = ramp(SLEW)  # 50 ps
 MIDDLE = 200e-12
+LEVEL = 1e-9  # abs in V on a level and in ps on a time
 
 
 def in_ps(points):
-    # times in ps, so the default tolerance of approx does not swallow them
-    return [value for time, volts in points for value in (time * 1e12, volts)]
+    # a rail at 0 V has no relative tolerance, so every comparison of points gives abs=LEVEL
+    return [value for time, volts in points for value in (time / PICO, volts)]
 
 
 def at(wave, time):
@@ -202,7 +204,7 @@ def at(wave, time):
 def test_edge_centred_on_middle_over_full_ramp():
     wave = Wave(0, VDD).edge(MIDDLE, 1, SLEW)
 
-    assert in_ps(wave.points) == pytest.approx(in_ps([(0.0, 0.0), (175e-12, 0.0), (225e-12, VDD)]))
+    assert in_ps(wave.points) == pytest.approx(in_ps([(0.0, 0.0), (175e-12, 0.0), (225e-12, VDD)]), abs=LEVEL)
     assert at(wave, MIDDLE) == pytest.approx(VDD / 2)
     assert wave.level == 1
 
@@ -210,7 +212,7 @@ def test_edge_centred_on_middle_over_full_ramp():
 def test_edge_from_last_point_adds_no_corner():
     wave = Wave(1, VDD).edge(SPAN / 2, 0, SLEW)
 
-    assert in_ps(wave.points) == pytest.approx(in_ps([(0.0, VDD), (SPAN, 0.0)]))
+    assert in_ps(wave.points) == pytest.approx(in_ps([(0.0, VDD), (SPAN, 0.0)]), abs=LEVEL)
 
 
 def test_edge_to_present_level_adds_nothing():
@@ -235,9 +237,9 @@ def test_wide_pulse_gives_two_full_edges(level, width):
 
     assert at(wave, MIDDLE) == pytest.approx(VDD / 2)
     assert at(wave, MIDDLE + width) == pytest.approx(VDD / 2)
-    assert at(wave, MIDDLE + width / 2) == pytest.approx(other)
+    assert at(wave, MIDDLE + width / 2) == pytest.approx(other, abs=LEVEL)
     ends = [(MIDDLE - SPAN / 2, rail), (MIDDLE + width + SPAN / 2, rail)]
-    assert in_ps([wave.points[1], wave.points[-1]]) == pytest.approx(in_ps(ends))
+    assert in_ps([wave.points[1], wave.points[-1]]) == pytest.approx(in_ps(ends), abs=LEVEL)
     assert wave.level == level
 
 
@@ -247,7 +249,8 @@ def test_narrow_pulse_from_low_turns_where_ramps_meet():
     peak = VDD * (0.5 + width / (2 * SPAN))
 
     assert peak == pytest.approx(0.49)
-    assert in_ps(wave.points) == pytest.approx(in_ps([(0.0, 0.0), (175e-12, 0.0), (210e-12, peak), (245e-12, 0.0)]))
+    assert in_ps(wave.points) == pytest.approx(in_ps([(0.0, 0.0), (175e-12, 0.0), (210e-12, peak), (245e-12, 0.0)]),
+                                              abs=LEVEL)
     assert at(wave, MIDDLE) == pytest.approx(VDD / 2)
     assert at(wave, MIDDLE + width) == pytest.approx(VDD / 2)
 
@@ -256,7 +259,8 @@ def test_narrow_pulse_from_high_turns_at_mirrored_level():
     width = 20e-12
     wave = Wave(1, VDD).pulse(MIDDLE, width, SLEW)
 
-    assert in_ps(wave.points) == pytest.approx(in_ps([(0.0, VDD), (175e-12, VDD), (210e-12, 0.21), (245e-12, VDD)]))
+    assert in_ps(wave.points) == pytest.approx(in_ps([(0.0, VDD), (175e-12, VDD), (210e-12, 0.21), (245e-12, VDD)]),
+                                              abs=LEVEL)
     assert at(wave, MIDDLE) == pytest.approx(VDD / 2)
     assert at(wave, MIDDLE + width) == pytest.approx(VDD / 2)
     assert wave.level == 1
@@ -317,7 +321,7 @@ def test_preamble_stores_value_and_ends_in_state(cell, state):
 
     assert set(waves) == set(cell.inputs)
     for pin in cell.inputs:
-        assert level_at(waves[pin], end) == pytest.approx(state[pin] * VDD)
+        assert level_at(waves[pin], end) == pytest.approx(state[pin] * VDD, abs=LEVEL)
         assert waves[pin].end <= end
 
     # every clock pulse ends while the data inputs present the stored value
@@ -326,6 +330,21 @@ def test_preamble_stores_value_and_ends_in_state(cell, state):
     for time in falls:
         levels = {pin: round(level_at(waves[pin], time) / VDD) for pin in cell.inputs if pin != "CLK"}
         assert arcs.next_value(cell, levels) == stored
+
+
+@pytest.mark.parametrize("cell", STORING, ids=lambda cell: cell.name.split("_")[0])
+def test_store_in_turn_ends_each_state_by_its_returned_time(cell):
+    # the leakage deck stores one state after another on the same waves
+    states = list(arcs.states(cell))
+    begin, waves = measure.preamble(cell, states[0], VDD)
+    for state in states[1:]:
+        end = measure.store(cell, waves, state, begin)
+
+        assert end > begin
+        for pin in cell.inputs:
+            assert waves[pin].end <= end
+            assert level_at(waves[pin], end) == pytest.approx(state[pin] * VDD, abs=LEVEL)
+        begin = end
 
 
 def test_initial_conditions_set_outputs_of_stored_value():
@@ -341,7 +360,7 @@ def operating_values(output):
 
 def test_operating_leakage_by_hand():
     watts = measure.operating_leakage(FLOP, {"CLK": 1, "D": 0, "QN": 1}, "tt", operating_values(0.69))
-    assert watts == pytest.approx(0.7 * 2.39e-10)
+    assert watts / PICO == pytest.approx(0.7 * 239, rel=1e-9)
 
 
 def test_operating_leakage_lost_state_just_past_bound():

@@ -21,9 +21,10 @@ def test_ramp_response_of_one_pole():
     tau = 10 * PICO
     response = wire_delay.RampResponse([1.0], [tau, 1.0])
     time = 25 * PICO
-    assert response(time) == pytest.approx(time - tau * (1 - math.exp(-time / tau)), rel=1e-12)
+    assert response(time) / PICO == pytest.approx((time - tau * (1 - math.exp(-time / tau))) / PICO, rel=1e-12)
     assert response(-PICO) == 0.0
-    assert response.area(time) == pytest.approx(tau * time - tau * tau * (1 - math.exp(-time / tau)), rel=1e-9)
+    assert response.area(time) / PICO**2 == pytest.approx((tau * time - tau * tau * (1 - math.exp(-time / tau))) / PICO**2,
+                                                          rel=1e-9)
 
 
 def test_unstable_response_is_refused():

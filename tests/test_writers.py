@@ -49,10 +49,11 @@ def test_reduced_spef_holds_the_pi_and_elmore_of_the_mode(coupled, tt, word):
     for section in found:
         pi, delays, tree = expected[section[0].split()[1]]
         assert float(section[0].split()[2]) == pytest.approx((pi.near + pi.far) / FEMTO, rel=1e-6)
+        # a two-moment pi of the same mode has no near side, so the check needs its own abs (fF, ohm)
         near, resistance, far = map(float, section[3].split()[1:])
-        assert (near * FEMTO, resistance, far * FEMTO) == pytest.approx((pi.near, pi.resistance, pi.far), rel=1e-6)
-        values = [float(line.split()[2]) * PICO for line in section if line.startswith("*RC")]
-        assert values == pytest.approx([delays[(tree.name, sink.node)] for sink in tree.sinks], rel=1e-6)
+        assert (near, resistance, far) == pytest.approx((pi.near / FEMTO, pi.resistance, pi.far / FEMTO), rel=1e-6, abs=1e-6)
+        values = [float(line.split()[2]) for line in section if line.startswith("*RC")]
+        assert values == pytest.approx([delays[(tree.name, sink.node)] / PICO for sink in tree.sinks], rel=1e-6)
         assert not any(line.startswith(("*Q", "*K")) for line in section)
 
 
@@ -63,26 +64,27 @@ def test_pi_model_holds_the_receiver_pins(coupled, tt):
     wire = sum(value for _, value in victim.nodes) + sum(edge.line.capacitance for edge in victim.edges if edge.line)
     couplings = sum(item.capacitance for item in coupled.couplings + coupled.line_couplings if item.first[0] == "victim")
     pins = sum(tt.input_capacitance(sink.cell, sink.pin) for sink in victim.sinks)
-    total = float(sections(text, "*R_NET")[0][0].split()[2]) * FEMTO
-    assert total == pytest.approx(wire + couplings + pins, rel=1e-6)
+    total = float(sections(text, "*R_NET")[0][0].split()[2])
+    assert total == pytest.approx((wire + couplings + pins) / FEMTO, rel=1e-6)
 
 
 def made_up(values):
+    # delays in ps
     pi = modes.Pi(1e-15, 100.0, 2e-15, "pi")
-    return {"victim": spef.Reduction(pi, tuple(values)), "aggressor1": spef.Reduction(pi, (5e-12,)),
-            "aggressor2": spef.Reduction(pi, (6e-12,))}
+    return {"victim": spef.Reduction(pi, tuple(value * PICO for value in values)),
+            "aggressor1": spef.Reduction(pi, (5 * PICO,)), "aggressor2": spef.Reduction(pi, (6 * PICO,))}
 
 
 @pytest.mark.parametrize("bound, rise, fall, expected", [
-    ("max", (3e-12, 1e-12), (2e-12, 4e-12), (3e-12, 4e-12)),
-    ("max", (2e-12, 4e-12), (3e-12, 1e-12), (3e-12, 4e-12)),
-    ("min", (3e-12, 1e-12), (2e-12, 4e-12), (2e-12, 1e-12)),
-    ("min", (2e-12, 4e-12), (3e-12, 1e-12), (2e-12, 1e-12)),
+    ("max", (3, 1), (2, 4), (3, 4)),
+    ("max", (2, 4), (3, 1), (3, 4)),
+    ("min", (3, 1), (2, 4), (2, 1)),
+    ("min", (2, 4), (3, 1), (2, 1)),
 ])
 def test_bound_file_takes_each_sink_from_the_right_edge(coupled, tt, bound, rise, fall, expected):
     text = spef.bounded(coupled, tt, bound, "elmore", "pytest", per_edge={"rise": made_up(rise), "fall": made_up(fall)})
-    values = [float(line.split()[2]) * PICO for line in sections(text, "*R_NET")[0] if line.startswith("*RC")]
-    assert values == pytest.approx(expected)
+    values = [float(line.split()[2]) for line in sections(text, "*R_NET")[0] if line.startswith("*RC")]
+    assert values == pytest.approx(expected, rel=1e-6)
     assert f"mode {spef.BOUNDS[bound][0]}" in text
 
 
@@ -119,12 +121,13 @@ def test_detailed_spef_holds_the_wire_and_every_coupling_on_both_nets(coupled, t
         section = found[tree.name]
         start, middle = section.index("*CAP"), section.index("*RES")
         entries = [line.split() for line in section[start + 1:middle]]
-        ground = sum(float(entry[2]) for entry in entries if len(entry) == 3) * FEMTO
-        coupling = sum(float(entry[3]) for entry in entries if len(entry) == 4) * FEMTO
+        ground = sum(float(entry[2]) for entry in entries if len(entry) == 3)
+        coupling = sum(float(entry[3]) for entry in entries if len(entry) == 4)
         wire = sum(value for _, value in tree.nodes) + sum(edge.line.capacitance for edge in tree.edges if edge.line)
-        assert ground == pytest.approx(wire, rel=1e-6)
-        assert coupling == pytest.approx(sum(item.capacitance for item in couplings if tree.name in (item.first[0], item.second[0])), rel=1e-6)
-        assert float(section[0].split()[2]) * FEMTO == pytest.approx(ground + coupling, rel=1e-6)
+        mine = sum(item.capacitance for item in couplings if tree.name in (item.first[0], item.second[0]))
+        assert ground == pytest.approx(wire / FEMTO, rel=1e-6)
+        assert coupling == pytest.approx(mine / FEMTO, rel=1e-6)
+        assert float(section[0].split()[2]) == pytest.approx(ground + coupling, rel=1e-6)
         resistance = sum(float(line.split()[3]) for line in section[middle + 1:-1])
         assert resistance == pytest.approx(sum(edge.resistance for edge in tree.edges), rel=1e-6)
         assert all(entry[1].startswith(f"{tree.name}:") or ":" in entry[1] for entry in entries)
@@ -206,9 +209,10 @@ def test_tcl_sets_each_edge_and_bound(coupled, tt):
     for analysis, (pi, delays, tree) in expected.items():
         for edge in spef.EDGES:
             line = f"sta::set_pi_model_cmd $driver {edge} {analysis} "
-            values = [float(value) for value in next(item for item in text.splitlines() if item.startswith(line)).split()[4:]]
-            assert values == pytest.approx([pi.near, pi.resistance, pi.far], rel=1e-6)
+            near, resistance, far = map(float, next(item for item in text.splitlines() if item.startswith(line)).split()[4:])
+            assert (near / FEMTO, resistance, far / FEMTO) == pytest.approx((pi.near / FEMTO, pi.resistance, pi.far / FEMTO),
+                                                                            rel=1e-6)
             sink = tree.sinks[0]
             line = f"sta::set_elmore_cmd $driver [get_pins r_victim_1/{sink.pin}] {edge} {analysis} "
-            assert float(next(item for item in text.splitlines() if item.startswith(line)).split()[-1]) == pytest.approx(
-                delays[("victim", sink.node)], rel=1e-6)
+            delay = float(next(item for item in text.splitlines() if item.startswith(line)).split()[-1])
+            assert delay / PICO == pytest.approx(delays[("victim", sink.node)] / PICO, rel=1e-6)

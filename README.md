@@ -97,6 +97,8 @@ make test    # the test suite (pytest), as CI runs it
 
 Both create the virtual environment in .venv and install the package with its test extra from PyPI. `JOBS=N` sets the number of ngspice runs at once (default: the core count).
 
+The tests compare figures in the field's units (ps, fF, fJ, pW). `pytest.approx` keeps an absolute tolerance of 1e-12 even beside `rel`, which would pass almost any figure in seconds, farads, joules or watts, so tests/conftest.py refuses an `approx` of a value below 1e-9 in magnitude that has no explicit `abs`.
+
 ## Tools the project needs
 
 | tool | use |
