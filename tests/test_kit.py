@@ -68,7 +68,7 @@ def test_unset_pdk_root_is_refused(monkeypatch):
 
 def test_missing_kit_folder_is_refused(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    with pytest.raises(kit.KitError, match=f"kit asap7 is not installed at {tmp_path / 'asap7'}"):
+    with pytest.raises(kit.KitError, match=re.escape(f"kit asap7 is not installed at {tmp_path / 'asap7'}")):
         kit.root()
     with pytest.raises(kit.KitError, match="kit asap7 is not installed"):
         kit.model_card("tt")
@@ -78,12 +78,12 @@ def test_model_card_is_found_only_where_it_lies(monkeypatch, tmp_path):
     card = tmp_path / "asap7" / kit.CORNERS["tt"].model
     card.parent.mkdir(parents=True)
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    with pytest.raises(kit.KitError, match=f"model card {card} is missing"):
+    with pytest.raises(kit.KitError, match=re.escape(f"model card {card} is missing")):
         kit.model_card("tt")
 
     card.write_text("* tt\n")
     assert kit.model_card("tt") == card
-    with pytest.raises(kit.KitError, match="7nm_SS.pm is missing"):
+    with pytest.raises(kit.KitError, match=re.escape("7nm_SS.pm is missing")):
         kit.model_card("ss")
 
 
