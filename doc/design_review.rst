@@ -87,7 +87,12 @@ Design review of the architecture
      - The fit's delay target is the ngspice receiver arrival minus OpenSTA's
        driver-pin arrival for the same pi model (the architecture, section
        Fit).
-     - Not built yet. The fit will carry it.
+     - The net bench gives both terms of the target. For each net, mode and
+       victim edge the rows of ``gull-trace drift`` hold the ngspice arrival
+       of the mode at each receiver (from the victim driver input's 50%
+       point), and the driver pin's row holds OpenSTA's arrival there with
+       the same mode's reduced model beside the ngspice one. The fit that
+       trains on their difference is not built yet.
    * - R5
      - One ``*RC`` for both edges
      - OpenSTA keeps one pi model and one ``*RC`` per driver for both edges.
@@ -170,7 +175,10 @@ Design review of the architecture
        outside the range (``test_writers_refuse_a_net_outside_the_range``).
        ``tests/test_netgen.py`` puts a draw just past and just under each
        bound and takes the worst mode with the values in both orders. The
-       study's own refusal comes with the net bench.
+       net bench refuses a net outside the range before any run
+       (``test_net_outside_the_range_is_refused_before_any_run`` in
+       ``tests/test_drift.py``), and ``gull-trace drift`` draws only kept
+       nets and prints the rejections by reason.
    * - R9
      - CI over budget once faults re-run the path benches
      - A path deck takes 4 s, a path needs 7 runs per edge, and a fault on the
@@ -348,7 +356,15 @@ Second review of the plan
        (opposite) and earliest (same) receiver arrival over the path bench's
        five skews, with one stated zero-skew reference. Both budgets are
        recomputed.
-     - Not built yet. The fit and the path study will carry it.
+     - The net bench runs the five skews in both coupled modes and takes the
+       latest opposite and the earliest same arrival at each receiver, with
+       the zero-skew quiet run (``extreme`` in
+       ``gull_trace/study/drift.py``, ``test_extreme_over_skews_both_orders``
+       and ``test_net_rows_take_the_mode_figures``). The aggressor ramps are
+       placed by hand calculation at skew -1 and +1
+       (``test_aggressor_ramp_lands_at_victim_plus_skew``). These are the
+       targets that the fit will train on. The fit and the path study are not
+       built yet.
 
 Changes found while building
 ----------------------------

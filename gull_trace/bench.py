@@ -3,9 +3,9 @@ import os
 import sys
 from pathlib import Path
 
-from . import jobs, spice
-from .rc import NetError, modes, net
-from .study import ac, steps
+from . import jobs, opensta, spice
+from .rc import NetError, loads, modes, net, netgen
+from .study import ac, drift, steps
 
 NETS = Path("tests/cases/nets")
 
@@ -56,6 +56,54 @@ FIGURES = {
     "elmore": ("elmore_error_max_pct", elmore_points),
 }
 
+# DRIFT
+# the first 12 seeds of the unseen range that the generator keeps
+DRIFT_SEEDS = (100000, 100001, 100003, 100004, 100005, 100006, 100007, 100009, 100010, 100011, 100012, 100014)
+LIBERTY = Path("liberty/gull_asap7_tt.lib")
+
+
+def drift_nets(seeds=DRIFT_SEEDS, library_path=LIBERTY):
+    found_library = drift.library_at(str(library_path))
+    found = []
+    for seed in seeds:
+        if seed < netgen.RANGES["unseen"]:
+            raise NetError(f"seed {seed} is not in the unseen range")
+        drawn = netgen.draw_net(seed)
+        loads.check_range(drawn, found_library)
+        found.append(drawn)
+    return found
+
+
+def drift_figures(rows):
+    """Worst and median signed error (%) of OpenSTA at the victim's receivers per mode, both edges together."""
+    figures = {}
+    for word in drift.WORDS:
+        for parasitics in drift.PARASITICS:
+            errors = [row.error_pct(parasitics) for row in rows if row.receiver and row.mode == word]
+            figures[f"drift_{word}_{parasitics}_worst_pct"] = drift.worst(errors)
+            figures[f"drift_{word}_{parasitics}_median_pct"] = drift.median(errors)
+    return figures
+
+
+def drift_main(options):
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    if corner != "tt":
+        print(f"bench drift: no Liberty of ours for the {corner} corner", file=sys.stderr)
+        return 1
+    runs = options.runs or runs_folder()
+    try:
+        found = drift_nets()
+        rows, glitches = drift.measure_nets(found, LIBERTY, Path(runs).parent / "drift", "python -m gull_trace.bench drift",
+                                            runs_folder=runs, jobs_count=options.jobs)
+        figures = drift_figures(rows)
+    except (NetError, spice.SpiceError, drift.DriftError, opensta.StaError) as error:
+        print(f"bench drift: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(drift.table(rows)))
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
 
 def summary(points):
     lines = []
@@ -68,12 +116,14 @@ def summary(points):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m gull_trace.bench")
-    parser.add_argument("bench", choices=sorted(FIGURES))
+    parser.add_argument("bench", choices=sorted(FIGURES) + ["drift"])
     parser.add_argument("--nets", type=Path, default=NETS)
     parser.add_argument("--runs", type=Path, default=None,
                         help="run folders (default: runs in $SIGNOFF_DIR when signoff calls, else build/runs)")
     parser.add_argument("--jobs", type=int, default=None)
     options = parser.parse_args(argv)
+    if options.bench == "drift":
+        return drift_main(options)
 
     figure, points = FIGURES[options.bench]
     runs = options.runs or runs_folder()

@@ -7,6 +7,7 @@ from . import jobs, kit, opensta, spice, synthesis
 from .library import LibraryError, load as load_library
 from .char import arcs, liberty, measure, run, verilog
 from .rc import NetError, loads, modes, net, netgen
+from .study import drift
 from .write import netlist, sdf, spef, tcl
 
 LIBRARY_CELLS = ("INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R", "BUFx2_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R",
@@ -165,6 +166,41 @@ def arrivals_command(options, command):
                                         for name in opensta.PROPERTIES) + " |")
 
 
+def seed_span(text):
+    first, colon, last = text.partition(":")
+    try:
+        span = int(first), int(last)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not FIRST:LAST") from None
+    if not colon or span[0] < 0 or span[1] < span[0]:
+        raise argparse.ArgumentTypeError(f"'{text}' is not FIRST:LAST with 0 <= FIRST <= LAST")
+    return span
+
+
+def drift_command(options, command):
+    first, last = options.seeds
+    found_library = load_library(options.liberty)
+    found, reasons = drift.drawn_nets(first, last, found_library)
+    if not found:
+        raise NetError(f"seeds {first} to {last}: no net lies within the characterised range")
+    out = options.out
+    out.mkdir(parents=True, exist_ok=True)
+    start = time.time()
+    rows, glitches = drift.measure_nets(found, options.liberty, options.build / "drift" / f"{first}-{last}", command,
+                                        build=options.build, runs_folder=options.build / "runs", jobs_count=options.jobs)
+    seconds = time.time() - start
+    (out / f"{first}-{last}.csv").write_text(drift.csv_text(rows))
+    rejected = ", ".join(f"{count} with {reason}" for reason, count in sorted(reasons.items())) or "none"
+    about = [f"command: `{command}`", f"seeds {first} to {last}: {len(found)} nets within the characterised range, "
+             f"rejected: {rejected}", "corner tt, load model elmore for the reduced model", f"commit {drift.commit()}",
+             f"{time.time() - start:.0f} s on {options.jobs or jobs.cores()} cores, {len(found) * len(drift.runs())} "
+             f"ngspice runs"]
+    text = drift.summary(rows, glitches, about)
+    (out / f"{first}-{last}.md").write_text(text)
+    print(text, end="")
+    print(f"rows in {out / f'{first}-{last}.csv'}, {seconds:.0f} s")
+
+
 def map_command(options, command):
     mapping = synthesis.map_design(options.design, options.liberty, options.top, options.out)
     path = synthesis.register_path(options.out, options.liberty, mapping.netlist, options.top, options.clock,
@@ -214,6 +250,10 @@ def main(argv=None):
     parasitics.add_argument("--sdf", type=Path)
     parasitics.add_argument("--tcl", type=Path, help="reduced models as OpenSTA commands (gull-trace write)")
     timing.add_argument("--out", type=Path, required=True, help="folder for the netlist and OpenSTA's run")
+    drifting = commands.add_parser("drift", help="ngspice and OpenSTA on drawn nets: OpenSTA's drift at the receivers")
+    drifting.add_argument("--seeds", type=seed_span, required=True, help="FIRST:LAST, both drawn")
+    drifting.add_argument("--liberty", type=Path, default=Path("liberty/gull_asap7_tt.lib"))
+    drifting.add_argument("--out", type=Path, default=Path("build/drift"), help="folder for the CSV and the summary")
     mapper = commands.add_parser("map", help="map a design onto our Liberty with Yosys and time its worst register path")
     mapper.add_argument("design", type=Path)
     mapper.add_argument("--top", required=True)
@@ -223,12 +263,14 @@ def main(argv=None):
     mapper.add_argument("--out", type=Path, required=True, help="folder for the Yosys and OpenSTA runs")
     options = parser.parse_args(argv)
 
-    handlers = {"nets": nets_command, "write": write_command, "arrivals": arrivals_command, "map": map_command}
+    handlers = {"nets": nets_command, "write": write_command, "arrivals": arrivals_command, "map": map_command,
+                "drift": drift_command}
     if options.command in handlers:
         command = "gull-trace " + " ".join(str(item) for item in (argv if argv is not None else sys.argv[1:]))
         try:
             handlers[options.command](options, command)
-        except (NetError, LibraryError, opensta.StaError, synthesis.SynthesisError) as error:
+        except (NetError, LibraryError, opensta.StaError, synthesis.SynthesisError, drift.DriftError, spice.SpiceError,
+                kit.KitError, arcs.CellError, measure.MeasureError) as error:
             print(f"gull-trace: {error}", file=sys.stderr)
             return 1
         return 0

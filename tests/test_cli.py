@@ -37,8 +37,8 @@ def test_moments_command_rejects_a_garbled_net(capsys):
 def test_nets_command_reports_its_rejections(tmp_path, capsys):
     assert cli.main(["nets", "--range", "unseen", "--candidates", "8", "--out", str(tmp_path)]) == 0
     text = capsys.readouterr().out
-    assert "seeds 100000 to 100007: 8 candidates, 5 kept, 3 rejected" in text
-    assert "3 with y1 past the max_capacitance of the victim driver" in text
+    assert "seeds 100000 to 100007: 8 candidates, 7 kept, 1 rejected" in text
+    assert "1 with y1 past the max_capacitance of the victim driver" in text
     assert sorted(path.name for path in tmp_path.iterdir()) == sorted(path.name for path in Path(f"{NETS}/unseen").iterdir())
     assert (tmp_path / "seed_100000.json").read_text() == open(f"{NETS}/unseen/seed_100000.json").read()
 
@@ -46,7 +46,7 @@ def test_nets_command_reports_its_rejections(tmp_path, capsys):
 def test_moments_command_places_the_pins(capsys):
     assert cli.main(["moments", f"{NETS}/training/seed_3.json"]) == 0
     text = capsys.readouterr().out
-    assert "net seed_3: victim victim, aggressors aggressor1" in text
+    assert "net seed_3: victim victim, aggressors aggressor1, aggressor2, aggressor3, aggressor4\n" in text
 
 
 def test_write_and_arrivals_commands(tmp_path, capsys):

@@ -185,20 +185,25 @@ def test_forest_of_nets_matches_single_nets():
     flags = [random_held(rng, net) for net in nets]
     forest = engine.from_nets(nets)
     together = engine.moments(forest, ORDERS, held=numpy.concatenate(flags))
+    assert sorted({len(net.trees) for net in nets}) == [2, 3]
 
     tree_start = 0
     for net_index, (net, held) in enumerate(zip(nets, flags)):
         alone_forest = engine.from_nets([net])
         alone = engine.moments(alone_forest, ORDERS, held=held)
         runs = len(net.trees)
-        trees = slice(tree_start, tree_start + runs)
+        trees = numpy.arange(tree_start, tree_start + runs)
         tree_start += runs
 
-        found = together.node[:, columns(forest, net, net_index)]
-        expected = alone.node[:, columns(alone_forest, net)]
-        assert numpy.allclose(found[:, :, :runs], expected, rtol=1e-12, atol=0)
-        assert not found[:, :, runs:].any()
-        assert numpy.allclose(together.root[:, trees, :runs], alone.root, rtol=1e-12, atol=0)
+        for run in range(runs):
+            found = together.at(columns(forest, net, net_index), run)
+            expected = alone.node[:, columns(alone_forest, net), run]
+            assert numpy.allclose(found, expected, rtol=1e-12, atol=0)
+            assert numpy.allclose(together.root_at(trees, run), alone.root[:, :, run], rtol=1e-12, atol=0)
+        with pytest.raises(IndexError, match=f"runs 0 to {runs - 1}"):
+            together.at(columns(forest, net, net_index), runs)
+        with pytest.raises(IndexError, match=f"runs 0 to {runs - 1}"):
+            together.root_at(trees, runs)
 
 
 @pytest.mark.parametrize("seed", range(4))

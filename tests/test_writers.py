@@ -8,7 +8,7 @@ from gull_trace.write import netlist, sdf, spef, tcl
 
 from conftest import CASES
 
-COUPLED = CASES / "nets" / "training" / "seed_2.json"  # NAND2xp5 victim, two aggressors, lines and lumped pairs
+COUPLED = CASES / "nets" / "training" / "seed_19.json"  # NAND2xp5 victim, two aggressors, lines and lumped pairs
 FEMTO, PICO = 1e-15, 1e-12
 
 
@@ -191,10 +191,10 @@ def test_sdf_refuses_a_missing_sink_delay(coupled, tt):
 
 # NETLIST AND TCL
 def test_netlist_ties_side_inputs_and_clocks(tt):
-    text = netlist.write(net.load(CASES / "nets" / "training" / "seed_0.json"), tt, "pytest")
-    assert "module seed_0 (clk, in_aggressor1, " in text
+    text = netlist.write(net.load(CASES / "nets" / "training" / "seed_2.json"), tt, "pytest")
+    assert "module seed_2 (clk, in_aggressor1, " in text
     assert "DFFHQNx1_ASAP7_75t_R d_victim (.CLK(clk), .D(1'b1), .QN(victim));" in text
-    assert re.search(r"NAND2xp5_ASAP7_75t_R r_victim_3 \(\.A\(1'b1\), \.B\(victim\), \.Y\(out_victim_3\)\);", text)
+    assert re.search(r"NAND2xp5_ASAP7_75t_R r_victim_2 \(\.A\(1'b1\), \.B\(victim\), \.Y\(out_victim_2\)\);", text)
 
 
 @pytest.mark.parametrize("name", ["bad name", "wire"])
@@ -211,7 +211,7 @@ def test_tcl_sets_each_edge_and_bound(coupled, tt):
             line = f"sta::set_pi_model_cmd $driver {edge} {analysis} "
             near, resistance, far = map(float, next(item for item in text.splitlines() if item.startswith(line)).split()[4:])
             assert (near / FEMTO, resistance, far / FEMTO) == pytest.approx((pi.near / FEMTO, pi.resistance, pi.far / FEMTO),
-                                                                            rel=1e-6)
+                                                                            rel=1e-6, abs=1e-6)
             sink = tree.sinks[0]
             line = f"sta::set_elmore_cmd $driver [get_pins r_victim_1/{sink.pin}] {edge} {analysis} "
             delay = float(next(item for item in text.splitlines() if item.startswith(line)).split()[-1])

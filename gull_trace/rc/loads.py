@@ -1,4 +1,8 @@
 import dataclasses
+import functools
+import itertools
+
+import numpy
 
 from .. import library as liberty
 from . import NetError, modes
@@ -56,11 +60,70 @@ def worst(values):
 
 def driver_slew(library, root, load):
     """The driver's slower output edge at a lumped load, from our Liberty."""
-    _, _, tables = library.output(root.cell, root.input_pin)
+    return float(driver_slews(library, root, numpy.array([load]))[0])
+
+
+def driver_slews(library, root, loads):
+    """The driver's slower output edge at each load, with the same arithmetic as Table.lookup.
+
+    A load below the table's first point is extrapolated along the first interval, as OpenSTA does, because the
+    same-mode load of a short aggressor tree can fall below INVx2's first point of 1.44 fF."""
     try:
-        return max(tables[name].lookup(root.input_slew, load) for name in ("rise_transition", "fall_transition"))
+        _, _, tables = library.output(root.cell, root.input_pin)
     except liberty.LibraryError as error:
         raise NetError(f"driver {root.cell}/{root.input_pin}: {error}") from None
+    slews = None
+    for name in ("rise_transition", "fall_transition"):
+        table = tables[name]
+        if not table.index_1[0] <= root.input_slew <= table.index_1[-1]:
+            raise NetError(f"driver {root.cell}/{root.input_pin}: input slew {root.input_slew / 1e-12:.4g} ps is "
+                           f"outside the {name} table ({table.index_1[0] / 1e-12:.4g} to {table.index_1[-1] / 1e-12:.4g} ps)")
+        if numpy.any(loads > table.index_2[-1]):
+            raise NetError(f"driver {root.cell}/{root.input_pin}: a load of {loads.max() / 1e-15:.4g} fF is past the "
+                           f"{name} table's last point of {table.index_2[-1] / 1e-15:.4g} fF")
+        row = liberty.interval(table.index_1, root.input_slew)
+        column = numpy.clip(numpy.searchsorted(table.index_2, loads, side="right") - 1, 0, len(table.index_2) - 2)
+        index_2, corner = numpy.asarray(table.index_2), numpy.asarray(table.values)
+
+        # the terms in the order that lookup adds them, so that each value is exactly the scalar one
+        x = (root.input_slew - table.index_1[row]) / (table.index_1[row + 1] - table.index_1[row])
+        y = (loads - index_2[column]) / (index_2[column + 1] - index_2[column])
+        found = ((1 - x) * (1 - y) * corner[row][column] + x * (1 - y) * corner[row + 1][column]
+                 + (1 - x) * y * corner[row][column + 1] + x * y * corner[row + 1][column + 1])
+        slews = found if slews is None else numpy.maximum(slews, found)
+    return slews
+
+
+@functools.cache
+def choices(count):
+    """The directions of count aggressors in every mode, one row a mode, in the order of modes.modes."""
+    order = [modes.DIRECTIONS[word] for word in ("quiet", "same", "opposite")]
+    return numpy.array(list(itertools.product(order, repeat=count)), dtype=numpy.int64).reshape(3 ** count, count)
+
+
+def mode_loads(analysis, victim):
+    """y1 of a victim in each of its modes, with the aggressors and the direction rows of the modes.
+
+    y1 is linear in each aggressor's direction, so every mode is one weighted sum of the runs' root currents. The sum
+    takes the runs in net order, as Analysis.driving_point does, which keeps each value exactly that of the mode."""
+    trees = analysis.net.trees
+    aggressors = [tree.name for tree in trees if tree.name != victim]
+    directions = choices(len(aggressors))
+    column = dict(zip(aggressors, directions.T))
+    currents = analysis.delay.root[1, analysis.index[victim]]
+    y1 = numpy.zeros(len(directions))
+    for tree in trees:
+        y1 = y1 + (1 if tree.name == victim else column[tree.name]) * currents[analysis.index[tree.name]]
+    if not numpy.all(numpy.isfinite(y1)):
+        raise NetError(f"net {analysis.net.name}, tree {victim}: y1 is not finite in every mode")
+    return aggressors, directions, y1
+
+
+def worst_mode(victim, aggressors, directions, values):
+    """The (mode, value) of greatest value; the first mode of equal ones, as worst takes it."""
+    index = int(numpy.argmax(values))
+    mode = modes.Mode(victim, tuple(zip(aggressors, (int(direction) for direction in directions[index]))))
+    return mode.name, float(values[index])
 
 
 def violations(found, library, analysis=None):
@@ -78,13 +141,13 @@ def violations(found, library, analysis=None):
             raise NetError(f"net {found.name}, tree {tree.name}: {error}") from None
         if output.max_capacitance is None:
             raise NetError(f"net {found.name}, tree {tree.name}: {tree.root.cell}/{output.name} has no max_capacitance")
-        loads = [(mode.name, analysis.driving_point(mode)[1]) for mode in modes.modes(loaded, tree.name)]
-        mode, y1 = worst(loads)
-        if y1 > output.max_capacitance:
-            found_violations.append(Violation(tree.name, mode, "y1", y1, output.max_capacitance))
+        aggressors, directions, y1 = mode_loads(analysis, tree.name)
+        mode, load = worst_mode(tree.name, aggressors, directions, y1)
+        if load > output.max_capacitance:
+            found_violations.append(Violation(tree.name, mode, "y1", load, output.max_capacitance))
             continue
         if limit_slew is not None:
-            mode, slew = worst([(name, driver_slew(library, tree.root, load)) for name, load in loads])
+            mode, slew = worst_mode(tree.name, aggressors, directions, driver_slews(library, tree.root, y1))
             if slew > limit_slew:
                 found_violations.append(Violation(tree.name, mode, "output slew", slew, limit_slew))
     return found_violations

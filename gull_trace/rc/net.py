@@ -374,10 +374,13 @@ def section_node(edge, step, sections):
 def sectioned(net, sections):
     """The lumped net with each line cut into symmetric pi sections, for the references that the engine is held to.
 
-    Section k of a line has R/N with C/2N at each end, and a coupling puts Cc/2N between the facing ends of each pair
-    of facing sections. Interior nodes are named far node@k/N, with k counted from the near end."""
-    if sections < 1:
+    sections is one count for every line, or a function that gives a line's count from its edge; two coupled lines
+    must have the same count. Section k of a line has R/N with C/2N at each end, and a coupling puts Cc/2N between the
+    facing ends of each pair of facing sections. Interior nodes are named far node@k/N, with k counted from the near
+    end."""
+    if not callable(sections) and sections < 1:
         raise NetError(f"{sections} sections")
+    count = sections if callable(sections) else (lambda edge: sections)
     trees, lines = [], {}
     for tree in net.trees:
         capacitance = dict(tree.nodes)
@@ -387,6 +390,9 @@ def sectioned(net, sections):
                 edges.append(edge)
                 continue
             lines[(tree.name, edge.child)] = edge
+            sections = count(edge)
+            if not isinstance(sections, int) or sections < 1:
+                raise NetError(f"{sections} sections")
             share = edge.line.capacitance / sections
             capacitance[edge.parent] += share / 2
             capacitance[edge.child] += share / 2
@@ -401,6 +407,10 @@ def sectioned(net, sections):
     couplings = list(net.couplings)
     for coupling in net.line_couplings:
         first, second = lines[coupling.first], lines[coupling.second]
+        sections = count(first)
+        if count(second) != sections:
+            raise NetError(f"net {net.name}: coupled lines {coupling.first} and {coupling.second} are cut into "
+                           f"{sections} and {count(second)} sections")
         share = coupling.capacitance / sections
         for step in range(sections + 1):
             beside = sections - step if coupling.reversed else step

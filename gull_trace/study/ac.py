@@ -81,6 +81,12 @@ def network(analysis, sections=SECTIONS):
             spice_nodes.setdefault((tree.name, node), f"x{len(spice_nodes)}")
 
     cards = ["* NETWORK", f"* lines in {sections} sections"] + [f"* {name} {tree}/{node}" for (tree, node), name in names.items()]
+    return "\n".join(cards + element_cards(lumped, spice_nodes)), names
+
+
+def element_cards(lumped, spice_nodes):
+    """Resistors, grounded and coupling capacitors of a lumped net, its nodes by (tree, node) in spice_nodes."""
+    cards = []
     for tree in lumped.trees:
         for edge in tree.edges:
             cards.append(f"r{spice_nodes[(tree.name, edge.child)]} {spice_nodes[(tree.name, edge.parent)]} "
@@ -90,7 +96,7 @@ def network(analysis, sections=SECTIONS):
                 cards.append(f"c{spice_nodes[(tree.name, node)]} {spice_nodes[(tree.name, node)]} 0 {number(capacitance)}")
     for position, coupling in enumerate(lumped.couplings):
         cards.append(f"cc{position} {spice_nodes[coupling.first]} {spice_nodes[coupling.second]} {number(coupling.capacitance)}")
-    return "\n".join(cards), names
+    return cards
 
 
 def root_source(tree, position, names, value, held=False):

@@ -143,11 +143,61 @@ NETS = (single_rc, coupled_trees, stiff_pair, branching_victim, r6_same_mode, op
         lambda: coupled_lines("near"), mixed_tree, three_line_bus)
 
 
+# NET BENCH
+# wire alone in the node capacitances, receivers from our Liberty, aggressors driven by INVx2
+AGGRESSOR = ("INVx2_ASAP7_75t_R", "A", 30e-12)
+
+
+def bench_tree(name, driver, nodes, edges, sinks):
+    """nodes: (name, fF) with the root first; sinks: (node, cell, pin)."""
+    return net.Tree(name, net.Root(nodes[0][0], *driver), tuple((node, value * FEMTO) for node, value in nodes),
+                    tuple(edges), tuple(net.Sink(*sink) for sink in sinks))
+
+
+def drift_pair():
+    # a victim of a lumped lead, a 30 um M3 line beside the aggressor's and a lumped branch to a NAND2xp5
+    victim = bench_tree("victim", DRIVER, [("n0", 0), ("n1", 0.4), ("n2", 0.2), ("n3", 0.3)],
+                        [net.Edge("n0", "n1", 180.0), wire("n1", "n2", "M3", 30, 0.5), net.Edge("n1", "n3", 350.0)],
+                        [("n2", "INVx1_ASAP7_75t_R", "A"), ("n3", "NAND2xp5_ASAP7_75t_R", "B")])
+    aggressor = bench_tree("aggressor1", AGGRESSOR, [("n0", 0), ("n1", 0.3), ("n2", 0.2)],
+                           [net.Edge("n0", "n1", 120.0), wire("n1", "n2", "M3", 30, 0.5)], [("n2", "INVx1_ASAP7_75t_R", "A")])
+    coupling = line_coupling(("victim", "n2"), ("aggressor1", "n2"), "M3", 30, 0.5)
+    return net.Net("drift_pair", (victim, aggressor), (), "", (coupling,), "from_liberty")
+
+
+def drift_layer(layer):
+    # 80 um lines of one layer beside each other, 85% of their capacitance coupled, the longest the generator draws
+    trees = tuple(bench_tree(name, driver, [("n0", 0), ("n1", 0)], [wire("n0", "n1", layer, 80, 0.85)],
+                             [("n1", "INVx1_ASAP7_75t_R", "A")]) for name, driver in (("victim", DRIVER), ("aggressor1", AGGRESSOR)))
+    coupling = line_coupling(("victim", "n1"), ("aggressor1", "n1"), layer, 80, 0.85)
+    return net.Net(f"drift_{layer.lower()}", trees, (), "", (coupling,), "from_liberty")
+
+
+def drift_lumped():
+    # INVx1 into 4 fF behind 1 ohm, no aggressor, for the driver arrival against the Liberty table
+    only = bench_tree("victim", DRIVER, [("n0", 0), ("n1", 4.0)], [net.Edge("n0", "n1", 1.0)], [("n1", "INVx1_ASAP7_75t_R", "A")])
+    return net.Net("drift_lumped", (only,), (), "", (), "from_liberty")
+
+
+def drift_flop():
+    # DFFHQNx1 clocked at 20 ps into 4 fF behind 1 ohm, for the clock-to-output arrival against the Liberty table
+    only = bench_tree("victim", ("DFFHQNx1_ASAP7_75t_R", "CLK", 20e-12), [("n0", 0), ("n1", 4.0)], [net.Edge("n0", "n1", 1.0)],
+                      [("n1", "INVx1_ASAP7_75t_R", "A")])
+    return net.Net("drift_flop", (only,), (), "", (), "from_liberty")
+
+
+BENCH_NETS = (drift_pair, drift_lumped, drift_flop) + tuple(lambda layer=layer: drift_layer(layer) for layer in LAYERS)
+
+
 def main():
     for make in NETS:
         found = make()
         found = dataclasses.replace(found, about=ABOUT)
         (HERE / f"{found.name}.json").write_text(net.to_json(found))
+    (HERE / "drift").mkdir(exist_ok=True)
+    for make in BENCH_NETS:
+        found = dataclasses.replace(make(), about=ABOUT)
+        (HERE / "drift" / f"{found.name}.json").write_text(net.to_json(found))
 
 
 if __name__ == "__main__":

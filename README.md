@@ -65,12 +65,12 @@ Two benches prove the engine against ngspice on the nets of tests/cases/nets (wr
 
 ### Nets and writers
 
-The net generator draws coupled sets from a seed and the layer table of the asap7 platform (M2 to M5): one victim tree with 1 to 4 sinks, one or two aggressor trees, segments of 2 to 80 um that are lumped or distributed, and facing segment pairs coupled at 20 to 70% of their capacitance. Drivers and receivers are cells of our Liberty. A generated net holds wire capacitance alone (`"pin_capacitance": "from_liberty"`), and each receiver's pin capacitance is placed on its sink node before any moment is taken. A draw is kept only if, with every tree as victim in every mode, y1 stays within the driver's max_capacitance and the driver's slower output transition at y1 within the max_transition of its receivers. Seeds 0 to 999 are the training range and seeds from 100000 up the unseen range. A sample of each range is committed in tests/cases/nets/training and tests/cases/nets/unseen, the kept nets among the first 8 seeds of each, written by `gull-trace nets --range training --candidates 8 --out tests/cases/nets/training` and the same for `unseen`.
+The net generator draws coupled sets from a seed and the layer table of the asap7 platform (M2 to M5): one victim tree of up to 40 nodes with 1 to 8 sinks, 1 to 6 aggressor trees driven by INVx2, segments of 2 to 80 um that are lumped or distributed, and facing segment pairs on the same layer. A victim segment can have an aggressor on each side, with 10 to 85% of its capacitance coupled on both sides together. Drivers and receivers are cells of our Liberty. A generated net holds wire capacitance alone (`"pin_capacitance": "from_liberty"`), and each receiver's pin capacitance is placed on its sink node before any moment is taken. A draw is kept only if, with every tree as victim in every mode, y1 stays within the driver's max_capacitance and the driver's slower output transition at y1 within the max_transition of its receivers. Seeds 0 to 999 are the training range and seeds from 100000 up the unseen range. `gull-trace nets` prints the rejections by reason and a census of the kept nets (set size, nodes, coupling share, the opposite and same over quiet Elmore delay at the worst sink, and how often the same mode's pi model is a capacitor) beside the figures of an extraction of a routed ASAP7 design. A sample of each range is committed in tests/cases/nets/training and tests/cases/nets/unseen, written by `gull-trace nets --range training --candidates 20 --out tests/cases/nets/training` and `gull-trace nets --range unseen --candidates 8 --out tests/cases/nets/unseen`.
 
 ```
 gull-trace nets --range training --out build/nets/training      # 1000 candidates, with the rejections by reason
-gull-trace write tests/cases/nets/training/seed_0.json --out build/files/seed_0
-gull-trace arrivals tests/cases/nets/training/seed_0.json --tcl build/files/seed_0/reduced.tcl --out build/sta/seed_0
+gull-trace write tests/cases/nets/training/seed_2.json --out build/files/seed_2
+gull-trace arrivals tests/cases/nets/training/seed_2.json --tcl build/files/seed_2/reduced.tcl --out build/sta/seed_2
 ```
 
 `gull-trace write` gives these files for one net, each saying in its first lines that it is generated and by which command:
@@ -84,7 +84,31 @@ gull-trace arrivals tests/cases/nets/training/seed_0.json --tcl build/files/seed
 | detailed.spef | `*D_NET` per tree: wire alone, lines in pi sections of at most 5 um, couplings as two-node `*CAP` |
 | interconnect.sdf | INTERCONNECT from each driver pin to each receiver pin, rise and fall, (min:typ:max) from the same, quiet and opposite modes |
 
-OpenSTA 3.1.0 reads an `*R_NET` into the rising driver edge in max analysis alone. The fall edge and every min arrival then see the pin capacitance and no wire, without a warning. The commands files reach both edges and both analyses, and they are what the net bench is to load. The SDF values are the wire delays that OpenSTA gives each edge's reduced model, so the SDF and the commands agree on each wire to within a few tenths of a ps. How OpenSTA turns `*RC` into a wire delay, and the rest of what the tests established, is written up in "Moment method and OpenSTA". `gull-trace arrivals` writes the netlist and times it with one file, and any Warning or Error line of OpenSTA, or a load that the parasitics leave out, fails it.
+OpenSTA 3.1.0 reads an `*R_NET` into the rising driver edge in max analysis alone. The fall edge and every min arrival then see the pin capacitance and no wire, without a warning. The commands files reach both edges and both analyses, and they are what the net bench loads. The SDF values are the wire delays that OpenSTA gives each edge's reduced model, so the SDF and the commands agree on each wire to within a few tenths of a ps. How OpenSTA turns `*RC` into a wire delay, and the rest of what the tests established, is written up in "Moment method and OpenSTA". `gull-trace arrivals` writes the netlist and times it with one file, and any Warning or Error line of OpenSTA, or a load that the parasitics leave out, fails it.
+
+### Net bench
+
+The net bench times drawn nets twice, at transistor level in ngspice and in OpenSTA, and reports OpenSTA's drift at the victim's receivers in each switching mode and victim edge. The same runs are the targets of the fit.
+
+```
+gull-trace drift --seeds 100000:100199                  # build/drift/100000-100199.csv and .md
+.venv/bin/python -m gull_trace.bench drift              # the 12 unseen nets of signoff's drift rows
+```
+
+One deck (gull_trace/decks/net.sp) is written for each run of a net:
+
+| part | in the deck |
+|---|---|
+| victim driver | the victim tree's root cell, its input a ramp at the net file's input slew; DFFHQNx1 first stores its value with a clock pulse in a 400 ps preamble, then its clock rises |
+| aggressor drivers | each aggressor tree's root cell (INVx2 in drawn nets), its input a ramp at the tree's input slew |
+| receivers | the real receiver cell at every sink, its other inputs tied high (a flop's CLK held high), each output loaded with 1 fF |
+| lines | N symmetric pi sections, N = max(2, ceil(length / 5 um)), couplings split between facing section ends |
+| start | `uic` with every net node at its first level, 100 ps to settle (400 ps behind a flop driver) |
+| step | maximum step of 1/25 of the fastest input ramp, between 0.05 and 1 ps |
+
+Each net and victim edge has a quiet run (aggressor inputs held), five same and five opposite runs at skews of -1, -0.5, 0, 0.5 and 1 times the victim driver's output slew, and the net has two glitch runs (victim held low with the aggressors rising, held high with them falling). The skew places each aggressor's input ramp so that its driver's output 50% point lands at the victim driver's plus the skew, both taken from OpenSTA's arrivals with the mode's reduced model. ngspice gives at the driver pin and at every victim receiver the arrival from the victim driver input's 50% point to the node's last 50% crossing, the 10 to 90% slew of the same edge, and in the glitch runs the peak as a share of vdd. The mode's figure is the latest arrival over the skews in the opposite mode, the earliest in the same mode and the zero-skew run in the quiet mode.
+
+OpenSTA times the Verilog netlist of the net with our Liberty and `set_input_transition` of each driver input from the net file, once with detailed.spef and once with each mode's reduced model (load model `elmore`). The reduced model goes in as reduced_MODE.tcl, because OpenSTA 3.1.0 reads an `*R_NET` into the rising max arrival alone. A failed ngspice run or measure, a receiver cell that our Liberty lacks, a net outside the characterised range and any OpenSTA warning stop the bench, and no figure is filled in.
 
 Everything not built yet stands in signoff/pending, one row each with its reason.
 
