@@ -4,8 +4,9 @@ Design review
 We keep here each finding of the design review of the architecture and of the
 second review of the plan, with its failing case, its severity, the fix and the
 test or run that covers it. The characteriser, the moment engine, the net
-generator and the writers are built today. A finding whose part is not built
-yet says so plainly in the last column and names the part that will carry it.
+generator, the writers and the net bench are built today. A finding whose part
+is not built yet says so plainly in the last column and names the part that
+will carry it.
 
 Design review of the architecture
 ---------------------------------
@@ -198,7 +199,13 @@ Design review of the architecture
        ``.ci/run`` on a clean clone, held to 2 cores with ``taskset``, took
        90 s with the INVx1 and NAND2xp5 library. The fault and path parts
        are not built yet and will come with the moment engine and the path
-       benches.
+       benches. The net bench's 12 unseen nets took 1136 s of the 1701 s of
+       ``.ci/run`` on commit 5912e6b (2 cores), with net decks of 5.3 s at the
+       median and 28 s at worst against the 1 s that the budget assumed. At
+       182 core-s a net, the 60 test nets that the fit's row plans would need
+       about 90 minutes on 2 cores, so that count or the deck must change
+       before the fit's row lands (``gull-trace:fit:delay`` in
+       signoff/pending).
    * - R10
      - ``[[rebuilt]]`` compares a sample with the full library
      - Signoff compares committed and built Liberty group by group, so a CI

@@ -185,6 +185,7 @@ def drift_command(options, command):
         raise NetError(f"seeds {first} to {last}: no net lies within the characterised range")
     out = options.out
     out.mkdir(parents=True, exist_ok=True)
+    revision = drift.commit()
     start = time.time()
     rows, glitches = drift.measure_nets(found, options.liberty, options.build / "drift" / f"{first}-{last}", command,
                                         build=options.build, runs_folder=options.build / "runs", jobs_count=options.jobs)
@@ -192,7 +193,7 @@ def drift_command(options, command):
     (out / f"{first}-{last}.csv").write_text(drift.csv_text(rows))
     rejected = ", ".join(f"{count} with {reason}" for reason, count in sorted(reasons.items())) or "none"
     about = [f"command: `{command}`", f"seeds {first} to {last}: {len(found)} nets within the characterised range, "
-             f"rejected: {rejected}", "corner tt, load model elmore for the reduced model", f"commit {drift.commit()}",
+             f"rejected: {rejected}", "corner tt, load model elmore for the reduced model", f"commit {revision} at the start",
              f"{time.time() - start:.0f} s on {options.jobs or jobs.cores()} cores, {len(found) * len(drift.runs())} "
              f"ngspice runs"]
     text = drift.summary(rows, glitches, about)

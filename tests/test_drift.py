@@ -357,3 +357,28 @@ def test_drift_bench_refuses_a_corner_without_our_liberty(monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_CORNER", "ff")
     assert bench.main(["drift"]) == 1
     assert "no Liberty of ours for the ff corner" in capsys.readouterr().err
+
+
+# COMMAND
+def test_drift_command_writes_rows_and_summary(tt, tmp_path, monkeypatch, capsys):
+    measured = []
+
+    def measure_nets(found_nets, *arguments, **options):
+        measured.extend(found.name for found in found_nets)
+        rows = [drift.Row(found_nets[0].name, edge, word, pin, 0.0, 50 * PICO, 20 * PICO, 55 * PICO, 52 * PICO)
+                for word in drift.WORDS for edge in drift.EDGES for pin in ("d_victim/Y", "r_victim_1/A")]
+        return rows, [drift.Glitch(found_nets[0].name, held, "r_victim_1/A", 0.1) for held in drift.GLITCHES]
+
+    monkeypatch.setattr(drift, "measure_nets", measure_nets)
+    assert cli.main(["drift", "--seeds", "100000:100001", "--out", str(tmp_path)]) == 0
+    assert measured == ["seed_100000", "seed_100001"]
+    summary = (tmp_path / "100000-100001.md").read_text()
+    assert "seeds 100000 to 100001: 2 nets within the characterised range, rejected: none" in summary
+    assert "| quiet | rise | 1 | +10.00 | +10.00 | +5.00 | +4.00 | +4.00 | +2.00 |" in summary
+    assert len((tmp_path / "100000-100001.csv").read_text().splitlines()) == 13
+    assert summary in capsys.readouterr().out
+
+
+def test_drift_command_refuses_a_span_with_no_net_in_range(tmp_path, capsys):
+    assert cli.main(["drift", "--seeds", "100002:100002", "--out", str(tmp_path)]) == 1
+    assert "seeds 100002 to 100002: no net lies within the characterised range" in capsys.readouterr().err

@@ -29,7 +29,7 @@ MARGIN = 5e-12  # s between the settling time and the first ramp
 TAIL = 50e-12  # s after the latest expected crossing
 TAIL_SLEWS = 2  # slowest slews after the latest expected crossing
 
-PICO, FEMTO = 1e-12, 1e-15
+PICO = 1e-12
 
 
 class DriftError(Exception):

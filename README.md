@@ -128,7 +128,7 @@ The tests compare figures in the field's units (ps, fF, fJ, pW). `pytest.approx`
 | tool | use |
 |---|---|
 | ngspice 45 with OSDI | every simulation, with the kit's bsimcmg.osdi |
-| OpenSTA (`sta`) | reads our Liberty and times the nets with the files we write, in the tests and `gull-trace arrivals` |
+| OpenSTA (`sta`) | reads our Liberty and times the nets with the files we write, in the tests, `gull-trace arrivals`, `gull-trace drift` and the drift bench |
 | Yosys (with `read_slang`) | maps designs onto our Liberty (`gull-trace map`, the tests) and reads it in sign-off |
 | ASAP7 in $PDK_ROOT/asap7 | cell netlists and model cards |
 | OpenROAD-flow-scripts platform asap7 in $FLOW_HOME | cell areas from the platform LEF |
@@ -140,7 +140,7 @@ The tests compare figures in the field's units (ps, fF, fJ, pW). `pytest.approx`
 
 | folder | contents |
 |---|---|
-| gull_trace/ | kit adapter, ngspice runner, job runner, characteriser (char/), Liberty reader (library.py), net files, moment engine and net generator (rc/), writers (write/), OpenSTA runner and its Tcl (opensta.py, sta/), Yosys mapping (synthesis.py), OpenSTA's wire delay (wire_delay.py), moment proof (study/), spec figures (bench.py), deck templates (decks/) |
+| gull_trace/ | kit adapter, ngspice runner, job runner, characteriser (char/), Liberty reader (library.py), net files, moment engine and net generator (rc/), writers (write/), OpenSTA runner and its Tcl (opensta.py, sta/), Yosys mapping (synthesis.py), OpenSTA's wire delay (wire_delay.py), moment proof and net bench (study/), spec figures (bench.py), deck templates (decks/) |
 | benchmarks/ | timing of the moment engine |
 | liberty/ | committed Liberty, Verilog models and the characterisation report (generated) |
 | signoff/ | gull.toml, the locked gull.limits.toml, the pending list |

@@ -2,7 +2,7 @@
 
 ## Moment engine speed
 
-The lumped moment engine (`gull_trace/rc/moments.py`) keeps every node of every net in flat arrays sorted by depth. Each order is then one upstream sweep that sums subtree currents level by level and one downstream sweep of IR drops, and one run for each tree rank drives that rank in every net at once.
+The lumped moment engine (`gull_trace/rc/moments.py`) keeps every node of every net in flat arrays sorted by depth, each node once for every tree of its own net (a node-run). Each order is then one upstream sweep that sums subtree currents level by level and one downstream sweep of IR drops. A net of n trees makes n runs, each driving one of its trees, so a set of 2 trees is never swept as often as the largest set in the forest.
 
 We time it on forests of coupled 100-node nets. Every net has a victim and an aggressor tree of 50 nodes each, and each new node hangs on one of the previous 3 nodes, so the trees are about 30 levels deep. The nets are drawn from a fixed seed with these values:
 
@@ -29,6 +29,23 @@ The figures were made on an 8-core machine (`os.cpu_count()`), with numpy and it
 
 scipy comes with the `benchmark` extra (`pip install -e '.[benchmark]'`).
 
+### Sets of unequal size
+
+Before commit 5912e6b a forest made as many runs as its largest set had trees. The second table of `benchmarks/engine.py` draws 400 coupled sets to the extraction's distribution (see Net generator): tree count and node count log-normal with medians 5 and 71 and p90s 14 and 304, their logs correlated at 0.8, the victim's coupling share with median 0.36 and p90 0.59, cut at 0.85, and every aggressor coupled to the victim. The reference is splu with one factorisation a set and its solves for every run of that set, summed over the sets, with assembly not timed.
+
+| sets | nodes | node-runs | padded node-runs | depth | build s | engine s | LU s | LU/engine | worst difference |
+|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| 400 | 53,686 | 714,136 | 3,060,102 | 82 | 0.075 | 0.0654 | 0.4653 | 7.1 | 1.0e-08 |
+
+The padded node-runs are the work of the forest before 5912e6b (every set swept for the 57 trees of the largest), 4.3 times the node-runs swept now. Two more runs with `--sets-only` gave ratios of 4.7 and 4.6, so the engine is 4.6 to 7.1 times as fast as splu here, against an aim of 10. The engine took 27 to 35 ns a node-run and order in these runs, spent in NumPy's gathers and scatters, while splu reuses each set's factorisation for all its runs in compiled code. The rest of the aim would need compiled sweeps, and the miss stands in signoff/pending as `gull-trace:engine:unequal_sets_speed`. The worst difference of 1e-8 is on a moment close to 0. The lumped rows of the first table on the same commit gave 0.016 s and 0.153 s for the engine at 1e5 and 1e6 nodes, 12.9 and 20.1 times faster than LU, with `build()` at 0.045 and 0.514 s, because it now also lays out the node-runs.
+
+These runs were made on commit 5912e6b with the script held to one core (`taskset -c 7`) while ngspice ran on six others of the same 8-core machine, so the times carry that load:
+
+```
+taskset -c 7 .venv/bin/python benchmarks/engine.py
+taskset -c 7 .venv/bin/python benchmarks/engine.py --sets-only
+```
+
 ## Moment proof
 
 The engine's moments are held against ngspice on the nets of tests/cases/nets, five lumped and five with lines. The moment bench fits m0 to m7 to AC runs (one per driven root, and one more for each other root that has a holding resistance) and judges m1 to m3 of every node, of the points at z = 1/4, 1/2 and 3/4 of every line and of the driving point. The Elmore bench integrates step responses in every mode of every tree as victim, and with each victim held through its holding resistance. For ngspice every line is cut into 16 and into 32 symmetric pi sections, and each figure is extrapolated from the two as (4 m(32) - m(16))/3. A lumped net gives the same deck twice, which runs once.
@@ -47,6 +64,86 @@ The engine's moments are held against ngspice on the nets of tests/cases/nets, f
 | three_line_bus | 3 | 3 | 369 | 4.0e-4% | 636 | 9.7e-8% |
 
 The specification allows 0.1% for moments and 0.5% for the equivalent Elmore delay. The worst moment is m3 at the far end of the right line of the three-line bus with the left line driven, a node that sees the driven line only through two couplings. On the lines the moment errors are about 100 times those of the lumped nets, which is the 1/N^4 remainder of the extrapolation at 16 sections (see the sweep under Distributed lines). With `ac.SECTIONS` set to 32 for one run, the bus's worst fell from 4.0e-4% to 3.7e-5%. The equivalent Elmore delays need no extrapolation, because a symmetric pi ladder gives m1 of a uniform line exactly. The worst Elmore figure is still the fast victim of the stiff pair, whose Elmore delay of 0.13 ps sits 2400 times below the band's tau_max of 314 ps. The figures come from `.venv/bin/python -m gull_trace.bench moments` and `.venv/bin/python -m gull_trace.bench elmore` on commit 3e16a73, the same commands that signoff's spec rows run.
+
+## Net generator
+
+The generator is meant to draw the coupled sets that an extractor gives on a routed ASAP7 design. An OpenRCX extraction of a small routed design gave, per victim net, the figures in the right-hand columns below. `gull-trace nets` prints the same census over the nets it keeps, with the Elmore delays taken with the receiver pins from our Liberty. A set's nodes are counted as the detailed SPEF writes them, every line of the set cut into pi sections of at most 5 um by its longest line.
+
+| figure | training median | p90 | max or min | unseen median | p90 | max or min | extraction median | p90 | max or min |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| coupled set, nets (max) | 5 | 7 | 7 | 5 | 7 | 7 | 5 | 14 | |
+| coupled set, nodes (max) | 87 | 211 | 458 | 85 | 204 | 522 | 71 | 304 | |
+| victim coupling share (max) | 0.458 | 0.719 | 0.837 | 0.468 | 0.739 | 0.846 | 0.36 | 0.59 | 0.85 |
+| opposite over quiet Elmore, worst sink (max) | 1.37 | 1.58 | 1.77 | 1.38 | 1.59 | 1.79 | 1.45 | | 1.92 |
+| same over quiet Elmore, worst sink (min) | 0.631 | 0.869 | 0.228 | 0.621 | 0.877 | 0.205 | 0.55 | | 0.08 |
+
+The same mode's pi model falls back to a capacitor (y2 >= 0) on 266 of the 697 kept training victims (38%) and on 170 of the 221 whose coupling share is above 0.59 (77%). On the unseen range the counts are 284 of 713 (40%) and 191 of 235 (81%). The figures come from `gull-trace nets --range training --out DIR` and `--range unseen` on commit 5912e6b, 1000 candidates each.
+
+The medians of set size, delay ratios and nodes lie near the extraction's, while its tails are not all reached:
+- A set has at most 7 nets (6 aggressors), against a p90 of 14 in the extraction.
+- The delay ratios stop at about 1.8 (opposite) and 0.2 (same), against 1.92 and 0.08, because no segment couples more than 85% and the receiver pins dilute the coupling.
+- In our trees the opposite ratio less 1 is about 0.8 times the coupling share, against about 1.25 in the extraction's medians, so both medians cannot be met at once. The generator follows the delay ratios, and its share runs high (median 0.46 against 0.36).
+- Cut line by line at 5 um, as an extractor would, the training sets have 49 nodes at the median, 75 at p90 and 129 at most, so by that count they are smaller than the extraction's.
+
+These misses stand in signoff/pending as `gull-trace:netgen:coverage`.
+
+## Net bench
+
+The net bench times each drawn net at transistor level in ngspice and in OpenSTA with our Liberty, and reports OpenSTA's signed error at the victim's receivers, (OpenSTA - ngspice) / ngspice. The ngspice figure is the latest arrival over the five skews in the opposite mode, the earliest in the same mode and the zero-skew run in the quiet mode, each from the victim driver input's 50% point. OpenSTA's is the max arrival of the same edge, once with the detailed SPEF (coupling capacitors as an extractor gives them) and once with the mode's reduced model (load model `elmore`). The README gives the decks.
+
+### The 12 nets of the drift rows
+
+These are the first 12 seeds of the unseen range that the generator keeps (`DRIFT_SEEDS` in `gull_trace/bench.py`), 28 victim receivers in all. The table is the one that `signoff run signoff/gull.toml` printed for the drift bench in `.ci/run` on a clean clone of commit 5912e6b (`.venv/bin/python -m gull_trace.bench drift`, 2 cores):
+
+| mode | edge | receivers | detailed median % | detailed worst % | detailed worst ps | reduced median % | reduced worst % | reduced worst ps |
+|---|---|---:|---:|---:|---:|---:|---:|---:|
+| quiet | rise | 28 | +4.18 | +7.65 | +5.83 | +3.90 | +5.60 | +4.26 |
+| quiet | fall | 28 | +4.34 | +8.93 | +6.59 | +4.67 | +6.65 | +4.91 |
+| same | rise | 28 | +58.46 | +2557.73 | +66.81 | +25.04 | +1140.62 | +29.80 |
+| same | fall | 28 | +66.82 | +3217.03 | +66.72 | +32.44 | +1490.57 | +27.47 |
+| opposite | rise | 28 | -27.41 | -65.30 | -130.64 | -12.61 | -46.53 | -93.10 |
+| opposite | fall | 28 | -23.24 | -52.29 | -88.15 | -7.01 | -22.37 | -37.71 |
+
+The 288 decks took 2183 s of ngspice time, 5.3 s at the median, 14.2 s at p90 and 28.3 s at worst, against the architecture's estimate of about 1 s a deck. A deck's time follows its cells more than its wire: seed_100011 (6 cells) ran in 0.6 s a deck and seed_100000 (24 cells, DFFHQNx1 driving the victim and 6 DFFHQNx1 receivers) in 16.8 s, because each kit DFFHQNx1 brings 24 devices and 786 parasitic elements. The bench took 1136 s of the 1701 s of that CI run.
+
+### Seeds 100000 to 100199
+
+`gull-trace --jobs 6 drift --seeds 100000:100199` on commit 5912e6b kept 149 of the 200 nets (44 rejected for y1 past the victim driver's max_capacitance, 7 for its output slew) and ran 3576 decks in 4884 s on 6 cores of an 8-core machine, 28972 s of ngspice time (6.3 s a deck at the median, 17.5 s at p90, 56 s at worst). The run was made outside CI, and its rows are in build/drift/100000-100199.csv, which is not committed. Its summary:
+
+| mode | edge | receivers | detailed median % | detailed worst % | detailed worst ps | reduced median % | reduced worst % | reduced worst ps |
+|---|---|---:|---:|---:|---:|---:|---:|---:|
+| quiet | rise | 432 | +3.29 | +9.91 | +8.90 | +2.99 | +7.38 | +6.63 |
+| quiet | fall | 432 | +3.34 | +12.01 | +9.43 | +3.42 | +9.37 | +7.35 |
+| same | rise | 432 | +41.93 | +2557.73 | +86.61 | +19.25 | +1140.62 | +39.47 |
+| same | fall | 432 | +46.48 | +10540.45 | +88.25 | +24.07 | +3611.26 | +44.59 |
+| opposite | rise | 432 | -20.62 | -71.62 | -208.66 | -7.52 | -52.96 | -154.31 |
+| opposite | fall | 432 | -18.67 | -55.95 | -107.11 | -5.50 | -26.27 | -47.52 |
+
+| victim held | receivers | median glitch peak (vdd) | largest glitch peak (vdd) |
+|---|---:|---:|---:|
+| low, aggressors rise | 432 | 0.1171 | 0.4452 |
+| high, aggressors fall | 432 | 0.1462 | 0.4986 |
+
+What the rows show:
+- Quiet, OpenSTA is late by about 3 ps (3%) at the median with either file. No coupling acts there, so this is the error of lumped receiver pins against the real receivers, which the receiver models (`gull-trace:writer:receiver_models` in signoff/pending) are to address. 722 of the 864 quiet receivers are within 5% or 2 ps with the reduced model.
+- In the same mode OpenSTA is late, 28 ps at the median with the detailed file and 13 ps with the reduced one, because the aggressors pull the victim early. The percentages grow without bound where the aggressors drive a receiver past 50% nearly on their own: 14 of the 864 same-mode receivers cross within 10 ps of the victim driver's input.
+- In the opposite mode OpenSTA is early, by 21 ps at the median with the detailed file and 7 ps with the reduced one. The worst row (seed_100091, rising, skew +0.5) arrives at 291 ps in ngspice against 137 ps with the reduced model, and its ngspice slew of 380 ps lies past the 320 ps top of the tables. The generator's range check takes the driver's Liberty slew at y1, and the real slew under a late opposite aggressor is slower.
+- The mode's figure came from skew -0.5 or -1 on every same-mode receiver but 2, and from skew 0 or -0.5 on every opposite-mode receiver but 3, so the aggressor just ahead of the victim is the worst alignment here.
+
+These figures were computed from the CSV with a short script, which is not part of the kit.
+
+### Deck checks
+
+Every line is cut into max(2, ceil(length / 5 um)) symmetric pi sections. On 80 um lines of each layer coupled at 85% to an INVx2 aggressor (tests/cases/nets/drift), the receiver arrival in the opposite mode at zero skew moves by 0.003% at most between N and 2N sections:
+
+| layer | arrival N ps | arrival 2N ps | difference % | slew N ps | slew 2N ps |
+|---|---:|---:|---:|---:|---:|
+| M2 | 186.676 | 186.669 | +0.003 | 226.34 | 226.39 |
+| M3 | 154.562 | 154.557 | +0.003 | 257.30 | 257.30 |
+| M4 | 179.926 | 179.922 | +0.002 | 288.87 | 288.88 |
+| M5 | 164.602 | 164.598 | +0.002 | 262.48 | 262.49 |
+
+The figures come from a script that runs `drift.decks` at both section counts on commit 5912e6b. `test_sectioning_error_per_layer` holds the same runs to 0.1%, and `test_production_deck_against_finer_sections_and_step` holds arrival, slew and glitch peak of one net against twice the sections and a quarter of the time step to 0.5%.
 
 ## Distributed lines
 
