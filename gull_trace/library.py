@@ -159,15 +159,10 @@ class Library:
         self.default_max_transition = optional(group.attributes, "default_max_transition", self.time, source)
         templates = {template.arguments[0]: template for template in group.all("lu_table_template")}
         self.cells = {}
-        self.senses = {}  # (cell, related pin, pin) to timing_sense
         for cell in group.all("cell"):
             pins = {}
             for pin in cell.all("pin"):
                 where = f"{source}:{pin.line}: {cell.arguments[0]}/{pin.arguments[0]}"
-                for timing in pin.all("timing"):
-                    if "timing_sense" in timing.attributes:
-                        self.senses[(cell.arguments[0], timing.attributes.get("related_pin", ""), pin.arguments[0])] = \
-                            timing.attributes["timing_sense"]
                 timings = [(timing.attributes.get("related_pin", ""), timing.attributes.get("timing_type", "combinational"),
                             {table.kind: self.table(table, templates, where) for table in timing.groups
                              if "index_1" in table.attributes or table.arguments[0] in templates})
@@ -225,11 +220,6 @@ class Library:
                 if pin.direction == "output" and related == input_pin and "rise_transition" in tables:
                     return pin, timing_type, tables
         raise LibraryError(f"{self.source}: cell '{cell}' has no arc from pin '{input_pin}' to an output")
-
-    def sense(self, cell, input_pin):
-        """The timing_sense of the arc that output() finds, None where the arc has none (an edge-triggered arc)."""
-        output, _, _ = self.output(cell, input_pin)
-        return self.senses.get((cell, input_pin, output.name))
 
     def max_transition(self, cell, pin):
         found = self.pin(cell, pin).max_transition or self.default_max_transition

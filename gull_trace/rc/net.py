@@ -380,7 +380,8 @@ def sectioned(net, sections):
     end."""
     if not callable(sections) and sections < 1:
         raise NetError(f"{sections} sections")
-    count = sections if callable(sections) else (lambda edge: sections)
+    every = sections
+    count = sections if callable(sections) else (lambda edge: every)
     trees, lines = [], {}
     for tree in net.trees:
         capacitance = dict(tree.nodes)
@@ -390,31 +391,31 @@ def sectioned(net, sections):
                 edges.append(edge)
                 continue
             lines[(tree.name, edge.child)] = edge
-            sections = count(edge)
-            if not isinstance(sections, int) or sections < 1:
-                raise NetError(f"{sections} sections")
-            share = edge.line.capacitance / sections
+            pieces = count(edge)
+            if not isinstance(pieces, int) or pieces < 1:
+                raise NetError(f"{pieces} sections")
+            share = edge.line.capacitance / pieces
             capacitance[edge.parent] += share / 2
             capacitance[edge.child] += share / 2
-            for step in range(1, sections + 1):
-                if step < sections:
-                    added.append((section_node(edge, step, sections), share))
-                edges.append(Edge(section_node(edge, step - 1, sections), section_node(edge, step, sections),
-                                  edge.resistance / sections))
+            for step in range(1, pieces + 1):
+                if step < pieces:
+                    added.append((section_node(edge, step, pieces), share))
+                edges.append(Edge(section_node(edge, step - 1, pieces), section_node(edge, step, pieces),
+                                  edge.resistance / pieces))
         nodes = tuple((node, capacitance[node]) for node, _ in tree.nodes) + tuple(added)
         trees.append(Tree(tree.name, tree.root, nodes, tuple(edges), tree.sinks))
 
     couplings = list(net.couplings)
     for coupling in net.line_couplings:
         first, second = lines[coupling.first], lines[coupling.second]
-        sections = count(first)
-        if count(second) != sections:
+        pieces = count(first)
+        if count(second) != pieces:
             raise NetError(f"net {net.name}: coupled lines {coupling.first} and {coupling.second} are cut into "
-                           f"{sections} and {count(second)} sections")
-        share = coupling.capacitance / sections
-        for step in range(sections + 1):
-            beside = sections - step if coupling.reversed else step
-            couplings.append(Coupling((coupling.first[0], section_node(first, step, sections)),
-                                      (coupling.second[0], section_node(second, beside, sections)),
-                                      share / 2 if step in (0, sections) else share))
+                           f"{pieces} and {count(second)} sections")
+        share = coupling.capacitance / pieces
+        for step in range(pieces + 1):
+            beside = pieces - step if coupling.reversed else step
+            couplings.append(Coupling((coupling.first[0], section_node(first, step, pieces)),
+                                      (coupling.second[0], section_node(second, beside, pieces)),
+                                      share / 2 if step in (0, pieces) else share))
     return Net(net.name, tuple(trees), tuple(couplings), net.about, pin_capacitance=net.pin_capacitance)

@@ -119,14 +119,13 @@ class Placement:
 
 
 def edge_of(tree, net_edge, library):
-    """The driver input's edge (rise or fall) that gives net_edge on the tree; a flop's clock always rises."""
+    """The driver input's edge (rise or fall) that gives net_edge on the tree, from the levels that the deck sets; a
+    flop's clock always rises."""
     cell = arcs.cell(tree.root.cell)
     if cell.storage:
         return "rise"
-    sense = library.sense(tree.root.cell, tree.root.input_pin)
-    if sense not in ("positive_unate", "negative_unate"):
-        raise DriftError(f"{tree.root.cell}/{tree.root.input_pin} is {sense}, so its input edge is not set by its output's")
-    return net_edge if sense == "positive_unate" else other(net_edge)
+    output, _, _ = library.output(tree.root.cell, tree.root.input_pin)
+    return "fall" if input_level(cell, tree.root.input_pin, output.name, level(net_edge, False)) else "rise"
 
 
 def aggressor_time(victim_time, victim_arrival, victim_slew, skew, aggressor_arrival):
