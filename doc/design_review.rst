@@ -1,8 +1,8 @@
 Design review
 =============
 
-We keep here each finding of the design review of the architecture and of the
-second review of the plan, with its failing case, its severity, the fix and the
+We keep here each finding of the design review of the architecture, of the
+second review of the plan and of the review of the reduced SPEF, with its failing case, its severity, the fix and the
 test or run that covers it. The characteriser, the moment engine, the net
 generator, the writers and the net bench are built today. A finding whose part
 is not built yet says so plainly in the last column and names the part that
@@ -373,6 +373,110 @@ Second review of the plan
        targets that the fit will train on. The fit and the path study are not
        built yet.
 
+Review of the reduced SPEF as a small D_NET
+-------------------------------------------
+
+The reduced model goes to users as a small ``*D_NET`` that OpenSTA reduces
+back to our pi model and load delays in every edge and analysis, in place of
+the ``*R_NET`` of B5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 31 7 24 19
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - Negative fitted delays on a tree with several loads collapse to one
+       arrival
+     - Training seed 291 of the review's generator, aggressor1 as victim in
+       the same mode: INVx1 at 23.3 ps drives two NAND2xp5 loads with Elmore
+       delays of 4.74 and 0.60 ps. With both receivers fitted 5 ps early the
+       wire delays are -0.33 and -4.40 ps, and a model that sets both to 0
+       and reduces the capacitance matches one receiver while the other
+       misses by 4.07 ps against a 2 ps limit.
+     - high
+     - The capacitance is reduced, far side first, until OpenSTA's driver
+       arrival equals the earliest fitted receiver arrival of the tree, and
+       every other load's fitted delay is converted again against the
+       reduced model. A user file takes the earliest over both edges, and the
+       other edge's drift is reported.
+     - Not built yet. It comes with the load model ``fit``, and
+       ``gull-trace:writer:fit_load_model`` in signoff/pending names it.
+   * - D2
+     - A file read without ``-pin_cap_included`` counts the pins twice,
+       silently
+     - The prototype's study file held the pins but said ``PIN_CAP NONE``.
+       Read without the flag, training seed 0 moved from 185.90 to 205.12 ps
+       at a receiver (+10.3%), with no message.
+     - medium
+     - The study's files hold the pins, say ``PIN_CAP INPUT_ONLY`` and give
+       the read command in their first lines. The user files hold wire
+       alone with a true ``PIN_CAP NONE``, solved with each pin's Liberty
+       ``capacitance``, and the cost of leaving the pins to OpenSTA is
+       reported. The OpenSTA runner compares the y1 that
+       ``sta::find_pi_elmore`` reads back with the file's own, pins added
+       where the file leaves them to OpenSTA, and fails the run naming the
+       driver.
+     - ``test_study_dnet_read_without_the_pin_flag_fails`` on a written
+       study file, the runner's own tests in ``tests/test_opensta.py`` on
+       hand-written files, and
+       ``test_user_file_holds_wire_alone_and_the_target_with_liberty_pins``.
+       The pin cost is in doc/results.md.
+   * - D3
+     - The 0.01 ps check against the commands cannot pass for merged user
+       files or moved trees
+     - An INVx1 driving a pi of 3 fF, 300 ohm and 5 fF with the same fitted
+       wire delay of 18.39 ps on both edges needs T = 20.00 ps rising and
+       20.63 ps falling. max.spef keeps 20.63 ps, so its rise arrival is
+       0.52 ps later than a rise command.
+     - medium
+     - The ``*D_NET`` files are compared with commands built from the same
+       merged and moved values, and the costs of merging, of each move and of
+       leaving the pins to OpenSTA are reported apart.
+     - ``test_study_dnet_times_as_commands_of_the_same_values`` on every
+       committed sample net (all pins, both edges and both analyses, within
+       0.01 ps), and ``gull-trace reduced`` for the costs (doc/results.md).
+   * - D4
+     - The nearest feasible pair in driver arrival does not hold receiver
+       arrival or slew
+     - Training seed 275 of the review's generator, aggressor1 in the same
+       mode, a two-moment target. The feasible pair nearest in driver
+       arrival misses the receiver by 0.19 ps and the load slew by 7.0 ps.
+       For a capacitor target a pi-branch pair 0.06 ps away in driver
+       arrival misses by 0.79 ps and 18 ps of slew.
+     - medium
+     - A moved tree keeps y1 and every load delay. A capacitor target is
+       written at the capacitor corner (C_mid of 2e-4 of y1 far out, so that
+       OpenSTA sees a far side below 5e-4 of y1 and takes its capacitor
+       branch). Any other infeasible target takes the point of the boundary
+       C_drv = 0 whose largest relative shift of receiver arrival or load
+       slew, over every load and both edges, is least in our OpenSTA
+       relation.
+     - ``test_feasibility_limits`` (a target just inside and just past each
+       of A >= 0, B >= 0 and A^2 <= (y1 - S) B),
+       ``test_capacitor_target_goes_to_the_capacitor_corner``,
+       ``test_two_moment_target_is_moved_along_the_boundary``,
+       ``test_excess_in_y3_alone_is_moved`` and
+       ``test_no_excess_is_a_lumped_network``. The moves' shifts in OpenSTA
+       are in doc/results.md.
+   * - D5
+     - The search for moved trees has no budget
+     - One driver-arrival evaluation of our OpenSTA relation costs about
+       50 ms, and some 56 trees of CI's 60 unseen nets are moved. At 100
+       evaluations per edge for both load models that is about 19
+       core-minutes.
+     - low
+     - A one-dimensional golden-section search along the boundary, limited
+       to 10 evaluations of both edges, with the target's own evaluation
+       beside them. The budget row is under 1 core-s a tree.
+     - ``test_boundary_search_is_limited_by_count``. The solve times of the
+       moved trees are in doc/results.md.
+
 Changes found while building
 ----------------------------
 
@@ -456,8 +560,9 @@ its failing case, fix and coverage.
      - The writer also gives each reduced model as OpenSTA commands
        (``sta::set_pi_model_cmd`` and ``sta::set_elmore_cmd``), one line per
        edge and analysis, which reach both edges and both analyses. The
-       SPEF files stay for other tools and for the rising max arrival, where
-       both forms give the same arrival.
+       reduced SPEF is now a small ``*D_NET`` that OpenSTA reduces in every
+       edge and analysis (D1 to D5 below), and no ``*R_NET`` goes into a
+       written file.
      - ``test_rnet_reaches_only_the_rising_edge_in_max_analysis`` and
        ``test_commands_reach_both_edges_and_both_analyses``.
    * - B6

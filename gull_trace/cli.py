@@ -7,7 +7,7 @@ from . import jobs, kit, opensta, spice, synthesis
 from .library import LibraryError, load as load_library
 from .char import arcs, liberty, measure, run, verilog
 from .rc import NetError, loads, modes, net, netgen
-from .study import drift
+from .study import drift, reduced
 from .write import netlist, sdf, spef, tcl
 
 LIBRARY_CELLS = ("INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R", "BUFx2_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R",
@@ -139,17 +139,17 @@ def write_command(options, command):
     found_library = load_library(options.liberty)
     out = options.out
     out.mkdir(parents=True, exist_ok=True)
+    reductions = spef.Reductions(found, found_library, options.load_model)
     written = {f"{found.name}.v": netlist.write(found, found_library, command),
                "detailed.spef": spef.detailed(found, found_library, command)}
     for word in spef.WORDS:
-        for edge in spef.EDGES:
-            written[f"reduced_{word}_{edge}.spef"] = spef.reduced(found, found_library, word, edge, options.load_model, command)
+        written[f"reduced_{word}.spef"] = spef.study(reductions, word, command)
     for bound in spef.BOUNDS:
-        written[f"{bound}.spef"] = spef.bounded(found, found_library, bound, options.load_model, command)
+        written[f"{bound}.spef"] = spef.bounded(reductions, bound, command)
     for word in spef.WORDS:
-        written[f"reduced_{word}.tcl"] = tcl.reduced(found, found_library, word, options.load_model, command)
-    written["reduced.tcl"] = tcl.bounded(found, found_library, options.load_model, command)
-    written["interconnect.sdf"] = sdf.interconnect(found, found_library, command, options.load_model)
+        written[f"reduced_{word}.tcl"] = tcl.reduced(reductions, word, command)
+    written["reduced.tcl"] = tcl.bounded(reductions, command)
+    written["interconnect.sdf"] = sdf.interconnect(reductions, command)
     for name, text in written.items():
         (out / name).write_text(text)
     print(f"{len(written)} files written to {out}: {', '.join(written)}")
@@ -158,9 +158,16 @@ def write_command(options, command):
 def arrivals_command(options, command):
     found = net.load(options.net)
     found_library = load_library(options.liberty)
-    figures = opensta.net_arrivals(found, found_library, options.liberty, options.out, command, options.spef, options.sdf, options.tcl)
-    print("| pin | max rise (ps) | max fall (ps) | min rise (ps) | min fall (ps) | slew rise (ps) | slew fall (ps) |")
-    print("|---|---|---|---|---|---|---|")
+    if (options.max is None) != (options.min is None):
+        raise NetError("--max and --min go together, because a user's max file carries no min analysis")
+    reads = None
+    if options.spef:
+        reads = opensta.Spef(options.spef, None, options.pin_cap_included)
+    elif options.max:
+        reads = [opensta.Spef(options.max, "max", options.pin_cap_included), opensta.Spef(options.min, "min", options.pin_cap_included)]
+    figures = opensta.net_arrivals(found, found_library, options.liberty, options.out, command, reads, options.sdf, options.tcl)
+    print("| pin | " + " | ".join(f"{name.replace('_', ' ')} (ps)" for name in opensta.PROPERTIES) + " |")
+    print("|---" * (len(opensta.PROPERTIES) + 1) + "|")
     for pin, values in figures.items():
         print(f"| {pin} | " + " | ".join("" if values[name] is None else f"{values[name] * 1e12:.3f}"
                                         for name in opensta.PROPERTIES) + " |")
@@ -200,6 +207,26 @@ def drift_command(options, command):
     (out / f"{first}-{last}.md").write_text(text)
     print(text, end="")
     print(f"rows in {out / f'{first}-{last}.csv'}, {seconds:.0f} s")
+
+
+def reduced_command(options, command):
+    first = netgen.RANGES[options.range]
+    out = options.out
+    out.mkdir(parents=True, exist_ok=True)
+    revision = drift.commit()
+    start = time.time()
+    items = [reduced.Job(seed, options.liberty.resolve(), (options.build / "reduced" / options.range).resolve(), command)
+             for seed in range(first, first + options.candidates)]
+    rows = [row for found in jobs.map_all(reduced.measure, items, options.jobs, "nets") for row in found]
+    name = f"{options.range}_{options.candidates}"
+    (out / f"{name}.csv").write_text(reduced.csv_text(rows))
+    kept = len({row.net for row in rows})
+    about = [f"command: `{command}`", f"seeds {first} to {first + options.candidates - 1}: {kept} nets within the "
+             "characterised range", "corner tt, load model elmore", f"commit {revision} at the start",
+             f"{time.time() - start:.0f} s on {options.jobs or jobs.cores()} cores"]
+    text = reduced.summary(rows, about)
+    (out / f"{name}.md").write_text(text)
+    print(text, end="")
 
 
 def map_command(options, command):
@@ -247,14 +274,23 @@ def main(argv=None):
     timing.add_argument("net", type=Path)
     timing.add_argument("--liberty", type=Path, default=Path("liberty/gull_asap7_tt.lib"))
     parasitics = timing.add_mutually_exclusive_group()
-    parasitics.add_argument("--spef", type=Path)
+    parasitics.add_argument("--spef", type=Path, help="one SPEF for max and min analysis")
+    parasitics.add_argument("--max", type=Path, help="the user's max.spef, read with -max; needs --min")
     parasitics.add_argument("--sdf", type=Path)
     parasitics.add_argument("--tcl", type=Path, help="reduced models as OpenSTA commands (gull-trace write)")
+    timing.add_argument("--min", type=Path, help="the user's min.spef, read with -min")
+    timing.add_argument("--pin-cap-included", action="store_true",
+                        help="read the SPEF with -pin_cap_included, as the study's reduced_MODE.spef files need")
     timing.add_argument("--out", type=Path, required=True, help="folder for the netlist and OpenSTA's run")
     drifting = commands.add_parser("drift", help="ngspice and OpenSTA on drawn nets: OpenSTA's drift at the receivers")
     drifting.add_argument("--seeds", type=seed_span, required=True, help="FIRST:LAST, both drawn")
     drifting.add_argument("--liberty", type=Path, default=Path("liberty/gull_asap7_tt.lib"))
     drifting.add_argument("--out", type=Path, default=Path("build/drift"), help="folder for the CSV and the summary")
+    reducing = commands.add_parser("reduced", help="the *D_NET files of every kept net of a seed range against OpenSTA's commands")
+    reducing.add_argument("--range", choices=sorted(netgen.RANGES), required=True)
+    reducing.add_argument("--candidates", type=int, default=netgen.CANDIDATES, help="seeds drawn from the start of the range")
+    reducing.add_argument("--liberty", type=Path, default=Path("liberty/gull_asap7_tt.lib"))
+    reducing.add_argument("--out", type=Path, default=Path("build/reduced"), help="folder for the CSV and the summary")
     mapper = commands.add_parser("map", help="map a design onto our Liberty with Yosys and time its worst register path")
     mapper.add_argument("design", type=Path)
     mapper.add_argument("--top", required=True)
@@ -265,12 +301,12 @@ def main(argv=None):
     options = parser.parse_args(argv)
 
     handlers = {"nets": nets_command, "write": write_command, "arrivals": arrivals_command, "map": map_command,
-                "drift": drift_command}
+                "drift": drift_command, "reduced": reduced_command}
     if options.command in handlers:
         command = "gull-trace " + " ".join(str(item) for item in (argv if argv is not None else sys.argv[1:]))
         try:
             handlers[options.command](options, command)
-        except (NetError, LibraryError, opensta.StaError, synthesis.SynthesisError, drift.DriftError, spice.SpiceError,
+        except (NetError, LibraryError, opensta.StaError, synthesis.SynthesisError, drift.DriftError, reduced.ReducedError, spice.SpiceError,
                 kit.KitError, arcs.CellError, measure.MeasureError) as error:
             print(f"gull-trace: {error}", file=sys.stderr)
             return 1

@@ -5,6 +5,7 @@ from pathlib import Path
 
 TIME_UNITS = {"1ps": 1e-12, "1ns": 1e-9, "10ps": 1e-11, "100ps": 1e-10}
 CAPACITANCE_UNITS = {"ff": 1e-15, "pf": 1e-12}
+EDGES = ("rise", "fall")
 TOKEN = re.compile(r'\s+|/\*.*?\*/|\\\n|"(?:[^"\\]|\\.)*"|[(){}:;,]|[^\s(){}:;,"]+', re.S)
 
 
@@ -136,6 +137,8 @@ class Pin:
     name: str
     direction: str
     capacitance: float | None  # F
+    rise_capacitance: float | None  # F, the capacitance where the Liberty gives none
+    fall_capacitance: float | None
     max_capacitance: float | None  # F
     max_transition: float | None  # s
     timings: list  # (related pin, timing_type, {table name: Table})
@@ -163,12 +166,14 @@ class Library:
             pins = {}
             for pin in cell.all("pin"):
                 where = f"{source}:{pin.line}: {cell.arguments[0]}/{pin.arguments[0]}"
+                capacitance = optional(pin.attributes, "capacitance", self.capacitance, where)
+                rise, fall = (optional(pin.attributes, f"{edge}_capacitance", self.capacitance, where) for edge in EDGES)
                 timings = [(timing.attributes.get("related_pin", ""), timing.attributes.get("timing_type", "combinational"),
                             {table.kind: self.table(table, templates, where) for table in timing.groups
                              if "index_1" in table.attributes or table.arguments[0] in templates})
                            for timing in pin.all("timing")]
-                pins[pin.arguments[0]] = Pin(pin.arguments[0], pin.attributes.get("direction", ""),
-                                             optional(pin.attributes, "capacitance", self.capacitance, where),
+                pins[pin.arguments[0]] = Pin(pin.arguments[0], pin.attributes.get("direction", ""), capacitance,
+                                             capacitance if rise is None else rise, capacitance if fall is None else fall,
                                              optional(pin.attributes, "max_capacitance", self.capacitance, where),
                                              optional(pin.attributes, "max_transition", self.time, where), timings)
             self.cells[cell.arguments[0]] = Cell(cell.arguments[0], pins)
@@ -212,6 +217,16 @@ class Library:
         if found.direction != "input" or found.capacitance is None:
             raise LibraryError(f"{self.source}: {cell}/{pin} is not an input with a capacitance")
         return found.capacitance
+
+    def edge_capacitance(self, cell, pin, edge):
+        """The input's rise_capacitance or fall_capacitance, which OpenSTA takes for a rising or falling net."""
+        if edge not in EDGES:
+            raise LibraryError(f"unknown edge '{edge}' (rise or fall)")
+        found = self.pin(cell, pin)
+        value = getattr(found, f"{edge}_capacitance")
+        if found.direction != "input" or value is None:
+            raise LibraryError(f"{self.source}: {cell}/{pin} is not an input with a {edge}_capacitance or capacitance")
+        return value
 
     def output(self, cell, input_pin):
         """The output pin of a cell with an arc from input_pin, and the arc's tables."""

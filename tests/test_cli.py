@@ -51,10 +51,23 @@ def test_moments_command_places_the_pins(capsys):
 
 def test_write_and_arrivals_commands(tmp_path, capsys):
     assert cli.main(["write", f"{NETS}/training/seed_3.json", "--out", str(tmp_path / "files")]) == 0
-    assert "15 files written" in capsys.readouterr().out
+    assert "12 files written" in capsys.readouterr().out
     assert cli.main(["arrivals", f"{NETS}/training/seed_3.json", "--tcl", str(tmp_path / "files" / "reduced.tcl"),
                      "--out", str(tmp_path / "run")]) == 0
     assert "| r_victim_1/A |" in capsys.readouterr().out
+    assert cli.main(["arrivals", f"{NETS}/training/seed_3.json", "--max", str(tmp_path / "files" / "max.spef"),
+                     "--min", str(tmp_path / "files" / "min.spef"), "--out", str(tmp_path / "user")]) == 0
+    assert "| r_victim_1/A |" in capsys.readouterr().out
+    assert cli.main(["arrivals", f"{NETS}/training/seed_3.json", "--spef", str(tmp_path / "files" / "reduced_same.spef"),
+                     "--pin-cap-included", "--out", str(tmp_path / "study")]) == 0
+    assert "| r_victim_1/A |" in capsys.readouterr().out
+
+
+def test_arrivals_command_refuses_a_max_file_alone(tmp_path, capsys):
+    assert cli.main(["write", f"{NETS}/training/seed_3.json", "--out", str(tmp_path / "files")]) == 0
+    assert cli.main(["arrivals", f"{NETS}/training/seed_3.json", "--max", str(tmp_path / "files" / "max.spef"),
+                     "--out", str(tmp_path / "user")]) == 1
+    assert "--max and --min go together" in capsys.readouterr().err
 
 
 def test_write_command_rejects_a_garbled_net(tmp_path, capsys):

@@ -18,6 +18,14 @@ def test_pin_capacitance_as_a_second_reader_gives(cell, pin):
     assert library.load(TT).input_capacitance(cell, pin) / FEMTO == pytest.approx(float(other["capacitance"]), rel=1e-12)
 
 
+@pytest.mark.parametrize("cell, pin", [(INVERTER, "A"), (NAND, "B"), (FLOP, "D")])
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_edge_capacitance_as_a_second_reader_gives(cell, pin, edge):
+    other = parse_liberty(TT.read_text()).get_group("cell", cell).get_group("pin", pin)
+    value = library.load(TT).edge_capacitance(cell, pin, edge)
+    assert value / FEMTO == pytest.approx(float(other[f"{edge}_capacitance"]), rel=1e-12)
+
+
 def test_transition_table_as_a_second_reader_gives():
     timing = parse_liberty(TT.read_text()).get_group("cell", FLOP).get_group("pin", "QN").get_group("timing")
     other = timing.get_group("fall_transition")
@@ -82,6 +90,29 @@ def test_unknown_cell_and_pin():
         found.output("DRIVER", "Y")
 
 
+def test_edge_capacitance_defaults_to_capacitance(tmp_path):
+    found = library.load(RANGE)
+    assert [found.edge_capacitance("DRIVER", "A", edge) / FEMTO for edge in ("rise", "fall")] == pytest.approx([1.0, 1.0])
+
+    # each edge falls back alone
+    for given, other in (("rise", "fall"), ("fall", "rise")):
+        path = tmp_path / f"{given}.lib"
+        path.write_text(RANGE.read_text().replace("      capacitance : 1;\n", f"      capacitance : 1;\n      {given}_capacitance : 1.25;\n", 1))
+        found = library.load(path)
+        assert found.edge_capacitance("DRIVER", "A", given) / FEMTO == pytest.approx(1.25, rel=1e-12)
+        assert found.edge_capacitance("DRIVER", "A", other) / FEMTO == pytest.approx(1.0, rel=1e-12)
+
+
+def test_edge_capacitance_refusals():
+    found = library.load(RANGE)
+    with pytest.raises(LibraryError, match="unknown edge 'high'"):
+        found.edge_capacitance("DRIVER", "A", "high")
+    with pytest.raises(LibraryError, match="DRIVER/Y is not an input"):
+        found.edge_capacitance("DRIVER", "Y", "rise")
+    with pytest.raises(LibraryError, match="cell 'DRIVER' has no pin 'B'"):
+        found.edge_capacitance("DRIVER", "B", "fall")
+
+
 def test_max_transition_of_pin_before_library_default():
     found = library.load(RANGE)
     assert found.max_transition("TIGHT", "A") / PICO == pytest.approx(60, rel=1e-12)
@@ -93,6 +124,7 @@ def test_max_transition_of_pin_before_library_default():
     (("cell (WIDE) {", "cell (WIDE) "), "expected ';'|expected a name"),
     (("  }\n}\n", "  }\n"), "file ends"),
     (("max_transition : 60;", "max_transition : sixty;"), "'sixty' is not a number"),
+    (("max_transition : 60;", "max_transition : 60;\n      fall_capacitance : one;"), "fall_capacitance 'one' is not a number"),
     (("time_unit : \"1ps\";", "time_unit : \"1fortnight\";"), "time_unit '1fortnight'"),
     (("values (\"20, 110\", \"30, 120\");", "values (\"20, 110\");"), "values are not 2 by 2"),
     (("library (range_test) {", "/* open library (range_test) {"), "comment never closed"),

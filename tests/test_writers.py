@@ -1,12 +1,14 @@
+import math
 import re
 
 import pytest
 
+from gull_trace import opensta as sta
 from gull_trace import wire_delay
 from gull_trace.rc import NetError, loads, modes, net
-from gull_trace.write import netlist, sdf, spef, tcl
+from gull_trace.write import names, netlist, sdf, spef, tcl
 
-from conftest import CASES
+from conftest import CASES, TT
 
 COUPLED = CASES / "nets" / "training" / "seed_19.json"  # NAND2xp5 victim, two aggressors, lines and lumped pairs
 FEMTO, PICO = 1e-15, 1e-12
@@ -39,64 +41,195 @@ def engine(found, tt, word):
 
 
 # REDUCED SPEF
+def dnets(text):
+    """Each *D_NET by net name: its driver, {node: fF} and [(node, node, ohm)]."""
+    found = {}
+    for section in sections(text, "*D_NET"):
+        driver = next(line.split()[1] for line in section if line.startswith("*I ") and line.split()[2] == "O")
+        start, middle = section.index("*CAP"), section.index("*RES")
+        capacitances = {}
+        for line in section[start + 1:middle]:
+            _, node, value = line.split()
+            capacitances[node] = capacitances.get(node, 0.0) + float(value)
+        resistors = [(line.split()[1], line.split()[2], float(line.split()[3])) for line in section[middle + 1:-1]]
+        found[section[0].split()[1]] = (driver, capacitances, resistors, float(section[0].split()[2]))
+    return found
+
+
+def by_hand(driver, capacitances, resistors, extra=None):
+    """y1 (fF), y2 (fF ps), y3 (fF ps^2) and every node's Elmore delay (ps) of a written tree, extra adding pins in fF."""
+    capacitances = dict(capacitances)
+    for node, value in (extra or {}).items():
+        capacitances[node] = capacitances.get(node, 0.0) + value
+    children = {}
+    for first, second, resistance in resistors:
+        children.setdefault(first, []).append((second, resistance))
+
+    def below(node):
+        return capacitances.get(node, 0.0) + sum(below(child) for child, _ in children.get(node, []))
+
+    delays, stack = {driver: 0.0}, [driver]
+    while stack:
+        node = stack.pop()
+        for child, resistance in children.get(node, []):
+            delays[child] = delays[node] + resistance * below(child) * 1e-3  # ohm fF in ps
+            stack.append(child)
+    y1 = sum(capacitances.values())
+    y2 = -sum(value * delays[node] for node, value in capacitances.items())
+    y3 = sum(value * delays[node] ** 2 for node, value in capacitances.items())
+    return (y1, y2, y3), delays
+
+
+@pytest.fixture(scope="module")
+def two_loads(tt):
+    """One INVx1 driving an INVx1 A pin and a NAND2xp5 B pin."""
+    root = net.Root("n0", "INVx1_ASAP7_75t_R", "A", 20 * PICO)
+    tree = net.Tree("victim", root, (("n0", 1 * FEMTO), ("n1", 2 * FEMTO), ("n2", 1 * FEMTO)),
+                    (net.Edge("n0", "n1", 200.0), net.Edge("n1", "n2", 300.0)),
+                    (net.Sink("n1", "INVx1_ASAP7_75t_R", "A"), net.Sink("n2", "NAND2xp5_ASAP7_75t_R", "B")))
+    return net.Net("two_loads", (tree,), (), pin_capacitance="from_liberty")
+
+
+def pins_of(tree, tt):
+    return [tt.input_capacitance(sink.cell, sink.pin) for sink in tree.sinks]
+
+
+def injected(found, tt, per_word):
+    """Reductions of made-up models: per_word[word] = (moments in fF, fF ps, fF ps^2, {edge: delays in ps})."""
+    models = {}
+    for word in spef.WORDS:
+        (y1, y2, y3), delays = per_word.get(word, per_word["quiet"])
+        pi = modes.pi_model(y1 * FEMTO, y2 * FEMTO * PICO, y3 * FEMTO * PICO ** 2)
+        models[word] = {"victim": {edge: spef.Reduction(pi, tuple(value * PICO for value in delays[edge])) for edge in spef.EDGES}}
+    return spef.Reductions(found, tt, models=models)
+
+
+def network_moments(tt, tree, drive, middle, x, delays):
+    """y in fF, fF ps and fF ps^2 of a network with C_drv, C_mid at trunk delay x, and loads at the delays (ps)."""
+    pins = [value / FEMTO for value in pins_of(tree, tt)]
+    y1 = drive + middle + sum(pins)
+    y2 = -(middle * x + sum(pin * delay for pin, delay in zip(pins, delays)))
+    y3 = middle * x * x + sum(pin * delay * delay for pin, delay in zip(pins, delays))
+    return y1, y2, y3
+
+
+@pytest.fixture(scope="module")
+def plain(two_loads, tt):
+    """C_drv 2 fF, C_mid 3 fF at 5 ps; the first load at 2 ps hangs from the driver node, the second at 10 ps from the
+    inner node."""
+    moments = network_moments(tt, two_loads.tree("victim"), 2.0, 3.0, 5.0, (2.0, 10.0))
+    return moments, injected(two_loads, tt, {"quiet": (moments, {edge: (2.0, 10.0) for edge in spef.EDGES})})
+
+
+def test_study_dnet_carries_the_target_by_hand(two_loads, tt, plain):
+    tree = two_loads.tree("victim")
+    moments, reductions = plain
+    text = spef.study(reductions, "quiet", "pytest")
+    assert "read with read_spef -pin_cap_included" in text and '*DESIGN_FLOW "PIN_CAP INPUT_ONLY"' in text
+    assert "0 of 1 trees moved to a feasible model" in text
+    driver, capacitances, resistors, total = dnets(text)["victim"]
+    assert driver == "d_victim:Y"
+    assert {(first, second) for first, second, _ in resistors} == {("d_victim:Y", "victim:1"), ("d_victim:Y", "r_victim_1:A"),
+                                                                  ("victim:1", "r_victim_2:B")}
+    found, delays = by_hand(driver, capacitances, resistors)
+    assert found == pytest.approx(moments, rel=1e-6)
+    assert (delays["r_victim_1:A"], delays["r_victim_2:B"]) == pytest.approx((2.0, 10.0), rel=1e-6)
+    assert (capacitances["d_victim:Y"], capacitances["victim:1"]) == pytest.approx((2.0, 3.0), rel=1e-6)
+    assert total == pytest.approx(moments[0], rel=1e-6)
+
+    # trunk resistance by hand: 5 ps over C_mid and the inner node's pin, in ohm
+    trunk = next(value for first, second, value in resistors if second == "victim:1")
+    assert trunk == pytest.approx(5.0 / (3.0 + pins_of(tree, tt)[1] / FEMTO) * 1e3, rel=1e-6)
+
+
+def test_user_file_holds_wire_alone_and_the_target_with_liberty_pins(two_loads, tt, plain):
+    tree = two_loads.tree("victim")
+    moments, reductions = plain
+    text = spef.bounded(reductions, "max", "pytest")
+    assert '*DESIGN_FLOW "PIN_CAP NONE"' in text and "read with read_spef -max" in text
+    driver, capacitances, resistors, _ = dnets(text)["victim"]
+    assert not any(node.startswith("r_victim") for node in capacitances)
+    pins = {names.sink_pin(tree, index, ":"): value / FEMTO for index, value in enumerate(pins_of(tree, tt))}
+    found, delays = by_hand(driver, capacitances, resistors, pins)
+    assert found == pytest.approx(moments, rel=1e-6)
+    assert [delays[pin] for pin in pins] == pytest.approx([2.0, 10.0], rel=1e-6)
+    assert not any(line.startswith("*R_NET") for line in text.splitlines())
+
+
+@pytest.mark.parametrize("bound, rise, fall, expected", [
+    ("max", (3, 12), (4, 10), (4, 12)),
+    ("max", (4, 10), (3, 12), (4, 12)),
+    ("min", (3, 12), (4, 10), (3, 10)),
+    ("min", (4, 10), (3, 12), (3, 10)),
+])
+def test_bound_file_takes_each_sink_from_the_right_edge(two_loads, tt, bound, rise, fall, expected):
+    tree = two_loads.tree("victim")
+    moments = network_moments(tt, tree, 2.0, 3.0, 6.0, expected)
+    word = spef.BOUNDS[bound][0]
+    reductions = injected(two_loads, tt, {"quiet": (moments, {"rise": rise, "fall": fall}),
+                                          word: (moments, {"rise": rise, "fall": fall})})
+    text = spef.bounded(reductions, bound, "pytest")
+    assert f"mode {word}" in text
+    driver, capacitances, resistors, _ = dnets(text)["victim"]
+    pins = {names.sink_pin(tree, index, ":"): value / FEMTO for index, value in enumerate(pins_of(tree, tt))}
+    _, delays = by_hand(driver, capacitances, resistors, pins)
+    assert [delays[pin] for pin in pins] == pytest.approx(expected, rel=1e-6)
+
+
+def test_study_file_refuses_edges_that_differ(two_loads, tt):
+    tree = two_loads.tree("victim")
+    moments = network_moments(tt, tree, 2.0, 3.0, 6.0, (4, 12))
+    reductions = injected(two_loads, tt, {"quiet": (moments, {"rise": (3, 12), "fall": (4, 10)})})
+    with pytest.raises(NetError, match="each edge needs its own file"):
+        spef.study(reductions, "quiet", "pytest")
+    assert "victim edges rise" in spef.study(reductions, "quiet", "pytest", edges=("rise",))
+
+
+@pytest.mark.parametrize("value", [math.nan, -1.0])
+def test_garbled_target_refuses_to_write(two_loads, tt, value):
+    tree = two_loads.tree("victim")
+    moments = network_moments(tt, tree, 2.0, 3.0, 5.0, (2.0, 10.0))
+    with pytest.raises(NetError, match="net two_loads, tree victim, mode same, rise: the reduced model"):
+        spef.study(injected(two_loads, tt, {"quiet": (moments, {edge: (2.0, value) for edge in spef.EDGES})}), "quiet", "pytest")
+
+
 @pytest.mark.parametrize("word", spef.WORDS)
-def test_reduced_spef_holds_the_pi_and_elmore_of_the_mode(coupled, tt, word):
-    text = spef.reduced(coupled, tt, word, "fall", "elmore", "pytest")
-    assert f"// reduced: mode {word}, victim edge fall, load model elmore" in text
+def test_study_dnet_holds_the_pi_and_elmore_of_the_mode(coupled, tt, word):
+    # exact trees give back the engine's pi and delays; moved ones keep y1 and every delay
+    text = spef.study(spef.Reductions(coupled, tt), word, "pytest")
     expected = engine(coupled, tt, word)
-    found = sections(text, "*R_NET")
-    assert [section[0].split()[1] for section in found] == [tree.name for tree in coupled.trees]
-    for section in found:
-        pi, delays, tree = expected[section[0].split()[1]]
-        assert float(section[0].split()[2]) == pytest.approx((pi.near + pi.far) / FEMTO, rel=1e-6)
-        # a two-moment pi of the same mode has no near side, so the check needs its own abs (fF, ohm)
-        near, resistance, far = map(float, section[3].split()[1:])
-        assert (near, resistance, far) == pytest.approx((pi.near / FEMTO, pi.resistance, pi.far / FEMTO), rel=1e-6, abs=1e-6)
-        values = [float(line.split()[2]) for line in section if line.startswith("*RC")]
-        assert values == pytest.approx([delays[(tree.name, sink.node)] / PICO for sink in tree.sinks], rel=1e-6)
-        assert not any(line.startswith(("*Q", "*K")) for line in section)
+    found = dnets(text)
+    assert list(found) == [tree.name for tree in coupled.trees]
+    for name, (driver, capacitances, resistors, total) in found.items():
+        pi, delays, tree = expected[name]
+        (y1, y2, y3), by_node = by_hand(driver, capacitances, resistors)
+        assert y1 == pytest.approx((pi.near + pi.far) / FEMTO, rel=1e-6)
+        assert [by_node[names.sink_pin(tree, index, ":")] for index in range(len(tree.sinks))] == pytest.approx(
+            [delays[(name, sink.node)] / PICO for sink in tree.sinks], rel=1e-6)
+        assert min(capacitances.values()) >= 0 and min(value for *_, value in resistors) >= 0
+        assert not any(line.startswith(("*Q", "*K", "*R_NET")) for line in text.splitlines())
 
 
 def test_pi_model_holds_the_receiver_pins(coupled, tt):
     # y1 of the quiet mode is the wire, half of every coupling counted once, and the pins
-    text = spef.reduced(coupled, tt, "quiet", "rise", "elmore", "pytest")
+    text = spef.study(spef.Reductions(coupled, tt), "quiet", "pytest")
     victim = coupled.tree("victim")
     wire = sum(value for _, value in victim.nodes) + sum(edge.line.capacitance for edge in victim.edges if edge.line)
     couplings = sum(item.capacitance for item in coupled.couplings + coupled.line_couplings if item.first[0] == "victim")
     pins = sum(tt.input_capacitance(sink.cell, sink.pin) for sink in victim.sinks)
-    total = float(sections(text, "*R_NET")[0][0].split()[2])
-    assert total == pytest.approx((wire + couplings + pins) / FEMTO, rel=1e-6)
-
-
-def made_up(values):
-    # delays in ps
-    pi = modes.Pi(1e-15, 100.0, 2e-15, "pi")
-    return {"victim": spef.Reduction(pi, tuple(value * PICO for value in values)),
-            "aggressor1": spef.Reduction(pi, (5 * PICO,)), "aggressor2": spef.Reduction(pi, (6 * PICO,))}
-
-
-@pytest.mark.parametrize("bound, rise, fall, expected", [
-    ("max", (3, 1), (2, 4), (3, 4)),
-    ("max", (2, 4), (3, 1), (3, 4)),
-    ("min", (3, 1), (2, 4), (2, 1)),
-    ("min", (2, 4), (3, 1), (2, 1)),
-])
-def test_bound_file_takes_each_sink_from_the_right_edge(coupled, tt, bound, rise, fall, expected):
-    text = spef.bounded(coupled, tt, bound, "elmore", "pytest", per_edge={"rise": made_up(rise), "fall": made_up(fall)})
-    values = [float(line.split()[2]) for line in sections(text, "*R_NET")[0] if line.startswith("*RC")]
-    assert values == pytest.approx(expected, rel=1e-6)
-    assert f"mode {spef.BOUNDS[bound][0]}" in text
+    assert dnets(text)["victim"][3] == pytest.approx((wire + couplings + pins) / FEMTO, rel=1e-6)
 
 
 def test_unknown_choices_are_refused(coupled, tt):
     with pytest.raises(NetError, match="unknown load model 'fit'"):
-        spef.reduced(coupled, tt, "quiet", "rise", "fit", "pytest")
+        spef.Reductions(coupled, tt, "fit")
+    reductions = spef.Reductions(coupled, tt)
     with pytest.raises(NetError, match="unknown mode 'loud'"):
-        spef.reduced(coupled, tt, "loud", "rise", "elmore", "pytest")
+        spef.study(reductions, "loud", "pytest")
     with pytest.raises(NetError, match="unknown edge 'up'"):
-        spef.reduced(coupled, tt, "quiet", "up", "elmore", "pytest")
+        reductions.of("quiet", "up")
     with pytest.raises(NetError, match="unknown bound 'typ'"):
-        spef.bounded(coupled, tt, "typ", "elmore", "pytest")
+        spef.bounded(reductions, "typ", "pytest")
 
 
 def test_writers_refuse_a_net_outside_the_range(tt):
@@ -106,9 +239,7 @@ def test_writers_refuse_a_net_outside_the_range(tt):
                     (net.Edge("n0", "n1", 1000.0), net.Edge("n1", "n2", 1000.0)), (net.Sink("n2", "INVx1_ASAP7_75t_R", "A"),))
     heavy = net.Net("heavy", (tree,), (), pin_capacitance="from_liberty")
     with pytest.raises(NetError, match="outside the characterised range: tree victim, mode quiet: y1 40.6"):
-        spef.reduced(heavy, tt, "quiet", "rise", "elmore", "pytest")
-    with pytest.raises(NetError, match="outside the characterised range"):
-        sdf.interconnect(heavy, tt, "pytest")
+        spef.Reductions(heavy, tt)
 
 
 # DETAILED SPEF
@@ -153,7 +284,7 @@ def test_detailed_spef_refuses_pins_in_the_nodes(tt):
 
 # SDF
 def test_sdf_triple_is_same_quiet_opposite(coupled, tt):
-    text = sdf.interconnect(coupled, tt, "pytest")
+    text = sdf.interconnect(spef.Reductions(coupled, tt), "pytest")
     entries = re.findall(r"\(INTERCONNECT (\S+) (\S+) \(([^)]*)\) \(([^)]*)\)\)", text)
     victim = coupled.tree("victim")
     assert len(entries) == sum(len(tree.sinks) for tree in coupled.trees)
@@ -204,7 +335,7 @@ def test_netlist_refuses_names_that_are_not_identifiers(coupled, tt, name):
 
 
 def test_tcl_sets_each_edge_and_bound(coupled, tt):
-    text = tcl.bounded(coupled, tt, "elmore", "pytest")
+    text = tcl.bounded(spef.Reductions(coupled, tt), "pytest")
     expected = {"max": engine(coupled, tt, "opposite")["victim"], "min": engine(coupled, tt, "same")["victim"]}
     for analysis, (pi, delays, tree) in expected.items():
         for edge in spef.EDGES:
@@ -216,3 +347,36 @@ def test_tcl_sets_each_edge_and_bound(coupled, tt):
             line = f"sta::set_elmore_cmd $driver [get_pins r_victim_1/{sink.pin}] {edge} {analysis} "
             delay = float(next(item for item in text.splitlines() if item.startswith(line)).split()[-1])
             assert delay / PICO == pytest.approx(delays[("victim", sink.node)] / PICO, rel=1e-6)
+
+
+# EXACTNESS IN OPENSTA
+SAMPLES = sorted((CASES / "nets").glob("*/seed_*.json"))
+EXACT = 0.01  # ps
+
+
+@pytest.mark.parametrize("path", SAMPLES, ids=lambda path: f"{path.parent.name}/{path.stem}")
+def test_study_dnet_times_as_commands_of_the_same_values(tmp_path, tt, opensta, path):
+    found = net.load(path)
+    reductions = spef.Reductions(found, tt)
+    pins = sta.net_pins(found, tt)
+    for word in spef.WORDS:
+        written = tmp_path / f"reduced_{word}.spef"
+        written.write_text(spef.study(reductions, word, "pytest"))
+        models = {(edge, "min_max"): {tree.name: spef.read_back(reductions.network(word, tree.name)) for tree in found.trees}
+                  for edge in spef.EDGES}
+        commands = tmp_path / f"same_{word}.tcl"
+        commands.write_text(tcl.reduced_text(found, tt, models, ["pytest"]))
+        read = sta.net_arrivals(found, tt, TT, tmp_path / f"spef_{word}", "pytest", spef=sta.Spef(written, pin_cap_included=True))
+        given = sta.net_arrivals(found, tt, TT, tmp_path / f"tcl_{word}", "pytest", parasitics=commands)
+        for pin in pins:
+            assert set(read[pin]) == set(sta.PROPERTIES)
+            for name in sta.PROPERTIES:
+                assert read[pin][name] / PICO == pytest.approx(given[pin][name] / PICO, abs=EXACT), (word, pin, name)
+
+
+def test_study_dnet_read_without_the_pin_flag_fails(tmp_path, tt, opensta):
+    found = net.load(CASES / "nets" / "training" / "seed_3.json")
+    written = tmp_path / "reduced_quiet.spef"
+    written.write_text(spef.study(spef.Reductions(found, tt), "quiet", "pytest"))
+    with pytest.raises(sta.StaError, match="d_victim/Y"):
+        sta.net_arrivals(found, tt, TT, tmp_path / "run", "pytest", spef=written)

@@ -1,5 +1,9 @@
 # SET BY THE CALLER
-# liberty netlist top spef sdf parasitics clock_slew input_slews pins result
+# liberty netlist top spef_reads sdf parasitics clock_slew input_slews pins properties result drivers driver_result
+
+proc json_string {text} {
+    return "\"[string map [list \\ \\\\ \" \\\" \n \\n \r \\r \t \\t] $text]\""
+}
 
 # DESIGN
 read_liberty $liberty
@@ -20,8 +24,9 @@ dict for {port slew} $input_slews {
 }
 
 # PARASITICS
-if {$spef ne ""} {
-    read_spef $spef
+# each read is a path and its read_spef options, and a later read replaces a net in its analyses
+foreach read $spef_reads {
+    read_spef {*}[lrange $read 1 end] [lindex $read 0]
 }
 if {$sdf ne ""} {
     read_sdf $sdf
@@ -29,10 +34,11 @@ if {$sdf ne ""} {
 if {$parasitics ne ""} {
     source $parasitics
 }
+set loaded [expr {[llength $spef_reads] || $parasitics ne ""}]
 
 # ANNOTATION
 # an *RC on a pin of another net is dropped without a warning, so every driver read must be whole
-if {$spef ne "" || $parasitics ne ""} {
+if {$loaded} {
     sta::redirect_string_begin
     report_parasitic_annotation
     set annotation [sta::redirect_string_end]
@@ -47,7 +53,7 @@ sta::find_timing 1
 set entries {}
 foreach pin $pins {
     set fields {}
-    foreach property {arrival_max_rise arrival_max_fall arrival_min_rise arrival_min_fall slew_max_rise slew_max_fall} {
+    foreach property $properties {
         set value [get_property [get_pins $pin] $property]
         if {![string is double -strict $value]} {
             set value null
@@ -59,3 +65,35 @@ foreach pin $pins {
 set file [open $result w]
 puts $file "{\n[join $entries ",\n"]\n}"
 close $file
+
+# REDUCED MODELS
+# report_parasitic_annotation looks at max analysis alone, and report_dcalc is the only place that shows a net
+# dropped to a lumped load, so both are written for the caller to check
+if {$loaded && [llength $drivers]} {
+    set entries {}
+    foreach {input output} $drivers {
+        set driver [get_pins $output]
+        set models {}
+        foreach edge {rise fall} {
+            foreach analysis {max min} {
+                set values {}
+                foreach value [sta::find_pi_elmore $driver $edge $analysis] {
+                    lappend values [expr {[string is double -strict $value] ? $value : "null"}]
+                }
+                lappend models "\"$edge $analysis\": \[[join $values {, }]\]"
+            }
+        }
+        set reports {}
+        foreach analysis {max min} {
+            sta::redirect_string_begin
+            report_dcalc -from [get_pins $input] -to $driver -$analysis
+            lappend reports "\"$analysis\": [json_string [sta::redirect_string_end]]"
+        }
+        set net [get_full_name [get_nets -of_objects $driver]]
+        lappend entries "  [json_string $output]: {\"input\": [json_string $input], \"net\": [json_string $net],\
+            \"models\": {[join $models {, }]}, \"dcalc\": {[join $reports {, }]}}"
+    }
+    set file [open $driver_result w]
+    puts $file "{\n[join $entries ",\n"]\n}"
+    close $file
+}

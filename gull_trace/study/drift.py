@@ -92,9 +92,10 @@ def sta_figures(found, library, liberty_path, folder, command):
     detailed = folder / "detailed.spef"
     detailed.write_text(spef.detailed(found, library, command))
     figures = {"detailed": opensta.net_arrivals(found, library, liberty_path, folder / "detailed", command, spef=detailed)}
+    reductions = spef.Reductions(found, library, LOAD_MODEL)
     for word in WORDS:
         commands = folder / f"reduced_{word}.tcl"
-        commands.write_text(tcl.reduced(found, library, word, LOAD_MODEL, command))
+        commands.write_text(tcl.reduced(reductions, word, command))
         figures[word] = opensta.net_arrivals(found, library, liberty_path, folder / f"reduced_{word}", command,
                                              parasitics=commands)
     return figures

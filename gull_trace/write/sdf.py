@@ -32,28 +32,27 @@ def interconnect_text(found, library, delays, command, model):
     return "\n".join(lines) + "\n"
 
 
-def wire_delays(found, library, word, model="elmore"):
+def wire_delays(reductions, word):
     """The wire delay that OpenSTA gives each receiver of each tree for the reduced model of one mode, per driver
     output edge, from the driver's table at its root's input slew."""
-    found_reductions = spef.reductions(found, library, word, model)
     delays = {}
-    for tree in found.trees:
-        item = found_reductions[tree.name]
-        _, _, tables = library.output(tree.root.cell, tree.root.input_pin)
+    for tree in reductions.found.trees:
+        _, _, tables = reductions.library.output(tree.root.cell, tree.root.input_pin)
         for edge in spef.EDGES:
+            item = reductions.of(word, edge)[tree.name]
             try:
                 driver = wire_delay.driver(tables[f"cell_{edge}"], tables[f"{edge}_transition"], tree.root.input_slew,
                                            item.pi.near, item.pi.resistance, item.pi.far)
                 delays.setdefault(edge, {})[tree.name] = tuple(wire_delay.wire(driver, tau)[0] for tau in item.delays)
             except wire_delay.WireError as error:
-                raise NetError(f"net {found.name}, tree {tree.name}, {edge}, mode {word}: {error}") from None
+                raise NetError(f"net {reductions.found.name}, tree {tree.name}, {edge}, mode {word}: {error}") from None
     return delays
 
 
-def interconnect(found, library, command, model="elmore"):
-    """Each mode's wire delays as OpenSTA would take them from the reduced model with that mode's *RC."""
+def interconnect(reductions, command):
+    """Each mode's wire delays as OpenSTA would take them from the reduced model of that mode."""
     delays = {edge: {} for edge in spef.EDGES}
     for word in TRIPLE:
-        for edge, values in wire_delays(found, library, word, model).items():
+        for edge, values in wire_delays(reductions, word).items():
             delays[edge][word] = values
-    return interconnect_text(found, library, delays, command, model)
+    return interconnect_text(reductions.found, reductions.library, delays, command, reductions.model)

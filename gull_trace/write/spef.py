@@ -1,7 +1,8 @@
 import dataclasses
 
+from .. import library as liberty
 from ..rc import NetError, loads, modes, net
-from . import names
+from . import names, network
 
 EDGES = ("rise", "fall")
 WORDS = ("same", "quiet", "opposite")
@@ -17,76 +18,166 @@ class Reduction:
     delays: tuple  # s, per sink, the load model's time constant
 
 
-def reductions(found, library, word, model="elmore"):
-    """Each tree as victim with every other tree in the given mode: its pi model (receiver pins included) and the
-    load model's value at each sink."""
-    if model not in LOAD_MODELS:
-        raise NetError(f"unknown load model '{model}' (built: {', '.join(LOAD_MODELS)})")
-    if word not in WORDS:
-        raise NetError(f"unknown mode '{word}' ({', '.join(WORDS)})")
-    names.check(found)
-    loaded = loads.with_pins(found, library)
-    analysis = modes.Analysis(loaded)
-    loads.check_range(found, library, analysis)
-    found_reductions = {}
-    for tree in loaded.trees:
-        mode = loads.uniform(loaded, tree.name, word)
-        delays, _ = analysis.elmore(mode)
-        found_reductions[tree.name] = Reduction(analysis.pi(mode), tuple(delays[(tree.name, sink.node)] for sink in tree.sinks))
-    return found_reductions
+class Reductions:
+    """Every tree's reduced model in every mode and victim edge, found once for a net, and the feasible networks
+    that the *D_NET files carry."""
+
+    def __init__(self, found, library, model="elmore", models=None):
+        if model not in LOAD_MODELS:
+            raise NetError(f"unknown load model '{model}' (built: {', '.join(LOAD_MODELS)})")
+        names.check(found)
+        self.found, self.library, self.model = found, library, model
+        self.networks = {}
+        self.models = models or self.analyse()
+        for word, trees in self.models.items():
+            for tree in found.trees:
+                for edge, item in trees[tree.name].items():
+                    target = network.of_pi(item.pi, item.delays, self.pins(tree))
+                    target.check(f"net {found.name}, tree {tree.name}, mode {word}, {edge}")
+
+    def analyse(self):
+        """models[word][tree][edge]: the pi model of the mode (receiver pins included) and the load model's value at
+        each sink; the Elmore values are those of both edges."""
+        loaded = loads.with_pins(self.found, self.library)
+        analysis = modes.Analysis(loaded)
+        loads.check_range(self.found, self.library, analysis)
+        models = {}
+        for word in WORDS:
+            for tree in loaded.trees:
+                mode = loads.uniform(loaded, tree.name, word)
+                delays, _ = analysis.elmore(mode)
+                item = Reduction(analysis.pi(mode), tuple(delays[(tree.name, sink.node)] for sink in tree.sinks))
+                models.setdefault(word, {})[tree.name] = {edge: item for edge in EDGES}
+        return models
+
+    def of(self, word, edge):
+        """{tree: Reduction} of one mode and edge."""
+        if word not in WORDS:
+            raise NetError(f"unknown mode '{word}' ({', '.join(WORDS)})")
+        if edge not in EDGES:
+            raise NetError(f"unknown edge '{edge}' (rise or fall)")
+        return {tree: edges[edge] for tree, edges in self.models[word].items()}
+
+    def pins(self, tree):
+        try:
+            return tuple(self.library.input_capacitance(sink.cell, sink.pin) for sink in tree.sinks)
+        except liberty.LibraryError as error:
+            raise NetError(f"net {self.found.name}, tree {tree.name}: {error}") from None
+
+    def driving(self, tree, edges):
+        _, _, tables = self.library.output(tree.root.cell, tree.root.input_pin)
+        return network.Driving({edge: (tables[f"cell_{edge}"], tables[f"{edge}_transition"]) for edge in edges},
+                               tree.root.input_slew)
+
+    def merged(self, word, tree, pick):
+        """One tree's reduction with each sink's value picked over the edges; the pi model must be one for both."""
+        edges = self.models[word][tree]
+        pis = {edges[edge].pi for edge in EDGES}
+        if len(pis) > 1:
+            raise NetError(f"net {self.found.name}, tree {tree}, mode {word}: the edges' pi models differ, so one "
+                           "network cannot serve both")
+        return Reduction(pis.pop(), tuple(pick(values) for values in zip(*(edges[edge].delays for edge in EDGES))))
+
+    def network(self, word, tree_name, edges=EDGES, pick=max):
+        """The feasible network of one tree, for the given victim edges; over both edges each sink takes pick of the
+        two values."""
+        key = (word, tree_name, tuple(edges), pick if len(edges) > 1 else None)
+        if key not in self.networks:
+            tree = self.found.tree(tree_name)
+            item = self.merged(word, tree_name, pick) if len(edges) > 1 else self.models[word][tree_name][edges[0]]
+            target = network.of_pi(item.pi, item.delays, self.pins(tree))
+            where = f"net {self.found.name}, tree {tree_name}, mode {word}, {' and '.join(edges)}"
+            self.networks[key] = network.solve(target, self.driving(tree, edges), where)
+        return self.networks[key]
+
+
+def read_back(item):
+    """A network as OpenSTA reduces it: the pi of its moments and each load's Elmore delay."""
+    near, resistance, far = item.pi()
+    return Reduction(modes.Pi(near, resistance, far, "pi"), item.delays)
 
 
 def number(value):
     return f"{value:.7g}"
 
 
-def header(found, lines):
+def header(found, lines, flow="PIN_CAP NONE"):
     design = names.module(found)
     return ([f"// {line}" for line in lines]
             + ['*SPEF "IEEE 1481-1998"', f'*DESIGN "{design}"', '*DATE "not recorded"', '*VENDOR "gull-trace"',
-               '*PROGRAM "gull-trace"', '*VERSION "0.1.0"', '*DESIGN_FLOW "PIN_CAP NONE"', "*DIVIDER /",
+               '*PROGRAM "gull-trace"', '*VERSION "0.1.0"', f'*DESIGN_FLOW "{flow}"', "*DIVIDER /",
                "*DELIMITER :", "*BUS_DELIMITER [ ]", "*T_UNIT 1 PS", "*C_UNIT 1 FF", "*R_UNIT 1 OHM",
                "*L_UNIT 1 HENRY", ""])
 
 
 # REDUCED
-def reduced_text(found, library, pis, delays, about):
-    """R_NET sections: pis and delays by tree, delays a time constant per sink in seconds."""
-    lines = header(found, about)
+def moves(networks):
+    """The header line on the trees moved to a feasible model."""
+    moved = [item for item in networks if item.moved]
+    line = f"{len(moved)} of {len(networks)} trees moved to a feasible model"
+    if moved:
+        line += (f", the largest move {max(item.arrival_shift for item in moved) / PICO:.3f} ps in receiver arrival and "
+                 f"{max(item.slew_shift for item in moved) / PICO:.3f} ps in load slew (our OpenSTA relation)")
+    return line
+
+
+def dnet(tree, library, item, pins_included):
+    """One tree's network as a *D_NET: driver node, inner node where there is one, and a resistor to each load."""
+    driver = names.driver_pin(tree, library, ":")
+    loads_names = [names.sink_pin(tree, index, ":") for index in range(len(tree.sinks))]
+    inner = f"{tree.name}:1"
+    capacitances = [(driver, item.drive)]
+    if item.trunk:
+        capacitances.append((inner, item.middle))
+    if pins_included:
+        capacitances += list(zip(loads_names, item.pins))
+    written = [(node, value) for node, value in capacitances if value > 0]
+    resistors = [(driver, inner, item.trunk)] if item.trunk else []
+    resistors += [(inner if on_inner else driver, load, resistance) for load, (on_inner, resistance) in zip(loads_names, item.branches)]
+
+    lines = [f"*D_NET {tree.name} {number(sum(value for _, value in written) / FEMTO)}", "*CONN", f"*I {driver} O *D {tree.root.cell}"]
+    lines += [f"*I {load} I *D {sink.cell}" for load, sink in zip(loads_names, tree.sinks)]
+    lines.append("*CAP")
+    lines += [f"{index} {node} {number(value / FEMTO)}" for index, (node, value) in enumerate(written, 1)]
+    lines.append("*RES")
+    lines += [f"{index} {first} {second} {number(value)}" for index, (first, second, value) in enumerate(resistors, 1)]
+    return lines + ["*END", ""]
+
+
+def study(reductions, word, command, edges=EDGES):
+    """One mode's networks with the load pins at their nodes, for read_spef -pin_cap_included."""
+    found = reductions.found
+    if word not in WORDS:
+        raise NetError(f"unknown mode '{word}' ({', '.join(WORDS)})")
+    if len(edges) > 1 and any(len({item[edge] for edge in EDGES}) > 1 for item in reductions.models[word].values()):
+        raise NetError(f"net {found.name}, mode {word}: the edges' reduced models differ, so each edge needs its own file")
+    networks = {tree.name: reductions.network(word, tree.name, edges) for tree in found.trees}
+    about = [f"generated by {command}",
+             f"reduced: mode {word}, victim edges {' and '.join(edges)}, load model {reductions.model}",
+             "load pins included at their nodes: read with read_spef -pin_cap_included", moves(list(networks.values()))]
+    lines = header(found, about, "PIN_CAP INPUT_ONLY")
     for tree in found.trees:
-        pi = pis[tree.name]
-        lines += [f"*R_NET {tree.name} {number((pi.near + pi.far) / FEMTO)}",
-                  f"*DRIVER {names.driver_pin(tree, library, ':')}", f"*CELL {tree.root.cell}",
-                  f"*C2_R1_C1 {number(pi.near / FEMTO)} {number(pi.resistance)} {number(pi.far / FEMTO)}", "*LOADS"]
-        lines += [f"*RC {names.sink_pin(tree, index, ':')} {number(delay / PICO)}" for index, delay in enumerate(delays[tree.name])]
-        lines += ["*END", ""]
+        lines += dnet(tree, reductions.library, networks[tree.name], True)
     return "\n".join(lines)
 
 
-def reduced(found, library, word, edge, model, command):
-    """One victim edge and mode, for the study."""
-    if edge not in EDGES:
-        raise NetError(f"unknown edge '{edge}' (rise or fall)")
-    found_reductions = reductions(found, library, word, model)
-    about = [f"generated by {command}", f"reduced: mode {word}, victim edge {edge}, load model {model}",
-             "pi models include the receiver pins"]
-    return reduced_text(found, library, {name: item.pi for name, item in found_reductions.items()},
-                        {name: item.delays for name, item in found_reductions.items()}, about)
-
-
-def bounded(found, library, bound, model, command, per_edge=None):
-    """The max file (opposite mode, per sink the larger of the two victim edges) or the min file (same mode, the
-    smaller). per_edge gives each edge's reductions; without it both edges take the load model's one value."""
+def bounded(reductions, bound, command):
+    """The user's max file (opposite mode, per sink the larger of the two victim edges) or min file (same mode, the
+    smaller): wire alone, solved with each pin's Liberty capacitance, which OpenSTA adds."""
     if bound not in BOUNDS:
         raise NetError(f"unknown bound '{bound}' (max or min)")
     word, pick = BOUNDS[bound]
-    per_edge = per_edge or {edge: reductions(found, library, word, model) for edge in EDGES}
-    first = per_edge[EDGES[0]]
-    delays = {tree: tuple(pick(values) for values in zip(*(per_edge[edge][tree].delays for edge in EDGES))) for tree in first}
+    found = reductions.found
+    networks = {tree.name: reductions.network(word, tree.name, EDGES, pick) for tree in found.trees}
     about = [f"generated by {command}",
-             f"reduced {bound}: mode {word}, per sink the {'larger' if pick is max else 'smaller'} of the rise and "
-             f"fall values, load model {model}", "pi models include the receiver pins"]
-    return reduced_text(found, library, {tree: item.pi for tree, item in first.items()}, delays, about)
+             f"reduced {bound}: mode {word}, per sink the {'larger' if pick is max else 'smaller'} of the rise and fall "
+             f"values, load model {reductions.model}",
+             f"wire alone: read with read_spef -{bound}, and OpenSTA adds each load pin's Liberty capacitance",
+             moves(list(networks.values()))]
+    lines = header(found, about)
+    for tree in found.trees:
+        lines += dnet(tree, reductions.library, networks[tree.name], False)
+    return "\n".join(lines)
 
 
 # DETAILED

@@ -78,13 +78,24 @@ gull-trace arrivals tests/cases/nets/training/seed_2.json --tcl build/files/seed
 | file | contents |
 |---|---|
 | NET.v | structural Verilog: each driver from its own input port (a flop from `clk`), every receiver on its tree's net, side inputs tied high |
-| reduced_MODE_EDGE.spef | `*R_NET` per tree: the mode's pi model (receiver pins included) and the equivalent Elmore delay of each load as `*RC`, for the study |
-| max.spef, min.spef | the opposite mode with each load's larger value of the two edges, and the same mode with the smaller |
+| reduced_MODE.spef | a small `*D_NET` per tree that OpenSTA reduces to the mode's pi model (receiver pins included) and the equivalent Elmore delay of each load, with the load pins at their nodes, for the study |
+| max.spef, min.spef | for users: wire alone (`PIN_CAP NONE`), the opposite mode with each load's larger value of the two edges, and the same mode with the smaller |
 | reduced_MODE.tcl, reduced.tcl | the same models as OpenSTA commands for each edge, and for max (opposite) and min (same) analysis |
 | detailed.spef | `*D_NET` per tree: wire alone, lines in pi sections of at most 5 um, couplings as two-node `*CAP` |
 | interconnect.sdf | INTERCONNECT from each driver pin to each receiver pin, rise and fall, (min:typ:max) from the same, quiet and opposite modes |
 
-OpenSTA 3.1.0 reads an `*R_NET` into the rising driver edge in max analysis alone. The fall edge and every min arrival then see the pin capacitance and no wire, without a warning. The commands files reach both edges and both analyses, and they are what the net bench loads. The SDF values are the wire delays that OpenSTA gives each edge's reduced model, so the SDF and the commands agree on each wire to within a few tenths of a ps. How OpenSTA turns `*RC` into a wire delay, and the rest of what the tests established, is written up in "Moment method and OpenSTA". `gull-trace arrivals` writes the netlist and times it with one file, and any Warning or Error line of OpenSTA, or a load that the parasitics leave out, fails it.
+Each reduced model is written as a `*D_NET` of a driver node with C_drv, a trunk resistor to an inner node with C_mid, and one resistor per load, from the inner node where the load's delay is at least the trunk's and from the driver node otherwise. OpenSTA reduces a `*D_NET` in each edge and analysis, and with its default delay calculator (dmp_ceff_elmore) that reduction gives back our pi model and load delays. OpenSTA 3.1.0 reads an `*R_NET` into the rising driver edge in max analysis alone, so no written file holds one. A user reads the two files for users as
+
+```
+read_spef -max max.spef
+read_spef -min min.spef
+```
+
+and the study's files, which hold the load pins, as `read_spef -pin_cap_included reduced_same.spef`. The first lines of each file give its read command. A study file read without `-pin_cap_included` has its pins counted twice, with no message from OpenSTA. The files for users are solved with each pin's Liberty `capacitance`, and OpenSTA adds rise_capacitance on a rising edge and fall_capacitance on a falling one, which costs up to about a ps at a load where the two differ (doc/results.md). Other delay calculators time the made-up network itself rather than our model, and arnoldi adds the pins even with `-pin_cap_included`, so the exactness holds for dmp_ceff_elmore alone. No other calculator has been measured.
+
+A target with no network of positive values (A < 0, B < 0 or A^2 > (y1 - S) B, mostly the capacitor and two-moment pi models of the same mode) is moved. y1 and every load delay are kept, a capacitor target is written at the corner where OpenSTA takes its capacitor branch, and any other takes the point of the feasible boundary (C_drv = 0) that best holds receiver arrival and load slew in our OpenSTA relation. Each header gives the mode, the edges, the load model and the count of moved trees with the largest move. The commands files carry the targets themselves, with no move. `gull-trace reduced --range training` times the `*D_NET` files of every kept net of a range against commands and writes the counts and costs of doc/results.md.
+
+The SDF values are the wire delays that OpenSTA gives each edge's reduced model, so the SDF and the commands agree on each wire to within a few tenths of a ps. How OpenSTA turns a load's Elmore delay into a wire delay, and the rest of what the tests established, is written up in "Moment method and OpenSTA". `gull-trace arrivals` writes the netlist and times it with one SPEF (`--spef`, with `--pin-cap-included` for a study file), the two user files (`--max` and `--min` together), an SDF or a commands file. Any Warning or Error line of OpenSTA fails it, and so does a load that the parasitics leave out. For every driver the runner also asks OpenSTA for its reduced model in both edges and both analyses (`sta::find_pi_elmore`) and fails a driver with none, one whose y1 read back differs from the file's own with its pins, or one that `report_dcalc` does not show timed with its pi model. OpenSTA drops a net's parasitics without a message when the net's capacitance falls below its pins' Liberty capacitance, and `report_parasitic_annotation` looks at the max side only, so neither of those shows otherwise.
 
 ### Net bench
 
@@ -108,7 +119,7 @@ One deck (gull_trace/decks/net.sp) is written for each run of a net:
 
 Each net and victim edge has a quiet run (aggressor inputs held), five same and five opposite runs at skews of -1, -0.5, 0, 0.5 and 1 times the victim driver's output slew, and the net has two glitch runs (victim held low with the aggressors rising, held high with them falling). The skew places each aggressor's input ramp so that its driver's output 50% point lands at the victim driver's plus the skew, both taken from OpenSTA's arrivals with the mode's reduced model. ngspice gives at the driver pin and at every victim receiver the arrival from the victim driver input's 50% point to the node's last 50% crossing, the 10 to 90% slew of the same edge, and in the glitch runs the peak as a share of vdd. The mode's figure is the latest arrival over the skews in the opposite mode, the earliest in the same mode and the zero-skew run in the quiet mode.
 
-OpenSTA times the Verilog netlist of the net with our Liberty and `set_input_transition` of each driver input from the net file, once with detailed.spef and once with each mode's reduced model (load model `elmore`). The reduced model goes in as reduced_MODE.tcl, because OpenSTA 3.1.0 reads an `*R_NET` into the rising max arrival alone. A failed ngspice run or measure, a receiver cell that our Liberty lacks, a net outside the characterised range and any OpenSTA warning stop the bench, and no figure is filled in.
+OpenSTA times the Verilog netlist of the net with our Liberty and `set_input_transition` of each driver input from the net file, once with detailed.spef and once with each mode's reduced model (load model `elmore`). The reduced model goes in as reduced_MODE.tcl, whose commands carry each mode's target itself, so that a tree moved to a feasible `*D_NET` does not move the bench's figure. A failed ngspice run or measure, a receiver cell that our Liberty lacks, a net outside the characterised range and any OpenSTA warning stop the bench, and no figure is filled in.
 
 Everything not built yet stands in signoff/pending, one row each with its reason.
 
