@@ -1,6 +1,7 @@
 from pathlib import Path
 
 from gull_trace import cli
+from gull_trace.rc import modes
 
 from conftest import CASES
 
@@ -95,3 +96,11 @@ def test_map_command_fails_on_a_missing_top(tmp_path, capsys):
 
     assert cli.main(["map", str(design), "--top", "no_such_top", "--out", str(tmp_path)]) == 1
     assert "no_such_top" in capsys.readouterr().err
+
+
+def test_write_command_analyses_the_net_once(tmp_path, capsys, monkeypatch):
+    made = []
+    original = modes.Analysis.__init__
+    monkeypatch.setattr(modes.Analysis, "__init__", lambda self, *args, **kwargs: made.append(1) or original(self, *args, **kwargs))
+    assert cli.main(["write", f"{NETS}/training/seed_19.json", "--out", str(tmp_path)]) == 0
+    assert len(made) == 1

@@ -80,11 +80,11 @@ class Reductions:
 
     def network(self, word, tree_name, edges=EDGES, pick=max):
         """The feasible network of one tree, for the given victim edges; over both edges each sink takes pick of the
-        two values."""
-        key = (word, tree_name, tuple(edges), pick if len(edges) > 1 else None)
+        two values. Equal targets share one network."""
+        tree = self.found.tree(tree_name)
+        item = self.merged(word, tree_name, pick) if len(edges) > 1 else self.models[word][tree_name][edges[0]]
+        key = (word, tree_name, tuple(edges), item)
         if key not in self.networks:
-            tree = self.found.tree(tree_name)
-            item = self.merged(word, tree_name, pick) if len(edges) > 1 else self.models[word][tree_name][edges[0]]
             target = network.of_pi(item.pi, item.delays, self.pins(tree))
             where = f"net {self.found.name}, tree {tree_name}, mode {word}, {' and '.join(edges)}"
             self.networks[key] = network.solve(target, self.driving(tree, edges), where)

@@ -151,7 +151,7 @@ The tests compare figures in the field's units (ps, fF, fJ, pW). `pytest.approx`
 
 | folder | contents |
 |---|---|
-| gull_trace/ | kit adapter, ngspice runner, job runner, characteriser (char/), Liberty reader (library.py), net files, moment engine and net generator (rc/), writers (write/), OpenSTA runner and its Tcl (opensta.py, sta/), Yosys mapping (synthesis.py), OpenSTA's wire delay (wire_delay.py), moment proof and net bench (study/), spec figures (bench.py), deck templates (decks/) |
+| gull_trace/ | kit adapter, ngspice runner, job runner, characteriser (char/), Liberty reader (library.py), net files, moment engine and net generator (rc/), writers (write/), OpenSTA runner and its Tcl (opensta.py, sta/), Yosys mapping (synthesis.py), OpenSTA's wire delay (wire_delay.py), moment proof, net bench and the reduced SPEF study (study/), spec figures (bench.py), deck templates (decks/) |
 | benchmarks/ | timing of the moment engine |
 | liberty/ | committed Liberty, Verilog models and the characterisation report (generated) |
 | signoff/ | gull.toml, the locked gull.limits.toml, the pending list |
