@@ -456,7 +456,8 @@ the ``*R_NET`` of B5.
        branch). Any other infeasible target takes the point of the boundary
        C_drv = 0 whose largest relative shift of receiver arrival or load
        slew, over every load and both edges, is least in our OpenSTA
-       relation.
+       relation, passing over points where the pins' rise or fall
+       capacitance would flip OpenSTA's branch (B14).
      - ``test_feasibility_limits`` (a target just inside and just past each
        of A >= 0, B >= 0 and A^2 <= (y1 - S) B),
        ``test_capacitor_target_goes_to_the_capacitor_corner``,
@@ -473,7 +474,9 @@ the ``*R_NET`` of B5.
      - low
      - A one-dimensional golden-section search along the boundary, limited
        to 10 evaluations of both edges, with the target's own evaluation
-       beside them. The budget row is under 1 core-s a tree.
+       beside them. The budget row is under 1 core-s a tree. The source
+       ramp of our relation solves its one pole in closed form, which made
+       an evaluation about six times faster.
      - ``test_boundary_search_is_limited_by_count``. The solve times of the
        moved trees are in doc/results.md.
 
@@ -666,3 +669,54 @@ its failing case, fix and coverage.
        1.35.
      - ``test_scan_flop_leakage_does_not_move_with_storing_step``, a strict
        xfail on that row.
+   * - B14
+     - A tree moved to the edge of OpenSTA's far-only branch flips branch in
+       a user file
+     - Training seed 28's victim in the same mode, a two-moment target into
+       DFFHQNx1 D, was moved along the boundary to a near side 0.99e-3 of
+       its far side. In min.spef OpenSTA adds D's rise_capacitance, the
+       ratio becomes 1.16e-3, and the rising edge is timed in the pi branch
+       in place of the far-only one: 7.26 ps at the receiver against the
+       same network with its pins (``gull-trace reduced --range training``,
+       commit ecb22fb).
+     - high
+     - The boundary search passes over any point where OpenSTA's branch
+       with the pins' rise or fall capacitance differs from the branch with
+       the capacitance solved with. The same tree now costs 0.31 ps of pin
+       and 1.90 ps of move.
+     - ``test_steady_network_keeps_its_branch_with_the_edge_pins`` (just
+       past and well inside the step) and
+       ``test_user_file_keeps_the_branch_of_a_tree_moved_near_a_step`` on
+       the committed net.
+   * - B15
+     - The pins that OpenSTA adds to a user file act through R_k
+     - A load's delay in the network rests on its own pin: T_k - x = R_k P_k,
+       so a pin whose rise or fall capacitance differs from ``capacitance``
+       by 6% (DFFHQNx1 D) moves that part of its delay by 6%. Unseen seed
+       100684, aggressor3, an exact tree, has a load 5.24 ps away from the
+       same network with its pins, where a real tree would move it by its
+       path resistance times 0.027 fF. The architecture expected a few
+       tenths of a ps.
+     - medium
+     - Not fixed. The cost is reported at every load apart from the moves
+       (doc/results.md), and the study's pins-included files and the
+       commands files do not carry it. A network that keeps a load's path
+       resistance near that of the tree would need more nodes than the
+       architecture's.
+     - ``test_pin_cost_is_the_table_at_the_edge_capacitance`` holds the
+       figure against a hand calculation, and ``gull-trace reduced``
+       reports it.
+   * - B16
+     - OpenSTA's driver arrival steps by 0.12 ps for a 1e-7 change in the pi
+     - Training seed 261, aggressor2 in the quiet mode, an exact tree. The pi
+       that OpenSTA reduces from the study's file and the one that commands
+       of the same values set differ in the seventh digit, and the driver's
+       rising arrival is 54.398 ps with one and 54.279 ps with the other. A
+       pi written to 3 digits gives 54.281 ps. 2 of 10302 training trees miss
+       the 0.01 ps between the file and the commands.
+     - low
+     - Not fixed. The step is inside OpenSTA's delay calculator, so no
+       writer can stay clear of it, and the miss stands in signoff/pending
+       as ``gull-trace:writer:dnet_solver_step``.
+     - ``test_study_dnet_times_as_commands_across_a_solver_step``, a strict
+       xfail on that row, on the committed net.

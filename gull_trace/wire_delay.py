@@ -100,16 +100,28 @@ class Driver:
     response: RampResponse | None = None
 
 
-def driver(delay_table, slew_table, input_slew, near, pi_resistance, far):
-    """OpenSTA's driver on a pi: a source ramp behind a resistance that matches the table delay and slew into Ceff,
-    with Ceff drawing the same charge as the pi over the ramp."""
+def branch(delay_table, input_slew, near, pi_resistance, far):
+    """OpenSTA's branch for a pi (capacitor, far only or pi) and the driver resistance it is judged against: the
+    slope of the delay table over LOAD_STEP."""
     total = near + far
     resistance = math.log(2) * (delay_table.lookup(input_slew, total + LOAD_STEP, extrapolate=True)
                                 - delay_table.lookup(input_slew, total, extrapolate=True)) / LOAD_STEP
     if pi_resistance == 0 or far == 0 or pi_resistance < SMALL * resistance or far < SMALL * near:
+        return "capacitor", resistance
+    if near < SMALL * far:
+        return "far only", resistance
+    return "pi", resistance
+
+
+def driver(delay_table, slew_table, input_slew, near, pi_resistance, far):
+    """OpenSTA's driver on a pi: a source ramp behind a resistance that matches the table delay and slew into Ceff,
+    with Ceff drawing the same charge as the pi over the ramp."""
+    total = near + far
+    kind, resistance = branch(delay_table, input_slew, near, pi_resistance, far)
+    if kind == "capacitor":
         return Driver("capacitor", resistance, 0.0, 0.0, total, delay_table.lookup(input_slew, total, extrapolate=True),
                       slew_table.lookup(input_slew, total, extrapolate=True), (total, 0.0, 0.0))
-    if near < SMALL * far:
+    if kind == "far only":
         start, duration = source(delay_table, slew_table, input_slew, resistance, far)
         response = pi_response(resistance, 0.0, pi_resistance, far)
         delay, slew = edges(ramp(response, start, duration), start, start + duration + 30 * response.slowest)
@@ -135,16 +147,35 @@ def source(delay_table, slew_table, input_slew, resistance, ceff):
     and 10% half a table slew earlier."""
     delay = delay_table.lookup(input_slew, ceff, extrapolate=True)
     slew = slew_table.lookup(input_slew, ceff, extrapolate=True)
-    response = RampResponse([1.0], [resistance * ceff, 1.0])
+    tau = resistance * ceff
 
     def rise_time(duration):
-        wave = ramp(response, 0.0, duration)
-        end = duration + 30 * resistance * ceff
-        return crossing(wave, MID, 0.0, end) - crossing(wave, LOW, 0.0, end) - slew * (MID - LOW) / (HIGH - LOW)
+        return (pole_crossing(MID, tau, duration) - pole_crossing(LOW, tau, duration)
+                - slew * (MID - LOW) / (HIGH - LOW))
 
     duration = solve(rise_time, 1e-6 * slew, 4 * slew / (HIGH - LOW), "source ramp")
-    wave = ramp(response, 0.0, duration)
-    return delay - crossing(wave, MID, 0.0, duration + 30 * resistance * ceff), duration
+    return delay - pole_crossing(MID, tau, duration), duration
+
+
+def pole_crossing(level, tau, duration):
+    """Time at which one pole tau, driven by a ramp from 0 to 1 over duration, crosses level.
+
+    After the ramp the response is 1 - (tau / D)(e^(D / tau) - 1) e^(-t / tau), which is solved in logarithms to keep
+    e^(D / tau) in range; during it, t - tau (1 - e^(-t / tau)) = level D is convex and rising, so Newton's method
+    from t = D falls onto the root from above."""
+    if not 0 < level < 1 or not tau > 0 or not duration > 0:
+        raise WireError(f"no crossing of {level} for a pole of {tau:.4g} s and a ramp of {duration:.4g} s")
+    ratio = duration / tau
+    at_end = 1 - (1 - math.exp(-ratio)) / ratio
+    if level > at_end:
+        return tau * (ratio + math.log(1 / ratio) + math.log1p(-math.exp(-ratio)) - math.log(1 - level))
+    time = duration
+    for _ in range(ITERATIONS):
+        step = (time - tau * (1 - math.exp(-time / tau)) - level * duration) / (1 - math.exp(-time / tau))
+        time -= step
+        if abs(step) <= 1e-14 * time:
+            return time
+    raise WireError(f"crossing of {level} during a {duration:.4g} s ramp into {tau:.4g} s does not converge")
 
 
 # WIRE

@@ -137,6 +137,21 @@ def test_shifts_take_the_largest_move_in_both_orders():
     assert network.shifts(wanted, {"rise": [(10.0, 24.0), (31.0, 40.0)]})[2] == pytest.approx(0.2)
 
 
+# BRANCH STEPS
+@pytest.mark.parametrize("branch_resistance, steady", [(3245.0, False), (1622.0, True)])
+def test_steady_network_keeps_its_branch_with_the_edge_pins(tt, branch_resistance, steady):
+    # one DFFHQNx1 D load behind 10 fF at 10 ps; at 3245 ohm the near side is 0.99e-3 of the far one with the pin's
+    # capacitance and 1.16e-3 with its rise_capacitance, across OpenSTA's far-only step at 1e-3
+    pin = tt.pin("DFFHQNx1_ASAP7_75t_R", "D")
+    found = network.Network(0.0, 10 * PICO / (10 * FEMTO + pin.capacitance), 10 * FEMTO, ((True, branch_resistance),),
+                            (pin.capacitance,))
+    _, _, tables = tt.output("INVx1_ASAP7_75t_R", "A")
+    edges = {edge: (tables[f"cell_{edge}"], tables[f"{edge}_transition"]) for edge in ("rise", "fall")}
+    driving = network.Driving(edges, 20 * PICO, {"rise": (pin.rise_capacitance,), "fall": (pin.fall_capacitance,)})
+    assert driving.steady(found) == steady
+    assert network.Driving(edges, 20 * PICO).steady(found)
+
+
 # GARBLED
 @pytest.mark.parametrize("moments, delays, message", [
     ((math.nan, -1e-26, 1e-37), (2e-12, 1e-11), "not finite"),
@@ -147,6 +162,26 @@ def test_shifts_take_the_largest_move_in_both_orders():
 def test_garbled_target_is_refused(pins, driving, moments, delays, message):
     with pytest.raises(NetError, match=f"tree victim: .*{message}"):
         network.solve(network.Target(moments, delays, pins), driving, "tree victim")
+
+
+def test_shift_of_a_delay_near_zero_is_taken_against_the_floor():
+    # a target arrival of 0.1 ps moved by 0.1 ps costs 0.1 of the 1 ps floor, not 100%
+    assert network.shifts({"rise": [(0.1e-12, 20e-12)]}, {"rise": [(0.2e-12, 20e-12)]})[2] == pytest.approx(0.1)
+    assert network.shifts({"rise": [(-0.1e-12, 20e-12)]}, {"rise": [(-0.2e-12, 20e-12)]})[2] == pytest.approx(0.1)
+
+
+def test_boundary_with_no_point_timed_is_refused(pins, driving, monkeypatch):
+    original = network.Driving.times
+    calls = []
+
+    def first_only(self, *args):
+        calls.append(1)
+        if len(calls) > 1:
+            raise wire_delay.WireError("poles are not real and negative")
+        return original(self, *args)
+    monkeypatch.setattr(network.Driving, "times", first_only)
+    with pytest.raises(NetError, match="tree victim: no point of the feasible boundary could be timed"):
+        network.solve(target(pins, -1e-3, 1.0), driving, "tree victim")
 
 
 def test_untimeable_target_is_refused(pins, driving, monkeypatch):

@@ -117,3 +117,13 @@ def test_move_in_opensta_is_the_move_in_our_relation(tmp_path, tt, opensta):
     assert moved.arrival_move / PICO == pytest.approx(moved.relation_arrival_move / PICO, abs=0.05)
     assert moved.arrival_move / PICO > 1.0
     assert max(item.exactness for item in rows if item.mode in spef.WORDS) / PICO < 0.01
+
+
+def test_user_file_keeps_the_branch_of_a_tree_moved_near_a_step(tmp_path, tt, opensta):
+    # training seed 28's victim in the same mode was once moved to a near side 0.99e-3 of its far side, and min.spef,
+    # with DFFHQNx1 D's rise_capacitance added, crossed OpenSTA's far-only step: 7.26 ps at the receiver
+    found = net.load(CASES / "nets" / "writers" / "branch_step_seed_28.json")
+    rows = reduced.measure_net(found, tt, TT, tmp_path, "pytest")
+    moved = next(item for item in rows if item.tree == "victim" and item.mode == "min")
+    assert moved.placement == "boundary"
+    assert moved.pin_arrival / PICO < 0.5

@@ -90,3 +90,27 @@ def test_load_slew_is_never_below_the_driver_slew(rise_tables, driver_slew, expe
     assert 80 * PICO < load < 120 * PICO
     _, taken = wire_delay.wire(dataclasses.replace(found, slew=driver_slew), 20 * PICO)
     assert taken == (load if expected == "load" else driver_slew)
+
+
+@pytest.mark.parametrize("level, duration", [(0.1, 20.0), (0.5, 20.0), (0.9, 20.0), (0.5, 0.5)])
+def test_pole_crossing_is_the_crossing_of_the_ramp_response(level, duration):
+    # a pole of 5 ps behind ramps of 20 ps (10% and 50% during the ramp, 90% after it) and of 0.5 ps
+    tau = 5 * PICO
+    wave = wire_delay.ramp(wire_delay.RampResponse([1.0], [tau, 1.0]), 0.0, duration * PICO)
+    expected = wire_delay.crossing(wave, level, 0.0, duration * PICO + 30 * tau)
+    assert wire_delay.pole_crossing(level, tau, duration * PICO) / PICO == pytest.approx(expected / PICO, rel=1e-9)
+
+
+def test_pole_crossing_of_a_ramp_far_longer_than_the_pole():
+    # D / tau = 2000, where e^(D / tau) would overflow; during the ramp the response lags it by tau, and after it
+    # 99.99% is reached at tau (D / tau + ln(tau / D) - ln(1e-4)), 100.0805 ps by hand
+    tau = 0.05 * PICO
+    assert wire_delay.pole_crossing(0.9, tau, 100 * PICO) / PICO == pytest.approx(90.05, abs=1e-6)
+    assert wire_delay.pole_crossing(0.9999, tau, 100 * PICO) / PICO == pytest.approx(100.0805, abs=1e-4)
+
+
+@pytest.mark.parametrize("level, tau, duration", [(1.0, 5.0, 20.0), (0.0, 5.0, 20.0), (0.5, 0.0, 20.0), (0.5, 5.0, 0.0),
+                                                  (math.nan, 5.0, 20.0)])
+def test_pole_crossing_refuses_what_has_no_crossing(level, tau, duration):
+    with pytest.raises(WireError, match="no crossing"):
+        wire_delay.pole_crossing(level, tau * PICO, duration * PICO)

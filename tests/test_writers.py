@@ -8,7 +8,7 @@ from gull_trace import wire_delay
 from gull_trace.rc import NetError, loads, modes, net
 from gull_trace.write import names, netlist, sdf, spef, tcl
 
-from conftest import CASES, TT
+from conftest import CASES, TT, listed_miss
 
 COUPLED = CASES / "nets" / "training" / "seed_19.json"  # NAND2xp5 victim, two aggressors, lines and lumped pairs
 FEMTO, PICO = 1e-15, 1e-12
@@ -354,21 +354,25 @@ SAMPLES = sorted((CASES / "nets").glob("*/seed_*.json"))
 EXACT = 0.01  # ps
 
 
+def study_and_commands(found, tt, word, folder):
+    """OpenSTA with the study's *D_NET of one mode, and with commands built from the values of its networks."""
+    reductions = spef.Reductions(found, tt)
+    written = folder / f"reduced_{word}.spef"
+    written.write_text(spef.study(reductions, word, "pytest"))
+    models = {(edge, "min_max"): {tree.name: spef.read_back(reductions.network(word, tree.name)) for tree in found.trees}
+              for edge in spef.EDGES}
+    commands = folder / f"same_{word}.tcl"
+    commands.write_text(tcl.reduced_text(found, tt, models, ["pytest"]))
+    read = sta.net_arrivals(found, tt, TT, folder / f"spef_{word}", "pytest", spef=sta.Spef(written, pin_cap_included=True))
+    return read, sta.net_arrivals(found, tt, TT, folder / f"tcl_{word}", "pytest", parasitics=commands)
+
+
 @pytest.mark.parametrize("path", SAMPLES, ids=lambda path: f"{path.parent.name}/{path.stem}")
 def test_study_dnet_times_as_commands_of_the_same_values(tmp_path, tt, opensta, path):
     found = net.load(path)
-    reductions = spef.Reductions(found, tt)
-    pins = sta.net_pins(found, tt)
     for word in spef.WORDS:
-        written = tmp_path / f"reduced_{word}.spef"
-        written.write_text(spef.study(reductions, word, "pytest"))
-        models = {(edge, "min_max"): {tree.name: spef.read_back(reductions.network(word, tree.name)) for tree in found.trees}
-                  for edge in spef.EDGES}
-        commands = tmp_path / f"same_{word}.tcl"
-        commands.write_text(tcl.reduced_text(found, tt, models, ["pytest"]))
-        read = sta.net_arrivals(found, tt, TT, tmp_path / f"spef_{word}", "pytest", spef=sta.Spef(written, pin_cap_included=True))
-        given = sta.net_arrivals(found, tt, TT, tmp_path / f"tcl_{word}", "pytest", parasitics=commands)
-        for pin in pins:
+        read, given = study_and_commands(found, tt, word, tmp_path)
+        for pin in sta.net_pins(found, tt):
             assert set(read[pin]) == set(sta.PROPERTIES)
             for name in sta.PROPERTIES:
                 assert read[pin][name] / PICO == pytest.approx(given[pin][name] / PICO, abs=EXACT), (word, pin, name)
@@ -380,3 +384,13 @@ def test_study_dnet_read_without_the_pin_flag_fails(tmp_path, tt, opensta):
     written.write_text(spef.study(spef.Reductions(found, tt), "quiet", "pytest"))
     with pytest.raises(sta.StaError, match="d_victim/Y"):
         sta.net_arrivals(found, tt, TT, tmp_path / "run", "pytest", spef=written)
+
+
+@listed_miss("gull-trace:writer:dnet_solver_step", AssertionError)
+def test_study_dnet_times_as_commands_across_a_solver_step(tmp_path, tt, opensta):
+    # aggressor2 of training seed 261 in the quiet mode: the *D_NET and the commands differ by 1e-7 in the pi, and
+    # OpenSTA's driver arrival steps by 0.12 ps between them
+    found = net.load(CASES / "nets" / "writers" / "solver_step_seed_261.json")
+    read, given = study_and_commands(found, tt, "quiet", tmp_path)
+    pin = "d_aggressor2/Y"
+    assert read[pin]["arrival_max_rise"] / PICO == pytest.approx(given[pin]["arrival_max_rise"] / PICO, abs=EXACT)

@@ -8,6 +8,7 @@ ZERO = 1e-9  # relative: an A or B this close to 0 is taken as 0
 CORNER_MIDDLE = 2e-4  # of y1: the capacitance behind the trunk at the capacitor corner
 CORNER_FAR = 5e-4  # of y1: the far side that OpenSTA's reduction may see there, half its 1e-3 branch point
 EVALUATIONS = 10  # of the one-dimensional solve along the feasible boundary
+FLOOR = 1e-12  # s, least figure that a move's shift is taken relative to
 GOLDEN = (math.sqrt(5) - 1) / 2
 
 
@@ -147,6 +148,18 @@ class Driving:
     """Our OpenSTA relation for one driver: its delay and slew tables per output edge and its input slew."""
     tables: dict  # edge: (delay table, slew table)
     input_slew: float
+    edge_pins: dict = dataclasses.field(default_factory=dict)  # edge: the loads' Liberty capacitance for that edge (F)
+
+    def steady(self, network):
+        """Whether OpenSTA takes the same branch for the network when it adds each pin's Liberty value for the edge
+        in place of the value the network was solved with, as it does with a file for users."""
+        for edge, pins in self.edge_pins.items():
+            delay_table, _ = self.tables[edge]
+            solved = wire_delay.branch(delay_table, self.input_slew, *network.pi())[0]
+            added = wire_delay.branch(delay_table, self.input_slew, *dataclasses.replace(network, pins=tuple(pins)).pi())[0]
+            if solved != added:
+                return False
+        return True
 
     def times(self, pi, delays):
         """Receiver arrival and load slew at each load, per edge, from the driver's input."""
@@ -158,13 +171,15 @@ class Driving:
 
 
 def shifts(target_times, times):
-    """The largest receiver-arrival and load-slew moves, and the cost: the largest of either, relative."""
+    """The largest receiver-arrival and load-slew moves, and the cost: the largest of either, relative to the
+    target's figure or to FLOOR where that is smaller, because a slow input can give a driver a delay near 0."""
     arrival = slew = cost = 0.0
     for edge, pairs in target_times.items():
         for (target_arrival, target_slew), (found_arrival, found_slew) in zip(pairs, times[edge]):
             arrival = max(arrival, abs(found_arrival - target_arrival))
             slew = max(slew, abs(found_slew - target_slew))
-            cost = max(cost, abs(found_arrival - target_arrival) / target_arrival, abs(found_slew - target_slew) / target_slew)
+            cost = max(cost, abs(found_arrival - target_arrival) / max(abs(target_arrival), FLOOR),
+                       abs(found_slew - target_slew) / max(abs(target_slew), FLOOR))
     return arrival, slew, cost
 
 
@@ -208,6 +223,8 @@ def boundary(target, driving, evaluations=EVALUATIONS):
     near, resistance, far = reduction(target.moments)
     high = 4 * max(max(target.delays), resistance * far)
 
+    # a point where the pins' rise or fall value would flip OpenSTA's branch is passed over, because a file for
+    # users would then be timed on the other side of a step of several ps
     seen = {}
 
     def cost(x):
@@ -216,8 +233,9 @@ def boundary(target, driving, evaluations=EVALUATIONS):
             found = driving.times(network.pi(), network.delays)
         except wire_delay.WireError:
             return math.inf
-        seen[x] = (network, *shifts(wanted, found))
-        return seen[x][3]
+        steady = driving.steady(network)
+        seen[x] = (not steady, network, *shifts(wanted, found))
+        return seen[x][4] if steady else math.inf
 
     # golden section, with the lumped end tried as well
     cost(0.0)
@@ -233,9 +251,9 @@ def boundary(target, driving, evaluations=EVALUATIONS):
             low, inner_low, cost_low = inner_low, inner_high, cost_high
             inner_high = low + GOLDEN * (top - low)
             cost_high = cost(inner_high)
-    network, arrival, slew, found_cost = min(seen.values(), key=lambda item: item[3])
-    if not math.isfinite(found_cost):
+    if not seen:
         raise Infeasible("no point of the feasible boundary could be timed")
+    _, network, arrival, slew, _ = min(seen.values(), key=lambda item: (item[0], item[4]))
     return dataclasses.replace(network, placement="boundary", arrival_shift=arrival, slew_shift=slew)
 
 

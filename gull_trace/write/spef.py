@@ -66,8 +66,13 @@ class Reductions:
 
     def driving(self, tree, edges):
         _, _, tables = self.library.output(tree.root.cell, tree.root.input_pin)
+        try:
+            edge_pins = {edge: tuple(self.library.edge_capacitance(sink.cell, sink.pin, edge) for sink in tree.sinks)
+                         for edge in edges}
+        except liberty.LibraryError as error:
+            raise NetError(f"net {self.found.name}, tree {tree.name}: {error}") from None
         return network.Driving({edge: (tables[f"cell_{edge}"], tables[f"{edge}_transition"]) for edge in edges},
-                               tree.root.input_slew)
+                               tree.root.input_slew, edge_pins)
 
     def merged(self, word, tree, pick):
         """One tree's reduction with each sink's value picked over the edges; the pi model must be one for both."""
