@@ -712,8 +712,9 @@ its failing case, fix and coverage.
        that OpenSTA reduces from the study's file and the one that commands
        of the same values set differ in the seventh digit, and the driver's
        rising arrival is 54.398 ps with one and 54.279 ps with the other. A
-       pi written to 3 digits gives 54.281 ps. 2 of 10302 training trees miss
-       the 0.01 ps between the file and the commands.
+       pi written to 3 digits gives 54.281 ps. It is the one tree of 20859 in
+       both ranges and all three modes that misses the 0.01 ps between the
+       file and the commands (``gull-trace reduced``, commit c0107e5).
      - low
      - Not fixed. The step is inside OpenSTA's delay calculator, so no
        writer can stay clear of it, and the miss stands in signoff/pending

@@ -212,7 +212,7 @@ def summary(rows, about):
               "file against commands of its own networks with the pins at their Liberty capacitance, both at every "
               "load:", "",
               "| file | trees | moved | merge, arrival (ps) | merge, slew (ps) | pins to OpenSTA, arrival (ps) "
-              "| pins to OpenSTA, slew (ps) | loads with a pin cost above 0.5 ps |", "|---|---|---|---|---|---|---|---|"]
+              "| pins to OpenSTA, slew (ps) | trees with a pin cost above 0.5 ps |", "|---|---|---|---|---|---|---|---|"]
     for bound in spef.BOUNDS:
         mine = [row for row in rows if row.mode == bound]
         if not mine:

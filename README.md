@@ -91,7 +91,7 @@ read_spef -max max.spef
 read_spef -min min.spef
 ```
 
-and the study's files, which hold the load pins, as `read_spef -pin_cap_included reduced_same.spef`. The first lines of each file give its read command. A study file read without `-pin_cap_included` has its pins counted twice, with no message from OpenSTA. The files for users are solved with each pin's Liberty `capacitance`, and OpenSTA adds rise_capacitance on a rising edge and fall_capacitance on a falling one, which costs up to about a ps at a load where the two differ (doc/results.md). Other delay calculators time the made-up network itself rather than our model, and arnoldi adds the pins even with `-pin_cap_included`, so the exactness holds for dmp_ceff_elmore alone. No other calculator has been measured.
+and the study's files, which hold the load pins, as `read_spef -pin_cap_included reduced_same.spef`. The first lines of each file give its read command. A study file read without `-pin_cap_included` has its pins counted twice, with no message from OpenSTA. The files for users are solved with each pin's Liberty `capacitance`, and OpenSTA adds rise_capacitance on a rising edge and fall_capacitance on a falling one, which moves 1% of trees by more than 1 ps and a DFFHQNx1 D load by up to 5.2 ps, because the network hangs a load's delay on its own pin (doc/results.md). Other delay calculators time the made-up network itself rather than our model, and arnoldi adds the pins even with `-pin_cap_included`, so the exactness holds for dmp_ceff_elmore alone. With arnoldi (`set_delay_calculator arnoldi` before `read_spef -pin_cap_included`, on the study files that the writer of commit 7d14d48 gave for training seed_19 and seed_3 and unseen seed_100001) the arrivals moved by up to 25.3 ps (37%) from those of dmp_ceff_elmore. No other calculator was tried.
 
 A target with no network of positive values (A < 0, B < 0 or A^2 > (y1 - S) B, mostly the capacitor and two-moment pi models of the same mode) is moved. y1 and every load delay are kept, a capacitor target is written at the corner where OpenSTA takes its capacitor branch, and any other takes the point of the feasible boundary (C_drv = 0) that best holds receiver arrival and load slew in our OpenSTA relation. Each header gives the mode, the edges, the load model and the count of moved trees with the largest move. The commands files carry the targets themselves, with no move. `gull-trace reduced --range training` times the `*D_NET` files of every kept net of a range against commands and writes the counts and costs of doc/results.md.
 

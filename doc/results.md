@@ -145,6 +145,34 @@ Every line is cut into max(2, ceil(length / 5 um)) symmetric pi sections. On 80 
 
 The figures come from a script that runs `drift.decks` at both section counts on commit 5912e6b. `test_sectioning_error_per_layer` holds the same runs to 0.1%, and `test_production_deck_against_finer_sections_and_step` holds arrival, slew and glitch peak of one net against twice the sections and a quarter of the time step to 0.5%.
 
+## Reduced SPEF
+
+Every net that the generator keeps from seeds 0 to 999 and from 100000 to 100999 (697 and 713 nets, 3434 and 3519 trees, each tree as victim in each of the three modes) was written as the study's `*D_NET` files and as the files for users, and timed in OpenSTA 3.1.0 with the default delay calculator against commands. The figures come from `gull-trace --jobs 4 reduced --range training` and `--range unseen` on commit c0107e5, run side by side on 8 cores in 345 and 354 s. Load model `elmore`, corner tt.
+
+| range | mode | trees | exact | capacitor corner | moved along the boundary | largest arrival move (ps) | largest slew move (ps) | moves above 1 ps | *D_NET against its own values (ps) |
+|---|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| training | same | 3434 | 2128 | 518 | 788 | 4.98 | 8.57 | 73 | 0.0008 |
+| training | quiet | 3434 | 3434 | 0 | 0 | | | | 0.1195 |
+| training | opposite | 3434 | 3194 | 0 | 240 | 2.15 | 3.56 | 8 | 0.0005 |
+| unseen | same | 3519 | 2169 | 530 | 820 | 5.84 | 6.25 | 73 | 0.0012 |
+| unseen | quiet | 3519 | 3519 | 0 | 0 | | | | 0.0005 |
+| unseen | opposite | 3519 | 3241 | 0 | 278 | 2.40 | 2.76 | 4 | 0.0005 |
+
+A move is the shift at a receiver between the study's `*D_NET` and the commands of the target itself, the largest over every receiver of the tree, both edges and both analyses. The capacitor corner moves nothing (0.0000 ps in every case). Along the boundary the median move is 0.20 ps on the training range and 0.19 ps on the unseen one, and 15 and 20 trees move by more than 2 ps. Of those 35, 33 are two-moment targets of the same mode and 2 are three-moment pi targets of the opposite mode. The last column compares each study file with commands built from the values of its own networks, at every pin, edge and analysis. One tree misses the 0.01 ps: training seed 261, aggressor2 in the quiet mode, where OpenSTA's driver arrival steps by 0.12 ps for a 1e-7 change in the pi (signoff/pending, `gull-trace:writer:dnet_solver_step`).
+
+The files for users are solved once for both edges. max.spef is read with `-max` and min.spef with `-min`.
+
+| range | file | trees | moved | merge, arrival (ps) | merge, slew (ps) | pins to OpenSTA, arrival (ps) | pins to OpenSTA, slew (ps) | trees with a pin cost above 0.5 ps |
+|---|---|---:|---:|---:|---:|---:|---:|---:|
+| training | max.spef | 3434 | 240 | 0 | 0 | 2.97 | 5.67 | 180 |
+| training | min.spef | 3434 | 1306 | 0 | 0 | 3.37 | 6.71 | 182 |
+| unseen | max.spef | 3519 | 278 | 0 | 0 | 5.24 | 11.08 | 160 |
+| unseen | min.spef | 3519 | 1350 | 0 | 0 | 5.16 | 10.97 | 155 |
+
+The merge cost is the commands of the merged targets against each edge's own. It is 0 because the load model `elmore` has one delay for both edges. The pin cost is each file against commands of its own networks with the pins at their Liberty `capacitance`, at every load. Its median over the trees is 0.06 ps (training) and under 0.001 ps (unseen), and 1% of trees lie above 1.0 ps. The large ones are loads of DFFHQNx1 D, whose rise and fall capacitance lie 6% either side of its `capacitance`, on a branch resistor that carries tens of ps of the load's delay (doc/design_review.rst, B15).
+
+A tree moved along the boundary took 0.17 core-s to solve at the median and 0.70 core-s at most (process time of the worker, 1028 training and 1098 unseen trees), against the budget of 1 core-s.
+
 ## Distributed lines
 
 The engine carries a distributed RC line as polynomials in z along it, so a line adds one edge and one set of coefficients whatever its length. A sectioned model adds a node for every section, so its size grows with the length when the sections are kept at a fixed pitch. We time both on the same nets at three line lengths.
