@@ -187,6 +187,13 @@ def greatest(rows, field):
     return max(values, default=0.0)
 
 
+def of_mode(rows, mode, what):
+    found = [row for row in rows if row.mode == mode]
+    if not found:
+        raise ReducedError(f"no tree was measured in {what}")
+    return found
+
+
 def summary(rows, about):
     if not rows:
         raise ReducedError("no tree was measured")
@@ -198,9 +205,7 @@ def summary(rows, about):
               "| boundary, largest arrival move (ps) | boundary, largest slew move (ps) | boundary moves above 1 ps "
               "| *D_NET against its own values (ps) |", "|---|---|---|---|---|---|---|---|---|---|"]
     for word in spef.WORDS:
-        mine = [row for row in rows if row.mode == word]
-        if not mine:
-            raise ReducedError(f"no tree was measured in mode {word}")
+        mine = of_mode(rows, word, f"mode {word}")
         corner = [row for row in mine if row.placement == "capacitor corner"]
         boundary = [row for row in mine if row.placement == "boundary"]
         lines.append(f"| {word} | {len(mine)} | {sum(row.placement == 'exact' for row in mine)} | {len(corner)} "
@@ -214,9 +219,7 @@ def summary(rows, about):
               "| file | trees | moved | merge, arrival (ps) | merge, slew (ps) | pins to OpenSTA, arrival (ps) "
               "| pins to OpenSTA, slew (ps) | trees with a pin cost above 0.5 ps |", "|---|---|---|---|---|---|---|---|"]
     for bound in spef.BOUNDS:
-        mine = [row for row in rows if row.mode == bound]
-        if not mine:
-            raise ReducedError(f"no tree was measured in {bound}.spef")
+        mine = of_mode(rows, bound, f"{bound}.spef")
         lines.append(f"| {bound}.spef | {len(mine)} | {sum(row.placement != 'exact' for row in mine)} "
                      f"| {ps(greatest(mine, 'merge_arrival'))} | {ps(greatest(mine, 'merge_slew'))} "
                      f"| {ps(greatest(mine, 'pin_arrival'))} | {ps(greatest(mine, 'pin_slew'))} "
