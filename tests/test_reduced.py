@@ -2,6 +2,7 @@ import json
 
 import pytest
 
+from gull_trace import opensta
 from gull_trace.rc import net
 from gull_trace.study import reduced
 from gull_trace.write import spef
@@ -15,7 +16,7 @@ FLOP = "DFFHQNx1_ASAP7_75t_R"
 
 def figures(values):
     """OpenSTA's figures at one pin, each the given value in ps."""
-    return {name: value * PICO for name, value in zip(reduced.FIGURES, values)}
+    return {name: value * PICO for name, value in zip(opensta.PROPERTIES, values)}
 
 
 def row(**fields):
@@ -31,8 +32,8 @@ def test_largest_difference_in_both_orders(first, second):
     a, b = {"p": figures(first)}, {"p": figures(second)}
     assert reduced.largest(a, b, ["p"], ("arrival",)) / PICO == pytest.approx(0.5)
     assert reduced.largest(a, b, ["p"], ("slew",)) / PICO == pytest.approx(1.0)
-    assert reduced.in_analysis(a, b, ["p"], "arrival", "min") / PICO == pytest.approx(0.5)
-    assert reduced.in_analysis(a, b, ["p"], "arrival", "max") == 0.0
+    assert reduced.largest(a, b, ["p"], ("arrival",), ("min",)) / PICO == pytest.approx(0.5)
+    assert reduced.largest(a, b, ["p"], ("arrival",), ("max",)) == 0.0
 
 
 def test_missing_figure_fails():
@@ -41,7 +42,7 @@ def test_missing_figure_fails():
     with pytest.raises(reduced.ReducedError, match="no arrival_min_fall at p"):
         reduced.largest(a, b, ["p"], ("arrival",))
     with pytest.raises(reduced.ReducedError, match="no arrival_min_fall at p"):
-        reduced.in_analysis(a, b, ["p"], "arrival", "min")
+        reduced.largest(a, b, ["p"], ("arrival",), ("min",))
 
 
 # SUMMARY

@@ -359,10 +359,8 @@ def study_and_commands(found, tt, word, folder):
     reductions = spef.Reductions(found, tt)
     written = folder / f"reduced_{word}.spef"
     written.write_text(spef.study(reductions, word, "pytest"))
-    models = {(edge, "min_max"): {tree.name: spef.read_back(reductions.network(word, tree.name)) for tree in found.trees}
-              for edge in spef.EDGES}
     commands = folder / f"same_{word}.tcl"
-    commands.write_text(tcl.reduced_text(found, tt, models, ["pytest"]))
+    commands.write_text(tcl.networks(reductions, word, "pytest"))
     read = sta.net_arrivals(found, tt, TT, folder / f"spef_{word}", "pytest", spef=sta.Spef(written, pin_cap_included=True))
     return read, sta.net_arrivals(found, tt, TT, folder / f"tcl_{word}", "pytest", parasitics=commands)
 
