@@ -392,3 +392,13 @@ def test_study_dnet_times_as_commands_across_a_solver_step(tmp_path, tt, opensta
     read, given = study_and_commands(found, tt, "quiet", tmp_path)
     pin = "d_aggressor2/Y"
     assert read[pin]["arrival_max_rise"] / PICO == pytest.approx(given[pin]["arrival_max_rise"] / PICO, abs=EXACT)
+
+
+def test_user_file_refuses_edges_with_unequal_pi_models(two_loads, tt):
+    tree = two_loads.tree("victim")
+    reductions = injected(two_loads, tt, {"quiet": (network_moments(tt, tree, 2.0, 3.0, 6.0, (4, 12)), {edge: (4, 12) for edge in spef.EDGES})})
+    other = network_moments(tt, tree, 2.0, 3.0, 7.0, (4, 12))
+    pi = modes.pi_model(other[0] * FEMTO, other[1] * FEMTO * PICO, other[2] * FEMTO * PICO ** 2)
+    reductions.models["opposite"]["victim"]["fall"] = spef.Reduction(pi, (4 * PICO, 12 * PICO))
+    with pytest.raises(NetError, match="tree victim, mode opposite: the edges' pi models differ"):
+        spef.bounded(reductions, "max", "pytest")
