@@ -100,6 +100,7 @@ def drift_main(options):
         print(f"bench drift: {error}", file=sys.stderr)
         return 1
     print("\n".join(drift.table(rows)))
+    print("\n".join(drift.range_lines(rows)))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

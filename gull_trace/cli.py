@@ -7,7 +7,7 @@ from . import jobs, kit, opensta, spice, synthesis
 from .library import LibraryError, load as load_library
 from .char import arcs, liberty, measure, run, verilog
 from .rc import NetError, loads, modes, net, netgen
-from .study import drift, reduced
+from .study import drift, reduced, timestep
 from .write import netlist, sdf, spef, tcl
 
 LIBRARY_CELLS = ("INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R", "BUFx2_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R",
@@ -229,6 +229,26 @@ def reduced_command(options, command):
     print(text, end="")
 
 
+def timestep_command(options, command):
+    found_library = load_library(options.liberty)
+    found = timestep.first_kept(options.range, options.nets, found_library)
+    rules = [timestep.rule(text) for text in options.rule or ["step"]]
+    reference = drift.REFERENCE if options.reference else None
+    out = options.out
+    out.mkdir(parents=True, exist_ok=True)
+    revision = drift.commit()
+    start = time.time()
+    outcomes = timestep.measure(found, options.liberty, options.build / "timestep" / options.range, command, rules, reference,
+                                build=options.build, runs_folder=options.build / "runs", jobs_count=options.jobs)
+    about = [f"command: `{command}`", f"the first {len(found)} kept nets of the {options.range} range: "
+             + ", ".join(item.name for item in found), f"commit {revision} at the start",
+             f"{time.time() - start:.0f} s on {options.jobs or jobs.cores()} cores"]
+    text = timestep.summary(outcomes, about)
+    name = f"{options.range}_{options.nets}.md"
+    (out / name).write_text(text)
+    print(text, end="")
+
+
 def map_command(options, command):
     mapping = synthesis.map_design(options.design, options.liberty, options.top, options.out)
     path = synthesis.register_path(options.out, options.liberty, mapping.netlist, options.top, options.clock,
@@ -291,6 +311,15 @@ def main(argv=None):
     reducing.add_argument("--candidates", type=int, default=netgen.CANDIDATES, help="seeds drawn from the start of the range")
     reducing.add_argument("--liberty", type=Path, default=Path("liberty/gull_asap7_tt.lib"))
     reducing.add_argument("--out", type=Path, default=Path("build/reduced"), help="folder for the CSV and the summary")
+    stepping = commands.add_parser("timestep", help="net decks under step rules: deck time, drift rows and the figures "
+                                                   "against the reference deck")
+    stepping.add_argument("--range", choices=sorted(netgen.RANGES), required=True)
+    stepping.add_argument("--nets", type=int, default=12, help="the first kept nets of the range")
+    stepping.add_argument("--rule", action="append", help="fixed, reference, step (the deck's own) or MAXIMUM_PS:TRTOL; "
+                                                          "repeated, the first is the base of the time ratios")
+    stepping.add_argument("--reference", action="store_true", help="also run the reference deck and compare every figure")
+    stepping.add_argument("--liberty", type=Path, default=Path("liberty/gull_asap7_tt.lib"))
+    stepping.add_argument("--out", type=Path, default=Path("build/timestep"), help="folder for the summary")
     mapper = commands.add_parser("map", help="map a design onto our Liberty with Yosys and time its worst register path")
     mapper.add_argument("design", type=Path)
     mapper.add_argument("--top", required=True)
@@ -301,13 +330,13 @@ def main(argv=None):
     options = parser.parse_args(argv)
 
     handlers = {"nets": nets_command, "write": write_command, "arrivals": arrivals_command, "map": map_command,
-                "drift": drift_command, "reduced": reduced_command}
+                "drift": drift_command, "reduced": reduced_command, "timestep": timestep_command}
     if options.command in handlers:
         command = "gull-trace " + " ".join(str(item) for item in (argv if argv is not None else sys.argv[1:]))
         try:
             handlers[options.command](options, command)
-        except (NetError, LibraryError, opensta.StaError, synthesis.SynthesisError, drift.DriftError, reduced.ReducedError, spice.SpiceError,
-                kit.KitError, arcs.CellError, measure.MeasureError) as error:
+        except (NetError, LibraryError, opensta.StaError, synthesis.SynthesisError, drift.DriftError, reduced.ReducedError,
+                timestep.StepError, spice.SpiceError, kit.KitError, arcs.CellError, measure.MeasureError) as error:
             print(f"gull-trace: {error}", file=sys.stderr)
             return 1
         return 0

@@ -3,6 +3,7 @@ import functools
 import hashlib
 import os
 import re
+import resource
 import shutil
 import string
 import subprocess
@@ -123,6 +124,17 @@ class Result:
     values: dict
     folder: Path
     cached: bool
+    seconds: float | None = None  # processor time of the ngspice run that made the folder, where recorded
+
+
+def seconds_of(folder):
+    path = folder / "seconds"
+    if not path.is_file():
+        return None
+    try:
+        return float(path.read_text())
+    except ValueError:
+        raise SpiceError(f"{path}: not a time in seconds") from None
 
 
 def read(folder, text, returncode=0, optional=()):
@@ -142,7 +154,7 @@ def run(item):
     folder = item.folder()
     finished = folder / "finished"
     if finished.is_file():
-        return Result(read(folder, (folder / "deck.sp").read_text(), optional=item.optional), folder, True)
+        return Result(read(folder, (folder / "deck.sp").read_text(), optional=item.optional), folder, True, seconds_of(folder))
 
     # private run folder, so that two processes given the same deck never share its files
     folder.parent.mkdir(parents=True, exist_ok=True)
@@ -152,12 +164,16 @@ def run(item):
     kit.write_spiceinit(work, item.kit)
 
     # simulate
+    # a worker runs one deck at a time, so the growth of its children's processor time is that of this run
     environment = dict(os.environ, OMP_NUM_THREADS="1")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         done = subprocess.run([NGSPICE, "-b", "deck.sp"], cwd=work, env=environment, capture_output=True, text=True)
     except FileNotFoundError:
         shutil.rmtree(work, ignore_errors=True)
         raise SpiceError(f"{folder / 'deck.sp'}: {NGSPICE} is not installed") from None
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     (work / "deck.log").write_text(done.stdout + done.stderr)
 
     # check, place and read
@@ -166,9 +182,10 @@ def run(item):
     except SpiceError as error:
         place(work, folder)
         raise SpiceError(str(error).replace(str(work), str(folder))) from None
+    (work / "seconds").write_text(f"{seconds:.3f}\n")
     (work / "finished").write_text("")
     place(work, folder)
-    return Result(found, folder, False)
+    return Result(found, folder, False, seconds)
 
 
 def place(work, folder):

@@ -1,4 +1,5 @@
 import dataclasses
+import math
 import re
 
 import pytest
@@ -6,7 +7,7 @@ import pytest
 from gull_trace import bench, cli, spice
 from gull_trace.char import measure
 from gull_trace.rc import NetError, loads, net, netgen
-from gull_trace.study import drift
+from gull_trace.study import drift, timestep
 from gull_trace.write import names
 
 from conftest import CASES, TT
@@ -62,7 +63,7 @@ def test_runs_of_a_net():
 
 def test_section_count_rule():
     line = lambda micrometres: net.Edge("a", "b", 100.0, net.Line(1e-15, micrometres * 1e-6))
-    assert [drift.section_count(line(length)) for length in (2, 5, 10, 10.1, 80)] == [2, 2, 2, 3, 16]
+    assert [net.section_count(line(length)) for length in (2, 5, 10, 10.1, 80)] == [2, 2, 2, 3, 16]
 
 
 def test_coupled_lines_of_unequal_sections_refused():
@@ -73,6 +74,22 @@ def test_coupled_lines_of_unequal_sections_refused():
     found = dataclasses.replace(found, trees=(found.tree("victim"), aggressor))
     with pytest.raises(NetError, match="cut into 3 and 4 sections"):
         net.sectioned(found, lambda edge: 4 if edge.resistance == 900.0 else 3)
+
+
+@pytest.mark.parametrize("step, largest_ps, trtol, print_ps", [(drift.STEP, None, None, 0.01), (drift.FIXED, 1.0, "7", 1.0),
+                                                               (drift.REFERENCE, 0.25, "1", 0.25)])
+def test_deck_step_options(tt, build, step, largest_ps, trtol, print_ps):
+    # the fastest ramp is the victim's 20 ps slew over 0.8, so a 25th of it is 1 ps and a 100th 0.25 ps; a controlled
+    # rule prints every 0.01 ps, which makes ngspice's first step 1 fs
+    found = load("drift_pair")
+    text = drift.decks(found, tt, hand_figures(found, tt), build=build, runs_folder=build / "runs", step=step)[
+        drift.Run("rise", "same", 0.0)].text()
+    largest_ps = drift.STEP.largest / PICO if largest_ps is None else largest_ps
+    trtol = spice.format_number(drift.STEP.trtol) if trtol is None else trtol
+    assert re.search(rf"^\.options .* trtol={trtol} ", text, re.M)
+    start, stop, zero, largest = re.search(r"^\.tran (\S+) (\S+) (\S+) (\S+) uic$", text, re.M).groups()
+    assert (zero, float(largest) / PICO) == ("0", pytest.approx(largest_ps, rel=1e-6))
+    assert float(start) / PICO == pytest.approx(print_ps, rel=1e-6)
 
 
 # MODE FIGURES
@@ -210,6 +227,11 @@ def test_net_rows_take_the_mode_figures(tt):
     assert len(rows) == 2 * 3 * 3 and len(glitches) == 4
     assert [row.receiver for row in rows[:3]] == [False, True, True]
 
+    # the slowest slew of a pin is the largest over every skew of the mode, whichever gives the mode's figure
+    assert (same.slowest / PICO, same.spice_slew / PICO) == (pytest.approx(71.0, abs=1e-9), pytest.approx(69.0, abs=1e-9))
+    assert opposite.max_transition / PICO == pytest.approx(tt.max_transition("NAND2xp5_ASAP7_75t_R", "B") / PICO, abs=1e-9)
+    assert all(math.isnan(row.max_transition) for row in rows if not row.receiver)
+
 
 def test_net_rows_refuse_a_missing_run(tt):
     found = load("drift_pair")
@@ -230,9 +252,23 @@ def test_summary_table_by_mode_and_edge():
     assert opposite == "| opposite | rise | 2 | -5.00 | -20.00 | -20.00 | -1.00 | -5.00 | -5.00 |"
     csv = drift.csv_text(rows[:1]).splitlines()
     assert csv[0].split(",") == list(drift.COLUMNS)
-    assert csv[1] == "n,rise,quiet,r_victim_1/A,0,100.0000,20.0000,110.0000,95.0000,10.0000,-5.0000,10.0000,-5.0000"
+    assert csv[1] == "n,rise,quiet,r_victim_1/A,0,100.0000,20.0000,110.0000,95.0000,10.0000,-5.0000,10.0000,-5.0000,nan,nan"
     with pytest.raises(drift.DriftError, match="no receiver row in the same mode, rise edge"):
         drift.table([item for item in rows if item.mode != "same"])
+
+
+def test_range_misses_just_past_the_receiver_limit():
+    def row(slowest_ps, pin="r_victim_1/A", limit_ps=320.0):
+        return drift.Row("n", "rise", "opposite", pin, 0.5, 200 * PICO, 300 * PICO, 190 * PICO, 195 * PICO,
+                         slowest_ps * PICO, limit_ps * PICO)
+
+    past, inside = row(320.01), row(319.99)
+    for rows in ([past, inside], [inside, past]):
+        assert drift.range_misses(rows) == [past]
+    assert drift.range_misses([row(400.0, pin="d_victim/Y", limit_ps=float("nan"))]) == []
+    lines = drift.range_lines([inside, past])
+    assert lines[-1] == "| n | rise | opposite | r_victim_1/A | 320.0 | 320.0 |"
+    assert drift.range_lines([inside]) == ["Every victim receiver's ngspice slew stays within its max_transition in every run."]
 
 
 def test_seed_span_parsing():
@@ -264,22 +300,17 @@ def test_failed_ngspice_run_stops(tt, build, ngspice, kit_root):
 
 
 @pytest.mark.spice
-def test_production_deck_against_finer_sections_and_step(tt, build, tmp_path, ngspice, kit_root, opensta):
-    # second simulation: twice the sections on every line and a quarter of the time step
+def test_deck_step_against_the_reference(tt, build, tmp_path, ngspice, kit_root, opensta):
+    # second simulation: the same decks at a fixed maximum step of a 100th of the fastest ramp
     found = load("drift_pair")
     figures = drift.sta_figures(found, tt, TT, tmp_path / "sta", "pytest")
-    finer = lambda edge: 2 * drift.section_count(edge)
     for run in (drift.Run("rise", "opposite", 0.0), drift.Run("low", "glitch")):
         production = drift.decks(found, tt, figures, build=build, runs_folder=build / "runs")[run]
-        reference = drift.decks(found, tt, figures, build=build, runs_folder=build / "runs", sections=finer, step_scale=0.25)[run]
-        assert production.text() != reference.text()
+        reference = drift.decks(found, tt, figures, build=build, runs_folder=build / "runs", step=drift.REFERENCE)[run]
         ours, theirs = (drift.spice_values(found, run, spice.run(item).values, VDD) for item in (production, reference))
-        for place, value in ours.items():
-            if run.mode == "glitch":
-                assert value == pytest.approx(theirs[place], rel=5e-3)
-            else:
-                assert value[0] / PICO == pytest.approx(theirs[place][0] / PICO, rel=5e-3)
-                assert value[1] / PICO == pytest.approx(theirs[place][1] / PICO, rel=5e-3)
+        found_differences = timestep.differences(found.name, run, ours, theirs)
+        assert {item.kind for item in found_differences} == ({"peak"} if run.mode == "glitch" else {"arrival", "slew"})
+        assert max(item.share for item in found_differences) <= 1
 
 
 @pytest.mark.spice
@@ -291,7 +322,7 @@ def test_sectioning_error_per_layer(tt, build, tmp_path, ngspice, kit_root, open
     run = drift.Run("rise", "opposite", 0.0)
     results = [drift.spice_values(found, run, spice.run(drift.decks(found, tt, figures, build=build, runs_folder=build / "runs",
                                                                      sections=sections)[run]).values, VDD)
-               for sections in (drift.section_count, lambda edge: 2 * drift.section_count(edge))]
+               for sections in (net.section_count, lambda edge: 2 * net.section_count(edge))]
     assert results[0][0][0] / PICO == pytest.approx(results[1][0][0] / PICO, rel=1e-3)
 
 

@@ -1,5 +1,6 @@
 import collections
 import dataclasses
+import math
 
 import numpy
 import pytest
@@ -128,9 +129,9 @@ def test_report_counts_every_candidate(tt):
 
 
 # RANGE BOUND
-def single(capacitance, receiver="WIDE", pin="A", driver="DRIVER"):
+def single(capacitance, receiver="WIDE", pin="A", driver="DRIVER", resistance=100.0):
     root = net.Root("n0", driver, "A", 10e-12)
-    tree = net.Tree("victim", root, (("n0", 0.0), ("n1", capacitance)), (net.Edge("n0", "n1", 100.0),),
+    tree = net.Tree("victim", root, (("n0", 0.0), ("n1", capacitance)), (net.Edge("n0", "n1", resistance),),
                     (net.Sink("n1", receiver, pin),))
     return net.Net("single", (tree,), (), pin_capacitance="from_liberty")
 
@@ -147,15 +148,17 @@ def test_load_just_under_max_capacitance_is_kept(range_library):
 
 
 def test_slew_just_past_max_transition_is_rejected(slower_edge_library):
-    # the slower output edge reaches the receiver's 60 ps at 5 fF with a 10 ps input
-    found = loads.violations(single(4 * FEMTO * (1 + 1e-5), receiver="TIGHT"), slower_edge_library)
-    assert [item.figure for item in found] == ["output slew"]
+    # the slower output edge reaches the receiver's 60 ps at 5 fF with a 10 ps input; a milliohm leaves the sink's
+    # slew that of the driver, so the sink passes the limit with it
+    found = loads.violations(single(4 * FEMTO * (1 + 1e-5), receiver="TIGHT", resistance=1e-3), slower_edge_library)
+    assert [item.figure for item in found] == ["output slew", "sink slew"]
     assert found[0].limit / PICO == pytest.approx(60, rel=1e-12)
     assert found[0].value / PICO == pytest.approx(60, rel=1e-5)
 
 
 def test_slew_just_under_max_transition_is_kept(slower_edge_library):
-    assert loads.violations(single(4 * FEMTO * (1 - 1e-5), receiver="TIGHT"), slower_edge_library) == []
+    found = single(4 * FEMTO * (1 - 1e-5), receiver="TIGHT", resistance=1e-3)
+    assert loads.violations(found, slower_edge_library) == []
 
 
 # the falling output is the slower one below 2.8 fF and the rising one above
@@ -179,7 +182,8 @@ def test_slew_is_judged_against_the_tightest_receiver(range_library, receivers):
     # 6 fF of wire and two 1 fF pins give the rising output 90 ps, between the 60 ps of TIGHT and the 500 ps of WIDE
     assert loads.violations(forked(("WIDE", "WIDE"), 6 * FEMTO), range_library) == []
     found = loads.violations(forked(receivers, 6 * FEMTO), range_library)
-    assert [item.figure for item in found] == ["output slew"]
+    tight = ("n1", "n2")[receivers.index("TIGHT")]
+    assert [(item.figure, item.sink) for item in found] == [("output slew", ""), ("sink slew", tight)]
     assert found[0].limit / PICO == pytest.approx(60, rel=1e-12)
     assert found[0].value / PICO == pytest.approx(90, rel=1e-9)
 
@@ -210,58 +214,203 @@ def test_range_is_judged_in_the_worst_mode(range_library):
     assert found[0].value / FEMTO == pytest.approx(11, rel=1e-9)
 
 
-# WORST MODE WITHOUT THE LOOP
-def three_aggressors(couplings, reverse=False):
-    """An INVx1 victim of three lumped segments beside three INVx2 aggressors, one at each victim node, with the given
-    coupling (fF) to each; reverse lists the aggressors in the net the other way round."""
+# EXTREMES WITHOUT ENUMERATION
+def aggressors_beside(couplings, reverse=False, lone=False):
+    """An INVx1 victim of lumped segments beside INVx2 aggressors, one at each victim node, with the given coupling
+    (fF) to each; reverse lists the aggressors in the net the other way round, and lone adds an aggressor coupled to
+    the last one alone."""
+    count = len(couplings)
     root = net.Root("n0", "INVx1_ASAP7_75t_R", "A", 30 * PICO)
-    nodes = tuple((f"n{index}", 0.5 * FEMTO * bool(index)) for index in range(4))
-    edges = tuple(net.Edge(f"n{index}", f"n{index + 1}", 200.0) for index in range(3))
-    victim = net.Tree("victim", root, nodes, edges, (net.Sink("n3", "INVx1_ASAP7_75t_R", "A"),))
-    trees, couplings_found = [], []
+    nodes = tuple((f"n{index}", 0.5 * FEMTO * bool(index)) for index in range(count + 1))
+    edges = tuple(net.Edge(f"n{index}", f"n{index + 1}", 200.0) for index in range(count))
+    victim = net.Tree("victim", root, nodes, edges, (net.Sink(f"n{count - 1}", "NAND2xp5_ASAP7_75t_R", "A"),
+                                                     net.Sink(f"n{count}", "INVx1_ASAP7_75t_R", "A")))
+    trees, found_couplings = [], []
     for number, coupling in enumerate(couplings, 1):
         aggressor = net.Root("n0", "INVx2_ASAP7_75t_R", "A", 20 * PICO)
         trees.append(net.Tree(f"aggressor{number}", aggressor, (("n0", 0.0), ("n1", 0.2 * FEMTO)),
                               (net.Edge("n0", "n1", 300.0 * number),), (net.Sink("n1", "NAND2xp5_ASAP7_75t_R", "B"),)))
-        couplings_found.append(net.Coupling(("victim", f"n{number}"), (f"aggressor{number}", "n1"), coupling * FEMTO))
+        found_couplings.append(net.Coupling(("victim", f"n{number}"), (f"aggressor{number}", "n1"), coupling * FEMTO))
+    if lone:
+        aggressor = net.Root("n0", "INVx2_ASAP7_75t_R", "A", 20 * PICO)
+        trees.append(net.Tree("lone", aggressor, (("n0", 0.0), ("n1", 0.4 * FEMTO)), (net.Edge("n0", "n1", 500.0),),
+                              (net.Sink("n1", "INVx1_ASAP7_75t_R", "A"),)))
+        found_couplings.append(net.Coupling((f"aggressor{count}", "n1"), ("lone", "n1"), 0.7 * FEMTO))
     if reverse:
         trees.reverse()
-    return net.Net("three", (victim, *trees), tuple(couplings_found), pin_capacitance="from_liberty")
+    return net.Net("beside", (victim, *trees), tuple(found_couplings), pin_capacitance="from_liberty")
+
+
+def three_aggressors(couplings, reverse=False):
+    return aggressors_beside(couplings, reverse)
 
 
 def enumerated(found, library, victim):
-    """The worst y1 and slew of a victim by the loop over every mode, each slew read from Table.lookup."""
+    """By the loop over every mode: the least and greatest y1, the greatest driver slew, and each sink's greatest
+    Elmore delay and root-sum-square slew, each slew read from Table.lookup."""
     analysis = modes.Analysis(found)
-    root = found.tree(victim).root
-    _, _, tables = library.output(root.cell, root.input_pin)
-    y1 = [(mode.name, analysis.driving_point(mode)[1]) for mode in modes.modes(found, victim)]
-    slews = [(name, max(tables[table].lookup(root.input_slew, load, extrapolate=True)
+    tree = found.tree(victim)
+    _, _, tables = library.output(tree.root.cell, tree.root.input_pin)
+    every = modes.modes(found, victim)
+    y1 = [(mode.name, analysis.driving_point(mode)[1]) for mode in every]
+    slews = [(name, max(tables[table].lookup(tree.root.input_slew, load, extrapolate=True)
                         for table in ("rise_transition", "fall_transition"))) for name, load in y1]
-    return loads.worst(y1), loads.worst(slews)
+    delays = [analysis.elmore(mode)[0] for mode in every]
+    sinks = []
+    for sink in tree.sinks:
+        delay = loads.worst([(mode.name, found_delays[(victim, sink.node)]) for mode, found_delays in zip(every, delays)])
+        slew = loads.worst([(mode.name, loads.sink_slew(driver, found_delays[(victim, sink.node)]))
+                            for mode, (_, driver), found_delays in zip(every, slews, delays)])
+        sinks.append((delay, slew))
+    least = min(y1, key=lambda item: item[1])
+    return least, loads.worst(y1), loads.worst(slews), sinks
 
 
+@pytest.mark.parametrize("lone", [False, True])
 @pytest.mark.parametrize("reverse", [False, True])
-@pytest.mark.parametrize("couplings", [(1.0, 2.0, 3.0), (3.0, 2.0, 1.0)])
-def test_worst_mode_is_that_of_the_enumeration(tt, couplings, reverse):
-    found = loads.with_pins(three_aggressors(couplings, reverse), tt)
+@pytest.mark.parametrize("couplings", [(1.0, 2.5), (2.5, 1.0), (1.0, 2.0, 3.0, 0.5)])
+def test_extremes_are_those_of_the_enumeration(tt, couplings, reverse, lone):
+    found = loads.with_pins(aggressors_beside(couplings, reverse, lone), tt)
+    assert len(found.trees) <= 6
     analysis = modes.Analysis(found)
     for tree in found.trees:
-        aggressors, directions, y1 = loads.mode_loads(analysis, tree.name)
-        assert len(y1) == 27
-        worst_load, worst_slew = enumerated(found, tt, tree.name)
-        assert loads.worst_mode(tree.name, aggressors, directions, y1) == worst_load
-        assert loads.worst_mode(tree.name, aggressors, directions, loads.driver_slews(tt, tree.root, y1)) == worst_slew
-    # the victim's worst is every aggressor opposite, and an aggressor's is the victim opposite with the others quiet
-    others = "aggressor3:quiet aggressor1:quiet" if reverse else "aggressor1:quiet aggressor3:quiet"
-    assert enumerated(found, tt, "victim")[0][0] == "opposite"
-    assert enumerated(found, tt, "aggressor2")[0][0] == f"victim:opposite {others}"
+        least, greatest, slew, sinks = enumerated(found, tt, tree.name)
+        bounds = loads.extremes(analysis, tree.name)
+        assert bounds.least[0] == least[0] and bounds.least[1] / FEMTO == pytest.approx(least[1] / FEMTO, rel=1e-12)
+        assert bounds.greatest[0] == greatest[0]
+        assert bounds.greatest[1] / FEMTO == pytest.approx(greatest[1] / FEMTO, rel=1e-12)
+
+        # our tables rise with the load, so the bound over the interval is the slew of the greatest y1
+        load, bound = loads.slew_bound(tt, tree.root, bounds.least[1], bounds.greatest[1])
+        assert bound / PICO == pytest.approx(slew[1] / PICO, rel=1e-12)
+        assert load / FEMTO == pytest.approx(greatest[1] / FEMTO, rel=1e-12)
+        for (mode, delay), (expected_delay, expected_slew) in zip(bounds.delays, sinks):
+            assert mode == expected_delay[0]
+            assert delay / PICO == pytest.approx(expected_delay[1] / PICO, rel=1e-12)
+            assert loads.sink_slew(bound, delay) / PICO == pytest.approx(expected_slew[1] / PICO, rel=1e-12)
+
+    # the victim's worst is every coupled aggressor opposite; an aggressor coupled to the others alone stays quiet
+    expected = "opposite" if not lone else " ".join(
+        f"{tree.name}:{'quiet' if tree.name == 'lone' else 'opposite'}" for tree in found.trees[1:])
+    assert loads.extremes(analysis, "victim").greatest[0] == expected
 
 
-def test_mode_rows_follow_the_enumeration(tt):
-    found = loads.with_pins(three_aggressors((1.0, 2.0)), tt)
-    aggressors, directions, _ = loads.mode_loads(modes.Analysis(found), "victim")
-    names = [modes.Mode("victim", tuple(zip(aggressors, map(int, row)))).name for row in directions]
-    assert names == [mode.name for mode in modes.modes(found, "victim")]
+@pytest.mark.parametrize("seed", [3, 7])
+def test_extremes_of_drawn_nets_with_lines_are_those_of_the_enumeration(tt, seed):
+    # drawn sets of 5 and 4 trees, with distributed lines and couplings between them
+    found = loads.with_pins(netgen.draw_net(seed), tt)
+    analysis = modes.Analysis(found)
+    for tree in found.trees:
+        least, greatest, _, sinks = enumerated(found, tt, tree.name)
+        bounds = loads.extremes(analysis, tree.name)
+        assert (bounds.least[0], bounds.greatest[0]) == (least[0], greatest[0])
+        assert bounds.greatest[1] / FEMTO == pytest.approx(greatest[1] / FEMTO, rel=1e-12)
+        assert [delay / PICO for _, delay in bounds.delays] == pytest.approx([delay[1] / PICO for delay, _ in sinks], rel=1e-12)
+
+
+def test_extremes_in_both_orders_of_two_unequal_couplings(tt):
+    # the victim's y1 and sink delays do not depend on which aggressor is listed first
+    found = [loads.with_pins(aggressors_beside((1.0, 2.5), reverse), tt) for reverse in (False, True)]
+    first, second = (loads.extremes(modes.Analysis(item), "victim") for item in found)
+    assert first.greatest[1] / FEMTO == pytest.approx(second.greatest[1] / FEMTO, rel=1e-12)
+    assert first.least[1] / FEMTO == pytest.approx(second.least[1] / FEMTO, rel=1e-12)
+    assert [delay / PICO for _, delay in first.delays] == pytest.approx([delay / PICO for _, delay in second.delays], rel=1e-12)
+
+
+def peaked_pair(coupling=2.5):
+    """A PEAKED victim (55 ps input) into 2 fF and a MIDDLE pin, beside a DRIVER aggressor through coupling fF."""
+    victim = net.Tree("victim", net.Root("n0", "PEAKED", "A", 55 * PICO), (("n0", 0.0), ("n1", 2 * FEMTO)),
+                      (net.Edge("n0", "n1", 100.0),), (net.Sink("n1", "MIDDLE", "A"),))
+    aggressor = net.Tree("aggressor", net.Root("n0", "DRIVER", "A", 10 * PICO), (("n0", 0.0), ("n1", 0.5 * FEMTO)),
+                         (net.Edge("n0", "n1", 100.0),), (net.Sink("n1", "WIDE", "A"),))
+    return net.Net("peaked", (victim, aggressor), (net.Coupling(("victim", "n1"), ("aggressor", "n1"), coupling * FEMTO),),
+                   pin_capacitance="from_liberty")
+
+
+def test_slew_bound_takes_a_grid_load_inside_the_interval(range_library):
+    # y1 runs from 3 fF (same) to 8 fF (opposite). At 55 ps the rising slew is 56.25 ps at 3 fF and 68.6 ps at 8 fF,
+    # both within MIDDLE's 70 ps, but 87.5 ps at the grid load of 5 fF between them
+    root = peaked_pair().trees[0].root
+    assert loads.slew_bound(range_library, root, 3 * FEMTO, 8 * FEMTO)[1] / PICO == pytest.approx(87.5, rel=1e-12)
+    assert loads.slew_bound(range_library, root, 3 * FEMTO, 8 * FEMTO)[0] / FEMTO == pytest.approx(5.0, rel=1e-12)
+    assert loads.driver_slew(range_library, root, 3 * FEMTO) / PICO == pytest.approx(56.25, rel=1e-12)
+    assert loads.driver_slew(range_library, root, 8 * FEMTO) / PICO == pytest.approx(68.6, rel=1e-12)
+    found = [item for item in loads.violations(peaked_pair(), range_library) if item.figure == "output slew"]
+    assert [(item.tree, item.mode) for item in found] == [("victim", "between same and opposite, at 5 fF")]
+    assert found[0].value / PICO == pytest.approx(87.5, rel=1e-12)
+
+
+def test_slew_bound_of_an_interval_inside_one_grid_interval(range_library):
+    # from 5.5 to 6 fF the table falls, so the bound is the slew at the least y1, 87.5 - 31.5 x 0.1 ps
+    root = peaked_pair().trees[0].root
+    load, slew = loads.slew_bound(range_library, root, 5.5 * FEMTO, 6 * FEMTO)
+    assert (load / FEMTO, slew / PICO) == (pytest.approx(5.5, rel=1e-12), pytest.approx(84.35, rel=1e-12))
+    with pytest.raises(NetError, match="no loads from"):
+        loads.slew_bound(range_library, root, 6 * FEMTO, 5.5 * FEMTO)
+
+
+def test_enumeration_is_never_run(range_library, monkeypatch):
+    def refuse(*arguments):
+        raise AssertionError("modes enumerated")
+
+    monkeypatch.setattr(modes, "modes", refuse)
+    monkeypatch.setattr(modes.itertools, "product", refuse)
+    assert loads.violations(forty(), range_library) == []
+
+
+# FORTY TREES
+# 3^39 modes of the victim: the victim's y1 runs from c + 1 fF (same) to c + 3 fF (opposite), its sink delay is
+# 100 ohm times the latter, and DRIVER's slower slew at 10 ps is its rising one, 20 ps + 10 ps a fF above 1 fF
+def forty(capacitance=3.0, resistance=100.0, receiver="WIDE"):
+    found = net.load(CASES / "nets" / "range" / "forty_trees.json")
+    victim = found.tree("victim")
+    victim = dataclasses.replace(victim, nodes=(("n0", 0.0), ("n1", capacitance * FEMTO)),
+                                 edges=(net.Edge("n0", "n1", resistance),), sinks=(net.Sink("n1", receiver, "A"),))
+    return dataclasses.replace(found, trees=(victim,) + found.trees[1:])
+
+
+def test_forty_trees_are_checked(range_library):
+    found = forty()
+    assert len(found.trees) == 40
+    assert loads.violations(found, range_library) == []
+    bounds = loads.extremes(modes.Analysis(loads.with_pins(found, range_library)), "victim")
+    assert bounds.least[1] / FEMTO == pytest.approx(4.0, rel=1e-9)
+    assert bounds.greatest[1] / FEMTO == pytest.approx(6.0, rel=1e-9)
+    assert bounds.greatest[0] == " ".join(f"aggressor{index}:opposite" for index in range(1, 39)) + " aggressor39:quiet"
+    assert bounds.delays[0][1] / PICO == pytest.approx(0.6, rel=1e-9)
+
+
+def test_forty_trees_just_past_max_capacitance_is_refused(range_library):
+    found = loads.violations(forty(capacitance=7.0 * (1 + 1e-6)), range_library)
+    assert [(item.tree, item.figure) for item in found] == [("victim", "y1")]
+    assert found[0].value / FEMTO == pytest.approx(10.0, rel=1e-5)
+
+
+def test_forty_trees_just_inside_max_capacitance_is_kept(range_library):
+    assert loads.violations(forty(capacitance=7.0 * (1 - 1e-6)), range_library) == []
+
+
+# with 1 fF the victim's y1 reaches 4 fF and DRIVER's slew 50 ps, so TIGHT's 60 ps is reached when ln(9) times the
+# sink delay is the square root of 60^2 - 50^2 ps^2
+LIMIT_RESISTANCE = (60 ** 2 - 50 ** 2) ** 0.5 * PICO / loads.LN9 / (4 * FEMTO)
+
+
+def test_forty_trees_sink_just_past_max_transition_is_refused(range_library):
+    found = loads.violations(forty(1.0, LIMIT_RESISTANCE * (1 + 1e-5), "TIGHT"), range_library)
+    assert [(item.tree, item.figure, item.sink) for item in found] == [("victim", "sink slew", "n1")]
+    assert found[0].value / PICO == pytest.approx(60.0, rel=1e-4)
+    assert found[0].limit / PICO == pytest.approx(60.0, rel=1e-12)
+    assert str(found[0]).startswith("tree victim, sink n1, mode aggressor1:opposite")
+
+
+def test_forty_trees_sink_just_inside_max_transition_is_kept(range_library):
+    assert loads.violations(forty(1.0, LIMIT_RESISTANCE * (1 - 1e-5), "TIGHT"), range_library) == []
+
+
+def test_sink_slew_by_hand():
+    assert loads.sink_slew(30 * PICO, 0.0) / PICO == pytest.approx(30.0, rel=1e-12)
+    assert loads.sink_slew(30 * PICO, 40 * PICO / loads.LN9) / PICO == pytest.approx(50.0, rel=1e-12)
+    assert loads.LN9 == pytest.approx(math.log(9), rel=1e-15)
 
 
 def test_slews_are_exactly_those_of_the_table(tt):

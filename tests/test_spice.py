@@ -225,3 +225,43 @@ def test_parse_measures_optional_covers_failures_only():
     # a measure absent from the log is a broken run even where its failure would be allowed
     _, failed, missing = spice.parse_measures("final = 0.7\n", ["crossing", "final"], optional=("crossing",))
     assert missing == ["crossing"]
+
+
+# PROCESSOR TIME
+FAKE_NGSPICE = """#!/usr/bin/env python3
+import sys, time
+if sys.argv[1] == "-v":
+    print("fake ngspice")
+    sys.exit(0)
+time.sleep(1.0)
+end = time.process_time() + 0.5
+while time.process_time() < end:
+    pass
+print("delay = 1e-11")
+"""
+
+
+def test_run_records_the_processor_time_of_ngspice_alone(decks, build, tmp_path, monkeypatch):
+    # a stand-in that sleeps 1 s and then spins 0.5 s: the wall clock would give 1.5 s, processor time 0.5 s and the
+    # interpreter's start
+    fake = tmp_path / "ngspice"
+    fake.write_text(FAKE_NGSPICE)
+    fake.chmod(0o755)
+    monkeypatch.setattr(spice, "NGSPICE", str(fake))
+    spice.toolchain.cache_clear()
+    item = spice.deck(str(decks / "rc.sp"), {}, runs=build / "runs", kit_name=None, resistance="1k", capacitance="10f",
+                      target=0.5)
+    try:
+        first = spice.run(item)
+        second = spice.run(item)
+    finally:
+        spice.toolchain.cache_clear()
+    assert 0.5 <= first.seconds < 0.75
+    assert (second.cached, second.seconds) == (True, pytest.approx(first.seconds, abs=1e-3))
+
+
+def test_garbled_processor_time_is_refused(tmp_path):
+    assert spice.seconds_of(tmp_path) is None
+    (tmp_path / "seconds").write_text("three\n")
+    with pytest.raises(SpiceError, match="not a time in seconds"):
+        spice.seconds_of(tmp_path)

@@ -267,7 +267,7 @@ def test_detailed_spef_holds_the_wire_and_every_coupling_on_both_nets(coupled, t
 def test_detailed_spef_cuts_lines_into_short_sections(coupled, tt):
     text = spef.detailed(coupled, tt, "pytest")
     longest = max(edge.line.length for tree in coupled.trees for edge in tree.edges if edge.line)
-    count = -int(-longest // spef.SECTION_LENGTH)
+    count = -int(-longest // net.SECTION_LENGTH)
     assert count > 1
     section = sections(text, "*D_NET")[0]
     resistors = section[section.index("*RES") + 1:-1]

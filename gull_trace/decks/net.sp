@@ -2,7 +2,7 @@
 .include ${models}
 .include ${cells}
 .temp ${temp}
-.options method=gear reltol=1e-4 abstol=1e-11 chgtol=1e-16 noinit klu
+.options method=gear reltol=1e-4 abstol=1e-11 chgtol=1e-16 trtol=${trtol} noinit klu
 
 * SUPPLIES
 vdd vdd 0 ${vdd}
@@ -22,6 +22,7 @@ ${network}
 
 * START
 * uic with every net node at its first level; the cells settle before the first measured edge
+* the step is left to the truncation-error control under the maximum step
 ${initial_conditions}
 .tran ${t_step} ${t_stop} 0 ${t_max_step} uic
 

@@ -1,6 +1,5 @@
 import dataclasses
-import functools
-import itertools
+import math
 
 import numpy
 
@@ -32,18 +31,26 @@ def uniform(found, victim, word):
 
 
 # RANGE
+# Every figure below is linear in each aggressor's direction (-1, 0 or +1), so each extreme over the 3^n modes is the
+# victim's own term plus the magnitude of every aggressor's term, each aggressor taking the direction that adds it. The
+# check is then linear in the number of trees. An aggressor coupled only to other aggressors has no term at order 1.
+LN9 = 2.1972245773362196  # 10 to 90% time of a single pole over its time constant
+
+
 @dataclasses.dataclass(frozen=True)
 class Violation:
     tree: str
     mode: str
-    figure: str  # y1 or output slew
+    figure: str  # y1, output slew or sink slew
     value: float
     limit: float
+    sink: str = ""  # node of the sink, for a sink slew
 
     def __str__(self):
         scale, unit = (1e15, "fF") if self.figure == "y1" else (1e12, "ps")
         limit = "max_capacitance" if self.figure == "y1" else "max_transition"
-        return (f"tree {self.tree}, mode {self.mode}: {self.figure} {self.value * scale:.4g} {unit} "
+        place = f", sink {self.sink}" if self.sink else ""
+        return (f"tree {self.tree}{place}, mode {self.mode}: {self.figure} {self.value * scale:.4g} {unit} "
                 f"past the {limit} of {self.limit * scale:.4g} {unit}")
 
 
@@ -63,18 +70,21 @@ def driver_slew(library, root, load):
     return float(driver_slews(library, root, numpy.array([load]))[0])
 
 
+def driver_tables(library, root):
+    try:
+        _, _, tables = library.output(root.cell, root.input_pin)
+    except liberty.LibraryError as error:
+        raise NetError(f"driver {root.cell}/{root.input_pin}: {error}") from None
+    return [tables[name] for name in ("rise_transition", "fall_transition")]
+
+
 def driver_slews(library, root, loads):
     """The driver's slower output edge at each load, with the same arithmetic as Table.lookup.
 
     A load below the table's first point is extrapolated along the first interval, as OpenSTA does, because the
     same-mode load of a short aggressor tree can fall below INVx2's first point of 1.44 fF."""
-    try:
-        _, _, tables = library.output(root.cell, root.input_pin)
-    except liberty.LibraryError as error:
-        raise NetError(f"driver {root.cell}/{root.input_pin}: {error}") from None
     slews = None
-    for name in ("rise_transition", "fall_transition"):
-        table = tables[name]
+    for table, name in zip(driver_tables(library, root), ("rise_transition", "fall_transition")):
         if not table.index_1[0] <= root.input_slew <= table.index_1[-1]:
             raise NetError(f"driver {root.cell}/{root.input_pin}: input slew {root.input_slew / 1e-12:.4g} ps is "
                            f"outside the {name} table ({table.index_1[0] / 1e-12:.4g} to {table.index_1[-1] / 1e-12:.4g} ps)")
@@ -94,62 +104,102 @@ def driver_slews(library, root, loads):
     return slews
 
 
-@functools.cache
-def choices(count):
-    """The directions of count aggressors in every mode, one row a mode, in the order of modes.modes."""
-    order = [modes.DIRECTIONS[word] for word in ("quiet", "same", "opposite")]
-    return numpy.array(list(itertools.product(order, repeat=count)), dtype=numpy.int64).reshape(3 ** count, count)
+def slew_bound(library, root, low, high):
+    """(load, slew): the driver's slower table slew over every load from low to high. A table is bilinear, so along
+    the load it is linear between grid loads, and the greatest value lies at an end or at a grid load between."""
+    if not low <= high:
+        raise NetError(f"driver {root.cell}/{root.input_pin}: no loads from {low} to {high} F")
+    inside = [load for table in driver_tables(library, root) for load in table.index_2 if low < load < high]
+    points = numpy.array([low, high] + sorted(set(inside)))
+    slews = driver_slews(library, root, points)
+    index = int(numpy.argmax(slews))
+    return float(points[index]), float(slews[index])
 
 
-def mode_loads(analysis, victim):
-    """y1 of a victim in each of its modes, with the aggressors and the direction rows of the modes.
+def extreme(victim, aggressors, own, terms, sign):
+    """(mode, value) of own plus every aggressor's term, each aggressor in the direction that moves the sum the way
+    of sign (+1 greatest, -1 least); an aggressor with no term stays quiet, as the first of equal modes."""
+    directions = sign * numpy.sign(terms)
+    value = own + float(numpy.sum(numpy.abs(terms))) * sign
+    return modes.Mode(victim, tuple(zip(aggressors, (int(direction) for direction in directions)))).name, value
 
-    y1 is linear in each aggressor's direction, so every mode is one weighted sum of the runs' root currents. The sum
-    takes the runs in net order, as Analysis.driving_point does, which keeps each value exactly that of the mode."""
+
+@dataclasses.dataclass(frozen=True)
+class Extremes:
+    """A victim's y1 and each sink's equivalent Elmore delay over its modes, each as (mode, value)."""
+
+    least: tuple  # y1
+    greatest: tuple  # y1
+    delays: tuple  # greatest Elmore delay of each sink, in sink order
+
+
+def extremes(analysis, victim):
+    """The extremes of a victim from the runs' terms alone; analysis is that of the net with its pins placed."""
     trees = analysis.net.trees
     aggressors = [tree.name for tree in trees if tree.name != victim]
-    directions = choices(len(aggressors))
-    column = dict(zip(aggressors, directions.T))
-    currents = analysis.delay.root[1, analysis.index[victim]]
-    y1 = numpy.zeros(len(directions))
-    for tree in trees:
-        y1 = y1 + (1 if tree.name == victim else column[tree.name]) * currents[analysis.index[tree.name]]
-    if not numpy.all(numpy.isfinite(y1)):
+    runs = [analysis.index[name] for name in aggressors]
+    own = analysis.index[victim]
+    currents = analysis.delay.root[1, own]
+    if not numpy.all(numpy.isfinite(currents)):
         raise NetError(f"net {analysis.net.name}, tree {victim}: y1 is not finite in every mode")
-    return aggressors, directions, y1
+    least = extreme(victim, aggressors, currents[own], currents[runs], -1)
+    greatest = extreme(victim, aggressors, currents[own], currents[runs], 1)
+
+    # a sink's delay is -m1, so the greatest delay takes each aggressor the way that lowers m1
+    delays = []
+    for sink in analysis.net.tree(victim).sinks:
+        first = analysis.delay.node[1, analysis.node(victim, sink.node)]
+        if not numpy.all(numpy.isfinite(first)):
+            raise NetError(f"net {analysis.net.name}, tree {victim}, sink {sink.node}: m1 is not finite in every mode")
+        mode, m1 = extreme(victim, aggressors, first[own], first[runs], -1)
+        delays.append((mode, -m1))
+    return Extremes(least, greatest, tuple(delays))
 
 
-def worst_mode(victim, aggressors, directions, values):
-    """The (mode, value) of greatest value; the first mode of equal ones, as worst takes it."""
-    index = int(numpy.argmax(values))
-    mode = modes.Mode(victim, tuple(zip(aggressors, (int(direction) for direction in directions[index]))))
-    return mode.name, float(values[index])
+def sink_slew(driver, delay):
+    """A sink's slew from the driver's table slew and its wire's Elmore delay, as a root-sum-square."""
+    return math.hypot(driver, LN9 * delay)
 
 
 def violations(found, library, analysis=None):
-    """Every tree as victim in every mode: y1 against the driver's max_capacitance, then its output slew against the
-    max_transition of every receiver on the tree, each at the worst mode. analysis, where given, is that of the net
-    with its pins placed."""
+    """Every tree as victim over all its modes: y1 against the driver's max_capacitance, the driver's output slew
+    against the max_transition of every receiver on the tree, and each sink's slew against its own receiver's, each
+    at its extreme. analysis, where given, is that of the net with its pins placed."""
     loaded = with_pins(found, library)
     analysis = analysis or modes.Analysis(loaded)
     found_violations = []
     for tree in loaded.trees:
         try:
             output, _, _ = library.output(tree.root.cell, tree.root.input_pin)
-            limit_slew = min(library.max_transition(sink.cell, sink.pin) for sink in tree.sinks) if tree.sinks else None
+            limits = [library.max_transition(sink.cell, sink.pin) for sink in tree.sinks]
         except liberty.LibraryError as error:
             raise NetError(f"net {found.name}, tree {tree.name}: {error}") from None
         if output.max_capacitance is None:
             raise NetError(f"net {found.name}, tree {tree.name}: {tree.root.cell}/{output.name} has no max_capacitance")
-        aggressors, directions, y1 = mode_loads(analysis, tree.name)
-        mode, load = worst_mode(tree.name, aggressors, directions, y1)
+        bounds = extremes(analysis, tree.name)
+        mode, load = bounds.greatest
         if load > output.max_capacitance:
             found_violations.append(Violation(tree.name, mode, "y1", load, output.max_capacitance))
             continue
-        if limit_slew is not None:
-            mode, slew = worst_mode(tree.name, aggressors, directions, driver_slews(library, tree.root, y1))
-            if slew > limit_slew:
-                found_violations.append(Violation(tree.name, mode, "output slew", slew, limit_slew))
+        if not limits:
+            continue
+
+        # driver slew over the y1 interval
+        at, slew = slew_bound(library, tree.root, bounds.least[1], load)
+        if at == load:
+            where = mode
+        elif at == bounds.least[1]:
+            where = bounds.least[0]
+        else:
+            where = f"between {bounds.least[0]} and {mode}, at {at * 1e15:.4g} fF"
+        if slew > min(limits):
+            found_violations.append(Violation(tree.name, where, "output slew", slew, min(limits)))
+
+        # sink slews after the wire
+        for sink, limit, (sink_mode, delay) in zip(tree.sinks, limits, bounds.delays):
+            value = sink_slew(slew, delay)
+            if value > limit:
+                found_violations.append(Violation(tree.name, sink_mode, "sink slew", value, limit, sink.node))
     return found_violations
 
 

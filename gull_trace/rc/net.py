@@ -362,6 +362,24 @@ def edge_json(edge):
 
 
 # SECTIONING
+SECTION_LENGTH = 5e-6  # m, longest pi section of a line in the detailed SPEF and the net decks
+LEAST_SECTIONS = 2  # of a line in a net deck
+
+
+def section_count(edge, section_length=SECTION_LENGTH):
+    """Pi sections of one line in a net deck: at most section_length each, and never fewer than LEAST_SECTIONS."""
+    return max(LEAST_SECTIONS, math.ceil(edge.line.length / section_length - 1e-9))
+
+
+def sectioned_by_longest(net, section_length=SECTION_LENGTH):
+    """The net with every line in symmetric pi sections, as many as its longest line needs, as the detailed SPEF
+    cuts it."""
+    lengths = [edge.line.length for tree in net.trees for edge in tree.edges if edge.line]
+    if not lengths:
+        return net
+    return sectioned(net, max(1, -int(-max(lengths) // section_length)))
+
+
 def section_node(edge, step, sections):
     """The node at step of sections along a line: its near node at 0, its far node at sections."""
     if step == 0:

@@ -5,9 +5,8 @@ from pathlib import Path
 
 import numpy
 
-from ..write import spef
 from . import NetError, loads, modes
-from .net import Coupling, Edge, Line, LineCoupling, Net, Root, Sink, Tree, to_json
+from .net import Coupling, Edge, Line, LineCoupling, Net, Root, Sink, Tree, sectioned_by_longest, to_json
 
 # set_layer_rc of the ORFS asap7 platform, ohm/um and fF/um
 LAYERS = {"M2": (46.2, 0.185), "M3": (36.3, 0.154), "M4": (20.3, 0.189), "M5": (19.3, 0.172)}
@@ -268,7 +267,7 @@ def entry(found, analysis, victim="victim"):
     if not delay["quiet"] > 0:
         raise NetError(f"net {found.name}: tree {victim} has no quiet delay at its sinks")
 
-    cut = spef.sectioned(found, spef.SECTION_LENGTH)
+    cut = sectioned_by_longest(found)
     pi = analysis.pi(loads.uniform(analysis.net, victim, "same"))
     return Entry(len(found.trees), sum(len(item.nodes) for item in cut.trees), coupling / (ground + coupling),
                  delay["opposite"] / delay["quiet"], delay["same"] / delay["quiet"], pi.kind == "capacitor")
@@ -323,35 +322,41 @@ class Report:
     kept: list  # nets
     reasons: collections.Counter  # candidates rejected by each kind of violation
     census: list = dataclasses.field(default_factory=list)  # an Entry for each kept net
+    sinks_alone: int = 0  # candidates whose only violations are sink slews
 
     def lines(self):
         rejected = self.candidates - len(self.kept)
         found = [f"seeds {self.first_seed} to {self.first_seed + self.candidates - 1}: {self.candidates} candidates, "
                  f"{len(self.kept)} kept, {rejected} rejected"]
         found += [f"  {count} with {reason}" for reason, count in sorted(self.reasons.items())]
+        found.append(f"  {self.sinks_alone} of them for sink slews alone")
         return found + census_lines(self.census)
 
 
 def reason(violation):
+    role = "victim" if violation.tree == "victim" else "aggressor"
+    if violation.figure == "sink slew":
+        return f"sink slew past the max_transition of {'a victim' if role == 'victim' else 'an aggressor'} receiver"
     limit = "max_capacitance" if violation.figure == "y1" else "max_transition"
-    return f"{violation.figure} past the {limit} of the {'victim' if violation.tree == 'victim' else 'aggressor'} driver"
+    return f"{violation.figure} past the {limit} of the {role} driver"
 
 
 def generate(range_name, library, candidates=CANDIDATES, limits=Limits()):
     if range_name not in RANGES:
         raise NetError(f"unknown seed range '{range_name}' (training or unseen)")
     first = RANGES[range_name]
-    kept, reasons, census = [], collections.Counter(), []
+    kept, reasons, census, sinks_alone = [], collections.Counter(), [], 0
     for seed in range(first, first + candidates):
         drawn = draw_net(seed, limits)
         analysis = modes.Analysis(loads.with_pins(drawn, library))
         found = loads.violations(drawn, library, analysis)
         if found:
             reasons.update({reason(violation) for violation in found})
+            sinks_alone += all(violation.figure == "sink slew" for violation in found)
         else:
             kept.append(drawn)
             census.append(entry(drawn, analysis))
-    return Report(first, candidates, kept, reasons, census)
+    return Report(first, candidates, kept, reasons, census, sinks_alone)
 
 
 def write(report, folder):

@@ -22,8 +22,6 @@ LOAD_MODEL = "elmore"
 
 # DECK
 RECEIVER_LOAD = 1e-15  # F on every receiver output
-SECTION_LENGTH = 5e-6  # m, longest pi section of a line
-LEAST_SECTIONS = 2
 SETTLE = 100e-12  # s before the first edge where no flop must store a value
 MARGIN = 5e-12  # s between the settling time and the first ramp
 TAIL = 50e-12  # s after the latest expected crossing
@@ -34,6 +32,44 @@ PICO = 1e-12
 
 class DriftError(Exception):
     pass
+
+
+# TIME STEP
+# The step is left to ngspice's truncation-error control under a maximum of 10 ps, at trtol=0.2 where ngspice's default
+# is 7. A fixed maximum of a 25th of the fastest ramp over the whole window, flop preamble included, cost 7.6 s a deck
+# on average. The rule was chosen on the first 12 kept nets of the training range against the same decks at a fixed
+# maximum of a 100th of the fastest ramp (REFERENCE): every arrival and slew within 0.5% or 0.1 ps, every glitch peak
+# within 0.5% or 0.001 vdd. trtol=1 and 0.5 missed at driver pins whose waveform levels off just past 50%, where the
+# crossing falls between two long steps. A reference at a quarter of the rule's own maximum would show nothing,
+# because at a fast edge the controlled step is already below that. trtol goes in the deck's .options line, so that
+# the run cache sees it.
+# ngspice's first step is a tenth of the .tran print step. From uic the inner nodes of the receivers, which start at
+# 0 V, move within femtoseconds, and a first step of 0.09 to 0.1 ps stalled ("timestep too small" at 9 to 10 fs) at
+# trtol=1 and below, and on one training net at the old rule's trtol of 7, so a controlled rule starts at 1 fs.
+@dataclasses.dataclass(frozen=True)
+class Step:
+    largest: float | None  # s, or None for a share of measure.max_step (a 25th of the fastest ramp, 0.05 to 1 ps)
+    trtol: float
+    share: float = 1.0
+    first: float | None = None  # s, the .tran print step; None for the smaller of the maximum and measure.max_step
+
+    def maximum(self, fastest_slew):
+        return self.largest if self.largest is not None else measure.max_step(fastest_slew, self.share)
+
+    def print_step(self, fastest_slew):
+        return self.first if self.first is not None else min(self.maximum(fastest_slew), measure.max_step(fastest_slew))
+
+    @property
+    def name(self):
+        if self.largest is not None:
+            return f"{self.largest / PICO:g} ps, trtol {self.trtol:g}"
+        return f"{25 / self.share:g}th of the fastest ramp, trtol {self.trtol:g}"
+
+
+FIRST_STEP = 1e-14  # s, print step of a controlled rule
+STEP = Step(10e-12, 0.2, first=FIRST_STEP)
+FIXED = Step(None, 7.0)  # the rule before truncation-error control
+REFERENCE = Step(None, 1.0, 0.25)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -75,12 +111,6 @@ def other(edge):
 def level(edge, after):
     """The net's level before (after False) or after an edge."""
     return int((edge == "rise") == after)
-
-
-# SECTIONS
-def section_count(edge):
-    """Pi sections of a line: at most SECTION_LENGTH each, and never fewer than LEAST_SECTIONS."""
-    return max(LEAST_SECTIONS, math.ceil(edge.line.length / SECTION_LENGTH - 1e-9))
 
 
 # OPENSTA
@@ -239,7 +269,7 @@ class Spelled:
     cards: list
 
 
-def network(found, sections=section_count):
+def network(found, sections=nets.section_count):
     """The net's wires with every line in pi sections, node capacitances as given (wire alone)."""
     cut = nets.sectioned(found, sections)
     spelled = {}
@@ -249,8 +279,8 @@ def network(found, sections=section_count):
     return cut, Spelled(spelled, ac.element_cards(cut, spelled))
 
 
-def deck(found, library, run, placement, corner_name="tt", build="build", runs_folder="build/runs", sections=section_count,
-         step_scale=1.0):
+def deck(found, library, run, placement, corner_name="tt", build="build", runs_folder="build/runs", sections=nets.section_count,
+         step=STEP):
     """The transient of one run: drivers, aggressor drivers and receivers from the kit, the net's wires sectioned."""
     if found.pin_capacitance != "from_liberty":
         raise DriftError(f"net {found.name}: its node capacitances include the receiver pins, which the deck's cells bring")
@@ -328,11 +358,12 @@ def deck(found, library, run, placement, corner_name="tt", build="build", runs_f
     for tree in cut.trees:
         initial += [f".ic v({spelled.nodes[(tree.name, node)]})={number(net_levels[tree.name] * vdd)}" for node, _ in tree.nodes]
 
-    step = measure.max_step(min(slews), step_scale)
+    fastest = min(slews)
     return spice.deck("net", {"models": kit.model_card(corner_name), "cells": cells_file(found, build)}, runs_folder,
                       net=found.name, run=run.name, temp=number(corner.temp), vdd=number(vdd),
                       sources="\n".join(sources), cells_placed="\n".join(instances), network="\n".join(spelled.cards),
-                      initial_conditions="\n".join(dict.fromkeys(initial)), t_step=number(step), t_max_step=number(step),
+                      initial_conditions="\n".join(dict.fromkeys(initial)), trtol=number(step.trtol),
+                      t_step=number(step.print_step(fastest)), t_max_step=number(step.maximum(fastest)),
                       t_stop=number(placement.stop), measures="\n".join(measures(found, library, run, placement, spelled, vdd)))
 
 
@@ -420,15 +451,15 @@ def worst(values):
 
 
 # RUNS OF A NET
-def decks(found, library, figures, corner_name="tt", build="build", runs_folder="build/runs", sections=section_count,
-          step_scale=1.0):
+def decks(found, library, figures, corner_name="tt", build="build", runs_folder="build/runs", sections=nets.section_count,
+          step=STEP):
     """Every run's deck, placed from OpenSTA's figures."""
     placements = {}
     for edge in EDGES:
         placements |= place(found, library, figures, edge)
     for held in GLITCHES:
         placements[Run(held, "glitch")] = place_glitch(found, library, figures, held)
-    return {run: deck(found, library, run, placements[run], corner_name, build, runs_folder, sections, step_scale)
+    return {run: deck(found, library, run, placements[run], corner_name, build, runs_folder, sections, step)
             for run in runs()}
 
 
@@ -457,6 +488,8 @@ class Row:
     spice_slew: float  # s
     detailed: float  # s, OpenSTA with the detailed SPEF
     reduced: float  # s, OpenSTA with the mode's reduced model
+    slowest: float = math.nan  # s, the pin's largest ngspice slew over every run of the mode and edge
+    max_transition: float = math.nan  # s, of a receiver pin
 
     @property
     def receiver(self):
@@ -483,6 +516,8 @@ def net_rows(found, library, figures, results, vdd):
     pins = {"driver": names.driver_pin(victim, library)} | {index: names.sink_pin(victim, index)
                                                             for index in range(len(victim.sinks))}
     values = {run: spice_values(found, run, result, vdd) for run, result in results.items()}
+    limits = {pin: library.max_transition(victim.sinks[place].cell, victim.sinks[place].pin)
+              for place, pin in pins.items() if place != "driver"}
     rows, glitches = [], []
     for edge in EDGES:
         for word in WORDS:
@@ -497,7 +532,8 @@ def net_rows(found, library, figures, results, vdd):
                 slew = next(values[run][place][1] for run in taken if run.skew == skew)
                 rows.append(Row(found.name, edge, word, pin, skew, arrival, slew,
                                 pin_figure(figures["detailed"], pin, f"arrival_max_{edge}"),
-                                pin_figure(figures[word], pin, f"arrival_max_{edge}")))
+                                pin_figure(figures[word], pin, f"arrival_max_{edge}"),
+                                max(values[run][place][1] for run in taken), limits.get(pin, math.nan)))
     for held in GLITCHES:
         run = Run(held, "glitch")
         if run not in values:
@@ -514,7 +550,8 @@ def median(values):
 
 
 COLUMNS = ("net", "edge", "mode", "pin", "skew", "spice_arrival_ps", "spice_slew_ps", "detailed_ps", "reduced_ps",
-           "detailed_error_ps", "reduced_error_ps", "detailed_error_pct", "reduced_error_pct")
+           "detailed_error_ps", "reduced_error_ps", "detailed_error_pct", "reduced_error_pct", "spice_slowest_slew_ps",
+           "max_transition_ps")
 
 
 def csv_text(rows):
@@ -523,7 +560,8 @@ def csv_text(rows):
         lines.append(",".join([row.net, row.edge, row.mode, row.pin, f"{row.skew:g}"]
                               + [f"{value / PICO:.4f}" for value in (row.spice_arrival, row.spice_slew, row.detailed, row.reduced,
                                                                      row.error("detailed"), row.error("reduced"))]
-                              + [f"{row.error_pct(name):.4f}" for name in PARASITICS]))
+                              + [f"{row.error_pct(name):.4f}" for name in PARASITICS]
+                              + [f"{value / PICO:.4f}" for value in (row.slowest, row.max_transition)]))
     return "\n".join(lines) + "\n"
 
 
@@ -543,6 +581,21 @@ def table(rows):
                           f"{worst([row.error(name) for row in chosen]) / PICO:+.2f}"]
             lines.append(f"| {word} | {edge} | {len(chosen)} | " + " | ".join(cells) + " |")
     return lines
+
+
+def range_misses(rows):
+    """Receiver rows whose ngspice slew leaves the receiver's tables in some run, one row for each pin, edge and mode."""
+    return [row for row in rows if row.receiver and row.slowest > row.max_transition]
+
+
+def range_lines(rows):
+    misses = range_misses(rows)
+    if not misses:
+        return ["Every victim receiver's ngspice slew stays within its max_transition in every run."]
+    lines = ["Victim receivers whose ngspice slew passes their max_transition in some run:", "",
+             "| net | edge | mode | pin | largest slew ps | max_transition ps |", "|---|---|---|---|---:|---:|"]
+    return lines + [f"| {row.net} | {row.edge} | {row.mode} | {row.pin} | {row.slowest / PICO:.1f} "
+                    f"| {row.max_transition / PICO:.1f} |" for row in misses]
 
 
 def glitch_table(glitches):
@@ -616,4 +669,5 @@ def summary(rows, glitches, about):
               "is the latest arrival over the five skews in the opposite mode, the earliest in the same mode and the "
               "zero-skew run in the quiet mode.", ""]
     lines += table(rows) + ["", "Glitch peak at the victim's receivers, ngspice:", ""] + glitch_table(glitches)
+    lines += [""] + range_lines(rows)
     return "\n".join(lines) + "\n"

@@ -186,6 +186,18 @@ def drift_flop():
     return net.Net("drift_flop", (only,), (), "", (), "from_liberty")
 
 
+def forty_trees():
+    # a DRIVER victim into 3 fF and a WIDE pin behind 100 ohm, beside 39 DRIVER aggressors of 0.1 fF behind 100 ohm; the
+    # first 38 are coupled to the victim by k/741 fF, 1 fF in all, and the last to the 38th alone (cells of range.lib)
+    driver = ("DRIVER", "A", 10e-12)
+    victim = bench_tree("victim", driver, [("n0", 0), ("n1", 3.0)], [net.Edge("n0", "n1", 100.0)], [("n1", "WIDE", "A")])
+    aggressors = [bench_tree(f"aggressor{index}", driver, [("n0", 0), ("n1", 0.1)], [net.Edge("n0", "n1", 100.0)],
+                             [("n1", "WIDE", "A")]) for index in range(1, 40)]
+    couplings = [coupling(("victim", "n1"), (f"aggressor{index}", "n1"), index / 741) for index in range(1, 39)]
+    couplings.append(coupling(("aggressor38", "n1"), ("aggressor39", "n1"), 0.05))
+    return net.Net("forty_trees", (victim, *aggressors), tuple(couplings), "", (), "from_liberty")
+
+
 BENCH_NETS = (drift_pair, drift_lumped, drift_flop) + tuple(lambda layer=layer: drift_layer(layer) for layer in LAYERS)
 
 
@@ -198,6 +210,9 @@ def main():
     for make in BENCH_NETS:
         found = dataclasses.replace(make(), about=ABOUT)
         (HERE / "drift" / f"{found.name}.json").write_text(net.to_json(found))
+    (HERE / "range").mkdir(exist_ok=True)
+    found = dataclasses.replace(forty_trees(), about=ABOUT)
+    (HERE / "range" / f"{found.name}.json").write_text(net.to_json(found))
 
 
 if __name__ == "__main__":

@@ -1,0 +1,225 @@
+import math
+import re
+
+import pytest
+
+from gull_trace.rc import NetError, loads
+from gull_trace.study import drift, timestep
+
+PICO = 1e-12
+RISE = drift.Run("rise", "quiet")
+GLITCH = drift.Run("low", "glitch")
+
+
+def figure(value, reference, kind="arrival", place="sink_0"):
+    """A difference in ps, or in vdd for a peak."""
+    scale = 1.0 if kind == "peak" else PICO
+    return timestep.Difference("seed_0", RISE.name, place, kind, value * scale, reference * scale)
+
+
+def row(mode, edge, arrival_ps, pin="r_victim_1/A"):
+    return drift.Row("seed_0", edge, mode, pin, 0.0, arrival_ps * PICO, 20 * PICO, 52 * PICO, 51 * PICO)
+
+
+# RULES
+def test_named_rules():
+    assert timestep.rule("fixed") == drift.FIXED
+    assert timestep.rule("reference") == drift.REFERENCE
+    assert timestep.rule("step") == drift.STEP
+
+
+def test_rule_from_maximum_and_trtol():
+    found = timestep.rule("10:1")
+    assert found.largest / PICO == pytest.approx(10.0)
+    assert (found.trtol, found.share) == (1.0, 1.0)
+
+
+@pytest.mark.parametrize("text", ["10", "a:b", "0:1", "10:0", "-5:1", ""])
+def test_garbled_rule_is_refused(text):
+    with pytest.raises(timestep.StepError, match="not a step rule"):
+        timestep.rule(text)
+
+
+@pytest.mark.parametrize("text", ["inf:1", "10:inf", "nan:1"])
+def test_infinite_rule_is_refused(text):
+    with pytest.raises(timestep.StepError):
+        timestep.rule(text)
+
+
+# ARRIVAL AND SLEW BOUNDS
+def test_bound_of_long_and_short_references():
+    assert figure(100.0, 100.0).bound / PICO == pytest.approx(0.5)
+    assert figure(10.0, 10.0, "slew").bound / PICO == pytest.approx(0.1)
+
+
+@pytest.mark.parametrize("kind", ["arrival", "slew"])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_figure_just_past_half_a_percent_is_a_miss(kind, sign):
+    assert figure(100 + sign * 0.51, 100, kind).share > 1
+
+
+@pytest.mark.parametrize("kind", ["arrival", "slew"])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_figure_just_inside_half_a_percent_is_kept(kind, sign):
+    assert figure(100 + sign * 0.49, 100, kind).share < 1
+
+
+@pytest.mark.parametrize("kind", ["arrival", "slew"])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_figure_just_past_a_tenth_of_a_picosecond_is_a_miss(kind, sign):
+    assert figure(10 + sign * 0.11, 10, kind).share > 1
+
+
+@pytest.mark.parametrize("kind", ["arrival", "slew"])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_figure_just_inside_a_tenth_of_a_picosecond_is_kept(kind, sign):
+    assert figure(10 + sign * 0.09, 10, kind).share < 1
+
+
+# PEAK BOUNDS
+def test_peak_bound_of_large_and_small_references():
+    assert figure(0.4, 0.4, "peak").bound == pytest.approx(0.002)
+    assert figure(0.1, 0.1, "peak").bound == pytest.approx(0.001)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_peak_just_past_half_a_percent_is_a_miss(sign):
+    assert figure(0.4 + sign * 0.0021, 0.4, "peak").share > 1
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_peak_just_inside_half_a_percent_is_kept(sign):
+    assert figure(0.4 + sign * 0.0019, 0.4, "peak").share < 1
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_peak_just_past_a_thousandth_of_vdd_is_a_miss(sign):
+    assert figure(0.1 + sign * 0.0011, 0.1, "peak").share > 1
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_peak_just_inside_a_thousandth_of_vdd_is_kept(sign):
+    assert figure(0.1 + sign * 0.0009, 0.1, "peak").share < 1
+
+
+# DIFFERENCES
+def test_delay_run_gives_arrival_and_slew_per_place():
+    ours = {"driver": (30e-12, 20e-12), 0: (50e-12, 25e-12)}
+    theirs = {"driver": (30.2e-12, 20.1e-12), 0: (50.4e-12, 24.8e-12)}
+    found = timestep.differences("seed_0", RISE, ours, theirs)
+    assert [(item.place, item.kind) for item in found] == [
+        ("driver", "arrival"), ("driver", "slew"), ("sink_0", "arrival"), ("sink_0", "slew")]
+    assert [item.value / PICO for item in found] == pytest.approx([30.0, 20.0, 50.0, 25.0])
+    assert [item.reference / PICO for item in found] == pytest.approx([30.2, 20.1, 50.4, 24.8])
+    assert {(item.net, item.run) for item in found} == {("seed_0", RISE.name)}
+
+
+def test_glitch_run_gives_a_peak_per_sink():
+    found = timestep.differences("seed_0", GLITCH, {0: 0.1, 1: 0.12}, {0: 0.1005, 1: 0.119})
+    assert [(item.place, item.kind, item.value, item.reference) for item in found] == [
+        ("sink_0", "peak", 0.1, 0.1005), ("sink_1", "peak", 0.12, 0.119)]
+    assert found[0].run == GLITCH.name
+
+
+def test_runs_at_different_places_are_refused():
+    with pytest.raises(timestep.StepError, match="different places"):
+        timestep.differences("seed_0", RISE, {"driver": (30e-12, 20e-12), 0: (50e-12, 25e-12)},
+                             {"driver": (30e-12, 20e-12)})
+
+
+@pytest.mark.parametrize("run, ours, theirs", [
+    (RISE, {"driver": (30e-12, math.nan)}, {"driver": (30e-12, 20e-12)}),
+    (GLITCH, {0: 0.1}, {0: math.nan}),
+])
+def test_nan_figure_is_refused(run, ours, theirs):
+    with pytest.raises(timestep.StepError, match="not finite"):
+        timestep.differences("seed_0", run, ours, theirs)
+
+
+# WORST
+def test_worst_takes_the_greatest_share_not_the_greatest_difference():
+    wide = figure(100.3, 100)  # 0.3 ps, 0.6 of its bound
+    tight = figure(10.15, 10)  # 0.15 ps, 1.5 of its bound
+    slew = figure(10.0, 20.0, "slew")
+    assert timestep.worst([wide, tight, slew], "arrival") is tight
+    assert timestep.worst([slew, tight, wide], "arrival") is tight
+
+
+def test_worst_of_equal_shares_keeps_the_first():
+    first, second = figure(100.3, 100, place="sink_0"), figure(100.3, 100, place="sink_1")
+    assert timestep.worst([first, second], "arrival").place == "sink_0"
+    assert timestep.worst([second, first], "arrival").place == "sink_1"
+
+
+@pytest.mark.parametrize("found", [[], [figure(100.3, 100)]])
+def test_worst_with_nothing_of_the_kind_is_refused(found):
+    with pytest.raises(timestep.StepError, match="no peak"):
+        timestep.worst(found, "peak")
+
+
+# DECK TIMES
+def test_deck_times_by_hand():
+    # p90 lies at rank 0.9 * 4 = 3.6, so 4 + 0.6 * (10 - 4)
+    found = timestep.times([1.0, 2.0, 3.0, 4.0, 10.0])
+    assert (found.decks, found.total, found.mean, found.median, found.worst) == (5, 20.0, 4.0, 3.0, 10.0)
+    assert found.p90 == pytest.approx(7.6)
+
+
+def test_deck_times_do_not_depend_on_order():
+    assert timestep.times([10.0, 3.0, 1.0, 4.0, 2.0]) == timestep.times([1.0, 2.0, 3.0, 4.0, 10.0])
+
+
+@pytest.mark.parametrize("seconds", [[], [1.0, None], [1.0, -0.5]])
+def test_missing_or_negative_deck_time_is_refused(seconds):
+    with pytest.raises(timestep.StepError):
+        timestep.times(seconds)
+
+
+# MOVES
+def test_largest_move_of_a_mode():
+    before = [row("same", "rise", 50.0), row("same", "rise", 60.0, "r_victim_2/A"), row("quiet", "rise", 40.0)]
+    after = [row("same", "rise", 50.2), row("same", "rise", 59.5, "r_victim_2/A"), row("quiet", "rise", 45.0)]
+    for first, second in ((before, after), (before[::-1], after[::-1])):
+        count, (old, new) = timestep.moved(first, second, "same")
+        assert count == 2
+        assert (old.pin, old.spice_arrival / PICO, new.spice_arrival / PICO) == (
+            "r_victim_2/A", pytest.approx(60.0), pytest.approx(59.5))
+
+
+def test_moves_of_unmatched_rows_are_refused():
+    before = [row("same", "rise", 50.0)]
+    with pytest.raises(timestep.StepError, match="different same rows"):
+        timestep.moved(before, [row("same", "rise", 50.0, "r_victim_2/A")], "same")
+    with pytest.raises(timestep.StepError, match="different opposite rows"):
+        timestep.moved(before, before, "opposite")
+
+
+# SUMMARY
+def test_summary_ratios_and_reference_misses():
+    before = [row(word, edge, 50.0) for word in drift.WORDS for edge in drift.EDGES]
+    after = [row(word, edge, 50.5) for word in drift.WORDS for edge in drift.EDGES]
+    found = [figure(100.6, 100), figure(100.2, 100), figure(20.0, 20.0, "slew"), figure(0.1, 0.1, "peak")]
+    outcomes = [timestep.Outcome(drift.STEP, timestep.times([1.0, 2.0, 3.0, 4.0, 10.0]), before, [], found),
+                timestep.Outcome(drift.FIXED, timestep.times([1.5, 3.0, 3.0, 6.0, 11.0]), after, [], [])]
+    lines = timestep.summary(outcomes, ["hand-made outcomes"]).splitlines()
+
+    # mean 4.9 / 4, median 3 / 3, p90 9 / 7.6, worst 11 / 10
+    timing = next(line for line in lines if line.startswith(f"| {drift.FIXED.name} | 5 |"))
+    assert timing.endswith("| 1.225 | 1.000 | 1.184 | 1.100 |")
+
+    compared = [line for line in lines if re.match(rf"\| {re.escape(drift.STEP.name)} \| (arrival|slew|peak) \|", line)]
+    assert [line.split(" | ")[1:4] for line in compared] == [["arrival", "2", "1"], ["slew", "1", "0"], ["peak", "1", "0"]]
+    assert not any(line.startswith(f"| {drift.FIXED.name} | arrival |") for line in lines)
+
+
+# NETS
+def test_unknown_seed_range_is_refused(tt):
+    with pytest.raises(NetError, match="unknown seed range 'heldout'"):
+        timestep.first_kept("heldout", 2, tt)
+
+
+def test_first_kept_nets_lie_within_the_range(tt):
+    found = timestep.first_kept("training", 2, tt)
+    assert len(found) == 2
+    assert all(re.fullmatch(r"seed_\d+", item.name) for item in found)
+    assert not any(loads.violations(item, tt) for item in found)
