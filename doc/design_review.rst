@@ -1,12 +1,15 @@
 Design review
 =============
 
-We keep here each finding of the design review of the architecture, of the
-second review of the plan and of the review of the reduced SPEF, with its failing case, its severity, the fix and the
-test or run that covers it. The characteriser, the moment engine, the net
-generator, the writers and the net bench are built today. A finding whose part
-is not built yet says so plainly in the last column and names the part that
-will carry it.
+We keep here every finding of the design reviews, with its failing case, its
+severity, the fix and the test or run that covers it. The file holds the design
+review of the architecture, the second review of the plan, the reviews of the
+reduced SPEF as a small D_NET, of pin capacitance for timing, of receiver
+models in the SPEF and of the net deck cost and the range check, and the changes
+found while building. The characteriser,
+the moment engine, the net generator, the writers and the net bench are built
+today. A finding whose part is not built yet says so plainly in the last column
+and names the part or the pending row that will carry it.
 
 Design review of the architecture
 ---------------------------------
@@ -480,6 +483,312 @@ the ``*R_NET`` of B5.
      - ``test_boundary_search_is_limited_by_count``. The solve times of the
        moved trees are in doc/results.md.
 
+Review of pin capacitance for timing
+------------------------------------
+
+A probe timed the worst register-to-register path of a design mapped onto our
+cells 12.5% late in OpenSTA against ngspice, and the pin capacitance (the whole
+charge over the swing) was the cause. The plan first made rise_capacitance and
+fall_capacitance delay-equivalent, and after this review it keeps the charge
+over the swing for NLDM and adds a receiver model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 31 7 24 19
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - P1
+     - One capacitor cannot hold both delay and slew
+     - INVx1 drives eight NAND2xp5 B pins (the other input high, 0.5 fF on
+       each output) from a 20 ps ramp. Falling, ngspice gives 18.64 ps of
+       delay and 36.84 ps of slew. The delay-equivalent 3.02 fF gives a
+       23.5 ps slew (-36%), the whole charge (4.12 fF) gives 30.8 ps, and the
+       slew alone needs about 5.0 fF, because the late charge slows the upper
+       half of the swing. With each path net at its own ideal
+       delay-equivalent value, the two probed paths go from +12.5% and +5.6%
+       to -9.1% and -9.75%, with slews on heavy nets 40% fast. Early is the
+       unsafe side for setup.
+     - high
+     - No single NLDM capacitance is used. Pin capacitance stays the charge
+       over the swing, and a receiver model is added with one capacitance up
+       to the delay threshold and one after it, per pin, edge and input slew
+       (Liberty's receiver_capacitance1 and receiver_capacitance2), timed by
+       an OpenSTA calculator that reads it. The bench holds path arrival and
+       the slews at the path's pins.
+     - Not built yet. The receiver model stands in signoff/pending as
+       ``gull-trace:writer:receiver_models``, and it goes into the SPEF
+       rather than the Liberty because OpenSTA 3.1.0 ignores Liberty's
+       receiver capacitances (P5). The path bench stands there as
+       ``gull-trace:study:design_paths``.
+   * - P2
+     - One value per pin cannot follow the edge rate
+     - On the same paths the delay-equivalent share of the charge of
+       NAND2xp5 B falling runs from 0.61 to 0.72 with the driver, and of A
+       rising from 0.72 (24 ps edge, 2 pins) to 0.82 (108 ps edge, 14 pins).
+       Values per pin taken from a light case put the 42-cell path 7.9% early
+       and the 9-cell path 12.7% early, which fails the 10% row.
+     - high
+     - The receiver model is indexed by input slew, and the bench gates the
+       worst path of its list rather than a stated context.
+     - Not built yet. ``gull-trace:writer:receiver_models`` carries the
+       model and ``gull-trace:study:design_paths`` the path bench and its 10%
+       row.
+   * - P3
+     - Moving the left-out charge into internal energy breaks signoff's energy
+       comparison
+     - signoff compares each pin's rise plus fall energy within a factor of
+       1.35. Moving 0.18 fF of NAND2xp5 B's charge into its input energy
+       raises that group about tenfold (A about fortyfold), and moving it
+       into the Y arc raises that arc's energy by 43%, so ``signoff run``
+       fails. Each input's only input-energy group is taken with the other
+       input low (``when : "!B"`` on A), a state with no Miller charge.
+     - medium
+     - NLDM capacitance stays the charge over the swing, so the energy does
+       not change.
+     - ``test_capacitance_by_hand`` (``tests/test_measure.py``) holds
+       rise_capacitance and fall_capacitance to the metered charge over the
+       swing. ``test_capacitance_against_ac`` (``tests/test_crosscheck.py``)
+       holds INVx1 A and NAND2xp5 A, both edges, within 0.5% of an AC figure
+       of the same charge. ``signoff run`` in CI makes the energy comparison
+       of the failing case on the committed library.
+   * - P4
+     - Rise and fall values that differ make the study's one ``*D_NET``
+       network inexact
+     - Delay-equivalent values of 0.334 fF rising and 0.360 fF falling on
+       NAND2xp5 B, and about 0.35 and 0.40 fF on A. The study's
+       ``-pin_cap_included`` file holds one value per pin, which costs 0.8 to
+       1.8 ps on one edge of a 4-sink net.
+     - low
+     - With charge over the swing, rise and fall agree (to 1e-5 fF today).
+       Where a receiver model is used, the study writes and times its files
+       per edge.
+     - The two tests of P3 hold the charge over the swing. No test holds
+       rise and fall together. In the committed library they agree within
+       1e-5 fF on the inputs of INVx1, INVx2, BUFx2 and NAND2xp5 and on
+       every clock pin, but the data inputs of the stored-bit cells differ
+       by up to 13% (DHLx1 D, 0.489 and 0.432 fF). DFFHQNx1 D (0.498 and
+       0.444 fF) stands in signoff/pending as
+       ``gull-trace:capacitance:DFFHQNx1_ASAP7_75t_R/D/clock_low``. Study
+       files per edge are not built yet and come with
+       ``gull-trace:writer:receiver_models``.
+   * - P5
+     - A stage-pair capacitance depends on the context it is measured in
+     - rise_capacitance and fall_capacitance are set so that the driver's
+       table delay plus the receiver's own table delay at the driver's table
+       slew equals the two-stage ngspice arrival. Measured with INVx1 at
+       20 ps driving one receiver, they come out 0.29 to 0.45 fF against 0.49
+       to 0.62 fF of charge, and the two probed paths are 12.4% and 18.4%
+       early, with slews up to 48% fast. Measured with NAND2xp5 at 60 ps
+       driving four receivers, they are 6 to 31% higher and the paths 4.9%
+       and 9.4% early. Every stage's slew comes out fast, so the next driver
+       reads its table at a slew already too fast, and the value follows the
+       context as much as the pin.
+     - high
+     - No per-pin capacitance holds whole paths of small gates without wires
+       in OpenSTA 3.1.0, whose calculators ignore Liberty's receiver
+       capacitances. Pin capacitance stays the charge over the swing, the
+       effect is recorded as a known limit of NLDM timing in OpenSTA, and a
+       receiver model carried in our SPEF is probed before any plan relies
+       on it (X1 to X4).
+     - Not built yet. The receiver model in the SPEF stands in
+       signoff/pending as ``gull-trace:writer:receiver_models`` and the path
+       bench as ``gull-trace:study:design_paths``. The limit is not written
+       up yet.
+
+Review of receiver models in the SPEF
+-------------------------------------
+
+The receiver model moved into the SPEF. Each receiver pin is written as C1 at
+the pin and C2 behind R_r in a ``*D_NET`` read with ``-pin_cap_included``,
+which in a probe took the two paths from +12.5% and +5.6% to +3.1% and +2.4%
+against ngspice.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 31 7 24 19
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - X1
+     - Nets with no wire are dropped at the Liberty value
+     - OpenSTA keeps a net's parasitics only if its capacitance is at least
+       the single-precision sum of its pins' Liberty values for the edge
+       (rise_capacitance on a rising output). With C1 + C2 equal to
+       ``capacitance``, DFFHQNx1 D holds 0.471 fF against a rise value of
+       0.498 fF, so a net into D is dropped on rising edges and timed lumped
+       (13.07 ps against 12.45 ps with the model). Both probed paths end on a
+       rising D. With no margin, 6 of 60 wire-less nets into INVx1 and
+       NAND2xp5 pins were dropped on one edge, because the single-precision
+       sum lies 4e-8 to 1.5e-7 fF above the decimal total.
+     - high
+     - C1 + C2 is the larger of rise_capacitance and fall_capacitance, and
+       the moment engine takes the same value. A margin of 1e-4 fF per net is
+       written at the driver, and the runner checks the pi model of every
+       driver arc in both edges and analyses.
+     - Not built yet for receiver models
+       (``gull-trace:writer:receiver_models``). The runner's check is built.
+       It asks OpenSTA for each driver's reduced model in both edges and
+       analyses and fails a driver that ``report_dcalc`` shows timed lumped.
+       ``test_net_below_its_pins_fails`` puts an INVx1 A net just under its
+       pin on one edge and on both, and ``test_net_just_above_its_pins_passes``
+       keeps one just above.
+   * - X2
+     - A receiver SPEF read the standard way, or by arnoldi, counts every pin
+       twice
+     - Read without ``-pin_cap_included``, OpenSTA adds each pin at its
+       Liberty value on top of C1 and C2. A wire-less net into DFFHQNx1 D and
+       INVx1 A goes from 12.45 to 17.28 ps (+39%), and four NAND2xp5 B
+       through 5 um of M2 from 19.50 to 28.60 ps (+47%), with no message.
+       arnoldi adds the pins even with the flag (17.07 and 27.45 ps). A
+       ``PIN_CAP NONE`` file cannot hold the model, because its pin node
+       would need C1 less the Liberty value, which is negative.
+     - medium
+     - Receiver models go only into pins-included files whose first lines
+       give the read command. The users' max and min files carry none, and
+       users get the receiver-aware models as ``set_pi_model`` and
+       ``set_elmore`` commands. The runner's y1 read-back check runs on these
+       files too.
+     - Not built yet (``gull-trace:writer:receiver_models``). The y1
+       read-back check exists for today's pins-included files, held by
+       ``test_pins_included_read_without_the_flag_fails_the_y1_check`` on a
+       hand-written file and ``test_study_dnet_read_without_the_pin_flag_fails``
+       on a written study file. No test covers arnoldi.
+   * - X3
+     - The ladder's W and Q leave the receivers' shielding in C_mid, so it is
+       counted twice
+     - Four NAND2xp5 B through 5 um of M2, tau = 10.46 ps. The target pi of
+       the net is 1.861 fF, 9.07 kohm and 1.126 fF, and the load arrives at
+       19.50 ps rising. A ladder that takes W and Q over P_k T_k alone, with
+       the C2 nodes also written, gives 1.007 fF, 5.49 kohm, 1.980 fF and
+       17.64 ps (9.6% early). On 2 um of wire the same quiet tree needs
+       C_drv = -0.56 fF, where the plan held every quiet tree feasible.
+     - medium
+     - W = sum(P_k T_k + C2_k tau_k) and Q = sum(P_k T_k^2 + 2 C2_k T_k
+       tau_k + C2_k tau_k^2). The feasible counts are taken again with the
+       receivers inside.
+     - Not built yet (``gull-trace:writer:receiver_models``). ``sums`` in
+       ``gull_trace/write/network.py`` takes W and Q over P_k T_k alone,
+       which holds while no receiver node is written. The counts without
+       receivers, in which every quiet tree is exact, are in "Results"
+       (section Reduced SPEF).
+   * - X4
+     - The detailed baseline keeps the lumped-pin error, so its drift is not
+       from coupling alone
+     - On the 5 um net of X3 with no aggressor, the detailed file (pins
+       added by OpenSTA) gives 21.12 ps rising and 18.78 ps falling at a
+       load, and the same wire with receiver models 19.50 and 17.18 ps. That
+       is 1.6 ps (8%) of drift with no coupling.
+     - low
+     - The baseline is reported twice, extractor-style and with receiver
+       models, so that the drift of coupling stands apart.
+     - Not built yet (``gull-trace:writer:receiver_models``). The
+       extractor-style baseline is the quiet mode of the net bench, about
+       3 ps (3%) late at the median on seeds 100000 to 100199 ("Results",
+       section Net bench), and the spec rows
+       ``drift_quiet_detailed_worst`` and ``drift_quiet_detailed_median``
+       report it on the bench's 12 unseen nets.
+
+Review of the net deck cost, the range check and the fit's counts
+-----------------------------------------------------------------
+
+The net deck's step moved to ngspice's truncation-error control, the range check
+became linear in the number of trees and bounds the receivers' slews, and the
+fit's counts were cut to seeds 0 to 299 and 24 held-out nets in CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 31 7 24 19
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - N1
+     - The net bench is priced at the median deck and at a speed-up that the
+       accepted setting does not give
+     - The drift bench's 288 decks on 12 nets took 2183 s of ngspice, 7.6 s a
+       deck at the mean against the 5.3 s median. In the probe only trtol=1
+       met the 0.5% bound, and it halves the time, so 24 nets would take some
+       18 minutes on 2 cores and CI about 46 to 50.
+     - high
+     - Decks are priced at the measured mean, and CI's budget is 50 minutes
+       on 2 cores.
+     - ``gull-trace timestep --range unseen --rule fixed --rule step`` on
+       commit fddc8e2 timed both rules on the drift bench's 12 nets in one
+       run. The chosen rule (trtol=0.2, see N2) takes 0.69 of the old mean
+       (0.77 of the median, 0.73 of p90, 0.75 of the worst), so a net costs
+       about 126 core-s and not the 91 that the probe's trtol=1 promised. The
+       fit's cost row in signoff/pending carries the new figure, and the
+       time of each CI stage is in the closing note of the landing.
+   * - N2
+     - A second simulation at a quarter of the maximum step cannot see
+       truncation error
+     - Under truncation-error control each step is the smaller of the
+       controlled step and the maximum. At a fast edge, where the controlled
+       step is already below 2.5 ps, a run at a quarter of a 10 ps maximum
+       takes the same steps and shows nothing. In the probe trtol, not the
+       maximum step, moved the slew error from +1.3% to +0.3%, and a trtol in
+       .spiceinit would escape the run cache.
+     - medium
+     - The reference is the same deck at a fixed maximum step of a 100th of
+       the fastest ramp, trtol goes in the deck's ``.options`` line, and the
+       rule is justified on training-range decks.
+     - ``gull-trace timestep --range training ... --reference`` on commit
+       fddc8e2 over the 288 decks of the first 12 kept training nets: trtol=1
+       missed by 2.26 times the bound and 0.5 by 1.38, both at driver pins
+       whose waveform levels off just past 50%, and trtol=0.2 under 10 ps
+       kept every arrival within 0.68, every slew within 0.45 and every glitch
+       peak within 0.14 of its bound ("Results", section Net bench).
+       ``test_deck_step_against_the_reference`` repeats the comparison on one
+       delay run and one glitch run, and ``test_deck_step_options`` holds
+       trtol and the steps in the deck text.
+   * - N3
+     - A worst-error gate on 24 held-out nets says little about the rest
+     - With no miss on 24 nets the share of failing nets is bounded only at
+       11.7% (95% confidence), and a fit that misses on 2 of 224 nets passes a
+       24-net set 80% of the time. The elmore model's quiet fall worst is
+       4.91 ps on 12 nets and 7.35 ps on 149.
+     - high
+     - The fit's terms are chosen by cross-validation within seeds 0 to 299,
+       the CI row is named as the worst over its 24 nets, and 200 held-out
+       nets from seeds never run before are scored at every review.
+     - Not built yet. It comes with the fit, and ``gull-trace:fit:delay`` in
+       signoff/pending names it.
+   * - N4
+     - The range check bounds the driver's slew, not the receivers'
+     - Unseen seed_100091 passed the check, yet one receiver's ngspice slew
+       was 380 ps against the tables' top of 320 ps (opposite mode, skew
+       +0.5), because the check reads the driver's table at y1.
+     - medium
+     - Each sink's slew is bounded at its greatest Elmore delay as the
+       root-sum-square of the driver's table slew and ln(9) times that delay,
+       without enumerating modes, and a kept net whose receiver still leaves
+       the tables in ngspice is listed by name with its figure.
+     - The bound is built and rejects 7 training and 4 unseen candidates that
+       the old check kept (``gull-trace nets``, commit fddc8e2).
+       ``test_forty_trees_sink_just_past_max_transition_is_refused`` and
+       ``..._just_inside_...`` hold its limit, and
+       ``test_extremes_are_those_of_the_enumeration`` holds the extremes to
+       the enumeration on sets of up to 6 trees. The failing case itself is
+       not caught: the bound gives 266 ps on seed_100091, which reaches 518 ps
+       at skew +1, and 54 of the 147 kept nets of seeds 100000 to 100199 pass
+       320 ps somewhere (``gull-trace drift``, commit fddc8e2), because an
+       opposite aggressor that arrives late pulls the node back. They stay
+       open by name as ``gull-trace:netgen:range_slew``, held by the strict
+       xfail ``test_kept_net_stays_within_the_receivers_tables`` on
+       seed_100010 of the drift bench.
+
 Changes found while building
 ----------------------------
 
@@ -721,3 +1030,19 @@ its failing case, fix and coverage.
        as ``gull-trace:writer:dnet_solver_step``.
      - ``test_study_dnet_times_as_commands_across_a_solver_step``, a strict
        xfail on that row, on the committed net.
+   * - B17
+     - A net deck's start stalls under a tight trtol
+     - From ``uic`` the inner nodes of the receivers start at 0 V and move
+       within femtoseconds. With ngspice's first step at a tenth of the print
+       step (0.09 to 0.1 ps), training seed_8's falling quiet deck stopped
+       with "timestep too small" at 10 fs at trtol=1, seed_1's rising quiet
+       deck at trtol 0.5, 0.6 and 0.8 but not at 0.7 or 0.9, and six decks of
+       seed_11 under the old rule itself (trtol 7) at 9 fs.
+     - medium
+     - A controlled rule prints every 0.01 ps, so its first step is 1 fs.
+       The reference and the old rule keep their decks.
+     - No deck of a controlled rule failed over the 288 training decks of
+       each of six rules (``gull-trace timestep``, commit fddc8e2), nor the
+       3528 decks of seeds 100000 to 100199 at the chosen rule
+       (``gull-trace drift``, the same commit). ``test_deck_step_options``
+       holds the print step.

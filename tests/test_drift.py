@@ -10,7 +10,7 @@ from gull_trace.rc import NetError, loads, net, netgen
 from gull_trace.study import drift, timestep
 from gull_trace.write import names
 
-from conftest import CASES, TT
+from conftest import CASES, TT, listed_miss
 
 NETS = CASES / "nets" / "drift"
 PICO, FEMTO = 1e-12, 1e-15
@@ -342,6 +342,20 @@ def test_driver_arrival_against_the_liberty_table(tt, build, tmp_path, ngspice, 
         arrival, slew = drift.spice_values(found, run, spice.run(placed[run]).values, VDD)["driver"]
         assert arrival / PICO == pytest.approx(tables[f"cell_{edge}"].lookup(20e-12, load_capacitance) / PICO, rel=0.03)
         assert slew / PICO == pytest.approx(tables[f"{edge}_transition"].lookup(20e-12, load_capacitance) / PICO, rel=0.08)
+
+
+@pytest.mark.spice
+@listed_miss("gull-trace:netgen:range_slew", AssertionError)
+def test_kept_net_stays_within_the_receivers_tables(tt, build, tmp_path, ngspice, kit_root, opensta):
+    # the range check keeps unseen seed_100010, and a receiver's slew then passes the 320 ps top of the tables with an
+    # opposite aggressor one victim slew late
+    found = netgen.draw_net(100010)
+    assert loads.violations(found, tt) == []
+    figures = drift.sta_figures(found, tt, TT, tmp_path / "sta", "pytest")
+    run = drift.Run("rise", "opposite", 1.0)
+    values = drift.spice_values(found, run, spice.run(drift.decks(found, tt, figures, build=build, runs_folder=build / "runs")[run]).values, VDD)
+    for index, sink in enumerate(found.tree("victim").sinks):
+        assert values[index][1] / PICO <= tt.max_transition(sink.cell, sink.pin) / PICO
 
 
 def test_net_outside_the_range_is_refused_before_any_run(tmp_path):

@@ -50,56 +50,25 @@ def test_infinite_rule_is_refused(text):
 def test_bound_of_long_and_short_references():
     assert figure(100.0, 100.0).bound / PICO == pytest.approx(0.5)
     assert figure(10.0, 10.0, "slew").bound / PICO == pytest.approx(0.1)
-
-
-@pytest.mark.parametrize("kind", ["arrival", "slew"])
-@pytest.mark.parametrize("sign", [1, -1])
-def test_figure_just_past_half_a_percent_is_a_miss(kind, sign):
-    assert figure(100 + sign * 0.51, 100, kind).share > 1
-
-
-@pytest.mark.parametrize("kind", ["arrival", "slew"])
-@pytest.mark.parametrize("sign", [1, -1])
-def test_figure_just_inside_half_a_percent_is_kept(kind, sign):
-    assert figure(100 + sign * 0.49, 100, kind).share < 1
-
-
-@pytest.mark.parametrize("kind", ["arrival", "slew"])
-@pytest.mark.parametrize("sign", [1, -1])
-def test_figure_just_past_a_tenth_of_a_picosecond_is_a_miss(kind, sign):
-    assert figure(10 + sign * 0.11, 10, kind).share > 1
-
-
-@pytest.mark.parametrize("kind", ["arrival", "slew"])
-@pytest.mark.parametrize("sign", [1, -1])
-def test_figure_just_inside_a_tenth_of_a_picosecond_is_kept(kind, sign):
-    assert figure(10 + sign * 0.09, 10, kind).share < 1
-
-
-# PEAK BOUNDS
-def test_peak_bound_of_large_and_small_references():
     assert figure(0.4, 0.4, "peak").bound == pytest.approx(0.002)
     assert figure(0.1, 0.1, "peak").bound == pytest.approx(0.001)
 
 
+# a 100 ps reference is held to 0.5 ps (0.5%), a 10 ps one to 0.1 ps; a 0.4 vdd peak to 0.002 (0.5%), a 0.1 one to 0.001
+LIMITS = [(100.0, 0.5, "arrival"), (10.0, 0.1, "arrival"), (100.0, 0.5, "slew"), (10.0, 0.1, "slew"), (0.4, 0.002, "peak"),
+          (0.1, 0.001, "peak")]
+
+
+@pytest.mark.parametrize("reference, limit, kind", LIMITS)
 @pytest.mark.parametrize("sign", [1, -1])
-def test_peak_just_past_half_a_percent_is_a_miss(sign):
-    assert figure(0.4 + sign * 0.0021, 0.4, "peak").share > 1
+def test_figure_just_past_its_bound_is_a_miss(reference, limit, kind, sign):
+    assert figure(reference + sign * 1.02 * limit, reference, kind).share > 1
 
 
+@pytest.mark.parametrize("reference, limit, kind", LIMITS)
 @pytest.mark.parametrize("sign", [1, -1])
-def test_peak_just_inside_half_a_percent_is_kept(sign):
-    assert figure(0.4 + sign * 0.0019, 0.4, "peak").share < 1
-
-
-@pytest.mark.parametrize("sign", [1, -1])
-def test_peak_just_past_a_thousandth_of_vdd_is_a_miss(sign):
-    assert figure(0.1 + sign * 0.0011, 0.1, "peak").share > 1
-
-
-@pytest.mark.parametrize("sign", [1, -1])
-def test_peak_just_inside_a_thousandth_of_vdd_is_kept(sign):
-    assert figure(0.1 + sign * 0.0009, 0.1, "peak").share < 1
+def test_figure_just_inside_its_bound_is_kept(reference, limit, kind, sign):
+    assert figure(reference + sign * 0.98 * limit, reference, kind).share < 1
 
 
 # DIFFERENCES
@@ -223,3 +192,9 @@ def test_first_kept_nets_lie_within_the_range(tt):
     assert len(found) == 2
     assert all(re.fullmatch(r"seed_\d+", item.name) for item in found)
     assert not any(loads.violations(item, tt) for item in found)
+
+
+def test_first_kept_stops_at_the_end_of_the_drawn_seeds(tt, monkeypatch):
+    monkeypatch.setattr(timestep.netgen, "CANDIDATES", 3)
+    with pytest.raises(NetError, match="keeps 2 of its first 3 seeds, fewer than 3"):
+        timestep.first_kept("training", 3, tt)

@@ -112,13 +112,15 @@ def first_kept(range_name, count, library):
     """The first count nets of a seed range that lie within the characterised range."""
     if range_name not in netgen.RANGES:
         raise NetError(f"unknown seed range '{range_name}' (training or unseen)")
-    kept, seed = [], netgen.RANGES[range_name]
-    while len(kept) < count:
+    first = netgen.RANGES[range_name]
+    kept = []
+    for seed in range(first, first + netgen.CANDIDATES):
         drawn = netgen.draw_net(seed)
         if not loads.violations(drawn, library):
             kept.append(drawn)
-        seed += 1
-    return kept
+        if len(kept) == count:
+            return kept
+    raise NetError(f"the {range_name} range keeps {len(kept)} of its first {netgen.CANDIDATES} seeds, fewer than {count}")
 
 
 @dataclasses.dataclass

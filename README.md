@@ -65,7 +65,7 @@ Two benches prove the engine against ngspice on the nets of tests/cases/nets (wr
 
 ### Nets and writers
 
-The net generator draws coupled sets from a seed and the layer table of the asap7 platform (M2 to M5): one victim tree of up to 40 nodes with 1 to 8 sinks, 1 to 6 aggressor trees driven by INVx2, segments of 2 to 80 um that are lumped or distributed, and facing segment pairs on the same layer. A victim segment can have an aggressor on each side, with 10 to 85% of its capacitance coupled on both sides together. Drivers and receivers are cells of our Liberty. A generated net holds wire capacitance alone (`"pin_capacitance": "from_liberty"`), and each receiver's pin capacitance is placed on its sink node before any moment is taken. A draw is kept only if, with every tree as victim in every mode, y1 stays within the driver's max_capacitance and the driver's slower output transition at y1 within the max_transition of its receivers. Seeds 0 to 999 are the training range and seeds from 100000 up the unseen range. `gull-trace nets` prints the rejections by reason and a census of the kept nets (set size, nodes, coupling share, the opposite and same over quiet Elmore delay at the worst sink, and how often the same mode's pi model is a capacitor) beside the figures of an extraction of a routed ASAP7 design. A sample of each range is committed in tests/cases/nets/training and tests/cases/nets/unseen, written by `gull-trace nets --range training --candidates 20 --out tests/cases/nets/training` and `gull-trace nets --range unseen --candidates 8 --out tests/cases/nets/unseen`.
+The net generator draws coupled sets from a seed and the layer table of the asap7 platform (M2 to M5): one victim tree of up to 40 nodes with 1 to 8 sinks, 1 to 6 aggressor trees driven by INVx2, segments of 2 to 80 um that are lumped or distributed, and facing segment pairs on the same layer. A victim segment can have an aggressor on each side, with 10 to 85% of its capacitance coupled on both sides together. Drivers and receivers are cells of our Liberty. A generated net holds wire capacitance alone (`"pin_capacitance": "from_liberty"`), and each receiver's pin capacitance is placed on its sink node before any moment is taken. A draw is kept only if, with every tree as victim in every mode, y1 stays within the driver's max_capacitance, the driver's slower output transition within the max_transition of its receivers, and each sink's slew within its own receiver's max_transition. The check never enumerates the 3^n modes of a set. y1 and every sink's Elmore delay are linear in each aggressor's direction, so each extreme is the victim's own term plus the magnitude of every aggressor's term, which for coupling capacitors is every coupled aggressor switching the other way (the greatest y1 and delays) or the same way (the least y1). The driver's slew is bounded over that y1 interval by its table at both ends and at every grid load between them, and a sink's slew is the root-sum-square of that bound and ln(9) times the sink's greatest Elmore delay. The tests check a set of 40 trees (tests/cases/nets/range), whose victim has 3^39 modes, and hold the extremes to the enumeration on sets of up to 6 trees. Seeds 0 to 999 are the training range and seeds from 100000 up the unseen range. `gull-trace nets` prints the rejections by reason and a census of the kept nets (set size, nodes, coupling share, the opposite and same over quiet Elmore delay at the worst sink, and how often the same mode's pi model is a capacitor) beside the figures of an extraction of a routed ASAP7 design. A sample of each range is committed in tests/cases/nets/training and tests/cases/nets/unseen, written by `gull-trace nets --range training --candidates 20 --out tests/cases/nets/training` and `gull-trace nets --range unseen --candidates 8 --out tests/cases/nets/unseen`.
 
 ```
 gull-trace nets --range training --out build/nets/training      # 1000 candidates, with the rejections by reason
@@ -104,6 +104,7 @@ The net bench times drawn nets twice, at transistor level in ngspice and in Open
 ```
 gull-trace drift --seeds 100000:100199                  # build/drift/100000-100199.csv and .md
 .venv/bin/python -m gull_trace.bench drift              # the 12 unseen nets of signoff's drift rows
+gull-trace timestep --range training --rule step --rule fixed --reference   # the deck's step rule, build/timestep
 ```
 
 One deck (gull_trace/decks/net.sp) is written for each run of a net:
@@ -115,11 +116,13 @@ One deck (gull_trace/decks/net.sp) is written for each run of a net:
 | receivers | the real receiver cell at every sink, its other inputs tied high (a flop's CLK held high), each output loaded with 1 fF |
 | lines | N symmetric pi sections, N = max(2, ceil(length / 5 um)), couplings split between facing section ends |
 | start | `uic` with every net node at its first level, 100 ps to settle (400 ps behind a flop driver) |
-| step | maximum step of 1/25 of the fastest input ramp, between 0.05 and 1 ps |
+| step | ngspice's truncation-error control at trtol=0.2 (in the `.options` line) under a maximum step of 10 ps, from a first step of 1 fs |
 
 Each net and victim edge has a quiet run (aggressor inputs held), five same and five opposite runs at skews of -1, -0.5, 0, 0.5 and 1 times the victim driver's output slew, and the net has two glitch runs (victim held low with the aggressors rising, held high with them falling). The skew places each aggressor's input ramp so that its driver's output 50% point lands at the victim driver's plus the skew, both taken from OpenSTA's arrivals with the mode's reduced model. ngspice gives at the driver pin and at every victim receiver the arrival from the victim driver input's 50% point to the node's last 50% crossing, the 10 to 90% slew of the same edge, and in the glitch runs the peak as a share of vdd. The mode's figure is the latest arrival over the skews in the opposite mode, the earliest in the same mode and the zero-skew run in the quiet mode.
 
-OpenSTA times the Verilog netlist of the net with our Liberty and `set_input_transition` of each driver input from the net file, once with detailed.spef and once with each mode's reduced model (load model `elmore`). The reduced model goes in as reduced_MODE.tcl, whose commands carry each mode's target itself, so that a tree moved to a feasible `*D_NET` does not move the bench's figure. A failed ngspice run or measure, a receiver cell that our Liberty lacks, a net outside the characterised range and any OpenSTA warning stop the bench, and no figure is filled in.
+The step rule was chosen by a second simulation on the decks of the first 12 kept nets of the training range. Each deck was run again at a fixed maximum step of a 100th of the fastest input ramp (a quarter of the fixed step that the decks used before), and every arrival and slew had to stay within 0.5% or 0.1 ps of it, every glitch peak within 0.5% or 0.001 vdd. A reference at a quarter of the new maximum step would show nothing, because at a fast edge the controlled step already lies below it. `gull-trace timestep` runs such comparisons and times every deck in ngspice's processor time, and the figures are in "Results" (section Net bench). The tests repeat the comparison on one delay run and one glitch run.
+
+OpenSTA times the Verilog netlist of the net with our Liberty and `set_input_transition` of each driver input from the net file, once with detailed.spef and once with each mode's reduced model (load model `elmore`). The reduced model goes in as reduced_MODE.tcl, whose commands carry each mode's target itself, so that a tree moved to a feasible `*D_NET` does not move the bench's figure. A failed ngspice run or measure, a receiver cell that our Liberty lacks, a net outside the characterised range and any OpenSTA warning stop the bench, and no figure is filled in. The bench and `gull-trace drift` also list every victim receiver whose ngspice slew passes its max_transition in some run, which the generator's bound cannot always foresee.
 
 Everything not built yet stands in signoff/pending, one row each with its reason.
 
@@ -151,7 +154,7 @@ The tests compare figures in the field's units (ps, fF, fJ, pW). `pytest.approx`
 
 | folder | contents |
 |---|---|
-| gull_trace/ | kit adapter, ngspice runner, job runner, characteriser (char/), Liberty reader (library.py), net files, moment engine and net generator (rc/), writers (write/), OpenSTA runner and its Tcl (opensta.py, sta/), Yosys mapping (synthesis.py), OpenSTA's wire delay (wire_delay.py), moment proof, net bench and the reduced SPEF study (study/), spec figures (bench.py), deck templates (decks/) |
+| gull_trace/ | kit adapter, ngspice runner, job runner, characteriser (char/), Liberty reader (library.py), net files, moment engine and net generator (rc/), writers (write/), OpenSTA runner and its Tcl (opensta.py, sta/), Yosys mapping (synthesis.py), OpenSTA's wire delay (wire_delay.py), moment proof, net bench, the net deck step study and the reduced SPEF study (study/), spec figures (bench.py), deck templates (decks/) |
 | benchmarks/ | timing of the moment engine |
 | liberty/ | committed Liberty, Verilog models and the characterisation report (generated) |
 | signoff/ | gull.toml, the locked gull.limits.toml, the pending list |

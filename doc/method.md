@@ -17,14 +17,14 @@ The generator draws each net from its seed with NumPy's default generator:
 | cells | victim driver INVx1/A, NAND2xp5/A or /B, or DFFHQNx1/CLK; aggressor driver INVx2/A; receivers INVx1/A, NAND2xp5/A or /B, DFFHQNx1/D |
 | input slew | 10 to 160 ps (log-uniform) |
 
-The layer table is the asap7 platform's (M2 46.2 ohm/um and 0.185 fF/um, M3 36.3 and 0.154, M4 20.3 and 0.189, M5 19.3 and 0.172). A draw is kept only if, with every tree taken as victim in every mode, y1 is within its driver's max_capacitance and the driver's slower output transition at y1 (our Liberty, at the root's input slew) is within the smallest max_transition of its receivers. Seeds 0 to 999 form the training range and seeds 100000 to 100999 the unseen range.
+The layer table is the asap7 platform's (M2 46.2 ohm/um and 0.185 fF/um, M3 36.3 and 0.154, M4 20.3 and 0.189, M5 19.3 and 0.172). A draw is kept only if, with every tree taken as victim in every mode, y1 is within its driver's max_capacitance, the driver's slower output transition (our Liberty, at the root's input slew) is within the smallest max_transition of its receivers, and each sink's slew is within its own receiver's max_transition. Seeds 0 to 999 form the training range and seeds 100000 to 100999 the unseen range.
 
-| range | candidates | kept | y1 past max_capacitance (victim, aggressor) | slew past max_transition (victim, aggressor) |
-|---|---:|---:|---:|---:|
-| training | 1000 | 697 | 274, 0 | 29, 1 |
-| unseen | 1000 | 713 | 250, 0 | 37, 0 |
+| range | candidates | kept | y1 past max_capacitance (victim, aggressor) | driver slew past max_transition (victim, aggressor) | sink slew past max_transition (victim, aggressor) | sink slews alone |
+|---|---:|---:|---:|---:|---:|---:|
+| training | 1000 | 690 | 274, 0 | 29, 1 | 36, 28 | 7 |
+| unseen | 1000 | 709 | 250, 0 | 37, 0 | 40, 12 | 4 |
 
-A candidate can fail on more than one tree, so the reasons can add to more than the rejections. The figures come from `gull-trace nets --range training` and `--range unseen` on commit 5912e6b with the tt library of that commit, 10 and 12 s each on one core. The worst mode of each tree is found over all 3^n modes of its n aggressors at once, because y1 is linear in each aggressor's direction. Below the first load of a table the driver's slew is extrapolated, as OpenSTA does, because a same-mode aggressor load can fall below INVx2's 1.44 fF. The census of the kept nets is in doc/results.md (Net generator).
+A candidate can fail on more than one tree, so the reasons can add to more than the rejections. The figures come from `gull-trace nets --range training` and `--range unseen` on commit fddc8e2, 6 and 8 s each on one core. No mode is enumerated. y1 and each sink's Elmore delay are linear in each aggressor's direction, so each extreme is the victim's own term plus the magnitude of every aggressor's term, and the driver's slew is bounded over the y1 interval by its table at both ends and at the grid loads between them. A sink's slew is the root-sum-square of that bound and ln(9) times its greatest Elmore delay. Below the first load of a table the driver's slew is extrapolated, as OpenSTA does, because a same-mode aggressor load can fall below INVx2's 1.44 fF. The census of the kept nets is in doc/results.md (Net generator).
 
 ## One sample net
 

@@ -72,12 +72,14 @@ The generator is meant to draw the coupled sets that an extractor gives on a rou
 | figure | training median | p90 | max or min | unseen median | p90 | max or min | extraction median | p90 | max or min |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
 | coupled set, nets (max) | 5 | 7 | 7 | 5 | 7 | 7 | 5 | 14 | |
-| coupled set, nodes (max) | 87 | 211 | 458 | 85 | 204 | 522 | 71 | 304 | |
-| victim coupling share (max) | 0.458 | 0.719 | 0.837 | 0.468 | 0.739 | 0.846 | 0.36 | 0.59 | 0.85 |
+| coupled set, nodes (max) | 87 | 212 | 458 | 85 | 203 | 522 | 71 | 304 | |
+| victim coupling share (max) | 0.459 | 0.719 | 0.837 | 0.467 | 0.739 | 0.846 | 0.36 | 0.59 | 0.85 |
 | opposite over quiet Elmore, worst sink (max) | 1.37 | 1.58 | 1.77 | 1.38 | 1.59 | 1.79 | 1.45 | | 1.92 |
-| same over quiet Elmore, worst sink (min) | 0.631 | 0.869 | 0.228 | 0.621 | 0.877 | 0.205 | 0.55 | | 0.08 |
+| same over quiet Elmore, worst sink (min) | 0.632 | 0.873 | 0.228 | 0.622 | 0.877 | 0.205 | 0.55 | | 0.08 |
 
-The same mode's pi model falls back to a capacitor (y2 >= 0) on 266 of the 697 kept training victims (38%) and on 170 of the 221 whose coupling share is above 0.59 (77%). On the unseen range the counts are 284 of 713 (40%) and 191 of 235 (81%). The figures come from `gull-trace nets --range training --out DIR` and `--range unseen` on commit 5912e6b, 1000 candidates each.
+The same mode's pi model falls back to a capacitor (y2 >= 0) on 266 of the 690 kept training victims (39%) and on 170 of the 219 whose coupling share is above 0.59 (78%). On the unseen range the counts are 282 of 709 (40%) and 189 of 233 (81%). The figures come from `gull-trace nets --range training --out DIR` and `--range unseen` on commit fddc8e2, 1000 candidates each, 6 and 8 s on one core.
+
+The range check bounds every sink's slew as well as the driver's (see the README). A sink slew stands among the reasons of a rejection 36 times at a victim receiver and 28 times at an aggressor receiver in the training range, and 40 and 12 times in the unseen range. 7 training and 4 unseen candidates are rejected for sink slews alone, which the checks of y1 and the driver's slew had kept (training seeds 15, 134, 197, 226, 299, 728 and 884, unseen seeds 100101, 100184, 100505 and 100684). The worst of these bounds is 367.6 ps at a receiver of training seed 134, and the least 320.2 ps on unseen seed 100184, against the 320 ps top of the tables. The kept nets went from 697 to 690 (training) and from 713 to 709 (unseen). Against the census of commit 5912e6b, before the sink bound, every median and p90 moved by less than 0.01 and no extreme moved.
 
 The medians of set size, delay ratios and nodes lie near the extraction's, while its tails are not all reached:
 - A set has at most 7 nets (6 aggressors), against a p90 of 14 in the extraction.
@@ -132,6 +134,74 @@ What the rows show:
 
 These figures were computed from the CSV with a short script, which is not part of the kit.
 
+The same seeds were run again with the step rule and the range check of commit fddc8e2 (`gull-trace --jobs 7 drift --seeds 100000:100199`, 1576 s on 7 cores of the same 8-core machine, reported again on fddc8e2 from its cached runs). The check kept 147 nets. It rejected 44 for y1, 7 for the victim driver's slew and now 9 for a victim receiver's slew and 2 for an aggressor receiver's, which took out seed_100101 and seed_100184. The 3528 decks took 10763 s of ngspice processor time (3.05 s a deck at the mean, 2.38 s at the median, 6.22 s at p90, 17.3 s at worst). The older run's ngspice time was taken in another way, and the two are not compared here.
+
+| mode | edge | receivers | detailed median % | detailed worst % | detailed worst ps | reduced median % | reduced worst % | reduced worst ps |
+|---|---|---:|---:|---:|---:|---:|---:|---:|
+| quiet | rise | 425 | +3.31 | +9.91 | +8.90 | +3.04 | +7.39 | +6.63 |
+| quiet | fall | 425 | +3.39 | +12.03 | +9.43 | +3.42 | +9.38 | +7.36 |
+| same | rise | 425 | +40.90 | +2558.33 | +86.61 | +18.81 | +1140.90 | +39.46 |
+| same | fall | 425 | +45.55 | +10544.94 | +88.25 | +23.82 | +3612.83 | +44.61 |
+| opposite | rise | 425 | -20.12 | -71.62 | -208.63 | -6.91 | -52.96 | -154.28 |
+| opposite | fall | 425 | -18.32 | -55.95 | -107.10 | -5.36 | -26.28 | -47.54 |
+
+| victim held | receivers | median glitch peak (vdd) | largest glitch peak (vdd) |
+|---|---:|---:|---:|
+| low, aggressors rise | 425 | 0.1164 | 0.4451 |
+| high, aggressors fall | 425 | 0.1374 | 0.4985 |
+
+Against the older run the worst errors moved by at most 0.03 ps and the medians by up to 1.0 point, over 7 receivers fewer in each row (the two nets that left). The summary now lists every victim receiver whose ngspice slew passes its max_transition in some run. 54 of the 147 kept nets have one, in 342 rows of the opposite mode and 5 of the same mode, the worst 596.6 ps on seed_100031 against the tables' 320 ps. In the opposite mode the slew grows with the skew (seed_100031 rising: 212 ps at skew -1, 326 ps at 0, 589 ps at +1), because an aggressor that switches the other way after the victim's edge pulls the node back below 90% and its last crossing comes after the aggressor's own edge. The range check reads static loads and cannot see that, so the nets stand by name in signoff/pending under `gull-trace:netgen:range_slew`.
+
+### Net deck step
+
+Each net deck leaves its step to ngspice's truncation-error control at trtol=0.2 under a maximum step of 10 ps, from a first step of 1 fs (the README gives the reasons). The rule was chosen on the decks of the first 12 kept nets of the training range (seeds 1 to 22), 288 decks a rule, against the same decks at a fixed maximum step of a 100th of the fastest input ramp. Every arrival and slew at the victim's driver pin and receivers must stay within 0.5% or 0.1 ps of that reference, and every glitch peak within 0.5% or 0.001 vdd. The worst of each kind, as a share of its bound:
+
+| rule | arrival | slew | glitch peak | misses | mean s | median s | p90 s | worst s |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| 10 ps, trtol 1 | 2.255 | 1.115 | 0.552 | 5 | 2.95 | 2.17 | 6.47 | 12.06 |
+| 10 ps, trtol 0.5 | 1.378 | 0.704 | 0.224 | 1 | 3.42 | 2.47 | 7.36 | 14.89 |
+| 10 ps, trtol 0.3 | 0.946 | 0.602 | 0.170 | 0 | 3.86 | 2.96 | 8.76 | 14.11 |
+| 10 ps, trtol 0.2 (chosen) | 0.679 | 0.445 | 0.135 | 0 | 4.24 | 3.16 | 9.46 | 17.57 |
+| 5 ps, trtol 0.5 | 1.299 | 0.802 | 0.224 | 1 | 3.49 | 2.58 | 7.35 | 13.61 |
+| 2 ps, trtol 1 | 0.583 | 0.844 | 0.553 | 0 | 3.65 | 2.63 | 8.16 | 13.31 |
+| a 25th of the fastest ramp, trtol 7 (before) | 0.518 | 0.507 | 0.544 | 0 | 6.23 | 3.88 | 14.36 | 24.27 |
+
+Times are ngspice's processor time a deck. The rule before ran 282 of its 288 decks. The other 6 (training seed_11, victim falling in the same mode and held high) stopped at 9 fs with "timestep too small", which is why every controlled rule starts at 1 fs. The worst arrivals of the coarser rules all lie at a driver pin in the opposite mode at zero skew, where the aggressor holds the waveform just past 50% and the crossing falls between two long steps: training seed_19 has 114.56 ps in the reference, 113.27 ps at trtol 1 and 114.17 ps at the chosen rule. The committed test net drift_pair has the same shape (0.282 ps at trtol 1, 0.34 of the bound at the chosen rule), and `test_deck_step_against_the_reference` holds it with one glitch run. We took trtol=0.2 over the faster 2 ps and trtol 1 because its worst lies further inside every bound. The figures come from `gull-trace --jobs 2 --build DIR timestep --range training --nets 12 --rule 10:1 --rule 10:0.5 --rule 10:0.3 --rule 10:0.2 --rule 5:0.5 --rule 2:1 --rule fixed --reference` on commit fddc8e2, whose runs had been made with 7 jobs on this 8-core machine by the same command on the uncommitted tree before it, with the same deck texts.
+
+The drift bench's 12 unseen nets ran both rules in one run, the decks of each run side by side, with `gull-trace --jobs 7 --build DIR timestep --range unseen --nets 12 --rule fixed --rule step` (deck times and drift rows from the same runs, reported on commit fddc8e2):
+
+| figure | before (a 25th of the fastest ramp, trtol 7) | after (10 ps, trtol 0.2) | after over before |
+|---|---:|---:|---:|
+| decks | 288 | 288 | |
+| ngspice time, s | 1228 | 848 | 0.691 |
+| mean a deck, s | 4.26 | 2.94 | 0.691 |
+| median, s | 3.23 | 2.49 | 0.771 |
+| p90, s | 8.16 | 5.94 | 0.727 |
+| worst, s | 11.78 | 8.88 | 0.754 |
+
+With 7 decks at once on 8 cores a deck ran faster than in CI on 2 cores (7.6 s at the mean before), so the ratios carry over and the seconds do not. At 0.69 of the old mean a net of the bench costs about 126 core-s, against the 91 core-s that the architecture's Budgets take from a probe at trtol=1, which misses the bound here.
+
+The drift figures of signoff's rows before and after:
+
+| figure (%) | before | after |
+|---|---:|---:|
+| drift_quiet_detailed_worst | +8.9278 | +8.9161 |
+| drift_quiet_detailed_median | +4.3448 | +4.3246 |
+| drift_quiet_reduced_worst | +6.6492 | +6.6378 |
+| drift_quiet_reduced_median | +4.4055 | +4.3975 |
+| drift_same_detailed_worst | +3217.0305 | +3226.2862 |
+| drift_same_detailed_median | +62.8746 | +62.8656 |
+| drift_same_reduced_worst | +1490.5669 | +1495.0051 |
+| drift_same_reduced_median | +29.4144 | +29.4191 |
+| drift_opposite_detailed_worst | -65.2982 | -65.2960 |
+| drift_opposite_detailed_median | -25.3442 | -25.3344 |
+| drift_opposite_reduced_worst | -46.5339 | -46.5304 |
+| drift_opposite_reduced_median | -7.6913 | -7.7036 |
+
+No ngspice figure at a victim pin moved by more than 0.075 ps (quiet, the falling driver pin of seed_100004), and the same and opposite modes moved by at most 0.062 and 0.061 ps, so no drift figure moved by 0.2 ps. The same mode's worst percentages moved by 9 and 4 points because they sit on a receiver that the aggressors drive past 50% about 2 ps after the victim's input (66.72 ps of error on 2.07 ps before, 66.71 ps on 2.07 ps after).
+
+The same run lists the victim receivers whose ngspice slew passes their max_transition of 320 ps in some run, with either rule, although the range check keeps these nets. All are in the opposite mode, and the slew grows with the skew: seed_100010 reaches 519.1 ps rising and 494.3 ps falling at r_victim_1/A (skew +1), seed_100005 474.6 ps at all four receivers, seed_100001 336.6 ps at r_victim_1/D and seed_100009 328.1 ps at r_victim_2/A. An aggressor that switches the other way while the victim is still in its edge holds the node back, and no bound from the table slew and the Elmore delay sees that. They stand in signoff/pending under `gull-trace:netgen:range_slew`.
+
 ### Deck checks
 
 Every line is cut into max(2, ceil(length / 5 um)) symmetric pi sections. On 80 um lines of each layer coupled at 85% to an INVx2 aggressor (tests/cases/nets/drift), the receiver arrival in the opposite mode at zero skew moves by 0.003% at most between N and 2N sections:
@@ -143,7 +213,7 @@ Every line is cut into max(2, ceil(length / 5 um)) symmetric pi sections. On 80 
 | M4 | 179.926 | 179.922 | +0.002 | 288.87 | 288.88 |
 | M5 | 164.602 | 164.598 | +0.002 | 262.48 | 262.49 |
 
-The figures come from a script that runs `drift.decks` at both section counts on commit 5912e6b. `test_sectioning_error_per_layer` holds the same runs to 0.1%, and `test_production_deck_against_finer_sections_and_step` holds arrival, slew and glitch peak of one net against twice the sections and a quarter of the time step to 0.5%.
+The figures come from a script that runs `drift.decks` at both section counts on commit 5912e6b. `test_sectioning_error_per_layer` holds the same runs to 0.1%, and `test_deck_step_against_the_reference` holds arrival, slew and glitch peak of one delay run and one glitch run of the same kind of net against the step rule's reference.
 
 ## Reduced SPEF
 
