@@ -3,8 +3,12 @@ import re
 
 import pytest
 
-from gull_trace.rc import NetError, loads
+from gull_trace import spice
+from gull_trace.rc import NetError, loads, net
 from gull_trace.study import drift, timestep
+
+from conftest import CASES, TT
+from test_drift import hand_figures
 
 PICO = 1e-12
 RISE = drift.Run("rise", "quiet")
@@ -194,7 +198,65 @@ def test_first_kept_nets_lie_within_the_range(tt):
     assert not any(loads.violations(item, tt) for item in found)
 
 
+def test_first_kept_refuses_no_nets(tt):
+    with pytest.raises(NetError, match="0 nets asked for"):
+        timestep.first_kept("training", 0, tt)
+
+
 def test_first_kept_stops_at_the_end_of_the_drawn_seeds(tt, monkeypatch):
     monkeypatch.setattr(timestep.netgen, "CANDIDATES", 3)
     with pytest.raises(NetError, match="keeps 2 of its first 3 seeds, fewer than 3"):
         timestep.first_kept("training", 3, tt)
+
+
+# RULES SIDE BY SIDE
+def fake_run(failing):
+    """A stand-in for spice.run: every measure of a deck from its text, the reference 0.01 ps later, and a failure for
+    the decks that failing picks."""
+    def run(deck):
+        text = deck.text()
+        if failing(text):
+            raise spice.SpiceError(f"{deck.folder()}: timestep too small")
+        later = 0.01e-12 if "trtol=1 " in text else 0.0
+        values = {}
+        for name in spice.measure_names(text):
+            if name.startswith("peak"):
+                values[name] = 0.1 if " max " in text else 0.6
+            else:
+                values[name] = (50e-12 if name.startswith("arrival") else 20e-12) + later
+        return spice.Result(values, deck.folder(), False, 1.5)
+    return run
+
+
+@pytest.fixture
+def side_by_side(tt, tmp_path, monkeypatch, kit_root):
+    found = net.load(CASES / "nets" / "drift" / "drift_pair.json")
+    monkeypatch.setattr(timestep.jobs, "map_all", lambda function, items, jobs=None, label="": [function(item) for item in items])
+    monkeypatch.setattr(drift, "sta_job", lambda item: hand_figures(item[0], tt))
+
+    def measure(failing, rules=(drift.STEP, drift.FIXED), reference=drift.REFERENCE):
+        monkeypatch.setattr(timestep.spice, "run", fake_run(failing))
+        return timestep.measure([found], TT, tmp_path / "sta", "pytest", list(rules), reference, build=tmp_path / "build",
+                                runs_folder=tmp_path / "runs")
+    return measure
+
+
+def test_a_rule_whose_deck_fails_is_out_and_the_others_count(side_by_side):
+    step, fixed = side_by_side(lambda text: "trtol=7" in text and "victim rise, quiet" in text.splitlines()[0])
+    assert [(name, run) for name, run, _ in fixed.failures] == [("drift_pair", "victim rise, quiet")]
+    assert (fixed.rows, fixed.times.decks, fixed.times.total) == ([], 23, pytest.approx(34.5))
+    assert not step.failures and len(step.rows) == 2 * 3 * 3
+    assert step.times.decks == 24
+    # the slews lie 0.01 ps from the reference's 20.01 ps, whose bound is 0.5% of it
+    assert max(item.share for item in step.differences) == pytest.approx(0.01 / (0.005 * 20.01), rel=1e-6)
+    assert {item.kind for item in step.differences} == {"arrival", "slew", "peak"}
+
+
+def test_a_failed_reference_stops_the_study(side_by_side):
+    with pytest.raises(timestep.StepError, match="the reference deck failed: drift_pair, victim held low"):
+        side_by_side(lambda text: "trtol=1 " in text and "victim held low" in text.splitlines()[0])
+
+
+def test_no_rule_to_run_is_refused(side_by_side):
+    with pytest.raises(timestep.StepError, match="no step rule"):
+        side_by_side(lambda text: False, rules=())

@@ -112,6 +112,8 @@ def first_kept(range_name, count, library):
     """The first count nets of a seed range that lie within the characterised range."""
     if range_name not in netgen.RANGES:
         raise NetError(f"unknown seed range '{range_name}' (training or unseen)")
+    if count < 1:
+        raise NetError(f"{count} nets asked for")
     first = netgen.RANGES[range_name]
     kept = []
     for seed in range(first, first + netgen.CANDIDATES):

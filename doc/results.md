@@ -202,6 +202,10 @@ No ngspice figure at a victim pin moved by more than 0.075 ps (quiet, the fallin
 
 The same run lists the victim receivers whose ngspice slew passes their max_transition of 320 ps in some run, with either rule, although the range check keeps these nets. All are in the opposite mode, and the slew grows with the skew: seed_100010 reaches 519.1 ps rising and 494.3 ps falling at r_victim_1/A (skew +1), seed_100005 474.6 ps at all four receivers, seed_100001 336.6 ps at r_victim_1/D and seed_100009 328.1 ps at r_victim_2/A. An aggressor that switches the other way while the victim is still in its edge holds the node back, and no bound from the table slew and the Elmore delay sees that. They stand in signoff/pending under `gull-trace:netgen:range_slew`.
 
+### CI time
+
+`.ci/run` on a clean clone of commit 67fcfd2, held to 2 cores of this machine by `taskset -c 0,1` and with an empty HOME, passed in 762 s: the tests 164 s, the CI sample 125 s and `signoff run signoff/gull.toml` 473 s. Within signoff the spec stage (moment and Elmore benches and the drift bench on its 12 nets) took 435 s, the arcs 117 s, logic 44 s and the faults 37 s. The drift figures that signoff printed there equal those of the "after" column above to the digits shown.
+
 ### Deck checks
 
 Every line is cut into max(2, ceil(length / 5 um)) symmetric pi sections. On 80 um lines of each layer coupled at 85% to an INVx2 aggressor (tests/cases/nets/drift), the receiver arrival in the opposite mode at zero skew moves by 0.003% at most between N and 2N sections:
