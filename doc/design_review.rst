@@ -702,7 +702,8 @@ Review of the net deck cost, the range check and the fit's counts
 
 The net deck's step moved to ngspice's truncation-error control, the range check
 became linear in the number of trees and bounds the receivers' slews, and the
-fit's counts were cut to seeds 0 to 299 and 24 held-out nets in CI.
+plan for the fit now trains it on seeds 0 to 299 and gates it in CI on 24 nets of
+the unseen range.
 
 .. list-table::
    :header-rows: 1
@@ -754,14 +755,14 @@ fit's counts were cut to seeds 0 to 299 and 24 held-out nets in CI.
        delay run and one glitch run, and ``test_deck_step_options`` holds
        trtol and the steps in the deck text.
    * - N3
-     - A worst-error gate on 24 held-out nets says little about the rest
+     - A worst-error gate on 24 unseen nets says little about the rest
      - With no miss on 24 nets the share of failing nets is bounded only at
        11.7% (95% confidence), and a fit that misses on 2 of 224 nets passes a
        24-net set 80% of the time. The elmore model's quiet fall worst is
        4.91 ps on 12 nets and 7.35 ps on 149.
      - high
      - The fit's terms are chosen by cross-validation within seeds 0 to 299,
-       the CI row is named as the worst over its 24 nets, and 200 held-out
+       the CI row is named as the worst over its 24 nets, and 200 unseen
        nets from seeds never run before are scored at every review.
      - Not built yet. It comes with the fit, and ``gull-trace:fit:delay`` in
        signoff/pending names it.

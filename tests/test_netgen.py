@@ -127,6 +127,11 @@ def test_report_counts_every_candidate(tt):
     assert sum(report.reasons.values()) >= 20 - len(report.kept)
     assert report.lines()[0] == f"seeds 0 to 19: 20 candidates, {len(report.kept)} kept, {20 - len(report.kept)} rejected"
 
+    # seed 15 passes y1 and its driver's slew, and its victim's receivers pass 320 ps after the wire
+    assert report.sinks_alone == 1 and "  1 of them for sink slews alone" in report.lines()
+    assert "  1 with sink slew past the max_transition of a victim receiver" in report.lines()
+    assert "seed_15" not in [item.name for item in report.kept]
+
 
 # RANGE BOUND
 def single(capacitance, receiver="WIDE", pin="A", driver="DRIVER", resistance=100.0):
