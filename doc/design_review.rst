@@ -728,10 +728,12 @@ the unseen range.
      - ``gull-trace timestep --range unseen --rule fixed --rule step`` on
        commit fddc8e2 timed both rules on the drift bench's 12 nets in one
        run. The chosen rule (trtol=0.2, see N2) takes 0.69 of the old mean
-       (0.77 of the median, 0.73 of p90, 0.75 of the worst), so a net costs
-       about 126 core-s and not the 91 that the probe's trtol=1 promised. The
-       fit's cost row in signoff/pending carries the new figure, and the
-       time of each CI stage is in the closing note of the landing.
+       (0.77 of the median, 0.73 of p90, 0.75 of the worst), so a net that
+       cost 182 core-s would cost about 126 and not the 91 that the probe's
+       trtol=1 promised. In ``.ci/run`` on 2 cores of this machine the drift
+       bench took 768 s of ngspice time, 64 core-s a net, and the whole run
+       762 s ("Results", section Net bench). The fit's cost row in
+       signoff/pending carries the new figures.
    * - N2
      - A second simulation at a quarter of the maximum step cannot see
        truncation error

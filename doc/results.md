@@ -179,7 +179,7 @@ The drift bench's 12 unseen nets ran both rules in one run, the decks of each ru
 | p90, s | 8.16 | 5.94 | 0.727 |
 | worst, s | 11.78 | 8.88 | 0.754 |
 
-With 7 decks at once on 8 cores a deck ran faster than in CI on 2 cores (7.6 s at the mean before), so the ratios carry over and the seconds do not. At 0.69 of the old mean a net of the bench costs about 126 core-s, against the 91 core-s that the architecture's Budgets take from a probe at trtol=1, which misses the bound here.
+With 7 decks at once on 8 cores a deck ran faster than in CI on 2 cores (7.6 s at the mean before), so the ratios carry over and the seconds do not. At 0.69 of the old mean, a net that cost 182 core-s in the earlier CI would cost about 126 core-s on the same host, against the 91 core-s that the architecture's Budgets take from a probe at trtol=1, which misses the bound here. This machine is faster: in `.ci/run` held to 2 cores (CI time below) the drift bench's 288 decks took 768 s of ngspice time, 2.67 s a deck at the mean (2.18 s median, 5.38 s p90, 9.12 s worst), which is 64 core-s a net.
 
 The drift figures of signoff's rows before and after:
 
