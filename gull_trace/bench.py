@@ -74,17 +74,6 @@ def drift_nets(seeds=DRIFT_SEEDS, library_path=LIBERTY):
     return found
 
 
-def drift_figures(rows):
-    """Worst and median signed error (%) of OpenSTA at the victim's receivers per mode, both edges together."""
-    figures = {}
-    for word in drift.WORDS:
-        for parasitics in drift.PARASITICS:
-            errors = [row.error_pct(parasitics) for row in rows if row.receiver and row.mode == word]
-            figures[f"drift_{word}_{parasitics}_worst_pct"] = drift.worst(errors)
-            figures[f"drift_{word}_{parasitics}_median_pct"] = drift.median(errors)
-    return figures
-
-
 def drift_main(options):
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     if corner != "tt":
@@ -95,7 +84,7 @@ def drift_main(options):
         found = drift_nets()
         rows, glitches = drift.measure_nets(found, LIBERTY, Path(runs).parent / "drift", "python -m gull_trace.bench drift",
                                             runs_folder=runs, jobs_count=options.jobs)
-        figures = drift_figures(rows)
+        figures = drift.spec_figures(rows)
     except (NetError, spice.SpiceError, drift.DriftError, opensta.StaError) as error:
         print(f"bench drift: {error}", file=sys.stderr)
         return 1

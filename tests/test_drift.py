@@ -269,6 +269,8 @@ def test_range_misses_just_past_the_receiver_limit():
     lines = drift.range_lines([inside, past])
     assert lines[-1] == "| n | rise | opposite | r_victim_1/A | 320.0 | 320.0 |"
     assert drift.range_lines([inside]) == ["Every victim receiver's ngspice slew stays within its max_transition in every run."]
+    with pytest.raises(drift.DriftError, match="r_victim_1/A, opposite rise: no slowest slew or max_transition"):
+        drift.range_misses([inside, row(float("nan"))])
 
 
 def test_seed_span_parsing():
@@ -371,12 +373,8 @@ def test_net_outside_the_range_is_refused_before_any_run(tmp_path):
 
 # BENCH
 def test_drift_seeds_are_the_first_kept_of_the_unseen_range(tt):
-    kept, seed = [], netgen.RANGES["unseen"]
-    while len(kept) < 12:
-        if not loads.violations(netgen.draw_net(seed), tt):
-            kept.append(seed)
-        seed += 1
-    assert bench.DRIFT_SEEDS == tuple(kept)
+    kept = timestep.first_kept("unseen", 12, tt)
+    assert bench.DRIFT_SEEDS == tuple(int(item.name.removeprefix("seed_")) for item in kept)
 
 
 def test_drift_nets_refuse_a_training_seed():
@@ -390,7 +388,7 @@ def test_drift_figures_per_mode():
 
     rows = [row(word, edge, 1.0) for word in drift.WORDS for edge in drift.EDGES]
     rows += [row("same", "fall", -4.0), row("same", "rise", 3.0), row("same", "rise", 9.0, pin="d_victim/Y")]
-    figures = bench.drift_figures(rows)
+    figures = drift.spec_figures(rows)
     assert len(figures) == 12
     assert figures["drift_same_detailed_worst_pct"] == pytest.approx(-4.0, abs=1e-9)
     assert figures["drift_same_reduced_worst_pct"] == pytest.approx(4.0, abs=1e-9)
@@ -410,8 +408,8 @@ def test_drift_command_writes_rows_and_summary(tt, tmp_path, monkeypatch, capsys
 
     def measure_nets(found_nets, *arguments, **options):
         measured.extend(found.name for found in found_nets)
-        rows = [drift.Row(found_nets[0].name, edge, word, pin, 0.0, 50 * PICO, 20 * PICO, 55 * PICO, 52 * PICO)
-                for word in drift.WORDS for edge in drift.EDGES for pin in ("d_victim/Y", "r_victim_1/A")]
+        rows = [drift.Row(found_nets[0].name, edge, word, pin, 0.0, 50 * PICO, 20 * PICO, 55 * PICO, 52 * PICO, 21 * PICO,
+                          320 * PICO) for word in drift.WORDS for edge in drift.EDGES for pin in ("d_victim/Y", "r_victim_1/A")]
         return rows, [drift.Glitch(found_nets[0].name, held, "r_victim_1/A", 0.1) for held in drift.GLITCHES]
 
     monkeypatch.setattr(drift, "measure_nets", measure_nets)

@@ -3,7 +3,7 @@ import re
 
 import pytest
 
-from gull_trace import spice
+from gull_trace import cli, spice
 from gull_trace.rc import NetError, loads, net
 from gull_trace.study import drift, timestep
 
@@ -22,7 +22,7 @@ def figure(value, reference, kind="arrival", place="sink_0"):
 
 
 def row(mode, edge, arrival_ps, pin="r_victim_1/A"):
-    return drift.Row("seed_0", edge, mode, pin, 0.0, arrival_ps * PICO, 20 * PICO, 52 * PICO, 51 * PICO)
+    return drift.Row("seed_0", edge, mode, pin, 0.0, arrival_ps * PICO, 20 * PICO, 52 * PICO, 51 * PICO, 21 * PICO, 320 * PICO)
 
 
 # RULES
@@ -260,3 +260,26 @@ def test_a_failed_reference_stops_the_study(side_by_side):
 def test_no_rule_to_run_is_refused(side_by_side):
     with pytest.raises(timestep.StepError, match="no step rule"):
         side_by_side(lambda text: False, rules=())
+
+
+# COMMAND
+def test_timestep_command_writes_its_summary(tt, tmp_path, monkeypatch, capsys):
+    called = {}
+
+    def measure(found, liberty_path, folder, command, rules, reference, **options):
+        called.update(nets=[item.name for item in found], rules=rules, reference=reference)
+        rows = [row(word, edge, 50.0) for word in drift.WORDS for edge in drift.EDGES]
+        return [timestep.Outcome(rule, timestep.times([2.0, 4.0]), rows, [], []) for rule in rules]
+
+    monkeypatch.setattr(timestep, "measure", measure)
+    arguments = ["timestep", "--range", "training", "--nets", "2", "--rule", "fixed", "--rule", "10:0.5", "--out", str(tmp_path)]
+    assert cli.main(arguments) == 0
+    assert called["nets"] == [item.name for item in timestep.first_kept("training", 2, tt)]
+    assert called["rules"][0] == drift.FIXED and called["rules"][1].trtol == 0.5 and called["reference"] is None
+    text = (tmp_path / "training_2.md").read_text()
+    assert "| 10 ps, trtol 0.5 | 2 | 0 | 6 | 3.00 |" in text and text in capsys.readouterr().out
+
+
+def test_timestep_command_refuses_a_garbled_rule(tmp_path, capsys):
+    assert cli.main(["timestep", "--range", "training", "--nets", "1", "--rule", "ten", "--out", str(tmp_path)]) == 1
+    assert "'ten' is not a step rule" in capsys.readouterr().err

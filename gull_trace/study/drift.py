@@ -543,6 +543,18 @@ def net_rows(found, library, figures, results, vdd):
 
 
 # SUMMARY
+def spec_figures(rows):
+    """Worst and median signed error (%) of OpenSTA at the victim's receivers per mode, both edges together, as the
+    drift bench prints them for signoff."""
+    figures = {}
+    for word in WORDS:
+        for parasitics in PARASITICS:
+            errors = [row.error_pct(parasitics) for row in rows if row.receiver and row.mode == word]
+            figures[f"drift_{word}_{parasitics}_worst_pct"] = worst(errors)
+            figures[f"drift_{word}_{parasitics}_median_pct"] = median(errors)
+    return figures
+
+
 def median(values):
     if not values:
         raise DriftError("no value to take the median of")
@@ -585,6 +597,9 @@ def table(rows):
 
 def range_misses(rows):
     """Receiver rows whose ngspice slew leaves the receiver's tables in some run, one row for each pin, edge and mode."""
+    for row in rows:
+        if row.receiver and not (math.isfinite(row.slowest) and math.isfinite(row.max_transition)):
+            raise DriftError(f"net {row.net}, {row.pin}, {row.mode} {row.edge}: no slowest slew or max_transition")
     return [row for row in rows if row.receiver and row.slowest > row.max_transition]
 
 

@@ -3,7 +3,7 @@ import math
 
 import numpy
 
-from .. import bench, jobs, kit, spice
+from .. import jobs, kit, spice
 from ..rc import NetError, loads, netgen
 from . import drift
 
@@ -262,5 +262,5 @@ def summary(outcomes, about):
     for outcome in outcomes:
         lines += ["", f"Drift rows with {outcome.rule.name}:", ""] + drift.table(outcome.rows) + [""]
         lines += drift.range_lines(outcome.rows) + [""]
-        lines += [f"- {name} = {value:.4f}" for name, value in bench.drift_figures(outcome.rows).items()]
+        lines += [f"- {name} = {value:.4f}" for name, value in drift.spec_figures(outcome.rows).items()]
     return "\n".join(lines) + "\n"
