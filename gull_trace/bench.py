@@ -1,11 +1,12 @@
 import argparse
 import os
 import sys
+import time
 from pathlib import Path
 
-from . import jobs, opensta, spice
+from . import jobs, opensta, receivers, spice
 from .rc import NetError, loads, modes, net, netgen
-from .study import ac, drift, steps
+from .study import ac, design_paths, drift, steps
 
 NETS = Path("tests/cases/nets")
 
@@ -85,11 +86,35 @@ def drift_main(options):
         rows, glitches = drift.measure_nets(found, LIBERTY, Path(runs).parent / "drift", "python -m gull_trace.bench drift",
                                             runs_folder=runs, jobs_count=options.jobs)
         figures = drift.spec_figures(rows)
-    except (NetError, spice.SpiceError, drift.DriftError, opensta.StaError) as error:
+    except (NetError, spice.SpiceError, drift.DriftError, opensta.StaError, receivers.ReceiverError) as error:
         print(f"bench drift: {error}", file=sys.stderr)
         return 1
     print("\n".join(drift.table(rows)))
     print("\n".join(drift.range_lines(rows)))
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+# MAPPED-DESIGN PATHS
+def design_paths_main(options):
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    if corner != "tt":
+        print(f"bench design_paths: no Liberty of ours for the {corner} corner", file=sys.stderr)
+        return 1
+    runs = options.runs or runs_folder()
+    started = time.monotonic()
+    try:
+        entries = design_paths.read_list(options.paths)
+        rows = design_paths.measure_paths(entries, LIBERTY, design_paths.RECEIVERS, Path(runs).parent / "design_paths_build",
+                                          runs, options.jobs, "python -m gull_trace.bench design_paths")
+        lines = design_paths.table(rows) + [""] + design_paths.merging_table(rows)
+        figures = design_paths.spec_figures(rows)
+    except (design_paths.DesignPathError, spice.SpiceError, opensta.StaError) as error:
+        print(f"bench design_paths: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    print(f"wall time {time.monotonic() - started:.1f} s with {options.jobs or jobs.cores()} parallel runs")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
@@ -106,14 +131,17 @@ def summary(points):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m gull_trace.bench")
-    parser.add_argument("bench", choices=sorted(FIGURES) + ["drift"])
+    parser.add_argument("bench", choices=sorted(FIGURES) + ["design_paths", "drift"])
     parser.add_argument("--nets", type=Path, default=NETS)
+    parser.add_argument("--paths", type=Path, default=design_paths.PATH_LIST, help="path list of the design_paths bench")
     parser.add_argument("--runs", type=Path, default=None,
                         help="run folders (default: runs in $SIGNOFF_DIR when signoff calls, else build/runs)")
     parser.add_argument("--jobs", type=int, default=None)
     options = parser.parse_args(argv)
     if options.bench == "drift":
         return drift_main(options)
+    if options.bench == "design_paths":
+        return design_paths_main(options)
 
     figure, points = FIGURES[options.bench]
     runs = options.runs or runs_folder()

@@ -3,12 +3,12 @@ import sys
 import time
 from pathlib import Path
 
-from . import jobs, kit, opensta, spice, synthesis
+from . import jobs, kit, opensta, receivers as receiver_models, spice, synthesis
 from .library import LibraryError, load as load_library
-from .char import arcs, liberty, measure, run, verilog
+from .char import arcs, liberty, measure, receivers as receiver_fit, run, verilog
 from .rc import NetError, loads, modes, net, netgen
 from .study import drift, reduced, timestep
-from .write import netlist, sdf, spef, tcl
+from .write import design, netlist, receivers as receiver_spef, sdf, spef, tcl
 
 LIBRARY_CELLS = ("INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R", "BUFx2_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R",
                  "DFFHQNx1_ASAP7_75t_R", "SDFHx1_ASAP7_75t_R", "DHLx1_ASAP7_75t_R")
@@ -137,22 +137,43 @@ def nets_command(options, command):
 def write_command(options, command):
     found = net.load(options.net)
     found_library = load_library(options.liberty)
+    try:
+        found_receivers = receiver_models.load(options.receivers)
+    except receiver_models.ReceiverError as error:
+        raise NetError(str(error)) from None
     out = options.out
     out.mkdir(parents=True, exist_ok=True)
-    reductions = spef.Reductions(found, found_library, options.load_model)
+
+    # the user's SPEF and the SDF take the Liberty pins, the study's files and the commands the receiver models
+    plain = spef.Reductions(found, found_library, options.load_model)
+    reductions = spef.Reductions(found, found_library, options.load_model, receivers=found_receivers)
     written = {f"{found.name}.v": netlist.write(found, found_library, command),
-               "detailed.spef": spef.detailed(found, found_library, command)}
+               "detailed.spef": spef.detailed(found, found_library, command),
+               "detailed_receivers.spef": spef.detailed(found, found_library, command, receivers=found_receivers)}
     for word in spef.WORDS:
         written[f"reduced_{word}.spef"] = spef.study(reductions, word, command)
     for bound in spef.BOUNDS:
-        written[f"{bound}.spef"] = spef.bounded(reductions, bound, command)
+        written[f"{bound}.spef"] = spef.bounded(plain, bound, command)
     for word in spef.WORDS:
         written[f"reduced_{word}.tcl"] = tcl.reduced(reductions, word, command)
     written["reduced.tcl"] = tcl.bounded(reductions, command)
-    written["interconnect.sdf"] = sdf.interconnect(reductions, command)
+    written["interconnect.sdf"] = sdf.interconnect(plain, command)
     for name, text in written.items():
         (out / name).write_text(text)
     print(f"{len(written)} files written to {out}: {', '.join(written)}")
+
+
+def receivers_command(options, command):
+    text = receiver_spef.netlist_spef(options.netlist, options.top, options.liberty, options.receivers, command)
+    options.out.parent.mkdir(parents=True, exist_ok=True)
+    options.out.write_text(text)
+    print(f"{text.count('*D_NET ')} nets written to {options.out}, read with read_spef -pin_cap_included {options.out}")
+
+
+def receiver_models_command(options, command):
+    receiver_fit.write_models(options.liberty, options.out, options.corner, options.build, options.build / "runs",
+                              options.jobs, command)
+    print(f"receiver models of {len(receiver_models.load(options.out).pins)} pins written to {options.out}")
 
 
 def arrivals_command(options, command):
@@ -195,12 +216,14 @@ def drift_command(options, command):
     revision = drift.commit()
     start = time.time()
     rows, glitches = drift.measure_nets(found, options.liberty, options.build / "drift" / f"{first}-{last}", command,
-                                        build=options.build, runs_folder=options.build / "runs", jobs_count=options.jobs)
+                                        build=options.build, runs_folder=options.build / "runs", jobs_count=options.jobs,
+                                        receivers_path=options.receivers)
     seconds = time.time() - start
     (out / f"{first}-{last}.csv").write_text(drift.csv_text(rows))
     rejected = ", ".join(f"{count} with {reason}" for reason, count in sorted(reasons.items())) or "none"
     about = [f"command: `{command}`", f"seeds {first} to {last}: {len(found)} nets within the characterised range, "
-             f"rejected: {rejected}", "corner tt, load model elmore for the reduced model", f"commit {revision} at the start",
+             f"rejected: {rejected}", "corner tt, load model elmore for the reduced model",
+             f"receiver models from {options.receivers}", f"commit {revision} at the start",
              f"{time.time() - start:.0f} s on {options.jobs or jobs.cores()} cores, {len(found) * len(drift.runs())} "
              f"ngspice runs"]
     text = drift.summary(rows, glitches, about)
@@ -211,18 +234,23 @@ def drift_command(options, command):
 
 def reduced_command(options, command):
     first = netgen.RANGES[options.range]
+    try:
+        receiver_models.load(options.receivers)
+    except receiver_models.ReceiverError as error:
+        raise reduced.ReducedError(str(error)) from None
     out = options.out
     out.mkdir(parents=True, exist_ok=True)
     revision = drift.commit()
     start = time.time()
-    items = [reduced.Job(seed, options.liberty.resolve(), (options.build / "reduced" / options.range).resolve(), command)
-             for seed in range(first, first + options.candidates)]
+    items = [reduced.Job(seed, options.liberty.resolve(), (options.build / "reduced" / options.range).resolve(), command,
+                         options.receivers.resolve()) for seed in range(first, first + options.candidates)]
     rows = [row for found in jobs.map_all(reduced.measure, items, options.jobs, "nets") for row in found]
     name = f"{options.range}_{options.candidates}"
     (out / f"{name}.csv").write_text(reduced.csv_text(rows))
     kept = len({row.net for row in rows})
     about = [f"command: `{command}`", f"seeds {first} to {first + options.candidates - 1}: {kept} nets within the "
-             "characterised range", "corner tt, load model elmore", f"commit {revision} at the start",
+             "characterised range", "corner tt, load model elmore", f"receiver models from {options.receivers}",
+             f"commit {revision} at the start",
              f"{time.time() - start:.0f} s on {options.jobs or jobs.cores()} cores"]
     text = reduced.summary(rows, about)
     (out / f"{name}.md").write_text(text)
@@ -289,7 +317,21 @@ def main(argv=None):
     writer.add_argument("net", type=Path)
     writer.add_argument("--liberty", type=Path, default=Path("liberty/gull_asap7_tt.lib"))
     writer.add_argument("--load-model", default="elmore", choices=spef.LOAD_MODELS)
+    writer.add_argument("--receivers", type=Path, default=Path("liberty/receivers_tt.json"),
+                        help="receiver models of the pins, for detailed_receivers.spef, reduced_MODE.spef and the commands")
     writer.add_argument("--out", type=Path, required=True)
+    receiving = commands.add_parser("receivers", help="a pins-included SPEF of receiver models alone for a mapped "
+                                                     "netlist without wires")
+    receiving.add_argument("netlist", type=Path)
+    receiving.add_argument("--top", required=True)
+    receiving.add_argument("--liberty", type=Path, default=Path("liberty/gull_asap7_tt.lib"))
+    receiving.add_argument("--receivers", type=Path, default=drift.RECEIVERS)
+    receiving.add_argument("--out", type=Path, required=True)
+    fitting = commands.add_parser("receiver-models", help="fit each input pin's receiver model from ngspice (also "
+                                                          "written by gull-trace liberty)")
+    fitting.add_argument("--corner", default="tt")
+    fitting.add_argument("--liberty", type=Path, default=Path("liberty/gull_asap7_tt.lib"))
+    fitting.add_argument("--out", type=Path, default=Path("liberty/receivers_tt.json"))
     timing = commands.add_parser("arrivals", help="OpenSTA's arrivals at the drivers and receivers of a net file")
     timing.add_argument("net", type=Path)
     timing.add_argument("--liberty", type=Path, default=Path("liberty/gull_asap7_tt.lib"))
@@ -305,11 +347,15 @@ def main(argv=None):
     drifting = commands.add_parser("drift", help="ngspice and OpenSTA on drawn nets: OpenSTA's drift at the receivers")
     drifting.add_argument("--seeds", type=seed_span, required=True, help="FIRST:LAST, both drawn")
     drifting.add_argument("--liberty", type=Path, default=Path("liberty/gull_asap7_tt.lib"))
+    drifting.add_argument("--receivers", type=Path, default=drift.RECEIVERS,
+                          help="receiver models of the pins, for the detailed file with receivers and the reduced models")
     drifting.add_argument("--out", type=Path, default=Path("build/drift"), help="folder for the CSV and the summary")
     reducing = commands.add_parser("reduced", help="the *D_NET files of every kept net of a seed range against OpenSTA's commands")
     reducing.add_argument("--range", choices=sorted(netgen.RANGES), required=True)
     reducing.add_argument("--candidates", type=int, default=netgen.CANDIDATES, help="seeds drawn from the start of the range")
     reducing.add_argument("--liberty", type=Path, default=Path("liberty/gull_asap7_tt.lib"))
+    reducing.add_argument("--receivers", type=Path, default=Path("liberty/receivers_tt.json"),
+                          help="receiver models of the pins, inside the study's files and commands")
     reducing.add_argument("--out", type=Path, default=Path("build/reduced"), help="folder for the CSV and the summary")
     stepping = commands.add_parser("timestep", help="net decks under step rules: deck time, drift rows and the figures "
                                                    "against the reference deck")
@@ -330,13 +376,15 @@ def main(argv=None):
     options = parser.parse_args(argv)
 
     handlers = {"nets": nets_command, "write": write_command, "arrivals": arrivals_command, "map": map_command,
-                "drift": drift_command, "reduced": reduced_command, "timestep": timestep_command}
+                "drift": drift_command, "reduced": reduced_command, "timestep": timestep_command,
+                "receivers": receivers_command, "receiver-models": receiver_models_command}
     if options.command in handlers:
         command = "gull-trace " + " ".join(str(item) for item in (argv if argv is not None else sys.argv[1:]))
         try:
             handlers[options.command](options, command)
         except (NetError, LibraryError, opensta.StaError, synthesis.SynthesisError, drift.DriftError, reduced.ReducedError,
-                timestep.StepError, spice.SpiceError, kit.KitError, arcs.CellError, measure.MeasureError) as error:
+                timestep.StepError, spice.SpiceError, kit.KitError, arcs.CellError, measure.MeasureError,
+                receiver_models.ReceiverError, receiver_fit.ReceiverFitError, design.DesignError) as error:
             print(f"gull-trace: {error}", file=sys.stderr)
             return 1
         return 0
@@ -369,8 +417,12 @@ def main(argv=None):
                           "make liberty (gull-trace liberty), with the runs of gull-trace sample")
             for model in models:
                 verilog.write(options.out / "verilog", model, command)
+            receiver_fit.write_models(options.out / f"gull_asap7_{options.corner}.lib",
+                                      options.out / f"receivers_{options.corner}.json", options.corner, options.build,
+                                      options.build / "runs", options.jobs, command)
             report(options.out / f"char_{options.corner}.md", found, options.corner, command, time.time() - start, options.jobs or jobs.cores())
-    except (kit.KitError, spice.SpiceError, arcs.CellError, measure.MeasureError, run.StepError) as error:
+    except (kit.KitError, spice.SpiceError, arcs.CellError, measure.MeasureError, run.StepError, receiver_fit.ReceiverFitError,
+            LibraryError) as error:
         print(f"gull-trace: {error}", file=sys.stderr)
         return 1
     return 0

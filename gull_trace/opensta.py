@@ -7,7 +7,7 @@ import subprocess
 from pathlib import Path
 
 from .library import LibraryError, load as load_library
-from .write import names, netlist
+from .write import design, names, netlist
 
 SCRIPTS = Path(__file__).parent / "sta"
 FEMTO, PICO = 1e-15, 1e-12
@@ -77,6 +77,24 @@ def spef_reads(spef):
     return [item if isinstance(item, Spef) else Spef(Path(item)) for item in items]
 
 
+def tcl_list(items):
+    return " ".join(tcl_word(item) for item in items)
+
+
+def spef_words(reads):
+    """The scripts' spef_reads: each read as a list of its absolute path and its read_spef options."""
+    return " ".join("{" + " ".join([tcl_word(Path(read.path).resolve())] + read.options()) + "}" for read in reads)
+
+
+def pin_figures(folder, result, pins):
+    """Each pin's figures (s) by property name, from the arrivals file a script wrote."""
+    found = read_json(folder, result)
+    missing = [pin for pin in pins if pin not in found]
+    if missing:
+        raise StaError(f"{result}: no figures for {', '.join(missing)}")
+    return {pin: {name: None if value is None else value * PICO for name, value in found[pin].items()} for pin in pins}
+
+
 def arrivals(folder, liberty, netlist, top, pins, input_slews, clock_slew=0.0, spef=None, sdf=None, parasitics=None,
              drivers=()):
     """Arrivals and slews (s) at each pin, by property name, with the given parasitics (spef: see spef_reads;
@@ -93,18 +111,14 @@ def arrivals(folder, liberty, netlist, top, pins, input_slews, clock_slew=0.0, s
     reads = spef_reads(spef)
     drivers = [tuple(pair) for pair in drivers]
     variables = {"liberty": Path(liberty).resolve(), "netlist": Path(netlist).resolve(), "top": top,
-                 "spef_reads": " ".join("{" + " ".join([tcl_word(Path(read.path).resolve())] + read.options()) + "}"
-                                        for read in reads),
-                 "sdf": Path(sdf).resolve() if sdf else "", "parasitics": Path(parasitics).resolve() if parasitics else "",
+                 "spef_reads": spef_words(reads), "sdf": Path(sdf).resolve() if sdf else "",
+                 "parasitics": Path(parasitics).resolve() if parasitics else "",
                  "clock_slew": clock_slew / PICO,
                  "input_slews": " ".join(f"{port} {slew / PICO!r}" for port, slew in input_slews.items()),
                  "pins": " ".join(pins), "properties": " ".join(PROPERTIES), "result": result,
                  "drivers": " ".join(pin for pair in drivers for pin in pair), "driver_result": reports}
     run("arrivals.tcl", variables, folder)
-    found = read_json(folder, result)
-    missing = [pin for pin in pins if pin not in found]
-    if missing:
-        raise StaError(f"{result}: no figures for {', '.join(missing)}")
+    figures = pin_figures(folder, result, pins)
 
     # REDUCED MODELS
     if drivers and (reads or parasitics):
@@ -114,8 +128,54 @@ def arrivals(folder, liberty, netlist, top, pins, input_slews, clock_slew=0.0, s
         found_library = load_library(liberty) if files else None
         for input_pin, output_pin in drivers:
             check_driver(output_pin, input_pin, report, list(zip(reads, files)), found_library, reports)
+    return figures
 
-    return {pin: {name: None if value is None else value * PICO for name, value in found[pin].items()} for pin in pins}
+
+def design_arrivals(folder, liberty, netlist, top, pins, clock="clk", period=1e-9, clock_slew=0.0, spef=None, nets=(),
+                    input_slews=None):
+    """Arrivals and slews (s) at pins of a mapped netlist, by property name, with one clock on its port and the given
+    SPEF reads (see spef_reads); input_slews gives data ports an arrival of 0 and a transition (s).
+
+    Pins and nets go by their OpenSTA names. The driver of each net of nets is checked as check_design_driver says."""
+    folder = Path(folder).resolve()
+    result, reports = folder / "arrivals.json", folder / "drivers.json"
+    result.unlink(missing_ok=True)
+    reports.unlink(missing_ok=True)
+    reads = spef_reads(spef)
+    if nets and not reads:
+        raise StaError("nets to check were given with no SPEF read, so there is no reduced model to check")
+    try:
+        found_library = load_library(liberty)
+        found = design.read(netlist, top, found_library)
+        drivers = [(found.net(name).name, driver_of(found, name)) for name in nets]
+    except (LibraryError, design.DesignError) as error:
+        raise StaError(str(error)) from None
+
+    slews = [item for port, slew in (input_slews or {}).items() for item in (port, repr(slew / PICO))]
+    kinds = [item for _, driver in drivers for item in (driver.path, "port" if driver.is_port else "cell")]
+    variables = {"liberty": Path(liberty).resolve(), "netlist": Path(netlist).resolve(), "top": top, "clock": clock,
+                 "period": period / PICO, "clock_slew": clock_slew / PICO, "input_slews": tcl_list(slews),
+                 "spef_reads": spef_words(reads), "pins": tcl_list(pins), "properties": " ".join(PROPERTIES),
+                 "result": result, "drivers": tcl_list(kinds), "driver_result": reports}
+    run("design.tcl", variables, folder)
+    figures = pin_figures(folder, result, pins)
+
+    # REDUCED MODELS
+    if drivers:
+        report = read_json(folder, reports)
+        files = [(read, read_spef(read.path)) for read in reads]
+        for net, driver in drivers:
+            check_design_driver(driver, net, report, files, found_library, reports)
+    return figures
+
+
+def driver_of(found, name):
+    net = found.net(name)
+    if net.constant is not None:
+        raise design.DesignError(f"{found.source}: net {name} is tied to {net.constant} and has no driver to check")
+    if net.driver is None:
+        raise design.DesignError(f"{found.source}: net {name} has no driver to check")
+    return net.driver
 
 
 def read_json(folder, path):
@@ -128,21 +188,63 @@ def read_json(folder, path):
 
 
 # DRIVER CHECKS
-def check_driver(pin, input_pin, report, files, found_library, source):
-    """Fails on a driver with no reduced model in an edge and analysis, on an arc not timed with its pi model, and on a
-    y1 read back that differs from its file's (files: (Spef, SpefFile) pairs; none skips the y1 check)."""
+def driver_entry(report, pin, source):
     entry = report.get(pin)
     if not isinstance(entry, dict) or not all(isinstance(entry.get(key), kind) for key, kind in
                                               (("net", str), ("models", dict), ("dcalc", dict))):
         raise StaError(f"{source}: no reduced model report for driver {pin}")
+    return entry
+
+
+def check_driver(pin, input_pin, report, files, found_library, source):
+    """Fails on a driver with no reduced model in an edge and analysis, on an arc not timed with its pi model, and on a
+    y1 read back that differs from its file's (files: (Spef, SpefFile) pairs; none skips the y1 check)."""
+    entry = driver_entry(report, pin, source)
     models = reduced_models(pin, entry["models"], source)
-    lumped = [arc for analysis in ANALYSES for arc in lumped_arcs(pin, input_pin, analysis, entry["dcalc"].get(analysis))]
+    lumped = [arc for analysis in ANALYSES
+              for arc in lumped_arcs(pin, {input_pin: None}, analysis, entry["dcalc"].get(analysis))]
     if lumped:
-        raise StaError(f"{pin} is timed lumped, without its pi model, in {', '.join(lumped)}, which OpenSTA does when "
-                       f"the net's capacitance is below its pins' Liberty capacitance for the edge")
+        raise StaError(lumped_message(pin, lumped))
     if files:
         for (edge, analysis), (near, _, far) in models.items():
             check_y1(pin, entry["net"], edge, analysis, near + far, files, found_library)
+
+
+def check_design_driver(driver, net, report, files, found_library, source):
+    """Fails on a driver (a design.Pin of net) with no reduced model in an edge and analysis, on an arc from any related
+    pin not timed with its pi model, and on a y1 read back that differs from its file's."""
+    pin = driver.path
+    entry = driver_entry(report, pin, source)
+
+    # the writer names each net as the netlist reader merges it, so OpenSTA must agree
+    if design.unescaped(entry["net"]) != design.unescaped(net):
+        raise StaError(f"{pin}: OpenSTA puts it on net {entry['net']}, and the netlist reader on {net}")
+    models = reduced_models(pin, entry["models"], source)
+    if not driver.is_port:
+        try:
+            inputs = related_pins(found_library, driver.cell, driver.name)
+        except LibraryError as error:
+            raise StaError(f"{pin}: {error}") from None
+        lumped = [arc for analysis in ANALYSES
+                  for arc in lumped_arcs(pin, {name: name for name in inputs}, analysis, entry["dcalc"].get(analysis))]
+        if lumped:
+            raise StaError(lumped_message(pin, lumped))
+    for (edge, analysis), (near, _, far) in models.items():
+        check_y1(pin, net, edge, analysis, near + far, files, found_library)
+
+
+def related_pins(found_library, cell, pin):
+    """The pins with a delay arc into an output, in the Liberty's order."""
+    found = found_library.pin(cell, pin)
+    related = [name for item, _, _ in found.timings for name in item.split()]
+    if not related:
+        raise LibraryError(f"{found_library.source}: {cell}/{pin} has no timing arc")
+    return list(dict.fromkeys(related))
+
+
+def lumped_message(pin, lumped):
+    return (f"{pin} is timed lumped, without its pi model, in {', '.join(lumped)}, which OpenSTA does when the net's "
+            f"capacitance is below its pins' Liberty capacitance for the edge")
 
 
 def reduced_models(pin, models, source):
@@ -172,19 +274,23 @@ def dcalc_arcs(text):
     return [tuple(arc) for arc in arcs]
 
 
-def lumped_arcs(pin, input_pin, analysis, text):
-    """The arcs of one analysis that report_dcalc shows without a pi model, as 'edge analysis (heading)'."""
+def lumped_arcs(pin, inputs, analysis, text):
+    """The arcs of one analysis that report_dcalc shows without a pi model, as 'edge analysis (heading)'.
+
+    inputs maps each input that must reach both edges to its name in the arc headings, or to None for a report
+    from that input alone."""
     if not isinstance(text, str):
-        raise StaError(f"{pin}: no report_dcalc -{analysis} from {input_pin}")
+        raise StaError(f"{pin}: no report_dcalc -{analysis} from {', '.join(inputs)}")
     arcs = dcalc_arcs(text)
-    for edge in EDGES:
-        if not any(found_edge == edge for _, found_edge, _ in arcs):
-            raise StaError(f"{pin}: report_dcalc -{analysis} shows no arc from {input_pin} to a {edge} edge")
+    for input_pin, name in inputs.items():
+        for edge in EDGES:
+            if not any(name in (None, heading.split()[0]) and found_edge == edge for heading, found_edge, _ in arcs):
+                raise StaError(f"{pin}: report_dcalc -{analysis} shows no arc from {input_pin} to a {edge} edge")
     return [f"{edge} {analysis} ({heading})" for heading, edge, timed in arcs if not timed]
 
 
 def check_y1(pin, net, edge, analysis, read_back, files, found_library):
-    holding = [(read, found) for read, found in files if read.analysis in (None, analysis) and found.net_name(net) in found.nets]
+    holding = [(read, found) for read, found in files if read.analysis in (None, analysis) and found.net_key(net) is not None]
     if not holding:
         raise StaError(f"{pin}: no SPEF file read for {analysis} analysis holds its net {net}")
 
@@ -213,6 +319,7 @@ class SpefFile:
     path: Path
     header: dict  # keyword to the words after it
     nets: dict
+    plain_nets: dict | None = None  # unescaped name to the file's names
 
     def keyword(self, name):
         if name not in self.header or not self.header[name]:
@@ -227,6 +334,20 @@ class SpefFile:
 
     def net_name(self, name):
         return name.replace("/", self.keyword("*DIVIDER")[0])
+
+    def net_key(self, name):
+        """The file's own spelling of a net, which may escape characters that OpenSTA's name leaves bare."""
+        spelled = self.net_name(name)
+        if spelled in self.nets:
+            return spelled
+        if self.plain_nets is None:
+            self.plain_nets = {}
+            for key in self.nets:
+                self.plain_nets.setdefault(design.unescaped(key), []).append(key)
+        found = self.plain_nets.get(design.unescaped(spelled), [])
+        if len(found) > 1:
+            raise StaError(f"{self.path}: nets {' and '.join(found)} differ in their escapes alone, so {name} is ambiguous")
+        return found[0] if found else None
 
     def capacitance_unit(self):
         words = self.keyword("*C_UNIT")
@@ -248,22 +369,31 @@ class SpefFile:
     def y1(self, net, driver, edge, found_library):
         """The total capacitance (F) of the driver's net as the file holds it, with each load pin's Liberty value for
         the edge where the header says PIN_CAP NONE. Couplings count in full, as OpenSTA grounds them."""
-        found = self.nets[self.net_name(net)]
-        where = f"{self.path}:{found.line}: *{found.kind} {self.net_name(net)}"
+        key = self.net_key(net)
+        if key is None:
+            raise StaError(f"{self.path}: no net {self.net_name(net)}")
+        found = self.nets[key]
+        where = f"{self.path}:{found.line}: *{found.kind} {key}"
         if found.kind != "D_NET":
             raise StaError(f"{where}: only a *D_NET has the capacitances that the y1 check sums")
 
         # driver and loads
-        spelled = self.spelled(driver)
-        outputs = [words[1] for _, words in found.connections if words[0] == "*I" and len(words) > 2 and words[2] == "O"]
-        if spelled not in outputs:
+        # a driver named without an instance is an input port, and an output port is a load with no pin capacitance
+        port = "/" not in driver
+        spelled = driver if port else self.spelled(driver)
+        kind, direction = ("*P", "I") if port else ("*I", "O")
+        drivers = [words[1] for _, words in found.connections if words[0] == kind and len(words) > 2 and words[2] == direction]
+        if design.unescaped(spelled) not in map(design.unescaped, drivers):
             raise StaError(f"{where}: *CONN has no driver {spelled}")
         loads = []
         for line, words in found.connections:
-            if words[1:2] == [spelled]:
+            if len(words) > 1 and design.unescaped(words[1]) == design.unescaped(spelled):
+                continue
+            if words[0] == "*P" and len(words) == 3 and words[2] == "O":
                 continue
             if words[0] != "*I" or len(words) < 3 or words[2] != "I":
-                raise StaError(f"{self.path}:{line}: *CONN entry '{' '.join(words)}' is not a cell input, which the y1 check needs")
+                raise StaError(f"{self.path}:{line}: *CONN entry '{' '.join(words)}' is not a cell input or an output "
+                               "port, which the y1 check needs")
             if "*D" not in words[3:-1]:
                 raise StaError(f"{self.path}:{line}: load {words[1]} has no *D cell")
             loads.append((line, words[1], words[words.index("*D", 3) + 1]))

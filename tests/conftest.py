@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy
 import pytest
 
-from gull_trace import kit, library
+from gull_trace import kit, library, receivers as receiver_models
 
 CASES = Path(__file__).parent / "cases"
 PENDING = Path(__file__).parents[1] / "signoff" / "pending"
@@ -42,6 +42,11 @@ def build(tmp_path):
 def tt():
     """Our committed tt library, as the net generator and the writers read it."""
     return library.load(TT)
+
+
+@pytest.fixture(scope="session")
+def receivers():
+    return receiver_models.load(Path(__file__).parent.parent / "liberty" / "receivers_tt.json")
 
 
 @pytest.fixture

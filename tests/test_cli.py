@@ -52,7 +52,7 @@ def test_moments_command_places_the_pins(capsys):
 
 def test_write_and_arrivals_commands(tmp_path, capsys):
     assert cli.main(["write", f"{NETS}/training/seed_3.json", "--out", str(tmp_path / "files")]) == 0
-    assert "12 files written" in capsys.readouterr().out
+    assert "13 files written" in capsys.readouterr().out
     assert cli.main(["arrivals", f"{NETS}/training/seed_3.json", "--tcl", str(tmp_path / "files" / "reduced.tcl"),
                      "--out", str(tmp_path / "run")]) == 0
     assert "| r_victim_1/A |" in capsys.readouterr().out
@@ -98,9 +98,48 @@ def test_map_command_fails_on_a_missing_top(tmp_path, capsys):
     assert "no_such_top" in capsys.readouterr().err
 
 
-def test_write_command_analyses_the_net_once(tmp_path, capsys, monkeypatch):
+def test_write_command_analyses_each_pin_model_once_and_the_range_once(tmp_path, capsys, monkeypatch):
+    # the Liberty pins, the receiver models, and the range check of the receiver-aware models on the Liberty pins
     made = []
     original = modes.Analysis.__init__
     monkeypatch.setattr(modes.Analysis, "__init__", lambda self, *args, **kwargs: made.append(1) or original(self, *args, **kwargs))
     assert cli.main(["write", f"{NETS}/training/seed_19.json", "--out", str(tmp_path)]) == 0
-    assert len(made) == 1
+    assert len(made) == 3
+
+
+def test_receivers_command_writes_every_net_of_a_mapped_design(tmp_path, capsys):
+    design = CASES / "designs" / "scan_counter.sv"
+    assert cli.main(["map", str(design), "--top", "scan_counter", "--out", str(tmp_path / "map")]) == 0
+    out = tmp_path / "scan_counter.spef"
+    assert cli.main(["receivers", str(tmp_path / "map" / "scan_counter.v"), "--top", "scan_counter", "--out", str(out)]) == 0
+    assert f"93 nets written to {out}, read with read_spef -pin_cap_included" in capsys.readouterr().out
+    assert out.read_text().count("*D_NET ") == 93
+
+
+def test_receivers_command_fails_on_a_garbled_netlist(tmp_path, capsys):
+    netlist = tmp_path / "broken.v"
+    netlist.write_text("module broken (a);\n  input a;\n  INVx1_ASAP7_75t_R u1 (.A(a) .Y());\nendmodule\n")
+    assert cli.main(["receivers", str(netlist), "--top", "broken", "--out", str(tmp_path / "broken.spef")]) == 1
+    assert "broken.v" in capsys.readouterr().err
+    assert not (tmp_path / "broken.spef").exists()
+
+
+def test_receivers_command_fails_on_a_missing_model_file(tmp_path, capsys):
+    netlist = CASES / "sta" / "receiver_fanout.v"
+    assert cli.main(["receivers", str(netlist), "--top", "receiver_fanout", "--receivers", str(tmp_path / "none.json"),
+                     "--out", str(tmp_path / "out.spef")]) == 1
+    assert "none.json: cannot read" in capsys.readouterr().err
+
+
+def test_receiver_models_command_passes_its_own_command_line(tmp_path, capsys, monkeypatch):
+    called = []
+
+    def write_models(liberty_path, out_path, corner_name, build, runs_folder, jobs, command):
+        called.append((Path(liberty_path).name, corner_name, command))
+        Path(out_path).write_text(Path("liberty/receivers_tt.json").read_text())
+
+    monkeypatch.setattr(cli.receiver_fit, "write_models", write_models)
+    out = tmp_path / "receivers.json"
+    assert cli.main(["receiver-models", "--out", str(out)]) == 0
+    assert called == [("gull_asap7_tt.lib", "tt", f"gull-trace receiver-models --out {out}")]
+    assert f"receiver models of 13 pins written to {out}" in capsys.readouterr().out

@@ -25,7 +25,7 @@ def hand_figures(found, tt, victim=(30e-12, 40e-12), aggressor=12e-12):
     """OpenSTA-like figures of every pin in every file: the victim driver at (arrival, slew), every other pin at the
     aggressor arrival and a 20 ps slew."""
     figures = {}
-    for word in ("detailed",) + drift.WORDS:
+    for word in ("detailed", "receivers") + drift.WORDS:
         pins = {}
         for tree in found.trees:
             arrival, slew = victim if tree.name == "victim" else (aggressor, 20e-12)
@@ -242,24 +242,26 @@ def test_net_rows_refuse_a_missing_run(tt):
 
 
 def test_summary_table_by_mode_and_edge():
-    def row(mode, edge, spice_ps, detailed_ps, reduced_ps, pin="r_victim_1/A"):
-        return drift.Row("n", edge, mode, pin, 0.0, spice_ps * PICO, 20 * PICO, detailed_ps * PICO, reduced_ps * PICO)
+    def row(mode, edge, spice_ps, detailed_ps, receivers_ps, reduced_ps, pin="r_victim_1/A"):
+        return drift.Row("n", edge, mode, pin, 0.0, spice_ps * PICO, 20 * PICO, detailed_ps * PICO, receivers_ps * PICO,
+                         reduced_ps * PICO)
 
-    rows = [row(word, edge, 100, 110, 95) for word in drift.WORDS for edge in drift.EDGES]
-    rows += [row("opposite", "rise", 100, 80, 103), row("opposite", "rise", 100, 70, 60, pin="d_victim/Y")]
+    rows = [row(word, edge, 100, 110, 103, 95) for word in drift.WORDS for edge in drift.EDGES]
+    rows += [row("opposite", "rise", 100, 80, 98, 103), row("opposite", "rise", 100, 70, 65, 60, pin="d_victim/Y")]
     lines = drift.table(rows)
     opposite = next(line for line in lines if line.startswith("| opposite | rise |"))
-    assert opposite == "| opposite | rise | 2 | -5.00 | -20.00 | -20.00 | -1.00 | -5.00 | -5.00 |"
+    assert opposite == "| opposite | rise | 2 | -5.00 | -20.00 | -20.00 | +0.50 | +3.00 | +3.00 | -1.00 | -5.00 | -5.00 |"
     csv = drift.csv_text(rows[:1]).splitlines()
     assert csv[0].split(",") == list(drift.COLUMNS)
-    assert csv[1] == "n,rise,quiet,r_victim_1/A,0,100.0000,20.0000,110.0000,95.0000,10.0000,-5.0000,10.0000,-5.0000,nan,nan"
+    assert csv[1] == ("n,rise,quiet,r_victim_1/A,0,100.0000,20.0000,110.0000,103.0000,95.0000,10.0000,3.0000,-5.0000,"
+                      "10.0000,3.0000,-5.0000,nan,nan")
     with pytest.raises(drift.DriftError, match="no receiver row in the same mode, rise edge"):
         drift.table([item for item in rows if item.mode != "same"])
 
 
 def test_range_misses_just_past_the_receiver_limit():
     def row(slowest_ps, pin="r_victim_1/A", limit_ps=320.0):
-        return drift.Row("n", "rise", "opposite", pin, 0.5, 200 * PICO, 300 * PICO, 190 * PICO, 195 * PICO,
+        return drift.Row("n", "rise", "opposite", pin, 0.5, 200 * PICO, 300 * PICO, 190 * PICO, 193 * PICO, 195 * PICO,
                          slowest_ps * PICO, limit_ps * PICO)
 
     past, inside = row(320.01), row(319.99)
@@ -281,12 +283,12 @@ def test_seed_span_parsing():
 
 
 # OPENSTA
-def test_opensta_warning_stops(tt, tmp_path, opensta, monkeypatch):
+def test_opensta_warning_stops(tt, tmp_path, opensta, monkeypatch, receivers):
     found = load("drift_pair")
     written = drift.spef.detailed
-    monkeypatch.setattr(drift.spef, "detailed", lambda *arguments: written(*arguments) + "*D_NET ghost 1\n*CONN\n*END\n")
+    monkeypatch.setattr(drift.spef, "detailed", lambda *arguments, **options: written(*arguments, **options) + "*D_NET ghost 1\n*CONN\n*END\n")
     with pytest.raises(drift.opensta.StaError, match="Warning"):
-        drift.sta_figures(found, tt, TT, tmp_path, "pytest")
+        drift.sta_figures(found, tt, TT, tmp_path, "pytest", receivers)
 
 
 # NGSPICE
@@ -302,10 +304,10 @@ def test_failed_ngspice_run_stops(tt, build, ngspice, kit_root):
 
 
 @pytest.mark.spice
-def test_deck_step_against_the_reference(tt, build, tmp_path, ngspice, kit_root, opensta):
+def test_deck_step_against_the_reference(tt, build, tmp_path, ngspice, kit_root, opensta, receivers):
     # second simulation: the same decks at a fixed maximum step of a 100th of the fastest ramp
     found = load("drift_pair")
-    figures = drift.sta_figures(found, tt, TT, tmp_path / "sta", "pytest")
+    figures = drift.sta_figures(found, tt, TT, tmp_path / "sta", "pytest", receivers)
     for run in (drift.Run("rise", "opposite", 0.0), drift.Run("low", "glitch")):
         production = drift.decks(found, tt, figures, build=build, runs_folder=build / "runs")[run]
         reference = drift.decks(found, tt, figures, build=build, runs_folder=build / "runs", step=drift.REFERENCE)[run]
@@ -317,10 +319,10 @@ def test_deck_step_against_the_reference(tt, build, tmp_path, ngspice, kit_root,
 
 @pytest.mark.spice
 @pytest.mark.parametrize("layer", ["m2", "m3", "m4", "m5"])
-def test_sectioning_error_per_layer(tt, build, tmp_path, ngspice, kit_root, opensta, layer):
+def test_sectioning_error_per_layer(tt, build, tmp_path, ngspice, kit_root, opensta, layer, receivers):
     # 80 um lines, 85% coupled, opposite at zero skew: N sections against 2N within 0.1% at the receiver
     found = load(f"drift_{layer}")
-    figures = drift.sta_figures(found, tt, TT, tmp_path / "sta", "pytest")
+    figures = drift.sta_figures(found, tt, TT, tmp_path / "sta", "pytest", receivers)
     run = drift.Run("rise", "opposite", 0.0)
     results = [drift.spice_values(found, run, spice.run(drift.decks(found, tt, figures, build=build, runs_folder=build / "runs",
                                                                      sections=sections)[run]).values, VDD)
@@ -330,12 +332,12 @@ def test_sectioning_error_per_layer(tt, build, tmp_path, ngspice, kit_root, open
 
 @pytest.mark.spice
 @pytest.mark.parametrize("name, cell, pin", [("drift_lumped", "INVx1_ASAP7_75t_R", "A"), ("drift_flop", "DFFHQNx1_ASAP7_75t_R", "CLK")])
-def test_driver_arrival_against_the_liberty_table(tt, build, tmp_path, ngspice, kit_root, opensta, name, cell, pin):
+def test_driver_arrival_against_the_liberty_table(tt, build, tmp_path, ngspice, kit_root, opensta, name, cell, pin, receivers):
     # a driver into 4 fF behind 1 ohm and an INVx1 pin. INVx1's rise and fall differ there by 13% in delay and 25% in
     # slew, so the bounds catch a swapped edge. DFFHQNx1's delays agree within 1%, and its case holds the preamble
     # instead: a QN that the stored value leaves in place fails the measure.
     found = load(name)
-    figures = drift.sta_figures(found, tt, TT, tmp_path / "sta", "pytest")
+    figures = drift.sta_figures(found, tt, TT, tmp_path / "sta", "pytest", receivers)
     placed = drift.decks(found, tt, figures, build=build, runs_folder=build / "runs")
     _, _, tables = tt.output(cell, pin)
     load_capacitance = 4e-15 + tt.input_capacitance("INVx1_ASAP7_75t_R", "A")
@@ -348,12 +350,12 @@ def test_driver_arrival_against_the_liberty_table(tt, build, tmp_path, ngspice, 
 
 @pytest.mark.spice
 @listed_miss("gull-trace:netgen:range_slew", AssertionError)
-def test_kept_net_stays_within_the_receivers_tables(tt, build, tmp_path, ngspice, kit_root, opensta):
+def test_kept_net_stays_within_the_receivers_tables(tt, build, tmp_path, ngspice, kit_root, opensta, receivers):
     # the range check keeps unseen seed_100010, and a receiver's slew then passes the 320 ps top of the tables with an
     # opposite aggressor one victim slew late
     found = netgen.draw_net(100010)
     assert loads.violations(found, tt) == []
-    figures = drift.sta_figures(found, tt, TT, tmp_path / "sta", "pytest")
+    figures = drift.sta_figures(found, tt, TT, tmp_path / "sta", "pytest", receivers)
     run = drift.Run("rise", "opposite", 1.0)
     values = drift.spice_values(found, run, spice.run(drift.decks(found, tt, figures, build=build, runs_folder=build / "runs")[run]).values, VDD)
     for index, sink in enumerate(found.tree("victim").sinks):
@@ -384,13 +386,15 @@ def test_drift_nets_refuse_a_training_seed():
 
 def test_drift_figures_per_mode():
     def row(mode, edge, error_pct, pin="r_victim_1/A"):
-        return drift.Row("n", edge, mode, pin, 0.0, 100 * PICO, 20 * PICO, (100 + error_pct) * PICO, (100 - error_pct) * PICO)
+        return drift.Row("n", edge, mode, pin, 0.0, 100 * PICO, 20 * PICO, (100 + error_pct) * PICO,
+                         (100 + error_pct / 2) * PICO, (100 - error_pct) * PICO)
 
     rows = [row(word, edge, 1.0) for word in drift.WORDS for edge in drift.EDGES]
     rows += [row("same", "fall", -4.0), row("same", "rise", 3.0), row("same", "rise", 9.0, pin="d_victim/Y")]
     figures = drift.spec_figures(rows)
-    assert len(figures) == 12
+    assert len(figures) == 18
     assert figures["drift_same_detailed_worst_pct"] == pytest.approx(-4.0, abs=1e-9)
+    assert figures["drift_same_receivers_worst_pct"] == pytest.approx(-2.0, abs=1e-9)
     assert figures["drift_same_reduced_worst_pct"] == pytest.approx(4.0, abs=1e-9)
     assert figures["drift_same_detailed_median_pct"] == pytest.approx(1.0, abs=1e-9)
     assert figures["drift_quiet_reduced_median_pct"] == pytest.approx(-1.0, abs=1e-9)
@@ -408,8 +412,8 @@ def test_drift_command_writes_rows_and_summary(tt, tmp_path, monkeypatch, capsys
 
     def measure_nets(found_nets, *arguments, **options):
         measured.extend(found.name for found in found_nets)
-        rows = [drift.Row(found_nets[0].name, edge, word, pin, 0.0, 50 * PICO, 20 * PICO, 55 * PICO, 52 * PICO, 21 * PICO,
-                          320 * PICO) for word in drift.WORDS for edge in drift.EDGES for pin in ("d_victim/Y", "r_victim_1/A")]
+        rows = [drift.Row(found_nets[0].name, edge, word, pin, 0.0, 50 * PICO, 20 * PICO, 55 * PICO, 53 * PICO, 52 * PICO,
+                          21 * PICO, 320 * PICO) for word in drift.WORDS for edge in drift.EDGES for pin in ("d_victim/Y", "r_victim_1/A")]
         return rows, [drift.Glitch(found_nets[0].name, held, "r_victim_1/A", 0.1) for held in drift.GLITCHES]
 
     monkeypatch.setattr(drift, "measure_nets", measure_nets)
@@ -417,7 +421,7 @@ def test_drift_command_writes_rows_and_summary(tt, tmp_path, monkeypatch, capsys
     assert measured == ["seed_100000", "seed_100001"]
     summary = (tmp_path / "100000-100001.md").read_text()
     assert "seeds 100000 to 100001: 2 nets within the characterised range, rejected: none" in summary
-    assert "| quiet | rise | 1 | +10.00 | +10.00 | +5.00 | +4.00 | +4.00 | +2.00 |" in summary
+    assert "| quiet | rise | 1 | +10.00 | +10.00 | +5.00 | +6.00 | +6.00 | +3.00 | +4.00 | +4.00 | +2.00 |" in summary
     assert len((tmp_path / "100000-100001.csv").read_text().splitlines()) == 13
     assert summary in capsys.readouterr().out
 

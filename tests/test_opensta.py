@@ -205,7 +205,7 @@ def test_opensta_reads_every_file_we_write_quietly(tmp_path, tt, path):
     assert cli.main(["write", str(path), "--liberty", str(TT), "--out", str(out)]) == 0
     found = net.load(path)
     written = sorted(out.glob("*.spef")) + sorted(out.glob("*.sdf")) + sorted(out.glob("*.tcl"))
-    assert len(written) == 11
+    assert len(written) == 12
 
     # each file read as its header says, and the user's max and min files together
     runs = {"user": {"spef": [opensta.Spef(out / "max.spef", "max"), opensta.Spef(out / "min.spef", "min")]}}

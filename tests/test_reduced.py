@@ -3,6 +3,7 @@ import json
 import pytest
 
 from gull_trace import opensta
+from gull_trace import receivers as receiver_models
 from gull_trace.rc import net
 from gull_trace.study import reduced
 from gull_trace.write import spef
@@ -12,6 +13,12 @@ from conftest import CASES, TT
 FEMTO, PICO = 1e-15, 1e-12
 DRIVER = "INVx1_ASAP7_75t_R"
 FLOP = "DFFHQNx1_ASAP7_75t_R"
+RECEIVERS = CASES / "receivers" / "ladder_thirds.json"
+
+
+@pytest.fixture(scope="module")
+def receivers():
+    return receiver_models.load(RECEIVERS)
 
 
 def figures(values):
@@ -87,9 +94,9 @@ def single_flop_load():
     return net.Net("flop_load", (tree,), (), pin_capacitance="from_liberty")
 
 
-def test_pin_cost_is_the_table_at_the_edge_capacitance(tmp_path, tt, opensta):
+def test_pin_cost_is_the_table_at_the_edge_capacitance(tmp_path, tt, opensta, receivers):
     found = single_flop_load()
-    rows = reduced.measure_net(found, tt, TT, tmp_path, "pytest")
+    rows = reduced.measure_net(found, tt, TT, tmp_path, "pytest", receivers)
     user = json.loads((tmp_path / "user" / "arrivals.json").read_text())["r_victim_1/D"]
     with_pins = json.loads((tmp_path / "user_with_pins" / "arrivals.json").read_text())["r_victim_1/D"]
 
@@ -109,22 +116,39 @@ def test_pin_cost_is_the_table_at_the_edge_capacitance(tmp_path, tt, opensta):
                                  abs=1e-6)
 
 
-def test_move_in_opensta_is_the_move_in_our_relation(tmp_path, tt, opensta):
-    # the victim of training seed 19 is moved along the boundary in the same mode, by about 1.4 ps
+def test_move_in_opensta_is_the_move_in_our_relation(tmp_path, tt, opensta, receivers):
+    # the victim of training seed 19 is moved along the boundary in the same mode, by about 1.5 ps with the receiver
+    # models inside
     found = net.load(CASES / "nets" / "training" / "seed_19.json")
-    rows = reduced.measure_net(found, tt, TT, tmp_path, "pytest")
+    rows = reduced.measure_net(found, tt, TT, tmp_path, "pytest", receivers)
     moved = next(item for item in rows if item.tree == "victim" and item.mode == "same")
     assert moved.placement == "boundary"
     assert moved.arrival_move / PICO == pytest.approx(moved.relation_arrival_move / PICO, abs=0.05)
     assert moved.arrival_move / PICO > 1.0
     assert max(item.exactness for item in rows if item.mode in spef.WORDS) / PICO < 0.01
 
+    # receiver models in the study's files, and none in the user files
+    assert (tmp_path / "reduced_same.spef").read_text().startswith("// read_spef -pin_cap_included FILE")
+    assert "as its receiver model" in (tmp_path / "reduced_same.tcl").read_text()
+    for name in ("max.spef", "min.spef"):
+        text = (tmp_path / name).read_text()
+        assert '*DESIGN_FLOW "PIN_CAP NONE"' in text and "receiver model" not in text
 
-def test_user_file_keeps_the_branch_of_a_tree_moved_near_a_step(tmp_path, tt, opensta):
+
+@pytest.mark.parametrize("text, message", [(None, "none.json: cannot read"), ("{", "none.json: not valid JSON")])
+def test_measure_refuses_a_missing_or_garbled_receivers_file(tmp_path, text, message):
+    path = tmp_path / "none.json"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(reduced.ReducedError, match=message):
+        reduced.measure(reduced.Job(0, TT, tmp_path, "pytest", path))
+
+
+def test_user_file_keeps_the_branch_of_a_tree_moved_near_a_step(tmp_path, tt, opensta, receivers):
     # training seed 28's victim in the same mode was once moved to a near side 0.99e-3 of its far side, and min.spef,
     # with DFFHQNx1 D's rise_capacitance added, crossed OpenSTA's far-only step: 7.26 ps at the receiver
     found = net.load(CASES / "nets" / "writers" / "branch_step_seed_28.json")
-    rows = reduced.measure_net(found, tt, TT, tmp_path, "pytest")
+    rows = reduced.measure_net(found, tt, TT, tmp_path, "pytest", receivers)
     moved = next(item for item in rows if item.tree == "victim" and item.mode == "min")
     assert moved.placement == "boundary"
     assert moved.pin_arrival / PICO < 0.5

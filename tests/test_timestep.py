@@ -22,7 +22,8 @@ def figure(value, reference, kind="arrival", place="sink_0"):
 
 
 def row(mode, edge, arrival_ps, pin="r_victim_1/A"):
-    return drift.Row("seed_0", edge, mode, pin, 0.0, arrival_ps * PICO, 20 * PICO, 52 * PICO, 51 * PICO, 21 * PICO, 320 * PICO)
+    return drift.Row("seed_0", edge, mode, pin, 0.0, arrival_ps * PICO, 20 * PICO, 52 * PICO, 51.5 * PICO, 51 * PICO, 21 * PICO,
+                     320 * PICO)
 
 
 # RULES

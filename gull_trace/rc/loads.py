@@ -4,25 +4,50 @@ import math
 import numpy
 
 from .. import library as liberty
-from . import NetError, modes
+from .. import receivers as receiver_models
+from . import NetError, modes, net
 
 
-def with_pins(found, library):
-    """The net with each receiver's pin capacitance from our Liberty on its sink node.
+def with_pins(found, library, receivers=None):
+    """The net with every receiver on its sink node: the pin's capacitance from our Liberty, or with receiver models
+    C1 on the sink node and C2 on a node of its own behind R_r. The sink stays on the pin node, so each load's Elmore
+    delay is the pin's.
 
-    A net whose node capacitances already hold the pins is returned as it is."""
+    A net whose node capacitances already hold the pins is returned as it is, and takes no receiver models."""
     if found.pin_capacitance == "in_nodes":
+        if receivers is not None:
+            raise NetError(f"net {found.name}: its node capacitances hold the receiver pins, so no receiver model can "
+                           "be placed on them")
         return found
     trees = []
     for tree in found.trees:
         capacitance = dict(tree.nodes)
-        for sink in tree.sinks:
+        added, edges = [], list(tree.edges)
+        for index, sink in enumerate(tree.sinks):
             try:
-                capacitance[sink.node] += library.input_capacitance(sink.cell, sink.pin)
-            except liberty.LibraryError as error:
+                if receivers is None:
+                    capacitance[sink.node] += library.input_capacitance(sink.cell, sink.pin)
+                    continue
+                model = receivers.of(sink.cell, sink.pin)
+            except (liberty.LibraryError, receiver_models.ReceiverError) as error:
                 raise NetError(f"net {found.name}, tree {tree.name}, sink {sink.node}: {error}") from None
-        trees.append(dataclasses.replace(tree, nodes=tuple((node, capacitance[node]) for node, _ in tree.nodes)))
+            capacitance[sink.node] += model.near
+            if model.far > 0:
+                node = receiver_node(sink, index)
+                if node in capacitance:
+                    raise NetError(f"net {found.name}, tree {tree.name}: node '{node}' is taken, and the receiver "
+                                   f"model of sink {sink.node} needs that name")
+                capacitance[node] = model.far
+                added.append((node, model.far))
+                edges.append(net.Edge(sink.node, node, model.resistance))
+        nodes = tuple((node, capacitance[node]) for node, _ in tree.nodes) + tuple(added)
+        trees.append(dataclasses.replace(tree, nodes=nodes, edges=tuple(edges)))
     return dataclasses.replace(found, trees=tuple(trees), pin_capacitance="in_nodes")
+
+
+def receiver_node(sink, index):
+    """The node that holds C2 of a sink's receiver model."""
+    return f"{sink.node}.receiver{index + 1}"
 
 
 def uniform(found, victim, word):

@@ -1,9 +1,7 @@
 # SET BY THE CALLER
 # liberty netlist top spef_reads sdf parasitics clock_slew input_slews pins properties result drivers driver_result
 
-proc json_string {text} {
-    return "\"[string map [list \\ \\\\ \" \\\" \n \\n \r \\r \t \\t] $text]\""
-}
+source [file join [file dirname [info script]] reports.tcl]
 
 # DESIGN
 read_liberty $liberty
@@ -35,36 +33,12 @@ if {$parasitics ne ""} {
     source $parasitics
 }
 set loaded [expr {[llength $spef_reads] || $parasitics ne ""}]
-
-# ANNOTATION
-# an *RC on a pin of another net is dropped without a warning, so every driver read must be whole
 if {$loaded} {
-    sta::redirect_string_begin
-    report_parasitic_annotation
-    set annotation [sta::redirect_string_end]
-    if {![regexp {Found 0 partially unannotated drivers} $annotation]} {
-        error "parasitics do not cover every load: $annotation"
-    }
+    check_annotation
 }
 
 # ARRIVALS
-# get_property crashes OpenSTA 3.1.0 when it is the first to update timing after read_spef, so timing is found first
-sta::find_timing 1
-set entries {}
-foreach pin $pins {
-    set fields {}
-    foreach property $properties {
-        set value [get_property [get_pins $pin] $property]
-        if {![string is double -strict $value]} {
-            set value null
-        }
-        lappend fields "\"$property\": $value"
-    }
-    lappend entries "  \"$pin\": {[join $fields {, }]}"
-}
-set file [open $result w]
-puts $file "{\n[join $entries ",\n"]\n}"
-close $file
+write_arrivals $pins $properties $result
 
 # REDUCED MODELS
 # report_parasitic_annotation looks at max analysis alone, and report_dcalc is the only place that shows a net
@@ -73,27 +47,9 @@ if {$loaded && [llength $drivers]} {
     set entries {}
     foreach {input output} $drivers {
         set driver [get_pins $output]
-        set models {}
-        foreach edge {rise fall} {
-            foreach analysis {max min} {
-                set values {}
-                foreach value [sta::find_pi_elmore $driver $edge $analysis] {
-                    lappend values [expr {[string is double -strict $value] ? $value : "null"}]
-                }
-                lappend models "\"$edge $analysis\": \[[join $values {, }]\]"
-            }
-        }
-        set reports {}
-        foreach analysis {max min} {
-            sta::redirect_string_begin
-            report_dcalc -from [get_pins $input] -to $driver -$analysis
-            lappend reports "\"$analysis\": [json_string [sta::redirect_string_end]]"
-        }
         set net [get_full_name [get_nets -of_objects $driver]]
         lappend entries "  [json_string $output]: {\"input\": [json_string $input], \"net\": [json_string $net],\
-            \"models\": {[join $models {, }]}, \"dcalc\": {[join $reports {, }]}}"
+            \"models\": [pi_models $driver], \"dcalc\": [dcalc_reports -from [get_pins $input] -to $driver]}"
     }
-    set file [open $driver_result w]
-    puts $file "{\n[join $entries ",\n"]\n}"
-    close $file
+    write_object $driver_result $entries
 }

@@ -7,7 +7,7 @@ import statistics
 import subprocess
 from pathlib import Path
 
-from .. import jobs, kit, library as liberty, opensta, spice
+from .. import jobs, kit, library as liberty, opensta, receivers as receiver_models, spice
 from ..char import arcs, measure
 from ..rc import loads, net as nets, netgen
 from ..write import names, spef, tcl
@@ -17,8 +17,9 @@ EDGES = ("rise", "fall")  # victim net edge
 WORDS = ("quiet", "same", "opposite")
 SKEWS = (-1.0, -0.5, 0.0, 0.5, 1.0)  # in victim driver output slews, aggressor output 50% after the victim's
 GLITCHES = {"low": "rise", "high": "fall"}  # victim level held, aggressor net edge
-PARASITICS = ("detailed", "reduced")
+PARASITICS = ("detailed", "receivers", "reduced")  # as extracted, with receiver models, the mode's reduced model
 LOAD_MODEL = "elmore"
+RECEIVERS = Path("liberty/receivers_tt.json")
 
 # DECK
 RECEIVER_LOAD = 1e-15  # F on every receiver output
@@ -114,15 +115,21 @@ def level(edge, after):
 
 
 # OPENSTA
-def sta_figures(found, library, liberty_path, folder, command):
-    """OpenSTA's arrivals and slews at every driver and receiver pin, with the detailed SPEF and with the reduced model
-    of each mode (load model elmore), each driver input switching at 0 with its net file's slew."""
+def sta_figures(found, library, liberty_path, folder, command, receivers):
+    """OpenSTA's arrivals and slews at every driver and receiver pin: with the detailed SPEF as an extractor gives it
+    (OpenSTA adds each pin's Liberty capacitance), with the detailed SPEF carrying the receiver models, and with the
+    reduced model of each mode (load model elmore, receiver models inside). Each driver input switches at 0 with its
+    net file's slew."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     detailed = folder / "detailed.spef"
     detailed.write_text(spef.detailed(found, library, command))
     figures = {"detailed": opensta.net_arrivals(found, library, liberty_path, folder / "detailed", command, spef=detailed)}
-    reductions = spef.Reductions(found, library, LOAD_MODEL)
+    included = folder / "detailed_receivers.spef"
+    included.write_text(spef.detailed(found, library, command, receivers=receivers))
+    figures["receivers"] = opensta.net_arrivals(found, library, liberty_path, folder / "detailed_receivers", command,
+                                                spef=opensta.Spef(included, pin_cap_included=True))
+    reductions = spef.Reductions(found, library, LOAD_MODEL, receivers=receivers)
     for word in WORDS:
         commands = folder / f"reduced_{word}.tcl"
         commands.write_text(tcl.reduced(reductions, word, command))
@@ -223,10 +230,16 @@ def stop_time(figures, latest_input):
 # DECK
 def cells_file(found, build):
     """One include of every kit cell the net uses."""
-    used = sorted({tree.root.cell for tree in found.trees} | {sink.cell for tree in found.trees for sink in tree.sinks})
+    return kit_cells({tree.root.cell for tree in found.trees} | {sink.cell for tree in found.trees for sink in tree.sinks},
+                     build, "net")
+
+
+def kit_cells(names, build, prefix):
+    """One include of the kit cells named, in a file named by prefix and the cells."""
+    used = sorted(set(names))
     text = "".join(kit.extract_cell(cell, build).read_text() + "\n" for cell in used)
     folder = Path(build) / "cells"
-    path = folder / f"net_{hashlib.sha256(' '.join(used).encode()).hexdigest()[:12]}.sp"
+    path = folder / f"{prefix}_{hashlib.sha256(' '.join(used).encode()).hexdigest()[:12]}.sp"
     if not path.exists() or path.read_text() != text:
         path.write_text(text)
     return path
@@ -486,7 +499,8 @@ class Row:
     skew: float  # of the run that gives ngspice's figure
     spice_arrival: float  # s, from the victim driver input's 50% point
     spice_slew: float  # s
-    detailed: float  # s, OpenSTA with the detailed SPEF
+    detailed: float  # s, OpenSTA with the detailed SPEF as extracted
+    receivers: float  # s, OpenSTA with the detailed SPEF and receiver models
     reduced: float  # s, OpenSTA with the mode's reduced model
     slowest: float = math.nan  # s, the pin's largest ngspice slew over every run of the mode and edge
     max_transition: float = math.nan  # s, of a receiver pin
@@ -532,6 +546,7 @@ def net_rows(found, library, figures, results, vdd):
                 slew = next(values[run][place][1] for run in taken if run.skew == skew)
                 rows.append(Row(found.name, edge, word, pin, skew, arrival, slew,
                                 pin_figure(figures["detailed"], pin, f"arrival_max_{edge}"),
+                                pin_figure(figures["receivers"], pin, f"arrival_max_{edge}"),
                                 pin_figure(figures[word], pin, f"arrival_max_{edge}"),
                                 max(values[run][place][1] for run in taken), limits.get(pin, math.nan)))
     for held in GLITCHES:
@@ -561,17 +576,18 @@ def median(values):
     return statistics.median(values)
 
 
-COLUMNS = ("net", "edge", "mode", "pin", "skew", "spice_arrival_ps", "spice_slew_ps", "detailed_ps", "reduced_ps",
-           "detailed_error_ps", "reduced_error_ps", "detailed_error_pct", "reduced_error_pct", "spice_slowest_slew_ps",
-           "max_transition_ps")
+COLUMNS = ("net", "edge", "mode", "pin", "skew", "spice_arrival_ps", "spice_slew_ps", "detailed_ps", "receivers_ps",
+           "reduced_ps", "detailed_error_ps", "receivers_error_ps", "reduced_error_ps", "detailed_error_pct",
+           "receivers_error_pct", "reduced_error_pct", "spice_slowest_slew_ps", "max_transition_ps")
 
 
 def csv_text(rows):
     lines = [",".join(COLUMNS)]
     for row in rows:
         lines.append(",".join([row.net, row.edge, row.mode, row.pin, f"{row.skew:g}"]
-                              + [f"{value / PICO:.4f}" for value in (row.spice_arrival, row.spice_slew, row.detailed, row.reduced,
-                                                                     row.error("detailed"), row.error("reduced"))]
+                              + [f"{value / PICO:.4f}" for value in (row.spice_arrival, row.spice_slew,
+                                                                     *(getattr(row, name) for name in PARASITICS),
+                                                                     *(row.error(name) for name in PARASITICS))]
                               + [f"{row.error_pct(name):.4f}" for name in PARASITICS]
                               + [f"{value / PICO:.4f}" for value in (row.slowest, row.max_transition)]))
     return "\n".join(lines) + "\n"
@@ -579,8 +595,8 @@ def csv_text(rows):
 
 def table(rows):
     """Median and worst signed error of OpenSTA against ngspice at the receivers, per mode and edge."""
-    lines = ["| mode | edge | receivers | detailed median % | detailed worst % | detailed worst ps | reduced median % "
-             "| reduced worst % | reduced worst ps |", "|---|---|---:|---:|---:|---:|---:|---:|---:|"]
+    heads = [f"{name} {figure}" for name in PARASITICS for figure in ("median %", "worst %", "worst ps")]
+    lines = ["| mode | edge | receivers | " + " | ".join(heads) + " |", "|---|---|---:|" + "---:|" * len(heads)]
     for word in WORDS:
         for edge in EDGES:
             chosen = [row for row in rows if row.receiver and row.mode == word and row.edge == edge]
@@ -629,20 +645,25 @@ def library_at(path):
     return liberty.load(path)
 
 
+@functools.cache
+def receivers_at(path):
+    return receiver_models.load(path)
+
+
 def sta_job(item):
-    found, liberty_path, folder, command = item
-    return sta_figures(found, library_at(str(liberty_path)), liberty_path, folder, command)
+    found, liberty_path, receivers_path, folder, command = item
+    return sta_figures(found, library_at(str(liberty_path)), liberty_path, folder, command, receivers_at(str(receivers_path)))
 
 
 def measure_nets(found_nets, liberty_path, folder, command, corner_name="tt", build="build", runs_folder="build/runs",
-                 jobs_count=None):
+                 jobs_count=None, receivers_path=RECEIVERS):
     """OpenSTA on every net, then every net's ngspice runs through the job runner; rows and glitches of all nets."""
     library = library_at(str(liberty_path))
     folder = Path(folder)
     for found in found_nets:
         loads.check_range(found, library)
-    figures = jobs.map_all(sta_job, [(found, Path(liberty_path), folder / found.name, command) for found in found_nets],
-                           jobs_count, label="opensta")
+    figures = jobs.map_all(sta_job, [(found, Path(liberty_path), Path(receivers_path), folder / found.name, command)
+                                     for found in found_nets], jobs_count, label="opensta")
     work = [(found, figure, decks(found, library, figure, corner_name, build, runs_folder))
             for found, figure in zip(found_nets, figures)]
     results = iter(jobs.run_all([item for *_, placed in work for item in placed.values()], jobs_count, label="ngspice"))

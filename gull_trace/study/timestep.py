@@ -144,7 +144,7 @@ def attempt(deck):
 
 
 def measure(found_nets, liberty_path, folder, command, rules, reference=None, corner_name="tt", build="build",
-            runs_folder="build/runs", jobs_count=None):
+            runs_folder="build/runs", jobs_count=None, receivers_path=drift.RECEIVERS):
     """Every run of every net under each rule, the decks of one run side by side so that each rule sees the same load
     on the machine; each rule's deck times, its drift rows and its figures against the reference rule."""
     if not rules:
@@ -152,8 +152,8 @@ def measure(found_nets, liberty_path, folder, command, rules, reference=None, co
     library = drift.library_at(str(liberty_path))
     for found in found_nets:
         loads.check_range(found, library)
-    figures = jobs.map_all(drift.sta_job, [(found, liberty_path, folder / found.name, command) for found in found_nets],
-                           jobs_count, label="opensta")
+    figures = jobs.map_all(drift.sta_job, [(found, liberty_path, receivers_path, folder / found.name, command)
+                                           for found in found_nets], jobs_count, label="opensta")
     every = list(dict.fromkeys(list(rules) + ([reference] if reference else [])))
     work = []
     for found, figure in zip(found_nets, figures):

@@ -4,7 +4,7 @@ import math
 from .. import wire_delay
 from ..rc import NetError
 
-ZERO = 1e-9  # relative: an A or B this close to 0 is taken as 0
+ZERO = 1e-9  # relative: a difference this close to 0 is rounding, and taken as 0
 CORNER_MIDDLE = 2e-4  # of y1: the capacitance behind the trunk at the capacitor corner
 CORNER_FAR = 5e-4  # of y1: the far side that OpenSTA's reduction may see there, half its 1e-3 branch point
 EVALUATIONS = 10  # of the one-dimensional solve along the feasible boundary
@@ -20,10 +20,11 @@ class Infeasible(NetError):
 @dataclasses.dataclass(frozen=True)
 class Target:
     """The reduced load a driver must see: the driving-point moments of its pi model, pins included, and one Elmore
-    delay per load."""
+    delay per load, at the pin."""
     moments: tuple  # y1 (F), y2 (F s), y3 (F s^2)
     delays: tuple  # s, per load
     pins: tuple  # F, per load, the capacitance the network is solved with
+    receivers: tuple = ()  # per load, a receiver model whose C1 + C2 is the load's pin, or none for lumped pins
 
     def check(self, where):
         y1, y2, y3 = self.moments
@@ -34,20 +35,46 @@ class Target:
             raise NetError(f"{where}: the reduced model has a value of the wrong sign (y1 {y1 / 1e-15:.6g} fF, "
                            f"y2 {y2 / 1e-27:.6g} fF ps, y3 {y3 / 1e-39:.6g} fF ps^2, delays "
                            f"{', '.join(f'{value / 1e-12:.6g}' for value in self.delays)} ps)")
-        if y1 < sum(self.pins):
+        if y1 < sum(self.pins) * (1 - ZERO):
             raise NetError(f"{where}: y1 of {y1 / 1e-15:.6g} fF is below its pins' {sum(self.pins) / 1e-15:.6g} fF")
+        check_receivers(self.receivers, self.pins, where)
 
 
-def of_pi(pi, delays, pins):
+def check_receivers(receivers, pins, where):
+    """Receiver models, where given, are one a load, each with C1 + C2 equal to the load's pin."""
+    if not receivers:
+        return
+    if len(receivers) != len(pins):
+        raise NetError(f"{where}: {len(receivers)} receiver models for {len(pins)} loads")
+    for index, (model, pin) in enumerate(zip(receivers, pins)):
+        values = (model.near, model.resistance, model.far)
+        if not all(math.isfinite(value) and value >= 0 for value in values) or (model.far > 0) != (model.resistance > 0):
+            raise NetError(f"{where}: the receiver model of load {index + 1} is not a C1, R_r and C2 of the right sign")
+        if abs(model.total - pin) > ZERO * pin:
+            raise NetError(f"{where}: the receiver model of load {index + 1} holds {model.total / 1e-15:.6g} fF against "
+                           f"the {pin / 1e-15:.6g} fF that the load is solved with")
+
+
+def of_pi(pi, delays, pins, receivers=()):
     """The target whose moments are those of a pi model, as OpenSTA times it."""
-    return Target((pi.near + pi.far, -pi.resistance * pi.far ** 2, pi.resistance ** 2 * pi.far ** 3), tuple(delays), tuple(pins))
+    return Target((pi.near + pi.far, -pi.resistance * pi.far ** 2, pi.resistance ** 2 * pi.far ** 3), tuple(delays),
+                  tuple(pins), tuple(receivers))
+
+
+def shielded(w, q, receivers, delays):
+    """W and Q with each receiver's C2 at tau beyond its pin: C2 tau more in W and 2 C2 T tau + C2 tau^2 in Q."""
+    for model, delay in zip(receivers, delays):
+        w += model.far * model.tau
+        q += model.far * model.tau * (2 * delay + model.tau)
+    return w, q
 
 
 def sums(target):
-    """S, W and Q: the sums of P_k, P_k T_k and P_k T_k^2 over the loads."""
+    """S, W and Q: the sums of P_k, P_k T_k and P_k T_k^2 over the loads, with the receivers' C2 terms."""
     pins, delays = target.pins, target.delays
-    return (sum(pins), sum(pin * delay for pin, delay in zip(pins, delays)),
-            sum(pin * delay * delay for pin, delay in zip(pins, delays)))
+    w, q = shielded(sum(pin * delay for pin, delay in zip(pins, delays)),
+                    sum(pin * delay * delay for pin, delay in zip(pins, delays)), target.receivers, delays)
+    return sum(pins), w, q
 
 
 def excess(target):
@@ -61,7 +88,7 @@ def excess(target):
 @dataclasses.dataclass(frozen=True)
 class Network:
     """Driver node with C_drv, a trunk resistor to an inner node with C_mid, and one resistor per load, from the inner
-    node or from the driver node."""
+    node or from the driver node. A load with a receiver model holds C1 at its pin and C2 behind R_r."""
     drive: float  # F, wire alone
     trunk: float  # ohm, 0 where there is no inner node
     middle: float  # F
@@ -70,6 +97,7 @@ class Network:
     placement: str = "exact"  # exact, capacitor corner or boundary
     arrival_shift: float = 0.0  # s, largest receiver-arrival move from the target in our OpenSTA relation
     slew_shift: float = 0.0  # s, largest load-slew move
+    receivers: tuple = ()  # per load, its receiver model, or none for lumped pins
 
     @property
     def inner(self):
@@ -84,9 +112,10 @@ class Network:
     def moments(self):
         """y1 to y3 from the node sums: C_i, C_i T_i and C_i T_i^2."""
         x, delays = self.inner, self.delays
-        return (self.drive + self.middle + sum(self.pins),
-                -(self.middle * x + sum(pin * delay for pin, delay in zip(self.pins, delays))),
-                self.middle * x * x + sum(pin * delay * delay for pin, delay in zip(self.pins, delays)))
+        w, q = shielded(self.middle * x + sum(pin * delay for pin, delay in zip(self.pins, delays)),
+                        self.middle * x * x + sum(pin * delay * delay for pin, delay in zip(self.pins, delays)),
+                        self.receivers, delays)
+        return self.drive + self.middle + sum(self.pins), -w, q
 
     def pi(self):
         return reduction(self.moments)
@@ -123,7 +152,7 @@ def build(target, middle, x):
     drive = y1 - total - middle
     if -ZERO * y1 <= drive < 0:
         drive = 0.0
-    return Network(drive, trunk, middle, tuple(branches), target.pins)
+    return Network(drive, trunk, middle, tuple(branches), target.pins, receivers=target.receivers)
 
 
 def exact(target):
@@ -152,11 +181,13 @@ class Driving:
 
     def steady(self, network):
         """Whether OpenSTA takes the same branch for the network when it adds each pin's Liberty value for the edge
-        in place of the value the network was solved with, as it does with a file for users."""
+        in place of the value the network was solved with, as it does with a file for users, which holds no receiver
+        model."""
         for edge, pins in self.edge_pins.items():
             delay_table, _ = self.tables[edge]
             solved = wire_delay.branch(delay_table, self.input_slew, *network.pi())[0]
-            added = wire_delay.branch(delay_table, self.input_slew, *dataclasses.replace(network, pins=tuple(pins)).pi())[0]
+            user = dataclasses.replace(network, pins=tuple(pins), receivers=())
+            added = wire_delay.branch(delay_table, self.input_slew, *user.pi())[0]
             if solved != added:
                 return False
         return True
