@@ -108,7 +108,7 @@ def design_paths_main(options):
         entries = design_paths.read_list(options.paths)
         rows = design_paths.measure_paths(entries, LIBERTY, design_paths.RECEIVERS, Path(runs).parent / "design_paths_build",
                                           runs, options.jobs, "python -m gull_trace.bench design_paths")
-        lines = design_paths.table(rows) + [""] + design_paths.merging_table(rows)
+        lines = design_paths.table(rows) + [""] + design_paths.merging_table(rows) + [""] + design_paths.stage_table(rows)
         figures = design_paths.spec_figures(rows)
     except (design_paths.DesignPathError, spice.SpiceError, opensta.StaError) as error:
         print(f"bench design_paths: {error}", file=sys.stderr)

@@ -1,4 +1,5 @@
 import dataclasses
+import itertools
 import json
 import re
 
@@ -30,6 +31,28 @@ def row(name, receivers_ps, spice_ps=100.0, slew_ps=10.0, pins_alone_ps=110.0, k
     """A path whose ngspice arrival is spice_ps, OpenSTA's with the receiver SPEF receivers_ps."""
     paths = {"pins_alone": timed(pins_alone_ps), "receivers": timed(receivers_ps, slew_ps), "kit": timed(kit_ps)}
     return design_paths.Row(name, "design.sv", "longest", 2, 2, {"n1": (spice_ps * PICO, 10 * PICO)}, paths)
+
+
+def staged(name, spice_ps, receivers_ps, pins_alone_ps=None):
+    """A path from a launch flop through INVx1 instances to a capture flop, its stage delays given in ps."""
+    flop, inverter = "DFFHQNx1_ASAP7_75t_R", "INVx1_ASAP7_75t_R"
+    count = len(spice_ps)
+    drivers = [("launch", flop, "QN")] + [(f"stage{index}", inverter, "Y") for index in range(1, count)]
+    loads = [(f"stage{index}", inverter, "A") for index in range(1, count)] + [("capture", flop, "D")]
+    ends = [((driver, "output"), (load, "input")) for driver, load in zip(drivers, loads)]
+    nets = {f"n{index}": (tuple(design_paths.Pin(f"{instance}/{port}", instance, cell, port, direction)
+                                for (instance, cell, port), direction in pair), ()) for index, pair in enumerate(ends)}
+
+    def path(delays):
+        points = [design_paths.Point(f"{instance}/{port}", instance, cell, port, direction, f"n{index}",
+                                     ("rise", "fall")[index % 2], arrival * PICO, 10 * PICO)
+                  for index, (pair, arrival) in enumerate(zip(ends, itertools.accumulate(delays)))
+                  for (instance, cell, port), direction in pair]
+        return design_paths.TimedPath("longest", "", tuple(points), {}, nets)
+
+    figures = {f"n{index}": (arrival * PICO, 20 * PICO) for index, arrival in enumerate(itertools.accumulate(spice_ps))}
+    paths = {"pins_alone": path(pins_alone_ps or receivers_ps), "receivers": path(receivers_ps)}
+    return design_paths.Row(name, "design.sv", "longest", count + 1, 2, figures, paths)
 
 
 @pytest.fixture(scope="module")
@@ -192,9 +215,107 @@ def test_no_path_fails_the_figures():
         design_paths.spec_figures([])
 
 
+# STAGES
+def test_stage_runs_from_one_path_input_to_the_next():
+    found = design_paths.stage_figures(staged("three", [50.0, 20.0, 10.0], [52.0, 19.0, 13.0], [55.0, 21.0, 14.0]))
+    assert [(stage.number, stage.instance, stage.edge) for stage in found] == [(1, "launch", "rise"), (2, "stage1", "fall"),
+                                                                              (3, "stage2", "rise")]
+    assert [stage.spice / PICO for stage in found] == pytest.approx([50.0, 20.0, 10.0])
+    assert [stage.timed["receivers"] / PICO for stage in found] == pytest.approx([52.0, 19.0, 13.0])
+    assert [stage.timed["pins_alone"] / PICO for stage in found] == pytest.approx([55.0, 21.0, 14.0])
+    assert [stage.error() / PICO for stage in found] == pytest.approx([2.0, -1.0, 3.0])
+    assert found[2].error_pct() == pytest.approx(30.0)
+    assert all(stage.pins == 2 and stage.slew / PICO == pytest.approx(20.0) for stage in found)
+
+
+def test_stage_error_picks_by_magnitude_in_both_orders():
+    early_first = staged("early_first", [40.0, 20.0, 20.0], [37.0, 22.5, 20.0])
+    late_first = staged("late_first", [40.0, 20.0, 20.0], [42.5, 17.0, 20.0])
+    assert [stage.error() / PICO for stage in design_paths.off_stages(early_first)] == pytest.approx([-3.0, 2.5])
+    assert [stage.error() / PICO for stage in design_paths.off_stages(late_first)] == pytest.approx([-3.0, 2.5])
+
+
+def test_stage_just_past_the_limit_is_listed_and_one_just_within_is_not():
+    found = design_paths.off_stages(staged("edge", [40.0, 20.0, 20.0], [42.01, 18.01, 20.0]))
+    assert design_paths.STAGE_LIMIT / PICO == pytest.approx(2.0)
+    assert [stage.instance for stage in found] == ["launch"]
+
+
+def test_stage_table_lists_the_stages_past_the_limit_and_names_a_path_within_it():
+    lines = design_paths.stage_table([staged("off", [40.0, 20.0], [43.0, 20.0]), staged("within", [40.0, 20.0], [41.0, 20.0])])
+    rows = [line for line in lines if line.startswith("| off ") or line.startswith("| within ")]
+    assert rows == ["| off | 1 of 2 | launch | DFFHQNx1_ASAP7_75t_R | 2 | rise | 40.00 | 43.00 | 43.00 | +3.00 | +7.5 | 20.0 |"]
+    assert lines[-1] == "Every stage within 2 ps: within."
+
+
+def test_path_with_a_missing_node_figure_fails_the_stages_with_its_name():
+    found = staged("gap", [40.0, 20.0, 20.0], [40.0, 20.0, 20.0])
+    del found.spice["n1"]
+    with pytest.raises(design_paths.DesignPathError, match="path gap: no ngspice figure at net 'n1'"):
+        design_paths.stage_figures(found)
+
+
+def test_stage_without_a_positive_ngspice_delay_fails():
+    with pytest.raises(design_paths.DesignPathError, match=r"path flat: stage 2 \(stage1\) takes 0 ps in ngspice"):
+        design_paths.stage_figures(staged("flat", [40.0, 0.0, 20.0], [40.0, 20.0, 20.0]))
+
+
+def test_path_that_ends_at_a_driver_fails_the_stages():
+    found = staged("cut", [40.0, 20.0], [40.0, 20.0])
+    cut = dataclasses.replace(found.paths["pins_alone"], points=found.paths["pins_alone"].points[:-1])
+    with pytest.raises(design_paths.DesignPathError, match="path cut: stage1/Y does not lie between"):
+        design_paths.stage_figures(dataclasses.replace(found, paths=found.paths | {"pins_alone": cut}))
+
+
+def test_path_without_a_driver_has_no_stage():
+    with pytest.raises(design_paths.DesignPathError, match="path bare: no stage"):
+        design_paths.stage_figures(row("bare", 100.0))
+
+
+def test_pin_missing_from_the_receiver_timing_fails_the_stages():
+    found = staged("short", [40.0, 20.0], [40.0, 20.0])
+    receivers = found.paths["receivers"]
+    found.paths["receivers"] = dataclasses.replace(receivers, points=receivers.points[:-1])
+    with pytest.raises(design_paths.DesignPathError, match="path short: pin 'capture/D' is missing"):
+        design_paths.stage_figures(found)
+
+
+def test_path_not_timed_with_the_receiver_spef_fails_the_stages():
+    found = staged("untimed", [40.0, 20.0], [40.0, 20.0])
+    found.paths["receivers"] = None
+    with pytest.raises(design_paths.DesignPathError, match="untimed: not timed with receivers"):
+        design_paths.stage_figures(found)
+
+
 # NGSPICE
+def bench_on_wide_path(folder):
+    listed = folder / "paths.json"
+    listed.write_text(entry_text(design=str(WIDE.design.resolve())))
+    return bench.main(["design_paths", "--paths", str(listed), "--runs", str(folder / "runs"), "--jobs", "1"])
+
+
 @pytest.mark.usefixtures("ngspice", "opensta", "kit_root")
-def test_capture_pin_that_never_moves_fails_the_bench_with_the_path_name(tmp_path, monkeypatch, capsys):
+def test_capture_pin_that_never_moves_fails_the_bench_with_the_path_and_pin_names(tmp_path, monkeypatch, capsys,
+                                                                                 wide_path):
+    original = design_paths.receiver
+
+    def held(name, cell, port, node, vdd, before, load):
+        # the capture pin's node is held at its first level while the rest of the path switches
+        lines, initial = original(name, cell, port, node, vdd, before, load)
+        if name == "capture":
+            lines.append(f"vhold {node} 0 {spice.format_number(before * vdd)}")
+        return lines, initial
+
+    monkeypatch.setattr(design_paths, "receiver", held)
+    assert bench_on_wide_path(tmp_path) == 1
+    error = capsys.readouterr().err
+    capture = wide_path.capture
+    assert f"bench design_paths: path mux_bank_widest: ngspice gives net {capture.net} " in error
+    assert re.search(rf"\(\S+, {re.escape(capture.pin)}\) no arrival and no slew \(\S+deck\.sp\)", error)
+
+
+@pytest.mark.usefixtures("ngspice", "opensta", "kit_root")
+def test_launch_that_changes_nothing_fails_the_bench_at_the_launch_pin(tmp_path, monkeypatch, capsys, wide_path):
     original = design_paths.launch_waves
 
     def stored_again(cell, output, first, vdd):
@@ -205,10 +326,10 @@ def test_capture_pin_that_never_moves_fails_the_bench_with_the_path_name(tmp_pat
         return waves, end
 
     monkeypatch.setattr(design_paths, "launch_waves", stored_again)
-    listed = tmp_path / "paths.json"
-    listed.write_text(entry_text(design=str(WIDE.design.resolve())))
-    assert bench.main(["design_paths", "--paths", str(listed), "--runs", str(tmp_path / "runs"), "--jobs", "1"]) == 1
-    assert re.search(r"bench design_paths: path mux_bank_widest: .*measure failed", capsys.readouterr().err)
+    assert bench_on_wide_path(tmp_path) == 1
+    launch = wide_path.points[0]
+    assert (f"bench design_paths: path mux_bank_widest: ngspice gives net {launch.net} ({launch.pin}, "
+            f"{wide_path.points[1].pin}) no arrival and no slew") in capsys.readouterr().err
 
 
 def test_garbled_path_list_fails_the_bench(tmp_path, capsys):

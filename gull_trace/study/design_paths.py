@@ -440,7 +440,7 @@ def deck(name, path, library, corner_name="tt", build="build", runs_folder="buil
         sources="\n".join(sources), path_cells="\n".join(path_cells), side_cells="\n".join(side_cells) or "* none",
         initial_conditions="\n".join(initial), trtol=number(step.trtol), t_step=number(step.first),
         t_stop=number(times.stop), t_max_step=number(step.largest),
-        measures="\n".join(measures(path, nodes, times, vdd)))
+        measures="\n".join(measures(path, nodes, times, vdd)), optional=node_measures(nodes))
 
 
 def measures(path, nodes, times, vdd):
@@ -457,6 +457,11 @@ def measures(path, nodes, times, vdd):
         lines.append(f".meas tran slew_{node} trig v({node}) val={ends[0]} {edge}=last td={begin} "
                      f"targ v({node}) val={ends[1]} {edge}=last td={begin}")
     return lines
+
+
+def node_measures(nodes):
+    # a node that never crosses reads as NaN and fails in make_row with its net and path pins
+    return tuple(f"{kind}_{node}" for node in nodes.values() for kind in ("arrival", "slew"))
 
 
 def node_figures(path, values):
@@ -552,18 +557,25 @@ class Row:
         return worst(self.slew_errors_pct(timing))
 
 
-def make_row(entry, paths, values, seconds=None):
-    """A row from OpenSTA's timings and a deck's measures; a node that never settles to a positive arrival fails."""
+def make_row(entry, paths, values, seconds=None, folder=None):
+    """A row from OpenSTA's timings and a deck's measures (a failed one read as NaN); the first net in path order
+    without a positive arrival and slew fails with its path pins."""
     path = paths["pins_alone"]
+    where = f" ({Path(folder) / 'deck.sp'})" if folder is not None else ""
     try:
         figures = node_figures(path, values)
     except KeyError as error:
-        raise DesignPathError(f"path {entry.name}: no ngspice measure {error}") from None
+        raise DesignPathError(f"path {entry.name}: no ngspice measure {error}{where}") from None
     for net, (arrival, slew) in figures.items():
         if not (math.isfinite(arrival) and math.isfinite(slew) and arrival > 0 and slew > 0):
-            raise DesignPathError(f"path {entry.name}: ngspice gives net {net} an arrival of {arrival} s and a slew of "
-                                  f"{slew} s")
+            pins = ", ".join(point.pin for point in path.points if point.net == net)
+            raise DesignPathError(f"path {entry.name}: ngspice gives net {net} ({pins}) {measured('arrival', arrival)} "
+                                  f"and {measured('slew', slew)}{where}")
     return Row(entry.name, entry.design.name, entry.rule, path.cells, path.widest, figures, paths, seconds)
+
+
+def measured(name, value):
+    return f"no {name}" if math.isnan(value) else f"a {name} of {value / PICO:.4g} ps"
 
 
 def worst(values):
@@ -621,6 +633,95 @@ def merging_table(rows):
     return lines
 
 
+# STAGE FIGURES
+# A stage runs from the input pin of one path cell to the input pin of the next, so it holds the cell's delay and that
+# of the net it drives. The launch flop's stage starts at the clock's 50% point.
+STAGE_TIMINGS = ("receivers", "pins_alone")
+STAGE_LIMIT = 2e-12  # s, error with the receiver SPEF past which a stage is listed
+
+
+@dataclasses.dataclass(frozen=True)
+class StageFigure:
+    path: str
+    number: int  # from 1 at the launch flop
+    instance: str  # the stage's driving cell
+    cell: str
+    pins: int  # on the driven net, ports counted
+    edge: str  # at the driven net
+    spice: float  # s, arrival increment from the stage's input pin to the next path cell's
+    timed: dict  # STAGE_TIMINGS to OpenSTA's increment in s
+    slew: float  # s, ngspice at the driven net
+
+    def error(self, timing="receivers"):
+        return self.timed[timing] - self.spice
+
+    def error_pct(self, timing="receivers"):
+        return 100 * self.error(timing) / self.spice
+
+
+def stage_figures(row):
+    """Every stage of a row's path, ngspice against OpenSTA's timings."""
+    path = row.timed("pins_alone")
+    arrivals = {timing: {point.pin: point.arrival for point in row.timed(timing).points} for timing in STAGE_TIMINGS}
+    points = path.points
+    found = []
+    for index, driver in enumerate(points):
+        if driver.direction != "output":
+            continue
+        entering = points[index - 1] if index else None
+        leaving = points[index + 1] if index + 1 < len(points) else None
+        if (entering is not None and (entering.direction, entering.instance) != ("input", driver.instance)) or \
+                leaving is None or (leaving.direction, leaving.net) != ("input", driver.net):
+            raise DesignPathError(f"path {row.name}: {driver.pin} does not lie between an input of its own cell and the "
+                                  f"next path cell's input")
+        try:
+            start = row.spice[entering.net][0] if entering else 0.0
+            end, slew = row.spice[leaving.net]
+        except KeyError as error:
+            raise DesignPathError(f"path {row.name}: no ngspice figure at net {error}") from None
+        number = len(found) + 1
+        if not end - start > 0:
+            raise DesignPathError(f"path {row.name}: stage {number} ({driver.instance}) takes {(end - start) / PICO:.3g} "
+                                  f"ps in ngspice")
+        try:
+            timed = {timing: pins[leaving.pin] - (pins[entering.pin] if entering else 0.0)
+                     for timing, pins in arrivals.items()}
+        except KeyError as error:
+            raise DesignPathError(f"path {row.name}: pin {error} is missing from a timing with OpenSTA") from None
+        found.append(StageFigure(row.name, number, driver.instance, driver.cell, path.pin_count(driver.net),
+                                 leaving.edge, end - start, timed, slew))
+    if not found:
+        raise DesignPathError(f"path {row.name}: no stage")
+    return found
+
+
+def off_stages(row, limit=STAGE_LIMIT):
+    """The stages whose error with the receiver SPEF exceeds limit in magnitude, largest first, ties in path order."""
+    return sorted((stage for stage in stage_figures(row) if abs(stage.error()) > limit), key=lambda stage: -abs(stage.error()))
+
+
+def stage_table(rows, limit=STAGE_LIMIT):
+    lines = [f"Stages off by more than {limit / PICO:g} ps with the receiver SPEF. A stage runs from a path cell's input "
+             f"pin (the clock's 50% point at the launch flop) to the next path cell's input pin.",
+             "| path | stage | driver | cell | pins on driven net | edge | ngspice ps | receiver SPEF ps | pins alone ps "
+             "| error ps | error % | ngspice slew ps |",
+             "|---|---:|---|---|---:|---|---:|---:|---:|---:|---:|---:|"]
+    within = []
+    for row in rows:
+        count = len(stage_figures(row))
+        found = off_stages(row, limit)
+        if not found:
+            within.append(row.name)
+        for stage in found:
+            lines.append(f"| {row.name} | {stage.number} of {count} | {stage.instance} | {stage.cell} | {stage.pins} | "
+                         f"{stage.edge} | {stage.spice / PICO:.2f} | {stage.timed['receivers'] / PICO:.2f} | "
+                         f"{stage.timed['pins_alone'] / PICO:.2f} | {stage.error() / PICO:+.2f} | "
+                         f"{stage.error_pct():+.1f} | {stage.slew / PICO:.1f} |")
+    if within:
+        lines.append(f"Every stage within {limit / PICO:g} ps: {', '.join(within)}.")
+    return lines
+
+
 # BENCH
 def run_deck(item):
     name, found = item
@@ -651,4 +752,5 @@ def measure_paths(entries, liberty_path=LIBERTY, receivers_path=RECEIVERS, build
             raise DesignPathError(f"path {entry.name}: {error}") from None
         work.append((entry, paths, deck(entry.name, paths["pins_alone"], library, corner_name, build, runs_folder, step)))
     results = jobs.map_all(run_deck, [(entry.name, found) for entry, _, found in work], jobs_count, label="ngspice")
-    return [make_row(entry, paths, result.values, result.seconds) for (entry, paths, _), result in zip(work, results)]
+    return [make_row(entry, paths, result.values, result.seconds, result.folder)
+            for (entry, paths, _), result in zip(work, results)]
