@@ -520,11 +520,18 @@ over the swing for NLDM and adds a receiver model.
        (Liberty's receiver_capacitance1 and receiver_capacitance2), timed by
        an OpenSTA calculator that reads it. The bench holds path arrival and
        the slews at the path's pins.
-     - Not built yet. The receiver model stands in signoff/pending as
-       ``gull-trace:writer:receiver_models``, and it goes into the SPEF
-       rather than the Liberty because OpenSTA 3.1.0 ignores Liberty's
-       receiver capacitances (P5). The path bench stands there as
-       ``gull-trace:study:design_paths``.
+     - The fix changed at the review of receiver models in the SPEF
+       (X1 to X4): OpenSTA 3.1.0 ignores Liberty's receiver capacitances
+       (P5), so each pin is carried as C1 and C2 behind R_r in the SPEF
+       that we write, and the Liberty stays plain. The path bench
+       (``python -m gull_trace.bench design_paths``) holds path arrival
+       with the spec row ``design_path_error`` at 10% and prints the worst
+       path-pin slew as a stretch row. On its four paths the receiver SPEF
+       gives +0.8% to +5.1% against +6.7% to +10.5% with pins alone
+       ("Results", section Mapped-design paths). The slews are not held.
+       Timed through each path's own arcs the worst path-pin slew is 11 to
+       28% fast with either pin model, and that miss stands in
+       signoff/pending as ``gull-trace:study:design_path_slews``.
    * - P2
      - One value per pin cannot follow the edge rate
      - On the same paths the delay-equivalent share of the charge of
@@ -535,9 +542,12 @@ over the swing for NLDM and adds a receiver model.
      - high
      - The receiver model is indexed by input slew, and the bench gates the
        worst path of its list rather than a stated context.
-     - Not built yet. ``gull-trace:writer:receiver_models`` carries the
-       model and ``gull-trace:study:design_paths`` the path bench and its 10%
-       row.
+     - The receiver model is fitted in one context (INVx1 from a 20 ps
+       ramp), not indexed by input slew, as the Receiver models paragraph of
+       the architecture now states. The bench gates the worst path of its
+       list: ``design_path_error`` over paths with edges from about 10 to
+       117 ps and nets of up to 19 pins. The heaviest nets stay about 5%
+       late, which the architecture expects of slow edges into many pins.
    * - P3
      - Moving the left-out charge into internal energy breaks signoff's energy
        comparison
@@ -573,9 +583,15 @@ over the swing for NLDM and adds a receiver model.
        every clock pin, but the data inputs of the stored-bit cells differ
        by up to 13% (DHLx1 D, 0.489 and 0.432 fF). DFFHQNx1 D (0.498 and
        0.444 fF) stands in signoff/pending as
-       ``gull-trace:capacitance:DFFHQNx1_ASAP7_75t_R/D/clock_low``. Study
-       files per edge are not built yet and come with
-       ``gull-trace:writer:receiver_models``.
+       ``gull-trace:capacitance:DFFHQNx1_ASAP7_75t_R/D/clock_low``. The
+       receiver models take one network for both edges, as the architecture
+       now states: s and C2 tau are averaged over the edges, and each pin's
+       entry in liberty/receivers_tt.json gives the rms misfit of the
+       averaged network on each edge beside the edge's own fit (0.4 to 2.2%
+       of the charge over the swing). ``test_receiver_charge_moved_to_the_pin_misses_the_bound``
+       and ``test_receiver_models_time_the_stage_within_the_bound``
+       (``tests/test_receiver_stage.py``) time one stage of INVx1 into four
+       NAND2xp5 B pins with the averaged model.
    * - P5
      - A stage-pair capacitance depends on the context it is measured in
      - rise_capacitance and fall_capacitance are set so that the driver's
@@ -595,10 +611,10 @@ over the swing for NLDM and adds a receiver model.
        effect is recorded as a known limit of NLDM timing in OpenSTA, and a
        receiver model carried in our SPEF is probed before any plan relies
        on it (X1 to X4).
-     - Not built yet. The receiver model in the SPEF stands in
-       signoff/pending as ``gull-trace:writer:receiver_models`` and the path
-       bench as ``gull-trace:study:design_paths``. The limit is not written
-       up yet.
+     - The receiver model in the SPEF is built (X1 to X4), and the path
+       bench measures whole paths of our designs with it. "gull-trace"
+       (section Receiver models) records the limit of NLDM pins in
+       OpenSTA 3.1.0.
 
 Review of receiver models in the SPEF
 -------------------------------------
@@ -634,13 +650,22 @@ against ngspice.
        the moment engine takes the same value. A margin of 1e-4 fF per net is
        written at the driver, and the runner checks the pi model of every
        driver arc in both edges and analyses.
-     - Not built yet for receiver models
-       (``gull-trace:writer:receiver_models``). The runner's check is built.
-       It asks OpenSTA for each driver's reduced model in both edges and
-       analyses and fails a driver that ``report_dcalc`` shows timed lumped.
-       ``test_net_below_its_pins_fails`` puts an INVx1 A net just under its
-       pin on one edge and on both, and ``test_net_just_above_its_pins_passes``
-       keeps one just above.
+     - C1 + C2 of every pin in liberty/receivers_tt.json is the larger of
+       its rise_capacitance and fall_capacitance, and ``with_pins`` places
+       the same models in the moment engine. Every file and command set
+       with receiver models carries 1e-4 fF at each driver.
+       ``test_wireless_fanout_is_timed_with_its_pi_model_in_both_edges_and_analyses``
+       times an INVx1 into DFFHQNx1 D, INVx1 A and NAND2xp5 B with no wire
+       and its pi model in both edges and analyses, and
+       ``test_fanout_below_its_pins_fails_naming_the_driver`` fails the same
+       net 1e-3 fF below its pins. ``test_wire_less_study_file_is_kept_by_its_margin``
+       and ``test_wire_less_commands_are_kept_by_their_margin``
+       (``tests/test_receiver_ladder.py``) hold the margin in the study
+       files and commands. The runner checks every arc into every driver of
+       a mapped design (``opensta.design_arrivals``), a flop from CLK.
+       ``test_net_below_its_pins_fails`` and
+       ``test_net_just_above_its_pins_passes`` hold the check on
+       hand-written files.
    * - X2
      - A receiver SPEF read the standard way, or by arnoldi, counts every pin
        twice
@@ -657,11 +682,17 @@ against ngspice.
        users get the receiver-aware models as ``set_pi_model`` and
        ``set_elmore`` commands. The runner's y1 read-back check runs on these
        files too.
-     - Not built yet (``gull-trace:writer:receiver_models``). The y1
-       read-back check exists for today's pins-included files, held by
-       ``test_pins_included_read_without_the_flag_fails_the_y1_check`` on a
-       hand-written file and ``test_study_dnet_read_without_the_pin_flag_fails``
-       on a written study file. No test covers arnoldi.
+     - Receiver models go into the study's reduced files,
+       detailed_receivers.spef and the output of ``gull-trace receivers``,
+       each opening with ``read_spef -pin_cap_included``. max.spef and
+       min.spef stay wire alone and refuse a receiver-aware model
+       (``test_user_files_refuse_receiver_models``).
+       ``test_receiver_file_read_without_the_flag_fails_the_y1_check``
+       (``tests/test_receiver_spef.py``) and
+       ``test_pins_included_file_read_without_the_flag_fails``
+       (``tests/test_receiver_ladder.py``) read receiver files without the
+       flag and fail. No test covers arnoldi, and "gull-trace" says that the
+       exactness holds for dmp_ceff_elmore alone.
    * - X3
      - The ladder's W and Q leave the receivers' shielding in C_mid, so it is
        counted twice
@@ -675,11 +706,16 @@ against ngspice.
      - W = sum(P_k T_k + C2_k tau_k) and Q = sum(P_k T_k^2 + 2 C2_k T_k
        tau_k + C2_k tau_k^2). The feasible counts are taken again with the
        receivers inside.
-     - Not built yet (``gull-trace:writer:receiver_models``). ``sums`` in
-       ``gull_trace/write/network.py`` takes W and Q over P_k T_k alone,
-       which holds while no receiver node is written. The counts without
-       receivers, in which every quiet tree is exact, are in "Results"
-       (section Reduced SPEF).
+     - ``sums`` in ``gull_trace/write/network.py`` takes the C2 terms.
+       ``test_x3_load_arrives_at_the_target_with_the_c2_terms``,
+       ``test_x3_load_arrives_early_without_the_c2_terms`` and
+       ``test_x3_short_wire_is_feasible_only_with_the_c2_terms`` work the
+       failing case with the committed models (1.863 fF, 9.21 kohm,
+       1.123 fF, 19.48 ps, and 17.61 ps without the terms), and
+       ``test_ladder_with_receivers_by_hand`` holds y1 to y3 and each load's
+       Elmore delay on a two-load tree. The feasible counts with the
+       receivers inside are in "Results" (section Reduced SPEF): every
+       quiet tree is still exact.
    * - X4
      - The detailed baseline keeps the lumped-pin error, so its drift is not
        from coupling alone
@@ -690,12 +726,15 @@ against ngspice.
      - low
      - The baseline is reported twice, extractor-style and with receiver
        models, so that the drift of coupling stands apart.
-     - Not built yet (``gull-trace:writer:receiver_models``). The
-       extractor-style baseline is the quiet mode of the net bench, about
-       3 ps (3%) late at the median on seeds 100000 to 100199 ("Results",
-       section Net bench), and the spec rows
-       ``drift_quiet_detailed_worst`` and ``drift_quiet_detailed_median``
-       report it on the bench's 12 unseen nets.
+     - The net bench times detailed.spef as extracted and
+       detailed_receivers.spef, and the drift bench prints both
+       (``drift_MODE_detailed_*`` and ``drift_MODE_receivers_*`` stretch
+       rows). On the bench's 12 nets the quiet mode moves only from +4.32%
+       to +4.23% at the median ("Results", section Net bench), so the
+       quiet-mode error there comes from the wire, not from lumped pins.
+       On the failing case's 5 um net the pins dominate, and
+       ``tests/test_receiver_stage.py`` shows the models at work on a
+       wire-less stage.
 
 Review of the net deck cost, the range check and the fit's counts
 -----------------------------------------------------------------

@@ -14,6 +14,7 @@ The characteriser writes our own Liberty (NLDM) and Verilog models for the relea
 | CI sample (INVx1 in full, DFFHQNx1 CLK to QN and the setup of a rising D) | liberty/sample_tt.lib | `make liberty`, rebuilt in CI by `make sample` |
 | Verilog models with specify delays | liberty/verilog/*.v | `make liberty` |
 | runs and refinement report | liberty/char_tt.md | `make liberty` |
+| receiver models of every input pin | liberty/receivers_tt.json | `make liberty`, or `gull-trace receiver-models` alone |
 
 Delay and slew tables start on a 7 by 7 grid, log-spaced from 5 to 320 ps and over the kit's load range of the cell. Each grid cell's centre is simulated, and the cell is split where the bilinear value misses ngspice by more than 2% or 0.8 ps, for at most 3 passes. The library uses the kit's units and thresholds (ps, fF, fJ, pW, delay at 50%, slew from 10 to 90%). The input waveform is a straight ramp from rail to rail whose 10 to 90% time is the slew. Pin capacitance is the input's charge between the settled states on either side of a 10 ps edge, over the swing. Each edge is held for 1 us, because a stack node behind the input can take 100 ns to settle, and what the input leaks in its new state is taken out. The rise and fall figures of a pin therefore agree to within the leakage read. Leakage of each input state is the current that VSS and the input sources return after a 2 us hold, because ngspice rounds the VDD branch current in steps of 0.23 pA. A specify delay in the Verilog models is the table entry at an input slew of 20 ps and a load of 2.88 fF.
 
@@ -49,6 +50,32 @@ gull-trace map tests/cases/designs/scan_counter.sv --top scan_counter --out buil
 
 The sample design is an 8-bit counter with a scan chain and a count enable held in a latch. dfflibmap maps a register onto a cell only when the output function is the bare state variable, so the library writes QN as `IQN` and Q as `IQ`. It maps the counter's flops onto DFFHQNx1 with an inverter behind QN, and the enable latch onto DHLx1. It does not use SDFHx1, whose next state is a mux, so the scan mux comes out as NAND2xp5 and inverters. `abc -liberty` refuses a library without a buffer cell.
 
+### Receiver models
+
+A receiver draws only part of its charge by the time its driver crosses 50%. Gate capacitance is lower below threshold, and the Miller charge comes once the receiver's own output moves. A Liberty pin capacitance is one capacitor, and OpenSTA 3.1.0 uses none of Liberty's receiver capacitances in any delay calculator, so OpenSTA times a path of small gates late with pins alone (see Mapped-design paths below). We therefore carry each input pin as a small RC model inside the SPEF that we write: C1 at the pin, and C2 behind a resistor R_r. The Liberty stays plain, with the charge over the swing as its pin capacitance.
+
+Each pin's model comes from one ngspice run per edge (gull_trace/decks/receiver.sp) in one context:
+
+| item | value |
+|---|---|
+| driver | INVx1, its input a rail-to-rail ramp of 20 ps (10 to 90%) |
+| receiver | the kit cell, 1 fF on each output, other inputs as in the pin-capacitance runs (a flop's data pins with CLK high, a clock pin with the data pins presenting the stored value, the latch's D with CLK low) |
+| charge | the pin's current integrated on a meter in the circuit, sampled with its voltage at 151 times over 150 ps (0.5 ps apart over the first 60 ps), maximum step 0.25 ps |
+| settling | the pin and every receiver output must stay within 1% of vdd from half the window on, or the run fails |
+
+C1 + C2 is the larger of the pin's rise_capacitance and fall_capacitance, because OpenSTA drops a net's parasitics when their total falls below its pins' Liberty capacitance for the edge. The share s = C1 / (C1 + C2) and tau = R_r C2 are fitted by least squares to the charge normalised to its value at the end of the window. For each tau the best s is a closed form, and tau is searched over 0 and 37 log-spaced values from 1 fs to 1 ns, then refined by 40 golden-section steps. A best tau in the top interval fails the fit. On some pins the window holds only 87 to 99.7% of the charge over the swing, because a stack node charges for far longer, and a fit to the charge itself then runs tau to the top of the search. The shape normalised to the window's end fits both kinds of pin. A SPEF holds one network per pin for both edges, so s and C2 tau are averaged over the two edges, which keeps the delayed charge that the ladder's W takes. Each pin's entry in the file holds both edges' own fits and the rms misfit of the averaged network on each edge, as a share of (C1 + C2) times the swing. The models and their misfits are in "Results" (section Receiver models).
+
+Receiver models go only into files read with `read_spef -pin_cap_included`, whose first lines give that command. Read without the flag, OpenSTA adds every pin again without a message, and the runner's y1 read-back check fails. The files for users (max.spef and min.spef) hold wire alone with `PIN_CAP NONE` and no receiver model, and users get the receiver-aware models as OpenSTA commands (reduced.tcl), which need no flag. Every file or command set that carries receiver models adds 1e-4 fF at each driver. OpenSTA sums the pins' Liberty capacitance in single precision, so a net written at exactly that sum can fall just below it and be timed lumped on one edge (design review X1).
+
+`gull-trace receivers` writes a pins-included SPEF of receiver models alone for a mapped netlist without wires, so that a design timed from its pins gets them too:
+
+```
+gull-trace map tests/cases/designs/scan_counter.sv --top scan_counter --out build/map
+gull-trace receivers build/map/scan_counter.v --top scan_counter --out build/map/scan_counter.spef
+```
+
+Each net with a load gets one `*D_NET` with the margin at its driver, a 0 ohm resistor from the driver to each load, C1 at each cell load pin and C2 behind R_r. Without the 0 ohm resistors OpenSTA reports every load as unannotated. The reader of the Yosys netlist takes escaped names, bus bits, `assign` aliases (merged as OpenSTA merges them) and constants, and fails with the line on anything else. A timing run with such a file (`opensta.design_arrivals`) checks every arc into every driver of the given nets, in both edges and both analyses, as the net runner does.
+
 ### Moment engine
 
 A net file (JSON, SI units) holds one or more RC trees and the coupling capacitors between them. Each tree has a root with its driver cell, input pin, input slew and an optional holding resistance to its grounded source, nodes with their ground capacitance, resistors from parent to child, and sinks with their receiver cell and pin. An edge can also be a distributed line with its total resistance, ground capacitance and length, and a distributed coupling joins two lines of equal length, with `far_end_beside` saying whether the far end of the second line lies beside the far end (`far`) or the near end (`near`) of the first. A resistor loop, a node with two parents or none, a zero or negative resistance, a negative capacitance, a line of zero length, lines of unequal length in one coupling, a distributed coupling to a lumped resistor, a node name containing `@` (which names points along lines), an unknown key, a missing field and broken JSON are rejected with the file, the JSON path and the reason. Node capacitances are taken as written, so receiver pins must be included in them until the net generator places them.
@@ -78,11 +105,12 @@ gull-trace arrivals tests/cases/nets/training/seed_2.json --tcl build/files/seed
 | file | contents |
 |---|---|
 | NET.v | structural Verilog: each driver from its own input port (a flop from `clk`), every receiver on its tree's net, side inputs tied high |
-| reduced_MODE.spef | a small `*D_NET` per tree that OpenSTA reduces to the mode's pi model (receiver pins included) and the equivalent Elmore delay of each load, with the load pins at their nodes, for the study |
-| max.spef, min.spef | for users: wire alone (`PIN_CAP NONE`), the opposite mode with each load's larger value of the two edges, and the same mode with the smaller |
-| reduced_MODE.tcl, reduced.tcl | the same models as OpenSTA commands for each edge, and for max (opposite) and min (same) analysis |
-| detailed.spef | `*D_NET` per tree: wire alone, lines in pi sections of at most 5 um, couplings as two-node `*CAP` |
-| interconnect.sdf | INTERCONNECT from each driver pin to each receiver pin, rise and fall, (min:typ:max) from the same, quiet and opposite modes |
+| reduced_MODE.spef | a small `*D_NET` per tree that OpenSTA reduces to the mode's pi model and the equivalent Elmore delay of each load, with the receiver models at the load pins, for the study (`-pin_cap_included`) |
+| max.spef, min.spef | for users: wire alone (`PIN_CAP NONE`, no receiver model), the opposite mode with each load's larger value of the two edges, and the same mode with the smaller |
+| reduced_MODE.tcl, reduced.tcl | the receiver-aware models as OpenSTA commands for each edge, and for max (opposite) and min (same) analysis |
+| detailed.spef | `*D_NET` per tree as an extractor would give it: wire alone, lines in pi sections of at most 5 um, couplings as two-node `*CAP` |
+| detailed_receivers.spef | the same wire with the receiver models at the load pins (`-pin_cap_included`) |
+| interconnect.sdf | INTERCONNECT from each driver pin to each receiver pin, rise and fall, (min:typ:max) from the same, quiet and opposite modes, of the models with Liberty pins |
 
 Each reduced model is written as a `*D_NET` of a driver node with C_drv, a trunk resistor to an inner node with C_mid, and one resistor per load, from the inner node where the load's delay is at least the trunk's and from the driver node otherwise. OpenSTA reduces a `*D_NET` in each edge and analysis, and with its default delay calculator (dmp_ceff_elmore) that reduction gives back our pi model and load delays. OpenSTA 3.1.0 reads an `*R_NET` into the rising driver edge in max analysis alone, so no written file holds one. A user reads the two files for users as
 
@@ -91,7 +119,7 @@ read_spef -max max.spef
 read_spef -min min.spef
 ```
 
-and the study's files, which hold the load pins, as `read_spef -pin_cap_included reduced_same.spef`. The first lines of each file give its read command. A study file read without `-pin_cap_included` has its pins counted twice, with no message from OpenSTA. The files for users are solved with each pin's Liberty `capacitance`, and OpenSTA adds rise_capacitance on a rising edge and fall_capacitance on a falling one, which moves 1% of trees by more than 1 ps and a DFFHQNx1 D load by up to 5.2 ps, because the network hangs a load's delay on its own pin (doc/results.md). Other delay calculators time the made-up network itself rather than our model, and arnoldi adds the pins even with `-pin_cap_included`, so the exactness holds for dmp_ceff_elmore alone. With arnoldi (`set_delay_calculator arnoldi` before `read_spef -pin_cap_included`, on the study files that the writer of commit 7d14d48 gave for training seed_19 and seed_3 and unseen seed_100001) the arrivals moved by up to 25.3 ps (37%) from those of dmp_ceff_elmore. No other calculator was tried.
+and the study's files, which hold the load pins, as `read_spef -pin_cap_included reduced_same.spef`. The first lines of each file give its read command. A study file read without `-pin_cap_included` has its pins counted twice, with no message from OpenSTA. With receiver models in the target, each load adds P_k T_k + C2_k tau_k to W and P_k T_k^2 + 2 C2_k T_k tau_k + C2_k tau_k^2 to Q (P_k = C1_k + C2_k), because the target's y2 and y3 already hold the shielding of C2. The files for users are solved with each pin's Liberty `capacitance`, and OpenSTA adds rise_capacitance on a rising edge and fall_capacitance on a falling one, which moves 1% of trees by more than 1 ps and a DFFHQNx1 D load by up to 5.2 ps, because the network hangs a load's delay on its own pin (doc/results.md). Other delay calculators time the made-up network itself rather than our model, and arnoldi adds the pins even with `-pin_cap_included`, so the exactness holds for dmp_ceff_elmore alone. With arnoldi (`set_delay_calculator arnoldi` before `read_spef -pin_cap_included`, on the study files that the writer of commit 7d14d48 gave for training seed_19 and seed_3 and unseen seed_100001) the arrivals moved by up to 25.3 ps (37%) from those of dmp_ceff_elmore. No other calculator was tried.
 
 A target with no network of positive values (A < 0, B < 0 or A^2 > (y1 - S) B, mostly the capacitor and two-moment pi models of the same mode) is moved. y1 and every load delay are kept, a capacitor target is written at the corner where OpenSTA takes its capacitor branch, and any other takes the point of the feasible boundary (C_drv = 0) that best holds receiver arrival and load slew in our OpenSTA relation. Each header gives the mode, the edges, the load model and the count of moved trees with the largest move. The commands files carry the targets themselves, with no move. `gull-trace reduced --range training` times the `*D_NET` files of every kept net of a range against commands and writes the counts and costs of doc/results.md.
 
@@ -122,7 +150,35 @@ Each net and victim edge has a quiet run (aggressor inputs held), five same and 
 
 The step rule was chosen by a second simulation on the decks of the first 12 kept nets of the training range. Each deck was run again at a fixed maximum step of a 100th of the fastest input ramp (a quarter of the fixed step that the decks used before), and every arrival and slew had to stay within 0.5% or 0.1 ps of it, every glitch peak within 0.5% or 0.001 vdd. A reference at a quarter of the new maximum step would show nothing, because at a fast edge the controlled step already lies below it. `gull-trace timestep` runs such comparisons and times every deck in ngspice's processor time, and the figures are in "Results" (section Net bench). The tests repeat the comparison on one delay run and one glitch run.
 
-OpenSTA times the Verilog netlist of the net with our Liberty and `set_input_transition` of each driver input from the net file, once with detailed.spef and once with each mode's reduced model (load model `elmore`). The reduced model goes in as reduced_MODE.tcl, whose commands carry each mode's target itself, so that a tree moved to a feasible `*D_NET` does not move the bench's figure. A failed ngspice run or measure, a receiver cell that our Liberty lacks, a net outside the characterised range and any OpenSTA warning stop the bench, and no figure is filled in. The bench and `gull-trace drift` also list every victim receiver whose ngspice slew passes its max_transition in some run, which the generator's bound cannot always foresee.
+OpenSTA times the Verilog netlist of the net with our Liberty and `set_input_transition` of each driver input from the net file, with detailed.spef as an extractor gives it (OpenSTA adds the pins), with detailed_receivers.spef, and with each mode's reduced model (load model `elmore`, receiver models inside). The two detailed figures keep the error of lumped pins apart from the drift of coupling. The reduced model goes in as reduced_MODE.tcl, whose commands carry each mode's target itself, so that a tree moved to a feasible `*D_NET` does not move the bench's figure. A failed ngspice run or measure, a receiver cell that our Liberty lacks, a net outside the characterised range and any OpenSTA warning stop the bench, and no figure is filled in. The bench and `gull-trace drift` also list every victim receiver whose ngspice slew passes its max_transition in some run, which the generator's bound cannot always foresee.
+
+### Mapped-design paths
+
+The path bench times whole register-to-register paths of designs mapped onto our cells, at transistor level in ngspice and in OpenSTA with our Liberty and the receiver SPEF of `gull-trace receivers`. It has no wires, so it measures the cells, the Liberty and the receiver models alone.
+
+```
+.venv/bin/python -m gull_trace.bench design_paths       # the paths of tests/cases/designs/paths.json
+```
+
+The designs are ours (tests/cases/designs): an 8 by 8 multiply-accumulate into a 16-bit register, a 16-bit rotator, and a registered select that steers one of two 16-bit buses, each mapped with `gull-trace map` onto DFFHQNx1, INVx1 and NAND2xp5. paths.json names each path by its design, top, clock port and rule:
+
+| rule | path |
+|---|---|
+| longest | OpenSTA's worst setup path from a register clock pin to a register data pin, with our Liberty and pins alone |
+| widest | the worst such path through the driver of the net with the most pins (ports counted, clock nets left out, ties by net name) |
+
+`widest` goes through the net's driver pin, because `find_timing_paths -through` a net crashed OpenSTA 3.1.0. Each path becomes one deck (gull_trace/decks/design_path.sp):
+
+| part | in the deck |
+|---|---|
+| path cells | each cell on the path, its side inputs at their non-controlling level |
+| side receivers | every other pin on a path net as its own kit instance, its other inputs non-controlling, its output loaded by the Liberty capacitance of its own fanout |
+| clock | one ramp of 20 ps for every flop, equal to OpenSTA's `set_clock_transition`; a first pulse stores the launch flop's first value, so that its output makes the edge of OpenSTA's path |
+| start | `uic` with every path node and side output at its logic level |
+| step | the net deck's rule: truncation-error control at trtol=0.2 under 10 ps |
+| figures | arrival at the capture pin from the clock's 50% point to the pin's last 50% crossing, and the 10 to 90% slew at every path pin |
+
+OpenSTA times the same netlist with pins alone, with the receiver SPEF (every driver of a path net checked for its pi model) and with the kit's own NLDM Liberty (TT, RVT) and pins alone. The bench prints the path table and `design_path_error_max_pct`, the worst magnitude of the error with the receiver SPEF, which a spec row holds to 10%. The signed error, the error with pins alone and with the kit's Liberty, and the worst path-pin slew are stretch rows. OpenSTA keeps one slew per pin, the worst over every arc into it, while the deck holds the side inputs still, so a second table gives each path timed through its own arcs alone. The paths and their figures are in "Results" (section Mapped-design paths).
 
 Everything not built yet stands in signoff/pending, one row each with its reason.
 
@@ -142,10 +198,10 @@ The tests compare figures in the field's units (ps, fF, fJ, pW). `pytest.approx`
 | tool | use |
 |---|---|
 | ngspice 45 with OSDI | every simulation, with the kit's bsimcmg.osdi |
-| OpenSTA (`sta`) | reads our Liberty and times the nets with the files we write, in the tests, `gull-trace arrivals`, `gull-trace drift` and the drift bench |
+| OpenSTA (`sta`) | reads our Liberty and times the nets and designs with the files we write, in the tests, `gull-trace arrivals`, `gull-trace drift`, the drift bench and the path bench |
 | Yosys (with `read_slang`) | maps designs onto our Liberty (`gull-trace map`, the tests) and reads it in sign-off |
 | ASAP7 in $PDK_ROOT/asap7 | cell netlists and model cards |
-| OpenROAD-flow-scripts platform asap7 in $FLOW_HOME | cell areas from the platform LEF |
+| OpenROAD-flow-scripts platform asap7 in $FLOW_HOME | cell areas from the platform LEF, and the kit's NLDM Liberty that the path bench times beside ours |
 | `signoff` | the project's sign-off |
 
 `signoff run signoff/gull.toml` is the project's sign-off. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list, and SIGNOFF FAIL or SIGNOFF ERROR is a failure. CI runs it whole and fails when it fails. A pass covers the cells, corner and spec rows that signoff/gull.toml names, with those of the locked signoff/gull.limits.toml that it includes. The locked file is a copy of the specification's and is never edited here. The rows of signoff/pending under gull-trace: are the project's own open items, which signoff does not judge, and no release is made while the list holds a row.
@@ -154,7 +210,7 @@ The tests compare figures in the field's units (ps, fF, fJ, pW). `pytest.approx`
 
 | folder | contents |
 |---|---|
-| gull_trace/ | kit adapter, ngspice runner, job runner, characteriser (char/), Liberty reader (library.py), net files, moment engine and net generator (rc/), writers (write/), OpenSTA runner and its Tcl (opensta.py, sta/), Yosys mapping (synthesis.py), OpenSTA's wire delay (wire_delay.py), moment proof, net bench, the net deck step study and the reduced SPEF study (study/), spec figures (bench.py), deck templates (decks/) |
+| gull_trace/ | kit adapter, ngspice runner, job runner, characteriser (char/), Liberty reader (library.py), net files, moment engine and net generator (rc/), writers (write/), OpenSTA runner and its Tcl (opensta.py, sta/), Yosys mapping (synthesis.py), OpenSTA's wire delay (wire_delay.py), moment proof, net bench, the net deck step study, the reduced SPEF study and the path bench (study/), receiver models (receivers.py, char/receivers.py), spec figures (bench.py), deck templates (decks/) |
 | benchmarks/ | timing of the moment engine |
 | liberty/ | committed Liberty, Verilog models and the characterisation report (generated) |
 | signoff/ | gull.toml, the locked gull.limits.toml, the pending list |

@@ -58,10 +58,14 @@ The reduced model of a tree in one mode is its pi model (y1, y2 and y3 of the dr
 | R_k of a load with T_k >= x, from the inner node | (T_k - x) / P_k |
 | R_k of a load with T_k < x, from the driver node | T_k / P_k |
 
-Such a network exists with no negative value exactly when A >= 0, B >= 0 and A^2 <= (y1 - S) B. A = B = 0 gives a lumped network with every load on the driver node. A = 0 with B > 0 is reached only in the limit of a vanishing C_mid infinitely far out, so it is moved like any infeasible target. A load with T_k = 0 hangs from the driver node through 0 ohm, which OpenSTA reads as it is.
+Such a network exists with no negative value exactly when A >= 0, B >= 0 and A^2 <= (y1 - S) B.
+
+With receiver models, each load's pin is C1_k at the load node and C2_k behind R_r, with P_k = C1_k + C2_k and tau_k = R_r C2_k. The C2 node's Elmore delay is T_k + tau_k, so the load adds P_k T_k + C2_k tau_k to -y2 and P_k T_k^2 + 2 C2_k T_k tau_k + C2_k tau_k^2 to y3. W and Q take these sums in place of P_k T_k and P_k T_k^2, and the network above is solved with them. Taken over P_k T_k alone, the receivers' shielding would stay in C_mid as well as in the written C2 nodes (design review X3).
+
+A = B = 0 gives a lumped network with every load on the driver node. A = 0 with B > 0 is reached only in the limit of a vanishing C_mid infinitely far out, so it is moved like any infeasible target. A load with T_k = 0 hangs from the driver node through 0 ohm, which OpenSTA reads as it is.
 
 A moved target keeps y1 and every T_k, which carry the equivalent Elmore delays of "Moment Computation of Coupled RC Trees". A capacitor target (y2 >= 0, mostly same-mode aggressor trees) is written at the capacitor corner: C_mid = 2e-4 of y1, so far out that OpenSTA's reduction sees a far side below 5e-4 of y1, where its delay calculator takes the capacitor branch (far below 1e-3 of near) and times the tree as the capacitor y1 with each load at its T_k, as the commands of the target do. Any other infeasible target, mostly the two-moment pi models of the same mode, is moved along the boundary C_drv = 0, with all the wire at the inner node and x free, from the lumped end x = 0 up to 4 times the larger of the longest T_k and the target's R_pi C_far. Along it the receiver arrival and the load slew trade against each other: a near-lumped model holds the arrival and leaves the slew fast, and a shielded one the reverse. The point taken is the one whose largest relative shift of receiver arrival or load slew, over every load and both edges, is least in our OpenSTA relation (below), found by a golden-section search of 10 evaluations with the lumped end beside them. A point where OpenSTA would take another branch (capacitor, far only or pi) once it adds each pin's rise or fall capacitance in place of the value solved with is passed over, because a user file would then be timed across a step of several ps. The solve time of a moved tree is in doc/results.md.
 
-The study's files hold the load pins at their nodes, say `PIN_CAP INPUT_ONLY` and must be read with `read_spef -pin_cap_included`. The files for users hold wire alone with `PIN_CAP NONE`, solved with each pin's Liberty `capacitance`. OpenSTA then adds rise_capacitance on a rising edge and fall_capacitance on a falling one. A load's delay rests on its own pin through R_k, so a pin whose two values differ from `capacitance` by some percent moves that load's T_k - x by the same share. In a real tree only the resistance of the path moves it, which is far smaller, so the files for users carry a pin cost of up to a few ps at DFFHQNx1 D (doc/results.md). max.spef takes the opposite mode with each load's larger T_k of the two edges, and min.spef the same mode with the smaller. The load model `elmore` has one T_k for both edges, so today nothing is merged. The commands files carry the targets themselves, unmoved and each edge its own.
+The study's files hold the receiver models at the load pins, with 1e-4 fF more at each driver, say `PIN_CAP INPUT_ONLY` and must be read with `read_spef -pin_cap_included`. The commands files carry the same receiver-aware targets and margin. The files for users hold wire alone with `PIN_CAP NONE`, solved with each pin's Liberty `capacitance`. OpenSTA then adds rise_capacitance on a rising edge and fall_capacitance on a falling one. A load's delay rests on its own pin through R_k, so a pin whose two values differ from `capacitance` by some percent moves that load's T_k - x by the same share. In a real tree only the resistance of the path moves it, which is far smaller, so the files for users carry a pin cost of up to a few ps at DFFHQNx1 D (doc/results.md). max.spef takes the opposite mode with each load's larger T_k of the two edges, and min.spef the same mode with the smaller. The load model `elmore` has one T_k for both edges, so today nothing is merged. The commands files carry the targets themselves, unmoved and each edge its own.
 
 Our OpenSTA relation (gull_trace/wire_delay.py) is a model of what dmp_ceff_elmore makes of a pi and one load delay, held against OpenSTA by `test_rc_becomes_a_pole_on_the_driver_waveform` and the other tests of *RC in tests/test_opensta.py. The driver is a source ramp behind a resistance, taken from the slope of the delay table over 1 fF, whose response on Ceff crosses 50% at the table delay and 10% half a table slew earlier. Ceff draws the same charge as the pi over the ramp. OpenSTA takes its capacitor branch when R_pi is below 1e-3 of that resistance or the far side below 1e-3 of the near one, and its far-only branch when the near side is below 1e-3 of the far one. A load's wire delay is the 50% crossing of the driver waveform through one more pole at its T_k, less the driver's own crossing, and its slew is never below the driver's.

@@ -89,6 +89,32 @@ The medians of set size, delay ratios and nodes lie near the extraction's, while
 
 These misses stand in signoff/pending as `gull-trace:netgen:coverage`.
 
+## Receiver models
+
+Each input pin's model is C1 at the pin and C2 behind R_r, fitted to the charge that the pin draws when INVx1 drives it from a 20 ps ramp (README, section Receiver models). liberty/receivers_tt.json holds them, written by `gull-trace receiver-models --liberty liberty/gull_asap7_tt.lib --out liberty/receivers_tt.json` (26 ngspice runs, 16.8 s of ngspice time), and commit d2e0a04 writes the same models again. Each edge's own fit is given as its share s of C1, its tau and its rms misfit, and the last column is the rms misfit of the averaged network on the rising and the falling edge, all as a share of (C1 + C2) times the swing.
+
+| pin | C1 (fF) | R_r (kohm) | C2 (fF) | tau (ps) | rise: s / tau (ps) / rms % | fall: s / tau (ps) / rms % | averaged rms %, rise / fall |
+|---|---:|---:|---:|---:|---|---|---|
+| INVx1/A | 0.3285 | 21.27 | 0.2866 | 6.10 | 0.502 / 5.41 / 1.18 | 0.566 / 6.89 / 1.04 | 1.26 / 1.14 |
+| INVx2/A | 0.4034 | 4.36 | 0.7706 | 3.36 | 0.288 / 3.02 / 1.79 | 0.399 / 3.77 / 1.32 | 1.81 / 1.35 |
+| BUFx2/A | 0.3096 | 41.08 | 0.2218 | 9.11 | 0.555 / 7.92 / 0.70 | 0.610 / 10.47 / 0.59 | 0.94 / 0.86 |
+| NAND2xp5/A | 0.3438 | 67.86 | 0.1452 | 9.86 | 0.680 / 8.12 / 0.87 | 0.726 / 11.88 / 0.84 | 1.09 / 1.08 |
+| NAND2xp5/B | 0.2769 | 44.51 | 0.2384 | 10.61 | 0.490 / 10.88 / 1.84 | 0.585 / 10.27 / 1.18 | 2.23 / 1.75 |
+| DFFHQNx1/CLK | 0.2602 | 35.93 | 0.2096 | 7.53 | 0.520 / 6.55 / 0.85 | 0.588 / 8.67 / 0.60 | 1.01 / 0.83 |
+| DFFHQNx1/D | 0.1730 | 1.89 | 0.3255 | 0.62 | 0.000 / 0.60 / 0.76 | 0.694 / 0.67 / 0.13 | 0.98 / 0.70 |
+| SDFHx1/CLK | 0.2617 | 37.48 | 0.2074 | 7.77 | 0.525 / 6.76 / 0.87 | 0.590 / 8.94 / 0.60 | 1.04 / 0.84 |
+| SDFHx1/D | 0.3328 | 6.50 | 0.1285 | 0.84 | 0.644 / 0.95 / 0.28 | 0.799 / 0.63 / 0.21 | 0.43 / 0.42 |
+| SDFHx1/SE | 0.6999 | 32.72 | 0.2715 | 8.88 | 0.692 / 7.78 / 0.49 | 0.749 / 10.22 / 0.40 | 0.58 / 0.55 |
+| SDFHx1/SI | 0.3163 | 24.96 | 0.0798 | 1.99 | 1.000 / 0.00 / 0.55 | 0.597 / 1.99 / 0.30 | 1.65 / 1.35 |
+| DHLx1/CLK | 0.2590 | 36.90 | 0.2096 | 7.73 | 0.521 / 6.62 / 0.68 | 0.584 / 9.01 / 0.64 | 0.96 / 0.94 |
+| DHLx1/D | 0.1714 | 1.99 | 0.3176 | 0.63 | 0.000 / 0.62 / 0.80 | 0.701 / 0.66 / 0.13 | 1.04 / 0.75 |
+
+Averaging the edges adds 0.02 to 0.6 points of rms on most pins and 1.1 points on SDFHx1/SI, whose rising edge fits as a plain capacitor. On the rising edge of the data pins of DFFHQNx1 and DHLx1 the fit puts no charge at the pin itself (s = 0), and only the averaged network has C1 above 0. The data pins' taus (0.6 to 2 ps) are near the 0.5 ps sample spacing, so they say little beyond a fast charge. Those pins take 87% of their settled charge within the 150 ps window on the falling edge, so a model settled at the larger edge's capacitance holds up to 15% more charge than the pin draws there. NAND2xp5/B's tau of 10.61 ps is near the 10.46 ps of the review's probe (design review X3).
+
+The deck was run again at a quarter of its maximum step on every pin and edge. The normalised charge moved by at most 0.08% at any sample (DHLx1/D falling), and `test_charge_at_a_quarter_of_the_step` holds NAND2xp5/B and DFFHQNx1/D to 0.5%. The fitted s and tau moved by under 0.002 and 0.01 ps except on SDFHx1/D falling (s 0.799 to 0.818, tau 0.63 to 0.70 ps), where the misfit is flat in tau.
+
+One stage by a second simulation (`tests/test_receiver_stage.py`): INVx1 into four NAND2xp5/B pins with no wire, at transistor level against OpenSTA with our Liberty and the receiver SPEF. OpenSTA is +5.77% late on the rising edge and +0.33% on the falling one with the committed models, and +20.15% and +14.87% with each pin's C2 moved into C1, so the test's bound of 8% holds the models and fails a model with C2 = 0.
+
 ## Net bench
 
 The net bench times each drawn net at transistor level in ngspice and in OpenSTA with our Liberty, and reports OpenSTA's signed error at the victim's receivers, (OpenSTA - ngspice) / ngspice. The ngspice figure is the latest arrival over the five skews in the opposite mode, the earliest in the same mode and the zero-skew run in the quiet mode, each from the victim driver input's 50% point. OpenSTA's is the max arrival of the same edge, once with the detailed SPEF (coupling capacitors as an extractor gives them) and once with the mode's reduced model (load model `elmore`). The README gives the decks.
@@ -202,9 +228,24 @@ No ngspice figure at a victim pin moved by more than 0.075 ps (quiet, the fallin
 
 The same run lists the victim receivers whose ngspice slew passes their max_transition of 320 ps in some run, with either rule, although the range check keeps these nets. All are in the opposite mode, and the slew grows with the skew: seed_100010 reaches 519.1 ps rising and 494.3 ps falling at r_victim_1/A (skew +1), seed_100005 474.6 ps at all four receivers, seed_100001 336.6 ps at r_victim_1/D and seed_100009 328.1 ps at r_victim_2/A. An aggressor that switches the other way while the victim is still in its edge holds the node back, and no bound from the table slew and the Elmore delay sees that. They stand in signoff/pending under `gull-trace:netgen:range_slew`.
 
+### Receiver models in the net bench
+
+The net bench now times the detailed SPEF twice, as an extractor gives it (OpenSTA adds each pin's Liberty capacitance) and with the receiver models at the load pins (detailed_receivers.spef, read with `-pin_cap_included`), and the reduced models of each mode carry the receiver models. Because the aggressors are placed from OpenSTA's arrivals with the reduced models, the decks of the same and opposite modes moved as well. The figures of the drift bench on its 12 nets, before (`.ci/run` on commit 67fcfd2) and after (`.venv/bin/python -m gull_trace.bench drift --jobs 6` on commit d2e0a04):
+
+| figure (%) | detailed, before | detailed, after | receivers, after | reduced, before | reduced, after |
+|---|---:|---:|---:|---:|---:|
+| quiet, worst | +8.9161 | +8.9161 | +8.7823 | +6.6378 | +6.4958 |
+| quiet, median | +4.3246 | +4.3219 | +4.2275 | +4.3975 | +4.1672 |
+| same, worst | +3226.29 | +3290.41 | +3302.17 | +1495.01 | +1528.50 |
+| same, median | +62.8656 | +62.8031 | +62.6002 | +29.4191 | +30.4784 |
+| opposite, worst | -65.2960 | -65.3601 | -65.3656 | -46.5304 | -46.5644 |
+| opposite, median | -25.3344 | -25.3053 | -25.0335 | -7.7036 | -7.7154 |
+
+In the quiet mode the receiver models move OpenSTA's median error only from +4.32% to +4.23%, so the 4% by which OpenSTA is late on these nets, with no coupling acting, does not come from lumped pins. The bench's nets carry segments of 2 to 80 um, whose capacitance outweighs a receiver's, while on the 5 um net of design review X4 the pins dominate. The fit, which targets what OpenSTA adds to the driver arrival, is where that error is to be closed. The reduced model's quiet median moved from +4.40% to +4.17%. The same mode's worst percentages sit on a receiver that the aggressors drive past 50% about 2 ps after the victim's input, where a fraction of a ps moves them by tens of points.
+
 ### CI time
 
-`.ci/run` on a clean clone of commit 67fcfd2, held to 2 cores of this machine by `taskset -c 0,1` and with an empty HOME, passed in 762 s: the tests 164 s, the CI sample 125 s and `signoff run signoff/gull.toml` 473 s. Within signoff the spec stage (moment and Elmore benches and the drift bench on its 12 nets) took 435 s, the arcs 117 s, logic 44 s and the faults 37 s. The drift figures that signoff printed there equal those of the "after" column above to the digits shown.
+`.ci/run` on a clean clone of commit 67fcfd2, held to 2 cores of this machine by `taskset -c 0,1` and with an empty HOME, passed in 762 s: the tests 164 s, the CI sample 125 s and `signoff run signoff/gull.toml` 473 s. Within signoff the spec stage (moment and Elmore benches and the drift bench on its 12 nets) took 435 s, the arcs 117 s, logic 44 s and the faults 37 s. The drift figures that signoff printed there equal those of the "after" column above to the digits shown. `.ci/run` on a clean clone of commit d2e0a04, held the same way while other runs used the other 6 cores, passed in 645 s: the tests 148 s, the CI sample 94 s and `signoff run signoff/gull.toml` 403 s, of which the spec stage took 377 s. The path bench printed 80.6 s of wall time there, and the drift bench's figures equal those of the receiver table above.
 
 ### Deck checks
 
@@ -246,6 +287,67 @@ The files for users are solved once for both edges. max.spef is read with `-max`
 The merge cost is the commands of the merged targets against each edge's own. It is 0 because the load model `elmore` has one delay for both edges. The pin cost is each file against commands of its own networks with the pins at their Liberty `capacitance`, at every load. Its median over the trees is 0.06 ps (training) and under 0.001 ps (unseen), and 1% of trees lie above 1.0 ps. The large ones are loads of DFFHQNx1 D, whose rise and fall capacitance lie 6% either side of its `capacitance`, on a branch resistor that carries tens of ps of the load's delay (doc/design_review.rst, B15).
 
 A tree moved along the boundary took 0.17 core-s to solve at the median and 0.70 core-s at most (process time of the worker, 1028 training and 1098 unseen trees), against the budget of 1 core-s.
+
+### With receiver models inside
+
+Since commit d2e0a04 the study's files and the commands carry every receiver pin as its receiver model, and the ladder takes the C2 terms in W and Q. The counts were taken again with `gull-trace --jobs 2 reduced --range training` and `--range unseen` on that commit (uncommitted changes to the documents alone), in 389 and 397 s side by side. The range check has kept fewer nets since the sink-slew bound landed (690 and 709 nets, 3404 and 3497 trees).
+
+| range | mode | trees | exact | capacitor corner | moved along the boundary | largest arrival move (ps) | largest slew move (ps) | moves above 1 ps | *D_NET against its own values (ps) |
+|---|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| training | same | 3404 | 2044 | 258 | 1102 | 5.08 | 8.54 | 56 | 0.0008 |
+| training | quiet | 3404 | 3404 | 0 | 0 | | | | 0.0008 |
+| training | opposite | 3404 | 3091 | 0 | 313 | 0.98 | 1.29 | 0 | 0.0009 |
+| unseen | same | 3497 | 2076 | 275 | 1146 | 5.99 | 6.47 | 71 | 0.0005 |
+| unseen | quiet | 3497 | 3497 | 0 | 0 | | | | 0.0074 |
+| unseen | opposite | 3497 | 3179 | 0 | 318 | 1.09 | 1.78 | 1 | 0.0005 |
+
+Every quiet tree is still exact. Fewer same-mode targets are capacitors (258 and 275 capacitor corners, against 518 and 530 with Liberty pins in the table above, on slightly more nets), because the C2 nodes add to -y2, and more are moved along the boundary. In the opposite mode 313 and 318 trees are moved, against 240 and 278. Every study file gives the arrivals of commands built from its own values to 0.01 ps, the worst being 0.0074 ps (unseen seed_100789, aggressor1, quiet). The tree of training seed 261 that misses with Liberty pins does not miss with receiver models. A tree moved along the boundary took 0.06 core-s to solve at the median and 0.17 core-s at most. The files for users are unchanged, and their pin costs on these nets are those of the table above within the change in the nets kept (max.spef 2.97 and 4.34 ps, min.spef 3.37 and 4.17 ps of arrival on the training and unseen nets).
+
+## Mapped-design paths
+
+The path bench times register-to-register paths of our designs, mapped onto DFFHQNx1, INVx1 and NAND2xp5, at transistor level in ngspice and in OpenSTA (README, section Mapped-design paths). There is no wire, so the figures are those of the cells, the Liberty and the receiver models. The table is what `.venv/bin/python -m gull_trace.bench design_paths --jobs 2` printed on commit d2e0a04, from a cold run cache, in 26.9 s of wall time. Cells count both flops, errors are (OpenSTA - ngspice) / ngspice at the capture pin, and the last column is the deck's ngspice time.
+
+| path | rule | cells | most pins on a net | ngspice ps | pins alone ps | receiver SPEF ps | kit Liberty ps | worst slew error % (receiver SPEF) | ngspice s |
+|---|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| mac_longest | longest | 51 | 9 | 659.33 | 728.86 (+10.55%) | 664.55 (+0.79%) | 748.01 (+13.45%) | -20.63 | 22.9 |
+| rotator_longest | longest | 15 | 18 | 379.45 | 409.96 (+8.04%) | 398.80 (+5.10%) | 411.27 (+8.39%) | +92.22 | 9.1 |
+| rotator_widest | widest | 12 | 19 | 323.59 | 346.51 (+7.08%) | 339.28 (+4.85%) | 349.04 (+7.86%) | +26.20 | 7.8 |
+| mux_bank_widest | widest | 5 | 18 | 174.73 | 186.47 (+6.72%) | 183.16 (+4.82%) | 184.90 (+5.82%) | -11.10 | 3.1 |
+
+The receiver SPEF takes the worst path from +10.55% with pins alone to +5.10% (`design_path_error_max_pct = 5.09905`), and the long path of the multiply-accumulate from +10.55% to +0.79%. The paths through nets of 18 and 19 pins, whose edges are slow, stay about 5% late, as a linear RC model of a receiver cannot hold charge back on a slow edge. The kit's own Liberty is late by as much as our Liberty with pins alone, or more (+13.45% on mac_longest).
+
+OpenSTA keeps one slew per pin, the worst over every arc into it, while the deck holds each side input still. Timed through each path's own arcs alone (the bench's second table), the arrivals move by 0 to 7.4 ps and the worst slews are:
+
+| path | pins alone, merged % | pins alone, own arcs % | receivers, merged % | receivers, own arcs % | merged slews cost, receivers ps |
+|---|---:|---:|---:|---:|---:|
+| mac_longest | -21.97 | -21.97 | -20.63 | -20.63 | +2.97 |
+| rotator_longest | +88.94 | -23.15 | +92.22 | -27.60 | +7.42 |
+| rotator_widest | +29.82 | -20.31 | +26.20 | -22.06 | +2.52 |
+| mux_bank_widest | -18.12 | -18.12 | -11.10 | -11.10 | +0.00 |
+
+The bench also lists every stage whose delay with the receiver SPEF is off by more than 2 ps, a stage running from one path cell's input pin to the next one's (from the clock's 50% point at the launch flop). On commit db52ae7 (`.venv/bin/python -m gull_trace.bench design_paths --jobs 2`, from the run cache of the table above) these are:
+
+| path | stage | driver | pins on driven net | edge | ngspice ps | receiver SPEF ps | pins alone ps | error ps | ngspice slew ps |
+|---|---:|---|---:|---|---:|---:|---:|---:|---:|
+| mac_longest | 2 of 50 | INVx1 | 9 | rise | 19.27 | 22.32 | 25.15 | +3.04 | 48.6 |
+| rotator_longest | 4 of 14 | NAND2xp5 | 17 | rise | 54.68 | 61.12 | 62.34 | +6.44 | 116.6 |
+| rotator_longest | 2 of 14 | INVx1 | 18 | rise | 55.70 | 59.91 | 59.70 | +4.21 | 96.1 |
+| rotator_longest | 1 of 14 | DFFHQNx1 | 18 | fall | 84.36 | 88.32 | 90.15 | +3.97 | 78.3 |
+| rotator_longest | 5 of 14 | INVx1 | 15 | fall | 63.58 | 59.72 | 59.39 | -3.85 | 80.9 |
+| rotator_longest | 9 of 14 | NAND2xp5 | 2 | fall | 9.83 | 12.93 | 13.76 | +3.10 | 15.1 |
+| rotator_longest | 6 of 14 | NAND2xp5 | 2 | rise | 20.98 | 23.68 | 23.01 | +2.70 | 24.6 |
+| rotator_widest | 1 of 11 | DFFHQNx1 | 19 | rise | 86.31 | 92.14 | 93.78 | +5.83 | 93.8 |
+| rotator_widest | 4 of 11 | NAND2xp5 | 12 | fall | 38.06 | 42.53 | 44.19 | +4.47 | 77.2 |
+| rotator_widest | 3 of 11 | NAND2xp5 | 3 | rise | 26.28 | 29.15 | 28.75 | +2.87 | 31.9 |
+| rotator_widest | 5 of 11 | INVx1 | 12 | rise | 46.20 | 48.87 | 48.48 | +2.67 | 72.8 |
+| mux_bank_widest | 1 of 4 | DFFHQNx1 | 18 | fall | 83.83 | 88.69 | 91.53 | +4.86 | 81.7 |
+| mux_bank_widest | 2 of 4 | INVx1 | 17 | rise | 57.03 | 59.81 | 60.07 | +2.78 | 98.9 |
+
+Ten of the 13 stages drive 9 to 19 pins with edges of 49 to 117 ps, where the receiver models help least (they were fitted behind a 20 ps ramp). Part of a slow edge's error lands in the next stage through its input slew: stage 5 of rotator_longest is 3.85 ps early and stage 6, into 2 pins, 2.70 ps late. Stage 9 of rotator_longest (+3.10 ps into 2 pins) follows a NAND2xp5 output whose slew OpenSTA takes from the slower side arc, the merged slew of the second table.
+
+On its own arcs OpenSTA's slews are 11 to 28% fast with either pin model. The ngspice edges of those nets have a shelf at about 0.45 to 0.6 V, where the receivers draw their Miller charge, and the shelf stretches the 10 to 90% time. The slew row stands in signoff/pending as `gull-trace:study:design_path_slews`.
+
+The deck uses the net deck's step rule. At a quarter of its maximum step and trtol (2.5 ps, 0.05) every path node's arrival of the four paths stayed within 0.019% and every slew within 0.25%, and against a fixed maximum step of 0.125 ps within 0.03% and 0.33% (a script on the working tree that became commit d2e0a04). `test_step_rule_holds_every_path_arrival_against_a_quarter_of_its_step_and_trtol` repeats the first check on mux_bank_widest. A path deck takes 3 to 23 s of ngspice time, under the architecture's 2 core-min for a 42-cell path, so the bench's four paths cost about 43 core-s and a list of 12 would cost about 3 core-min.
 
 ## Distributed lines
 
