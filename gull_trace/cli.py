@@ -297,7 +297,8 @@ def main(argv=None):
     char.add_argument("--corner", default="tt")
     char.add_argument("--cell", action="append", dest="cells")
     char.add_argument("--out", type=Path, required=True)
-    library = commands.add_parser("liberty", help="write the committed Liberty, the CI sample and the Verilog models")
+    library = commands.add_parser("liberty", help="write the committed Liberty, the CI sample, the Verilog models and "
+                                                       "the receiver models")
     library.add_argument("--corner", default="tt")
     library.add_argument("--out", type=Path, default=Path("liberty"))
     sample = commands.add_parser("sample", help="build the CI sample")
@@ -322,15 +323,16 @@ def main(argv=None):
     writer.add_argument("--out", type=Path, required=True)
     receiving = commands.add_parser("receivers", help="a pins-included SPEF of receiver models alone for a mapped "
                                                      "netlist without wires")
-    receiving.add_argument("netlist", type=Path)
-    receiving.add_argument("--top", required=True)
+    receiving.add_argument("netlist", type=Path, help="structural Verilog of the design mapped onto our cells")
+    receiving.add_argument("--top", help="top module (default: the netlist's one module)")
     receiving.add_argument("--liberty", type=Path, default=Path("liberty/gull_asap7_tt.lib"))
-    receiving.add_argument("--receivers", type=Path, default=drift.RECEIVERS)
-    receiving.add_argument("--out", type=Path, required=True)
+    receiving.add_argument("--receivers", type=Path, default=drift.RECEIVERS, help="receiver models of the pins")
+    receiving.add_argument("--out", type=Path, required=True, help="the SPEF, read with read_spef -pin_cap_included")
     fitting = commands.add_parser("receiver-models", help="fit each input pin's receiver model from ngspice (also "
                                                           "written by gull-trace liberty)")
     fitting.add_argument("--corner", default="tt")
-    fitting.add_argument("--liberty", type=Path, default=Path("liberty/gull_asap7_tt.lib"))
+    fitting.add_argument("--liberty", type=Path, default=Path("liberty/gull_asap7_tt.lib"),
+                         help="the library whose input pins are fitted; C1 + C2 is each pin's larger edge capacitance")
     fitting.add_argument("--out", type=Path, default=Path("liberty/receivers_tt.json"))
     timing = commands.add_parser("arrivals", help="OpenSTA's arrivals at the drivers and receivers of a net file")
     timing.add_argument("net", type=Path)

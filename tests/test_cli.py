@@ -115,6 +115,18 @@ def test_receivers_command_writes_every_net_of_a_mapped_design(tmp_path, capsys)
     assert f"93 nets written to {out}, read with read_spef -pin_cap_included" in capsys.readouterr().out
     assert out.read_text().count("*D_NET ") == 93
 
+    # the netlist's one module is the top when none is named
+    alone = tmp_path / "alone.spef"
+    assert cli.main(["receivers", str(tmp_path / "map" / "scan_counter.v"), "--out", str(alone)]) == 0
+    assert alone.read_text().split("\n", 1)[1] == out.read_text().split("\n", 1)[1]
+
+
+def test_receivers_command_needs_the_top_of_a_netlist_of_two_modules(tmp_path, capsys):
+    netlist = tmp_path / "two.v"
+    netlist.write_text("module first (a);\n  input a;\nendmodule\nmodule second (b);\n  input b;\nendmodule\n")
+    assert cli.main(["receivers", str(netlist), "--out", str(tmp_path / "two.spef")]) == 1
+    assert "holds 2 modules (first, second), so the top must be named" in capsys.readouterr().err
+
 
 def test_receivers_command_fails_on_a_garbled_netlist(tmp_path, capsys):
     netlist = tmp_path / "broken.v"

@@ -93,8 +93,9 @@ def test_fanout_below_its_pins_fails_naming_the_driver(tmp_path):
     path = written(tmp_path, FANOUT, "receiver_fanout")
     near = dnets(path.read_text())["n1"]["cap"][1]
     assert near[0] == "r1:D"
-    lowered = edited(tmp_path / "lowered", path, (f"{near[0]} {near[1]:.7g}\n", f"{near[0]} {near[1] - 1.1e-3:.7g}\n"))
-    assert sum(value for _, value in dnets(lowered.read_text())["n1"]["cap"]) == pytest.approx(1.627879, abs=2e-6)
+    # 2.2e-5 fF under the pins' rise sum of 1.628871 fF, far above single-precision rounding, and above the fall sum
+    lowered = edited(tmp_path / "lowered", path, (f"{near[0]} {near[1]:.7g}\n", f"{near[0]} {near[1] - 1.3e-4:.7g}\n"))
+    assert sum(value for _, value in dnets(lowered.read_text())["n1"]["cap"]) == pytest.approx(1.628849, abs=2e-6)
     with pytest.raises(opensta.StaError, match="u1/Y is timed lumped, without its pi model") as failure:
         fanout(tmp_path / "run", opensta.Spef(lowered, pin_cap_included=True))
     assert "rise max (" in str(failure.value) and "rise min (" in str(failure.value)

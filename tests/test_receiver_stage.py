@@ -1,3 +1,4 @@
+import json
 from pathlib import Path
 
 import pytest
@@ -16,7 +17,10 @@ RECEIVER_LOAD = 1e-15  # F on each NAND2xp5 output, as in the receiver models' o
 RISE_AT, FALL_AT = 100e-12, 300e-12  # s, the input's 50% points
 BEGIN = 50e-12  # s, after the cells have left their uic start
 STOP = 500e-12
-BOUND_PCT = 8.0  # OpenSTA's arrival at the receivers against ngspice, each edge
+# OpenSTA's arrival at the receivers against ngspice, each edge: the models leave this stage under 6% late, a model with
+# C2 moved into C1 puts it over 14% late
+BOUND_PCT = 8.0
+AVERAGING_PS = 1.0  # the averaged network against each edge's own fit, at the receivers
 PICO = 1e-12
 
 
@@ -85,3 +89,17 @@ def test_receiver_charge_moved_to_the_pin_misses_the_bound(stage):
     errors = errors_pct(values, sta_arrivals(build / "lumped", lumped))
     print({edge: f"{value:+.2f}%" for edge, value in errors.items()})
     assert min(abs(value) for value in errors.values()) > BOUND_PCT
+
+
+@pytest.mark.usefixtures("opensta")
+def test_averaging_the_edges_moves_the_stage_by_under_a_ps(tmp_path):
+    # the written network averages the two edges; each edge's own fit is in the same file
+    document = json.loads(MODELS.read_text())
+    averaged = sta_arrivals(tmp_path / "averaged", receivers.load(MODELS))
+    for edge in ("rise", "fall"):
+        own = receivers.Receivers({tuple(name.split("/")): receivers.Receiver(fit["c1"], fit["r_r"], fit["c2"])
+                                   for name, entry in document["pins"].items()
+                                   for fit in [entry["edges"][edge]] if fit["c1"] > 0}, f"{edge} fits")
+        found = sta_arrivals(tmp_path / edge, own)[edge]
+        print(f"{edge}: averaged {averaged[edge] / PICO:.3f} ps, own fit {found / PICO:.3f} ps")
+        assert abs(averaged[edge] - found) / PICO < AVERAGING_PS

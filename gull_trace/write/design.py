@@ -420,8 +420,14 @@ def parse(text, top, library, source="<verilog>"):
 
 
 def read(path, top, library):
+    """The nets of module top of the netlist at path; with top None, of its one module."""
     try:
         text = Path(path).read_text()
     except OSError as error:
         raise DesignError(f"{path}: cannot read: {error.strerror}") from None
+    if top is None:
+        modules = list(statements(text, str(path)))
+        if len(modules) != 1:
+            raise DesignError(f"{path}: holds {len(modules)} modules ({', '.join(modules) or 'none'}), so the top must be named")
+        top = modules[0]
     return parse(text, top, library, str(path))

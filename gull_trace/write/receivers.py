@@ -16,10 +16,12 @@ def loaded(value, load):
 def netlist_spef(netlist, top, library, receivers, command):
     """A SPEF of receiver models alone for a mapped netlist without wires, read with read_spef -pin_cap_included.
 
-    netlist is a path or a design.Design, library a path or a Library, receivers a path or a Receivers."""
+    netlist is a path or a design.Design, library a path or a Library, receivers a path or a Receivers; top None takes
+    the netlist's one module."""
     library = loaded(library, liberty.load)
     receivers = loaded(receivers, receiver_models.load)
     found = netlist if isinstance(netlist, design.Design) else design.read(netlist, top, library)
+    top = top or found.top
     if found.top != top:
         raise design.DesignError(f"{found.source}: the design read is module {found.top}, not {top}")
 
