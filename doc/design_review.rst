@@ -545,8 +545,9 @@ over the swing for NLDM and adds a receiver model.
      - The receiver model is fitted in one context (INVx1 from a 20 ps
        ramp), not indexed by input slew, as the Receiver models paragraph of
        the architecture now states. The bench gates the worst path of its
-       list: ``design_path_error`` over paths with edges from about 10 to
-       117 ps and nets of up to 19 pins. The heaviest nets stay about 5%
+       list: ``design_path_error`` over four paths with nets of up to 19
+       pins and ngspice slews of up to 117 ps at the stage outputs (the
+       bench's stage table). The heaviest nets stay about 5%
        late, which the architecture expects of slow edges into many pins.
    * - P3
      - Moving the left-out charge into internal energy breaks signoff's energy
@@ -611,10 +612,14 @@ over the swing for NLDM and adds a receiver model.
        effect is recorded as a known limit of NLDM timing in OpenSTA, and a
        receiver model carried in our SPEF is probed before any plan relies
        on it (X1 to X4).
-     - The receiver model in the SPEF is built (X1 to X4), and the path
-       bench measures whole paths of our designs with it. "gull-trace"
-       (section Receiver models) records the limit of NLDM pins in
-       OpenSTA 3.1.0.
+     - The receiver model in the SPEF is built (X1 to X4), and no per-pin
+       capacitance is fitted. The path bench measures the limit of Liberty
+       pins alone on whole paths of our designs: +6.7% to +10.5% late,
+       against +0.8% to +5.1% with the receiver SPEF ("Results", section
+       Mapped-design paths), and
+       ``test_receiver_charge_moved_to_the_pin_misses_the_bound``
+       (``tests/test_receiver_stage.py``) shows one stage 14.9 to 20.2%
+       late with each pin lumped at its model's total.
 
 Review of receiver models in the SPEF
 -------------------------------------
@@ -661,8 +666,10 @@ against ngspice.
        net 1e-3 fF below its pins. ``test_wire_less_study_file_is_kept_by_its_margin``
        and ``test_wire_less_commands_are_kept_by_their_margin``
        (``tests/test_receiver_ladder.py``) hold the margin in the study
-       files and commands. The runner checks every arc into every driver of
-       a mapped design (``opensta.design_arrivals``), a flop from CLK.
+       files and commands. The runner (``opensta.design_arrivals``) checks
+       every arc into the driver of each net it is given, a flop from CLK.
+       A net driven by an input port has no arc, so only its model and y1
+       are checked.
        ``test_net_below_its_pins_fails`` and
        ``test_net_just_above_its_pins_passes`` hold the check on
        hand-written files.
@@ -707,13 +714,13 @@ against ngspice.
        tau_k + C2_k tau_k^2). The feasible counts are taken again with the
        receivers inside.
      - ``sums`` in ``gull_trace/write/network.py`` takes the C2 terms.
-       ``test_x3_load_arrives_at_the_target_with_the_c2_terms``,
-       ``test_x3_load_arrives_early_without_the_c2_terms`` and
-       ``test_x3_short_wire_is_feasible_only_with_the_c2_terms`` work the
-       failing case with the committed models (1.863 fF, 9.21 kohm,
-       1.123 fF, 19.48 ps, and 17.61 ps without the terms), and
-       ``test_ladder_with_receivers_by_hand`` holds y1 to y3 and each load's
-       Elmore delay on a two-load tree. The feasible counts with the
+       ``test_four_pin_load_arrives_at_the_target_with_the_c2_terms``,
+       ``test_four_pin_load_arrives_early_without_the_c2_terms`` and
+       ``test_four_pin_short_wire_is_feasible_only_with_the_c2_terms``
+       (``tests/test_receiver_ladder.py``) work the failing case, four
+       NAND2xp5 B pins through 5 um and 2 um of M2, with test models that
+       put a third of each pin behind 10 kohm. ``test_ladder_with_receivers_by_hand``
+       holds y1 to y3 and each load's Elmore delay on a two-load tree. The feasible counts with the
        receivers inside are in "Results" (section Reduced SPEF): every
        quiet tree is still exact.
    * - X4
@@ -731,7 +738,7 @@ against ngspice.
        (``drift_MODE_detailed_*`` and ``drift_MODE_receivers_*`` stretch
        rows). On the bench's 12 nets the quiet mode moves only from +4.32%
        to +4.23% at the median ("Results", section Net bench), so the
-       quiet-mode error there comes from the wire, not from lumped pins.
+       quiet-mode error there does not come from lumped pins.
        On the failing case's 5 um net the pins dominate, and
        ``tests/test_receiver_stage.py`` shows the models at work on a
        wire-less stage.

@@ -63,7 +63,7 @@ Each pin's model comes from one ngspice run per edge (gull_trace/decks/receiver.
 | charge | the pin's current integrated on a meter in the circuit, sampled with its voltage at 151 times over 150 ps (0.5 ps apart over the first 60 ps), maximum step 0.25 ps |
 | settling | the pin and every receiver output must stay within 1% of vdd from half the window on, or the run fails |
 
-C1 + C2 is the larger of the pin's rise_capacitance and fall_capacitance, because OpenSTA drops a net's parasitics when their total falls below its pins' Liberty capacitance for the edge. The share s = C1 / (C1 + C2) and tau = R_r C2 are fitted by least squares to the charge normalised to its value at the end of the window. For each tau the best s is a closed form, and tau is searched over 0 and 37 log-spaced values from 1 fs to 1 ns, then refined by 40 golden-section steps. A best tau in the top interval fails the fit. On some pins the window holds only 87 to 99.7% of the charge over the swing, because a stack node charges for far longer, and a fit to the charge itself then runs tau to the top of the search. The shape normalised to the window's end fits both kinds of pin. A SPEF holds one network per pin for both edges, so s and C2 tau are averaged over the two edges, which keeps the delayed charge that the ladder's W takes. Each pin's entry in the file holds both edges' own fits and the rms misfit of the averaged network on each edge, as a share of (C1 + C2) times the swing. The models and their misfits are in "Results" (section Receiver models).
+C1 + C2 is the larger of the pin's rise_capacitance and fall_capacitance, because OpenSTA drops a net's parasitics when their total falls below its pins' Liberty capacitance for the edge. The share s = C1 / (C1 + C2) and tau = R_r C2 are fitted by least squares to the charge normalised to its value at the end of the window. For each tau the best s is a closed form, and tau is searched over 0 and 37 log-spaced values from 1 fs to 1 ns, then refined by 40 golden-section steps. A best tau in the top interval fails the fit. On some edges the window holds only 87 to 99.7% of (C1 + C2) times the swing, because the edge's own capacitance lies below the larger edge's (the data pins of DFFHQNx1 and DHLx1 fall 12% below their rise) or a stack node charges on long after the window (NAND2xp5 A). A fit to the charge itself then ran tau to the top of the search, while the shape normalised to the window's end fits every pin. A SPEF holds one network per pin for both edges, so s and C2 tau are averaged over the two edges, which keeps the delayed charge that the ladder's W takes. Each pin's entry in the file holds both edges' own fits and the rms misfit of the averaged network on each edge, as a share of (C1 + C2) times the swing. The models and their misfits are in "Results" (section Receiver models).
 
 Receiver models go only into files read with `read_spef -pin_cap_included`, whose first lines give that command. Read without the flag, OpenSTA adds every pin again without a message, and the runner's y1 read-back check fails. The files for users (max.spef and min.spef) hold wire alone with `PIN_CAP NONE` and no receiver model, and users get the receiver-aware models as OpenSTA commands (reduced.tcl), which need no flag. Every file or command set that carries receiver models adds 1e-4 fF at each driver. OpenSTA sums the pins' Liberty capacitance in single precision, so a net written at exactly that sum can fall just below it and be timed lumped on one edge (design review X1).
 

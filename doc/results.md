@@ -91,7 +91,7 @@ These misses stand in signoff/pending as `gull-trace:netgen:coverage`.
 
 ## Receiver models
 
-Each input pin's model is C1 at the pin and C2 behind R_r, fitted to the charge that the pin draws when INVx1 drives it from a 20 ps ramp (README, section Receiver models). liberty/receivers_tt.json holds them, written by `gull-trace receiver-models --liberty liberty/gull_asap7_tt.lib --out liberty/receivers_tt.json` (26 ngspice runs, 16.8 s of ngspice time), and commit d2e0a04 writes the same models again. Each edge's own fit is given as its share s of C1, its tau and its rms misfit, and the last column is the rms misfit of the averaged network on the rising and the falling edge, all as a share of (C1 + C2) times the swing.
+Each input pin's model is C1 at the pin and C2 behind R_r, fitted to the charge that the pin draws when INVx1 drives it from a 20 ps ramp ("gull-trace", section Receiver models). liberty/receivers_tt.json holds them, written by `gull-trace receiver-models --liberty liberty/gull_asap7_tt.lib --out liberty/receivers_tt.json` (26 ngspice runs, 16.8 s of ngspice time). The same command on the code of commit d2e0a04 wrote the same models again, and so did `gull-trace --jobs 4 liberty` on that commit, run into a folder outside the repository from a cold run cache in 1209 s on 4 cores, which also wrote the Liberty, the CI sample and the Verilog models byte for byte as committed. Each edge's own fit is given as its share s of C1, its tau and its rms misfit, and the last column is the rms misfit of the averaged network on the rising and the falling edge, all as a share of (C1 + C2) times the swing.
 
 | pin | C1 (fF) | R_r (kohm) | C2 (fF) | tau (ps) | rise: s / tau (ps) / rms % | fall: s / tau (ps) / rms % | averaged rms %, rise / fall |
 |---|---:|---:|---:|---:|---|---|---|
@@ -109,15 +109,15 @@ Each input pin's model is C1 at the pin and C2 behind R_r, fitted to the charge 
 | DHLx1/CLK | 0.2590 | 36.90 | 0.2096 | 7.73 | 0.521 / 6.62 / 0.68 | 0.584 / 9.01 / 0.64 | 0.96 / 0.94 |
 | DHLx1/D | 0.1714 | 1.99 | 0.3176 | 0.63 | 0.000 / 0.62 / 0.80 | 0.701 / 0.66 / 0.13 | 1.04 / 0.75 |
 
-Averaging the edges adds 0.02 to 0.6 points of rms on most pins and 1.1 points on SDFHx1/SI, whose rising edge fits as a plain capacitor. On the rising edge of the data pins of DFFHQNx1 and DHLx1 the fit puts no charge at the pin itself (s = 0), and only the averaged network has C1 above 0. The data pins' taus (0.6 to 2 ps) are near the 0.5 ps sample spacing, so they say little beyond a fast charge. Those pins take 87% of their settled charge within the 150 ps window on the falling edge, so a model settled at the larger edge's capacitance holds up to 15% more charge than the pin draws there. NAND2xp5/B's tau of 10.61 ps is near the 10.46 ps of the review's probe (design review X3).
+Averaging the edges adds 0.02 to 0.6 points of rms on most pins and 1.1 points on SDFHx1/SI, whose rising edge fits as a plain capacitor. On the rising edge of the data pins of DFFHQNx1 and DHLx1 the fit puts no charge at the pin itself (s = 0), and only the averaged network has C1 above 0. The data pins' taus (0.6 to 2 ps) are near the 0.5 ps sample spacing, so they say little beyond a fast charge. Their fall capacitance lies 12% below their rise capacitance, so a model settled at the larger edge's capacitance holds up to 15% more charge than the pin draws on its falling edge. NAND2xp5/B's tau of 10.61 ps is near the 10.46 ps of the review's probe (design review X3).
 
-The deck was run again at a quarter of its maximum step on every pin and edge. The normalised charge moved by at most 0.08% at any sample (DHLx1/D falling), and `test_charge_at_a_quarter_of_the_step` holds NAND2xp5/B and DFFHQNx1/D to 0.5%. The fitted s and tau moved by under 0.002 and 0.01 ps except on SDFHx1/D falling (s 0.799 to 0.818, tau 0.63 to 0.70 ps), where the misfit is flat in tau.
+`test_charge_at_a_quarter_of_the_step` runs the deck again at a quarter of its maximum step on NAND2xp5/B and on DFFHQNx1/D, whose tau is the shortest of the library, and holds the normalised charge at every sample to 0.5% of (C1 + C2) times the swing, against fits that miss by about 1%.
 
-One stage by a second simulation (`tests/test_receiver_stage.py`): INVx1 into four NAND2xp5/B pins with no wire, at transistor level against OpenSTA with our Liberty and the receiver SPEF. OpenSTA is +5.77% late on the rising edge and +0.33% on the falling one with the committed models, and +20.15% and +14.87% with each pin's C2 moved into C1, so the test's bound of 8% holds the models and fails a model with C2 = 0.
+One stage by a second simulation: INVx1 into four NAND2xp5/B pins with no wire, at transistor level against OpenSTA with our Liberty and the receiver SPEF (`.venv/bin/python -m pytest tests/test_receiver_stage.py -s` on commit d446c05). OpenSTA is +5.77% late on the rising edge and +0.33% on the falling one with the committed models, and +20.15% and +14.87% with each pin's C2 moved into C1, so the test's bound of 8% holds the models and fails a model with C2 = 0. Each edge's own fit in place of the averaged network moves the arrival by 0.26 ps on the rising edge (14.968 to 14.705 ps, which brings it to +3.9%) and by 0.24 ps on the falling one (13.356 to 13.594 ps).
 
 ## Net bench
 
-The net bench times each drawn net at transistor level in ngspice and in OpenSTA with our Liberty, and reports OpenSTA's signed error at the victim's receivers, (OpenSTA - ngspice) / ngspice. The ngspice figure is the latest arrival over the five skews in the opposite mode, the earliest in the same mode and the zero-skew run in the quiet mode, each from the victim driver input's 50% point. OpenSTA's is the max arrival of the same edge, once with the detailed SPEF (coupling capacitors as an extractor gives them) and once with the mode's reduced model (load model `elmore`). The README gives the decks.
+The net bench times each drawn net at transistor level in ngspice and in OpenSTA with our Liberty, and reports OpenSTA's signed error at the victim's receivers, (OpenSTA - ngspice) / ngspice. The ngspice figure is the latest arrival over the five skews in the opposite mode, the earliest in the same mode and the zero-skew run in the quiet mode, each from the victim driver input's 50% point. OpenSTA's is the max arrival of the same edge, with the detailed SPEF (coupling capacitors as an extractor gives them), since commit d2e0a04 also with the detailed SPEF carrying the receiver models, and with the mode's reduced model (load model `elmore`, receiver models inside since d2e0a04). "gull-trace" (section Net bench) gives the decks.
 
 ### The 12 nets of the drift rows
 
@@ -153,7 +153,7 @@ The 288 decks took 2183 s of ngspice time, 5.3 s at the median, 14.2 s at p90 an
 | high, aggressors fall | 432 | 0.1462 | 0.4986 |
 
 What the rows show:
-- Quiet, OpenSTA is late by about 3 ps (3%) at the median with either file. No coupling acts there, so this is the error of lumped receiver pins against the real receivers, which the receiver models (`gull-trace:writer:receiver_models` in signoff/pending) are to address. 722 of the 864 quiet receivers are within 5% or 2 ps with the reduced model.
+- Quiet, OpenSTA is late by about 3 ps (3%) at the median with either file. No coupling acts there. The receiver models of the net bench since commit d2e0a04 move the quiet median of the 12 drift nets by only 0.1 point (section Receiver models in the net bench below), so this is not the error of lumped receiver pins. 722 of the 864 quiet receivers are within 5% or 2 ps with the reduced model.
 - In the same mode OpenSTA is late, 28 ps at the median with the detailed file and 13 ps with the reduced one, because the aggressors pull the victim early. The percentages grow without bound where the aggressors drive a receiver past 50% nearly on their own: 14 of the 864 same-mode receivers cross within 10 ps of the victim driver's input.
 - In the opposite mode OpenSTA is early, by 21 ps at the median with the detailed file and 7 ps with the reduced one. The worst row (seed_100091, rising, skew +0.5) arrives at 291 ps in ngspice against 137 ps with the reduced model, and its ngspice slew of 380 ps lies past the 320 ps top of the tables. The generator's range check takes the driver's Liberty slew at y1, and the real slew under a late opposite aggressor is slower.
 - The mode's figure came from skew -0.5 or -1 on every same-mode receiver but 2, and from skew 0 or -0.5 on every opposite-mode receiver but 3, so the aggressor just ahead of the victim is the worst alignment here.
@@ -305,7 +305,7 @@ Every quiet tree is still exact. Fewer same-mode targets are capacitors (258 and
 
 ## Mapped-design paths
 
-The path bench times register-to-register paths of our designs, mapped onto DFFHQNx1, INVx1 and NAND2xp5, at transistor level in ngspice and in OpenSTA (README, section Mapped-design paths). There is no wire, so the figures are those of the cells, the Liberty and the receiver models. The table is what `.venv/bin/python -m gull_trace.bench design_paths --jobs 2` printed on commit d2e0a04, from a cold run cache, in 26.9 s of wall time. Cells count both flops, errors are (OpenSTA - ngspice) / ngspice at the capture pin, and the last column is the deck's ngspice time.
+The path bench times register-to-register paths of our designs, mapped onto DFFHQNx1, INVx1 and NAND2xp5, at transistor level in ngspice and in OpenSTA ("gull-trace", section Mapped-design paths). There is no wire, so the figures are those of the cells, the Liberty and the receiver models. The table is what `.venv/bin/python -m gull_trace.bench design_paths --jobs 2` printed on commit d2e0a04, from a cold run cache, in 26.9 s of wall time. Cells count both flops, errors are (OpenSTA - ngspice) / ngspice at the capture pin, and the last column is the deck's ngspice time.
 
 | path | rule | cells | most pins on a net | ngspice ps | pins alone ps | receiver SPEF ps | kit Liberty ps | worst slew error % (receiver SPEF) | ngspice s |
 |---|---|---:|---:|---:|---:|---:|---:|---:|---:|
@@ -314,7 +314,7 @@ The path bench times register-to-register paths of our designs, mapped onto DFFH
 | rotator_widest | widest | 12 | 19 | 323.59 | 346.51 (+7.08%) | 339.28 (+4.85%) | 349.04 (+7.86%) | +26.20 | 7.8 |
 | mux_bank_widest | widest | 5 | 18 | 174.73 | 186.47 (+6.72%) | 183.16 (+4.82%) | 184.90 (+5.82%) | -11.10 | 3.1 |
 
-The receiver SPEF takes the worst path from +10.55% with pins alone to +5.10% (`design_path_error_max_pct = 5.09905`), and the long path of the multiply-accumulate from +10.55% to +0.79%. The paths through nets of 18 and 19 pins, whose edges are slow, stay about 5% late, as a linear RC model of a receiver cannot hold charge back on a slow edge. The kit's own Liberty is late by as much as our Liberty with pins alone, or more (+13.45% on mac_longest).
+The worst path error falls from +10.55% with pins alone (mac_longest) to +5.10% with the receiver SPEF (rotator_longest, `design_path_error_max_pct = 5.09905`), and the long path of the multiply-accumulate goes from +10.55% to +0.79%. The paths through nets of 18 and 19 pins, whose edges are slow, stay about 5% late, as a linear RC model of a receiver cannot hold charge back on a slow edge. The kit's own Liberty is 1 to 3 points later than ours with pins alone on three paths (+13.45% on mac_longest) and 0.9 points earlier on mux_bank_widest.
 
 OpenSTA keeps one slew per pin, the worst over every arc into it, while the deck holds each side input still. Timed through each path's own arcs alone (the bench's second table), the arrivals move by 0 to 7.4 ps and the worst slews are:
 
@@ -347,7 +347,7 @@ Ten of the 13 stages drive 9 to 19 pins with edges of 49 to 117 ps, where the re
 
 On its own arcs OpenSTA's slews are 11 to 28% fast with either pin model. The ngspice edges of those nets have a shelf at about 0.45 to 0.6 V, where the receivers draw their Miller charge, and the shelf stretches the 10 to 90% time. The slew row stands in signoff/pending as `gull-trace:study:design_path_slews`.
 
-The deck uses the net deck's step rule. At a quarter of its maximum step and trtol (2.5 ps, 0.05) every path node's arrival of the four paths stayed within 0.019% and every slew within 0.25%, and against a fixed maximum step of 0.125 ps within 0.03% and 0.33% (a script on the working tree that became commit d2e0a04). `test_step_rule_holds_every_path_arrival_against_a_quarter_of_its_step_and_trtol` repeats the first check on mux_bank_widest. A path deck takes 3 to 23 s of ngspice time, under the architecture's 2 core-min for a 42-cell path, so the bench's four paths cost about 43 core-s and a list of 12 would cost about 3 core-min.
+The deck uses the net deck's step rule. `test_step_rule_holds_every_path_arrival_against_a_quarter_of_its_step_and_trtol` runs mux_bank_widest again at a quarter of its maximum step and trtol (2.5 ps, 0.05) and holds every path node's arrival to 0.5%. The other three paths and the slews were compared only by a script that is not committed, so they are not quoted here. A path deck takes 3 to 23 s of ngspice time, under the architecture's 2 core-min for a 42-cell path, so the bench's four paths cost about 43 core-s and a list of 12 would cost about 3 core-min.
 
 ## Distributed lines
 
