@@ -136,6 +136,8 @@ The 288 decks took 2183 s of ngspice time, 5.3 s at the median, 14.2 s at p90 an
 
 ### Seeds 100000 to 100199
 
+These runs, and those of the step study below, came before the receiver models of commit d2e0a04, which changed the reduced models that place the aggressors. They have not been repeated since.
+
 `gull-trace --jobs 6 drift --seeds 100000:100199` on commit 5912e6b kept 149 of the 200 nets (44 rejected for y1 past the victim driver's max_capacitance, 7 for its output slew) and ran 3576 decks in 4884 s on 6 cores of an 8-core machine, 28972 s of ngspice time (6.3 s a deck at the median, 17.5 s at p90, 56 s at worst). The run was made outside CI, and its rows are in build/drift/100000-100199.csv, which is not committed. Its summary:
 
 | mode | edge | receivers | detailed median % | detailed worst % | detailed worst ps | reduced median % | reduced worst % | reduced worst ps |
