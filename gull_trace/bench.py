@@ -4,7 +4,8 @@ import sys
 import time
 from pathlib import Path
 
-from . import jobs, opensta, receivers, spice
+from . import jobs, kit, opensta, receivers, spice
+from .library import LibraryError
 from .rc import NetError, loads, modes, net, netgen
 from .study import ac, design_paths, drift, steps
 
@@ -75,10 +76,16 @@ def drift_nets(seeds=DRIFT_SEEDS, library_path=LIBERTY):
     return found
 
 
-def drift_main(options):
+def foreign_corner(bench):
+    """The refusal of a corner that our Liberty lacks, or None at tt."""
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
-    if corner != "tt":
-        print(f"bench drift: no Liberty of ours for the {corner} corner", file=sys.stderr)
+    return None if corner == "tt" else f"bench {bench}: no Liberty of ours for the {corner} corner"
+
+
+def drift_main(options):
+    refusal = foreign_corner("drift")
+    if refusal:
+        print(refusal, file=sys.stderr)
         return 1
     runs = options.runs or runs_folder()
     try:
@@ -86,7 +93,8 @@ def drift_main(options):
         rows, glitches = drift.measure_nets(found, LIBERTY, Path(runs).parent / "drift", "python -m gull_trace.bench drift",
                                             runs_folder=runs, jobs_count=options.jobs)
         figures = drift.spec_figures(rows)
-    except (NetError, spice.SpiceError, drift.DriftError, opensta.StaError, receivers.ReceiverError) as error:
+    except (NetError, spice.SpiceError, drift.DriftError, opensta.StaError, receivers.ReceiverError, LibraryError,
+            kit.KitError) as error:
         print(f"bench drift: {error}", file=sys.stderr)
         return 1
     print("\n".join(drift.table(rows)))
@@ -98,9 +106,9 @@ def drift_main(options):
 
 # MAPPED-DESIGN PATHS
 def design_paths_main(options):
-    corner = os.environ.get("SIGNOFF_CORNER", "tt")
-    if corner != "tt":
-        print(f"bench design_paths: no Liberty of ours for the {corner} corner", file=sys.stderr)
+    refusal = foreign_corner("design_paths")
+    if refusal:
+        print(refusal, file=sys.stderr)
         return 1
     runs = options.runs or runs_folder()
     started = time.monotonic()
@@ -110,7 +118,8 @@ def design_paths_main(options):
                                           runs, options.jobs, "python -m gull_trace.bench design_paths")
         lines = design_paths.table(rows) + [""] + design_paths.merging_table(rows) + [""] + design_paths.stage_table(rows)
         figures = design_paths.spec_figures(rows)
-    except (design_paths.DesignPathError, spice.SpiceError, opensta.StaError) as error:
+    except (design_paths.DesignPathError, spice.SpiceError, opensta.StaError, receivers.ReceiverError, LibraryError,
+            kit.KitError) as error:
         print(f"bench design_paths: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))

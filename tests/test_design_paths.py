@@ -349,3 +349,20 @@ def test_step_rule_holds_every_path_arrival_against_a_quarter_of_its_step_and_tr
     ours, finer = design_paths.node_figures(wide_path, ours.values), design_paths.node_figures(wide_path, finer.values)
     for net, (arrival, _) in finer.items():
         assert ours[net][0] / PICO == pytest.approx(arrival / PICO, rel=0.005)
+
+
+@pytest.mark.usefixtures("opensta")
+def test_missing_receiver_models_fail_the_bench_with_their_file(tmp_path, capsys, monkeypatch):
+    listed = tmp_path / "paths.json"
+    listed.write_text(json.dumps({"paths": [{"name": "mux_bank_widest", "design": str(DESIGNS / "mux_bank.sv"),
+                                             "top": "mux_bank", "clock": "clk", "rule": "widest"}]}))
+    monkeypatch.setattr(design_paths, "RECEIVERS", tmp_path / "none.json")
+    assert bench.main(["design_paths", "--paths", str(listed), "--runs", str(tmp_path / "runs")]) == 1
+    assert "none.json: cannot read" in capsys.readouterr().err
+    assert not (tmp_path / "runs").exists()
+
+
+def test_design_paths_bench_refuses_a_corner_without_our_liberty(monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss")
+    assert bench.main(["design_paths"]) == 1
+    assert "bench design_paths: no Liberty of ours for the ss corner" in capsys.readouterr().err
