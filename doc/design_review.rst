@@ -1095,3 +1095,10 @@ its failing case, fix and coverage.
        3528 decks of seeds 100000 to 100199 at the chosen rule
        (``gull-trace drift``, the same commit). ``test_deck_step_options``
        holds the print step.
+   * - B18
+     - Pin capacitance and the path bound hold in one side state
+     - Off-path NAND2xp5 loads with the other input low: rotator and
+       mux_bank paths run over 10% late.
+     - medium
+     - "gull-trace" names the side state.
+     - No bench runs that state.

@@ -16,7 +16,7 @@ The characteriser writes our own Liberty (NLDM) and Verilog models for the relea
 | runs and refinement report | liberty/char_tt.md | `make liberty` |
 | receiver models of every input pin | liberty/receivers_tt.json | `make liberty`, or `gull-trace receiver-models` alone |
 
-Delay and slew tables start on a 7 by 7 grid, log-spaced from 5 to 320 ps and over the kit's load range of the cell. Each grid cell's centre is simulated, and the cell is split where the bilinear value misses ngspice by more than 2% or 0.8 ps, for at most 3 passes. The library uses the kit's units and thresholds (ps, fF, fJ, pW, delay at 50%, slew from 10 to 90%). The input waveform is a straight ramp from rail to rail whose 10 to 90% time is the slew. Pin capacitance is the input's charge between the settled states on either side of a 10 ps edge, over the swing. Each edge is held for 1 us, because a stack node behind the input can take 100 ns to settle, and what the input leaks in its new state is taken out. The rise and fall figures of a pin therefore agree to within the leakage read. Leakage of each input state is the current that VSS and the input sources return after a 2 us hold, because ngspice rounds the VDD branch current in steps of 0.23 pA. A specify delay in the Verilog models is the table entry at an input slew of 20 ps and a load of 2.88 fF.
+Delay and slew tables start on a 7 by 7 grid, log-spaced from 5 to 320 ps and over the kit's load range of the cell. Each grid cell's centre is simulated, and the cell is split where the bilinear value misses ngspice by more than 2% or 0.8 ps, for at most 3 passes. The library uses the kit's units and thresholds (ps, fF, fJ, pW, delay at 50%, slew from 10 to 90%). The input waveform is a straight ramp from rail to rail whose 10 to 90% time is the slew. Pin capacitance is the input's charge between the settled states on either side of a 10 ps edge, over the swing. A combinational input is taken with its other inputs non-controlling, so that its output switches. With another input controlling, a NAND2xp5 input draws less charge, so OpenSTA times a net that drives it late, which is pessimistic for setup and optimistic for hold. Each edge is held for 1 us, because a stack node behind the input can take 100 ns to settle, and what the input leaks in its new state is taken out. The rise and fall figures of a pin therefore agree to within the leakage read. Leakage of each input state is the current that VSS and the input sources return after a 2 us hold, because ngspice rounds the VDD branch current in steps of 0.23 pA. A specify delay in the Verilog models is the table entry at an input slew of 20 ps and a load of 2.88 fF.
 
 Before its tables, each cell runs every deck template once more at a quarter of its time step. A delay or slew that moves by more than 0.5% or 0.1 ps, whichever is larger, a charge or an energy by more than 1%, or a leakage by more than 0.5% stops the build, unless signoff/pending lists it as `gull-trace:step:CELL/TEMPLATE`. The figures nearest their bounds, and any listed miss, are in liberty/char_tt.md.
 
@@ -178,7 +178,7 @@ The designs are ours (tests/cases/designs): an 8 by 8 multiply-accumulate into a
 | step | the net deck's rule: truncation-error control at trtol=0.2 under 10 ps |
 | figures | arrival at the capture pin from the clock's 50% point to the pin's last 50% crossing, and the 10 to 90% slew at every path pin |
 
-OpenSTA times the same netlist with pins alone, with the receiver SPEF (every driver of a path net checked for its pi model) and with the kit's own NLDM Liberty (TT, RVT) and pins alone. The bench prints the path table and `design_path_error_max_pct`, the worst magnitude of the error with the receiver SPEF, which a spec row holds to 10%. The signed error, the error with pins alone and with the kit's Liberty, and the worst path-pin slew are stretch rows. OpenSTA keeps one slew per pin, the worst over every arc into it, while the deck holds the side inputs still, so a second table gives each path timed through its own arcs alone. The paths and their figures are in "Results" (section Mapped-design paths).
+OpenSTA times the same netlist with pins alone, with the receiver SPEF (every driver of a path net checked for its pi model) and with the kit's own NLDM Liberty (TT, RVT) and pins alone. The bench prints the path table and `design_path_error_max_pct`, the worst magnitude of the error with the receiver SPEF, which a spec row holds to 10%. The bound holds with the side receivers' other inputs non-controlling. With the other inputs of the NAND2xp5 loads on the path nets held low, OpenSTA is late by more than 10% on the rotator and mux_bank paths. The signed error, the error with pins alone and with the kit's Liberty, and the worst path-pin slew are stretch rows. OpenSTA keeps one slew per pin, the worst over every arc into it, while the deck holds the side inputs still, so a second table gives each path timed through its own arcs alone. The paths and their figures are in "Results" (section Mapped-design paths).
 
 Everything not built yet stands in signoff/pending, one row each with its reason.
 
