@@ -229,7 +229,7 @@ def test_parse_measures_optional_covers_failures_only():
 
 # PROCESSOR TIME
 FAKE_NGSPICE = """#!/usr/bin/env python3
-import sys, time
+import os, sys, time
 if sys.argv[1] == "-v":
     print("fake ngspice")
     sys.exit(0)
@@ -237,16 +237,20 @@ time.sleep(1.0)
 end = time.process_time() + 0.5
 while time.process_time() < end:
     pass
+with open(os.environ["FAKE_COUNT"], "w") as count:
+    count.write(f"{time.process_time()}\\n")
 print("delay = 1e-11")
 """
 
 
 def test_run_records_the_processor_time_of_ngspice_alone(decks, build, tmp_path, monkeypatch):
-    # a stand-in that sleeps 1 s and then spins 0.5 s: the wall clock would give 1.5 s, processor time 0.5 s and the
-    # interpreter's start
+    # a stand-in that sleeps 1 s, spins 0.5 s and writes its own processor count: the wall clock would give at least
+    # 1 s more than that count, whatever the interpreter's start costs on the host
     fake = tmp_path / "ngspice"
     fake.write_text(FAKE_NGSPICE)
     fake.chmod(0o755)
+    count = tmp_path / "count"
+    monkeypatch.setenv("FAKE_COUNT", str(count))
     monkeypatch.setattr(spice, "NGSPICE", str(fake))
     spice.toolchain.cache_clear()
     item = spice.deck(str(decks / "rc.sp"), {}, runs=build / "runs", kit_name=None, resistance="1k", capacitance="10f",
@@ -256,7 +260,9 @@ def test_run_records_the_processor_time_of_ngspice_alone(decks, build, tmp_path,
         second = spice.run(item)
     finally:
         spice.toolchain.cache_clear()
-    assert 0.5 <= first.seconds < 0.75
+    own = float(count.read_text())
+    assert own >= 0.5
+    assert 0.5 <= first.seconds and own - 0.001 <= first.seconds < own + 0.5
     assert (second.cached, second.seconds) == (True, pytest.approx(first.seconds, abs=1e-3))
 
 
