@@ -1,6 +1,7 @@
 import concurrent.futures
 import math
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -228,8 +229,7 @@ def test_parse_measures_optional_covers_failures_only():
 
 
 # PROCESSOR TIME
-FAKE_NGSPICE = """#!/usr/bin/env python3
-import os, sys, time
+FAKE_NGSPICE = """import os, sys, time
 if sys.argv[1] == "-v":
     print("fake ngspice")
     sys.exit(0)
@@ -245,9 +245,10 @@ print("delay = 1e-11")
 
 def test_run_records_the_processor_time_of_ngspice_alone(decks, build, tmp_path, monkeypatch):
     # a stand-in that sleeps 1 s, spins 0.5 s and writes its own processor count: the wall clock would give at least
-    # 1 s more than that count, whatever the interpreter's start costs on the host
+    # 1 s more than that count, whatever the interpreter's start costs on the host, and only its exit comes after it
+    # the interpreter named directly, so that no launcher of its own runs uncounted before it
     fake = tmp_path / "ngspice"
-    fake.write_text(FAKE_NGSPICE)
+    fake.write_text(f"#!{sys.executable}\n" + FAKE_NGSPICE)
     fake.chmod(0o755)
     count = tmp_path / "count"
     monkeypatch.setenv("FAKE_COUNT", str(count))
@@ -262,7 +263,7 @@ def test_run_records_the_processor_time_of_ngspice_alone(decks, build, tmp_path,
         spice.toolchain.cache_clear()
     own = float(count.read_text())
     assert own >= 0.5
-    assert 0.5 <= first.seconds and own - 0.001 <= first.seconds < own + 0.5
+    assert 0.5 <= first.seconds and own - 0.001 <= first.seconds < own + 0.1
     assert (second.cached, second.seconds) == (True, pytest.approx(first.seconds, abs=1e-3))
 
 
